@@ -1,0 +1,42 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import bench_times  # noqa: E402
+
+
+def write(path, text):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(text)
+
+
+def test_times_and_longest_in_both_orders(tmp_path):
+    write(str(tmp_path / "spec/vco/tt/run.log"), "cpu_s = 12.5\n")
+    write(str(tmp_path / "spec/loop/tt/command.log"), "cpu_fit_s = 10\ncpu_settle_s = 300\nx = 1\n")
+    write(str(tmp_path / "spec/cp/ss/3/run.log"), "cpu_s = 2\n")
+    write(str(tmp_path / "spec/cp/ss/4/run.log"), "cpu_s = 3\n")
+    times = bench_times.run_times(str(tmp_path))
+    assert times[("loop", "tt", "")] == 310
+    assert times[("vco", "tt", "")] == 12.5
+    lines = bench_times.report(times)
+    assert "critical path: loop/tt at 310.0 s" in "\n".join(lines)
+    assert any(line.split()[:1] == ["cp"] and "5.0" in line for line in lines)
+    # the longest run wins whichever comes first
+    write(str(tmp_path / "spec/vco/tt/run.log"), "cpu_s = 400\n")
+    lines = bench_times.report(bench_times.run_times(str(tmp_path)))
+    assert "critical path: vco/tt at 400.0 s" in "\n".join(lines)
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench_times.run_times(str(tmp_path / "nothing"))
+    assert bench_times.main(["x", str(tmp_path / "nothing")]) == 1
+
+
+def test_no_times_is_said(tmp_path):
+    write(str(tmp_path / "spec/vco/tt/run.log"), "garbled\n")
+    assert bench_times.report(bench_times.run_times(str(tmp_path))) == [
+        "bench times: no run printed cpu seconds"]

@@ -1,0 +1,3 @@
+# Design failures
+
+Each entry is a design failure met while building Rudnel, with its cause and the fix.
