@@ -1,0 +1,162 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import vco_post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+FULL = (0.35, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85)
+ENDS = (0.35, 0.6, 0.85)
+
+
+def linear(band, vctrl, step=30e6, kvco=150e6):
+    return 3.4e9 + step * band + kvco * (vctrl - 0.6)
+
+
+def write_point(folder, name, freq, vctrl, band, vdd=1.2, current=1.9e-3):
+    time = 2e-9 + np.arange(500) * 5e-12
+    bits = [vdd * ((band >> bit) & 1) for bit in range(4)]
+    columns = [time, 0.7 * np.sin(2 * math.pi * freq * time + 0.3), np.full_like(time, vctrl)]
+    columns += [np.full_like(time, level) for level in bits]
+    columns += [np.full_like(time, vdd), np.full_like(time, current)]
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write("time vout v(v1) v(band0) v(band1) v(band2) v(band3) v(vdda) isup\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.10e")
+
+
+def write_run(folder, model=linear, push=(3.5e9, 3.4964e9)):
+    for band in range(16):
+        for vctrl in FULL if band in (0, 7, 15) else ENDS:
+            write_point(folder, f"tune_b{band}_v{vctrl}.dat", model(band, vctrl), vctrl, band)
+    write_point(folder, "push_-0.03.dat", push[0], 0.6, 7, vdd=1.17)
+    write_point(folder, "push_0.03.dat", push[1], 0.6, 7, vdd=1.23)
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write("Total elapsed time (seconds) = 171.5 \n")
+
+
+def run_post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "vco_post.py")],
+                            capture_output=True, text=True, env=env, cwd=ROOT)
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, number = line.partition(" = ")
+        values[name] = float(number)
+    return result.returncode, values
+
+
+def curves_of(model):
+    return {band: (np.array(FULL), np.array([model(band, v) for v in FULL])) for band in range(16)}
+
+
+def test_known_figures(tmp_path):
+    write_run(tmp_path)
+    code, values = run_post(tmp_path)
+    assert code == 0
+    # oscillator 3.4 GHz - 37.5 MHz at band 0, +450 + 37.5 MHz at band 15; output is half
+    assert values["fout_min_ghz"] == pytest.approx((3.4e9 - 37.5e6) / 2e9, abs=2e-5)
+    assert values["fout_max_ghz"] == pytest.approx((3.4e9 + 450e6 + 37.5e6) / 2e9, abs=2e-5)
+    # each band spans 75 MHz, centres 30 MHz apart: overlap 45 MHz, 150 % of a step
+    assert values["overlap_min_pct"] == pytest.approx(150, abs=0.5)
+    assert values["kvco_min_mhz_per_v"] == pytest.approx(150, abs=1)
+    assert values["kvco_max_mhz_per_v"] == pytest.approx(150, abs=1)
+    assert values["kvco_flat_pct"] == pytest.approx(0, abs=0.5)
+    # 3.6 MHz lost over 60 mV
+    assert values["pushing_mhz_per_v"] == pytest.approx(60, abs=1)
+    assert values["i_ma"] == pytest.approx(1.9)
+    assert values["cpu_s"] == pytest.approx(171.5)
+    table = np.loadtxt(os.path.join(tmp_path, "vco_tuning.txt"), skiprows=1)
+    assert table.shape == (16 * 3 + 3 * 4, 3)
+
+
+@pytest.mark.parametrize("narrow", [2, 13])
+def test_overlap_takes_the_narrowest_step_in_either_order(narrow):
+    other = 15 - narrow
+
+    def model(band, vctrl):
+        extra = (65e6 if band >= narrow else 0) + (40e6 if band >= other else 0)
+        return linear(band, vctrl) + extra
+
+    # steps of 95 MHz (overlap -20 MHz) and 70 MHz (overlap 5 MHz)
+    assert vco_post.overlap_min_pct(curves_of(model)) == pytest.approx(-20 / 95 * 100, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kvco_extremes_in_either_order(order):
+    def model(band, vctrl):
+        return linear(band, vctrl, kvco=(150 + order * 4 * (band - 7.5)) * 1e6)
+
+    slopes = vco_post.kvco_slopes(curves_of(model))
+    assert slopes.min() == pytest.approx(120, abs=1e-6)
+    assert slopes.max() == pytest.approx(180, abs=1e-6)
+
+
+@pytest.mark.parametrize("bowed", [0, 15])
+def test_kvco_flatness_takes_the_worst_band(bowed):
+    def model(band, vctrl):
+        bow = -200e6 * (vctrl - 0.6) ** 2 if band == bowed else 0
+        return linear(band, vctrl) + bow
+
+    # the bowed band's slope is 150 - 400 (v - 0.6) MHz/V: 210 on 0.4..0.5 V, 90 on 0.7..0.8 V
+    assert vco_post.kvco_flat_pct(curves_of(model)) == pytest.approx(100 * 120 / 300, abs=0.01)
+
+
+def test_kvco_window_leaves_out_the_ends():
+    def model(band, vctrl):
+        return linear(band, vctrl) + (5e9 * (vctrl - 0.8) ** 2 if vctrl > 0.8 else 0)
+
+    slopes = vco_post.kvco_slopes(curves_of(model))
+    assert slopes.max() == pytest.approx(150, abs=1e-6)
+
+
+def test_bands_out_of_order_fail():
+    def model(band, vctrl):
+        return linear(15 - band, vctrl)
+
+    with pytest.raises(MeasureError):
+        vco_post.overlap_min_pct(curves_of(model))
+
+
+def test_pushing_sign_and_size(tmp_path):
+    write_run(tmp_path, push=(3.5e9, 3.5048e9))
+    code, values = run_post(tmp_path)
+    assert code == 0
+    assert values["pushing_mhz_per_v"] == pytest.approx(80, abs=1)
+
+
+def test_missing_band_fails(tmp_path):
+    write_run(tmp_path)
+    for name in os.listdir(tmp_path):
+        if name.startswith("tune_b9_"):
+            os.remove(os.path.join(tmp_path, name))
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_missing_end_of_range_fails(tmp_path):
+    write_run(tmp_path)
+    os.remove(os.path.join(tmp_path, "tune_b4_v0.85.dat"))
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_garbled_file_fails(tmp_path):
+    write_run(tmp_path)
+    shutil.copy(os.path.join(CASES, "vco_garbled", "tune_b0_v0.35.dat"), tmp_path)
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_missing_log_fails(tmp_path):
+    write_run(tmp_path)
+    os.remove(os.path.join(tmp_path, "run.log"))
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
