@@ -1,3 +1,48 @@
 # Design failures
 
 Each entry is a design failure met while building Rudnel, with its cause and the fix.
+
+## Oscillator
+
+**Varactor gates tied to the tank.** The tank's common mode of about 0.5 V put the varactors'
+capacitance step near vctrl = 0.2 V, so 0.35-0.85 V tuned only 45 MHz. The gates are now
+AC-coupled to the tank through cap_cmim and biased near 1 V from a replica.
+
+**Tail out of saturation.** With 30/60 um pairs the tail node sat at 1.07 V, band 0 swung
+0.34 V peak-to-peak and the core drew 1.13 mA at ss. The pairs were widened to 80/160 um, which
+brings the tail node to 0.87 V and the ss current to 1.58 mA.
+
+**Varactor bias from the tail node.** The tail node reads 1.07 V at rest and 0.87 V while
+oscillating, and the 20 kohm gate feeds follow it in about 14 ns, so short tuning transients
+read up to 0.2 V of bias error. The bias now comes from a quiet 1/40 replica of the core stack.
+
+**Tuning points grouped by vctrl's mean.** At ff the varactors' current at twice the oscillator
+frequency ripples vctrl by 25 mV and lifts its mean by 12 mV, so the post script lost the 0.6 V
+point and exited. Points are grouped by the voltage behind the bench's source resistor.
+
+## Receiver and DTC
+
+**Corner spread of the DTC range.** An inverter driving the switched capacitors directly spread
+the range by 2.55 from ss to ff, so 600 ps at ff meant a 12 ps LSB at ss. The capacitors are now
+charged through an rppd resistor, whose corners move about 10 %, and the ratio is 1.60.
+
+**INL bow of 32 ps.** The sense inverter's delay grows with the square root of its input ramp
+time. A strong sense inverter and a fixed 60 fF load brought the INL to about 9 ps at tt.
+
+**Steps at the bit carries.** The kit's junction-area formulas differ between one finger and
+several, so the small bits' switches carried relatively more junction capacitance (DNL 0.6 LSB).
+Every switch now has an even number of 0.15 um fingers, and the DNL is 0.15 LSB at ss.
+
+**Loaded node not discharged at ss.** At code 127 the node's time constant is about 0.9 ns, so it
+was still 24-49 mV above ground at the next rising edge. That bent the INL by 16 ps and made the
+delay depend on the previous code by up to 23 ps. A pull-down driven from the input now clears
+the node while the input is low.
+
+**Timing the first edge after the operating point.** The first edge read an LSB 4 % off the
+steady state, because the receiver's coupling capacitor had not reached its running charge. The
+stimulus now starts at mid-swing and times an edge that follows a full fall; the bench prints the
+repeat error against the next edge (0.9-2.0 ps).
+
+**Code change while refd is high.** At ss a code step from 0 to 127 with refd high pulls the
+loaded node through the sense threshold and puts an extra rising edge on refd. The code must
+change only while ref is low.
