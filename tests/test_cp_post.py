@@ -1,0 +1,73 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
+sys.path.insert(0, BENCHES)
+import cp_post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def run(case):
+    env = dict(os.environ, SIGNOFF_DIR=os.path.join(CASES, case))
+    return subprocess.run([sys.executable, os.path.join(BENCHES, "cp_post.py")],
+                          capture_output=True, text=True, env=env)
+
+
+def figures(stdout):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in stdout.splitlines() if "=" in line)}
+
+
+def test_worst_at_high_end_down_larger():
+    result = run("cp_tilt_high")
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    # 205 against 199 uA at 0.85 V
+    assert got["mismatch_pct"] == pytest.approx(600 / 202, rel=1e-3)
+    assert got["mismatch_mid_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert got["icp_ua"] == pytest.approx(200.0, rel=1e-4)
+    assert got["cpu_s"] == pytest.approx(3.25)
+
+
+def test_worst_at_low_end_up_smaller():
+    result = run("cp_tilt_low")
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    # 199 against 200.5 uA at 0.35 V, while up is the larger one at 0.6 V
+    assert got["mismatch_pct"] == pytest.approx(150 / 199.75, rel=1e-3)
+    assert got["mismatch_mid_pct"] == pytest.approx(50 / 200.75, rel=1e-3)
+    assert got["icp_ua"] == pytest.approx(200.75, rel=1e-4)
+
+
+def test_mismatch_picks_worst_in_both_orders():
+    volts = np.array([0.35, 0.6, 0.85])
+    up = np.array([1.0, 1.0, 1.0])
+    assert cp_post.mismatch(volts, up, np.array([1.1, 1.0, 1.02]))[1] == 0.35
+    assert cp_post.mismatch(volts, up, np.array([1.02, 1.0, 1.1]))[1] == 0.85
+
+
+def test_points_outside_the_range_are_ignored():
+    volts = np.array([0.3, 0.35, 0.6, 0.85, 0.9])
+    up = np.ones(5)
+    down = np.array([2.0, 1.01, 1.0, 1.01, 2.0])
+    worst, _ = cp_post.mismatch(volts, up, down)
+    assert worst == pytest.approx(100 * 0.01 / 1.005)
+
+
+@pytest.mark.parametrize("case", ["cp_sign", "cp_short", "cp_garbled", "cp_nolog", "no_such_case"])
+def test_bad_inputs_fail(case):
+    result = run(case)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_cpu_seconds_needs_rusage():
+    assert cp_post.cpu_seconds("x\nTotal elapsed time (seconds) = 12.5 \n") == 12.5
+    with pytest.raises(MeasureError):
+        cp_post.cpu_seconds("Total analysis time (seconds) = 1\n")
