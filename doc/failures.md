@@ -46,3 +46,30 @@ repeat error against the next edge (0.9-2.0 ps).
 **Code change while refd is high.** At ss a code step from 0 to 127 with refd high pulls the
 loaded node through the sense threshold and puts an extra rising edge on refd. The code must
 change only while ref is low.
+
+## Charge pump and bias
+
+**Net names that differ only in case.** xschem keeps the case of a label and ngspice folds it, so
+two nets of the pump became one, shorting the reference leg to the copy leg (28 % Icp error).
+Every net name is now distinct in lower case.
+
+**Mismatch set by the source switches.** The kit's length spread moves each minimum-length
+switch's 9 mV drop by about 1.5 %, which is 0.3 % of current per switch with the bottom devices
+in weak inversion; the worst of 20 samples reached 3.00 %. Wider switches, one per unit, bring
+the sigma to 0.22 %.
+
+**Output stacks sinking after switch-off.** A source switch left the weak-inversion bottom device
+draining the output while its source rose, a net -21 uA (0.84 ns of Icp a cycle). Park devices
+now hold each stack's source a threshold from the far rail, and smaller bottoms cut the source
+capacitance.
+
+**Bias lines kicked by the switching.** The source swing coupled through Cgs onto the bottom-gate
+lines, and the pump gave 37 % of its gain at small skews. 3.7 pF of cap_cmim on each line brings
+the gain near ideal at small skews.
+
+**PFD outputs too weak for the switches.** dn reached 0.8-0.9 V within the minimum pulse. Each
+switch input now has its own inverter inside the pump.
+
+**Bench running a self-started oscillator.** A powered oscillator on vctrl started by itself and
+each locked run took 8 minutes; the bench now loads vctrl with an unpowered oscillator and
+measures the gain on a second, powered one.
