@@ -73,3 +73,27 @@ switch input now has its own inverter inside the pump.
 **Bench running a self-started oscillator.** A powered oscillator on vctrl started by itself and
 each locked run took 8 minutes; the bench now loads vctrl with an unpowered oscillator and
 measures the gain on a second, powered one.
+
+## Dividers and counter
+
+**div2 with its inputs DC-coupled.** With 0.6 V on the clock gates the tail node sat at 0.05-0.2 V
+and the latch stayed balanced. The tank nodes are now AC-coupled through cap_cmim onto a
+0.85 vdda bias.
+
+**div2 at ss with the first sizing.** The lv NMOS needs about 0.8 V of gate drive at the latch's
+current density, so at ss the regeneration gain fell below 1 and the swing shrank each cycle.
+16 um pairs, 1 kohm loads, tails of 8 reference units and the raised clock common mode fix it.
+
+**mmd miscount at 2.1 GHz, ss.** The path from ck2 through the first cell's output and the second
+cell's modout into the first cell's swallow stage took 512 ps against a 476 ps period, so it
+swallowed twice. The a and m output stages, the fout inverter and the first-stage pull-ups were
+upsized; the path now takes 436 ps, which leaves only 40 ps at ss and 2.1 GHz.
+
+**Oscillator-to-ck2 delay wrapped around a period.** The first measurement read 209 ps at ss
+against a true 348 ps. It is now taken in two steps through the slave latch, each shorter than a
+period.
+
+**mmd bench too slow.** With the counter in it and a 2 ps step it took 944 s; the counter is now
+stood in for by its input capacitance in that bench, and the step is 5 ps. The counter bench's
+window was cut from 64 to 36 reference periods (518 edges, bit 9 set), since the full window took
+5-8 CPU minutes a corner.
