@@ -97,3 +97,42 @@ period.
 stood in for by its input capacitance in that bench, and the step is 5 ps. The counter bench's
 window was cut from 64 to 36 reference periods (518 edges, bit 9 set), since the full window took
 5-8 CPU minutes a corner.
+
+## PFD, filter and BBPD
+
+**PFD reset pulse of 337 ps.** A NAND, four inverters and a second NAND in the reset path, with a
+heavily loaded flop output, made the minimum pulse far too long. One 4-input gate now drives the
+reset driver directly.
+
+**upb early by 5.8 ps.** The pass gate standing for the first inverter of the complement path was
+faster than that inverter; it was resized to 0.4/0.9 um.
+
+**PFD offset of 0.76 ps and 1.3 times the gain near zero.** The reset gate's series stack was
+asymmetric, and its kickback reached the outputs through the shared flop output. Stacks in both
+orders and a separate copy of the flop output for the reset fixed both.
+
+**PFD minimum pulse spread over corners.** Pure gate delay gave 120 ps at ff. A resistor in the
+reset path makes part of the delay an RC, which brings it to 146-257 ps over the corners.
+
+**Filter presets 6 and 12 mV low.** The ladder's top and bottom switches were unequal and too
+resistive; they are now large and matched.
+
+**Filter preset limited by R1 C1.** C1 charged through R1 with a 390 ns time constant. The preset
+now switches C1's plate directly, from 750 ohm ladder units.
+
+**BBPD against a vdda/2 reference.** The reference side had about 0.2 V of overdrive, so a d edge
+100 ps late still won. d now reaches the latch as a full-swing pair.
+
+**BBPD sampling late.** The StrongARM latch decides 25-60 ps after its clock edge. The d path is
+two stages longer, with a long-gate stage and an RC trim, which brings the offset within 0.4 ps.
+
+**BBPD slow to settle near balance.** The winning side's input device turned off on d's edge and
+left no discharge path (1.8 ns at -1 ps). An always-on NMOS between the inner nodes brings it to
+0.5 ns.
+
+**BBPD mismatch offset.** At first sizing the clock buffer's mismatch gave up to 8.3 ps of offset;
+four times the widths bring six samples to -2.9 to 0 ps.
+
+**Check decks misread.** In ngspice `>` and `<` inside let and if are redirections, vectors made
+after a tran vanish with the next run, and compose parses bare negative numbers as one
+expression. The decks use gt and lt, make their vectors first and bracket negative numbers.
