@@ -1,4 +1,4 @@
-Rudnel fcnt bench: 1.8 GHz ck2 from a clock driver, en high for 36 reference periods, bits read after the stop
+Rudnel fcnt bench: 1.8 GHz ck2 from a clock driver, en high for 64 reference periods, bits held 1 us
 .param fck=1.8e9
 
 vd vdd_fcnt 0 {vdd}
@@ -13,12 +13,14 @@ xnd ck2 ckg_in vssa vssa sg13_lv_nmos w=3u l=0.13u ng=2 m=1
 * the other ck2 loads: mmd first cell, obuf input and the spine, about 40 fF
 xcck ck2 vssa cap_cmim w=5u l=5u m=1
 
-* logic stand-ins: clear, then a 288 ns window (36 periods of 125 MHz, 518 edges, sets q9), 200 ps
-* edges behind 1 kohm. The 64-period window of the band search costs 5 to 8 CPU minutes a corner.
-vclr clrdrv 0 pulse(0 {vdd} 0.5n 200p 200p 2n 1u)
+* logic stand-ins: clear, then the band search's 512 ns window (64 periods of 125 MHz, 921 or 922
+* edges, sets q9), 200 ps edges behind 1 kohm. en then stays low for 1 us with ck2 running: the
+* logic reads within a few reference periods, but 1 us is seven times the longest float of a bit
+* while counting (q8 low for 256 edges, 142 ns) and lets every stored node reach its leakage level.
+vclr clrdrv 0 pulse(0 {vdd} 0.5n 200p 200p 2n 2u)
 xrclr clrdrv clr vssa rppd w=0.5u l=1.9u m=1 b=0
 xcclr clr vssa cap_cmim w=2u l=2u m=1
-ven endrv 0 pulse(0 {vdd} 4n 200p 200p {288n-200p} 1u)
+ven endrv 0 pulse(0 {vdd} 4n 200p 200p {512n-200p} 2u)
 xren endrv en vssa rppd w=0.5u l=1.9u m=1 b=0
 xcen en vssa cap_cmim w=2u l=2u m=1
 
@@ -40,8 +42,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 20p 342n
-wrdata fcnt.txt v(ck2) v(en) v(clr) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) i(vd)
+tran 20p 1537n
+wrdata fcnt.txt v(ck2) v(en) v(clr) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) i(vd) v(xfcnt.n1b0) v(xfcnt.n1b1) v(xfcnt.n1b2) v(xfcnt.n1b3) v(xfcnt.n1b4) v(xfcnt.n1b5) v(xfcnt.n1b6) v(xfcnt.n1b7) v(xfcnt.n1b8) v(xfcnt.n1b9) v(xfcnt.n2b0) v(xfcnt.n2b1) v(xfcnt.n2b2) v(xfcnt.n2b3) v(xfcnt.n2b4) v(xfcnt.n2b5) v(xfcnt.n2b6) v(xfcnt.n2b7) v(xfcnt.n2b8) v(xfcnt.n2b9)
 rusage everything
 .endc
 .end

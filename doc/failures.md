@@ -136,3 +136,16 @@ four times the widths bring six samples to -2.9 to 0 ps.
 **Check decks misread.** In ngspice `>` and `<` inside let and if are redirections, vectors made
 after a tran vanish with the next run, and compose parses bare negative numbers as one
 expression. The decks use gt and lt, make their vectors first and bracket negative numbers.
+
+## Counter (fcnt)
+
+**Bits lost hot while counting and while held.** The TSPC toggle flops kept n2 and x with weak
+keepers but left n1 floating at 0 while the stage's clock (the previous stage's x) was high and
+its own x low. Charge shared from the p-stack's middle node at the toggle put n1 at 0.2-0.3 V,
+and leakage lifted it until n2 discharged and the bit flipped. At ff, 1.26 V, 125 C bit 9 was
+lost while counting (410 read against 922 edges sent) and the held word fell to 0 within 400 ns
+of the stop; at ss, 125 C n1 reached 0.36 V within the 1 us hold, against the roughly 0.35-0.4 V
+that flipped the ff case. The bench's 36-period window at the nominal corners (-40 C at ff)
+never showed it. A 0.15/2 um NMOS from n1 to the stage's clocked foot, gated by q, now holds n1
+low in that state, so every node is driven in all four states of clock and x: n1 peaks at
+0.84 mV at ff, 125 C. The bench counts the full 64 periods and holds 1 us, with a row at 125 C.
