@@ -30,11 +30,18 @@ xbbdiv 0 div 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
 xpfd ref div en up upb dn dnb vddp vssa pfd
 
-* pump switch gates, estimated: 2 um NMOS on up and dn, 4 um PMOS on upb and dnb
-xlup 0 up 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xlupb vdda upb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xldn 0 dn 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xldnb vdda dnb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+* the pump's input inverters: 8/6 um on up and on its dummy at upb, 8/4 um on dnb and a 6/3 um
+* dummy on dn; the up and dnb ones drive the switch gates (64 um PMOS, 32 um NMOS)
+xlupp upbg up vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xlupn upbg up 0 0 sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+xlupg vdda upbg vdda vdda sg13_lv_pmos w=64u l=0.13u ng=16 m=1
+xlupbp upbd upb vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xlupbn upbd upb 0 0 sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+xldnp dnd dn vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+xldnn dnd dn 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+xldnbp dng dnb vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xldnbn dng dnb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xldnbg 0 dng 0 0 sg13_lv_nmos w=32u l=0.13u ng=8 m=1
 
 .options method=trap
 .csparam vdd={vdd}
@@ -48,7 +55,9 @@ echo "corner vdd $&vs"
 compose offs values (-500) (-20) (-5) (-1) 0 1 5 20 500
 let n = length(offs)
 let i = 0
-echo "off_ps up_ps dn_ps diff_ps expected_ps up_skew_r up_skew_f dn_skew_r dn_skew_f power_uw"
+* the pump times its up packet from up and its down packet from dnb: the widths compared are up
+* high and dnb low
+echo "off_ps up_ps dnb_ps diff_ps expected_ps up_skew_r up_skew_f dn_skew_r dn_skew_f power_uw"
 while i lt n
   let off = offs[i]
   let tdiv = 2e-9 + off*1e-12
@@ -63,7 +72,7 @@ while i lt n
   meas tran dbf when v(dnb)=$&vh fall=1
   meas tran dbr when v(dnb)=$&vh rise=1
   let wu = (uf-ur)*1e12
-  let wd = (df-dr)*1e12
+  let wd = (dbr-dbf)*1e12
   let sk1 = (ubf-ur)*1e12
   let sk2 = (ubr-uf)*1e12
   let sk3 = (dbf-dr)*1e12

@@ -61,12 +61,15 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 
-* a: locked, ref and div at 125 MHz for 14 cycles, first at zero skew; the drift of C1 over the
+* a: locked, ref and div at 125 MHz for 28 cycles, first at zero skew; the drift of C1 over the
 * last 6 cycles gives the charge a cycle, and the skew that cancels it at the nominal 200 uA is
-* the static offset a locked loop settles to, the second run's skew
-tran 2p 113n 0 50p
-meas tran c1start find v(xfilter.vc) at=64.9n
-meas tran c1stop find v(xfilter.vc) at=112.9n
+* the static offset a locked loop settles to, the second run's skew. The pump's cascode nodes fill
+* from their idle levels over the first 6 cycles, and v1 then relaxes through R1 for about 20 more:
+* until then C1 drifts by up to 1.5 fC a cycle more than the pump's net charge, so the window is
+* cycles 22 to 28
+tran 2p 225n 0 50p
+meas tran c1start find v(xfilter.vc) at=176.9n
+meas tran c1stop find v(xfilter.vc) at=224.9n
 let offset = -30e-12 * (c1stop - c1start) / 6 / 200e-6
 set offsetvalue = $&offset
 echo "static offset estimate: $offsetvalue s"
@@ -74,7 +77,7 @@ wrdata pfdcp_locked_zero.txt v(vctrl) v(v1) v(up) v(dn) v(ref) v(div) v(xfilter.
 destroy all
 alterparam skew = $offsetvalue
 reset
-tran 2p 113n 0 50p
+tran 2p 225n 0 50p
 wrdata pfdcp_locked_offset.txt v(vctrl) v(v1) v(up) v(dn) v(ref) v(div) v(xfilter.vc)
 destroy all
 

@@ -8,6 +8,10 @@ T {cp: self-biased high-swing cascode pump, gates at the sources} -400 -920 0 0 
 T {Idn / Iup = (down stack / copy stack) x (PMOS reference / up stack): equal stacks, so iref's own leg drops out} -400 -880 0 0 0.25 0.25 {}
 T {Off, each output stack's source is parked a threshold from the far rail, so the bottom device stops at once} -400 -855 0 0 0.25 0.25 {}
 T {instead of draining out into its own source; the bias lines carry 3.7 pF each against the kick of the source swing} -400 -830 0 0 0.25 0.25 {}
+T {Each park is driven from its own switch gate, never from the PFD complement: it closes only after its switch has opened,} -400 -780 0 0 0.25 0.25 {}
+T {so both packets end at their switch edges (parks driven from upb and dn closed 31 and 16 ps before their switches opened: 32 ps of static offset at tt)} -400 -755 0 0 0.25 0.25 {}
+T {At turn-on each park opens one gate after its switch closes, alike on both sides. upb and dn drive dummy inverters, so the PFD sees} -400 -730 0 0 0.25 0.25 {}
+T {the same load on each output as on its complement} -400 -705 0 0 0.25 0.25 {}
 T {MOS junction areas: left at 0, the kit computes them from w, l and ng (pre_layout=1)} -400 -805 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=upb}
@@ -275,20 +279,20 @@ C {devices/lab_pin.sym} 820 2160 0 0 {name=l185 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 860 2130 0 1 {name=l186 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 860 2190 0 1 {name=l187 sig_type=std_logic lab=dngate}
 C {devices/lab_pin.sym} 860 2160 0 1 {name=l188 sig_type=std_logic lab=vdda}
-T {drives the down NMOS gates} 900 2200 0 0 0.2 0.2 {}
+T {down switch gate from dnb} 900 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2160 0 0 {name=MDN1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1240 2160 0 0 {name=l189 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 1280 2130 0 1 {name=l190 sig_type=std_logic lab=dngate}
 C {devices/lab_pin.sym} 1280 2190 0 1 {name=l191 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1280 2160 0 1 {name=l192 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2160 0 0 {name=MDP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1660 2160 0 0 {name=l193 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1660 2160 0 0 {name=l193 sig_type=std_logic lab=dngate}
 C {devices/lab_pin.sym} 1700 2130 0 1 {name=l194 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1700 2190 0 1 {name=l195 sig_type=std_logic lab=dnbgate}
 C {devices/lab_pin.sym} 1700 2160 0 1 {name=l196 sig_type=std_logic lab=vdda}
-T {down PMOS gates and park} 1740 2200 0 0 0.2 0.2 {}
+T {park and PMOS half from the switch gate: the park closes 46 ps after the switch opens (tt; 33-63 ps over corners)} 1740 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MDN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=l197 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=l197 sig_type=std_logic lab=dngate}
 C {devices/lab_pin.sym} 20 2370 0 1 {name=l198 sig_type=std_logic lab=dnbgate}
 C {devices/lab_pin.sym} 20 2430 0 1 {name=l199 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 20 2400 0 1 {name=l200 sig_type=std_logic lab=vssa}
@@ -297,20 +301,20 @@ C {devices/lab_pin.sym} 400 2400 0 0 {name=l201 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 440 2370 0 1 {name=l202 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 440 2430 0 1 {name=l203 sig_type=std_logic lab=upbgate}
 C {devices/lab_pin.sym} 440 2400 0 1 {name=l204 sig_type=std_logic lab=vdda}
-T {drives the up PMOS gates} 480 2440 0 0 0.2 0.2 {}
+T {up switch gate from up} 480 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 2400 0 0 {name=MDN3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 2400 0 0 {name=l205 sig_type=std_logic lab=up}
 C {devices/lab_pin.sym} 860 2370 0 1 {name=l206 sig_type=std_logic lab=upbgate}
 C {devices/lab_pin.sym} 860 2430 0 1 {name=l207 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 860 2400 0 1 {name=l208 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2400 0 0 {name=MDP4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1240 2400 0 0 {name=l209 sig_type=std_logic lab=upb}
+C {devices/lab_pin.sym} 1240 2400 0 0 {name=l209 sig_type=std_logic lab=upbgate}
 C {devices/lab_pin.sym} 1280 2370 0 1 {name=l210 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1280 2430 0 1 {name=l211 sig_type=std_logic lab=upgate}
 C {devices/lab_pin.sym} 1280 2400 0 1 {name=l212 sig_type=std_logic lab=vdda}
-T {up NMOS gates and park} 1320 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2400 0 0 {name=MDN4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1660 2400 0 0 {name=l213 sig_type=std_logic lab=upb}
+T {park and NMOS half from the switch gate; 4 um pull-down for 32 um of gates: the park closes 50 ps after the switch opens (tt), as the down one} 1320 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2400 0 0 {name=MDN4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1660 2400 0 0 {name=l213 sig_type=std_logic lab=upbgate}
 C {devices/lab_pin.sym} 1700 2370 0 1 {name=l214 sig_type=std_logic lab=upgate}
 C {devices/lab_pin.sym} 1700 2430 0 1 {name=l215 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1700 2400 0 1 {name=l216 sig_type=std_logic lab=vssa}
@@ -322,3 +326,25 @@ C {sg13g2_pr/cap_cmim.sym} 420 2640 0 0 {name=CBP model=cap_cmim w=50u l=50u m=1
 C {devices/lab_pin.sym} 420 2610 0 1 {name=l219 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 420 2670 0 1 {name=l220 sig_type=std_logic lab=vbp}
 T {holds vbp against the gate kick} 480 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MDP5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 2880 0 0 {name=l221 sig_type=std_logic lab=upb}
+C {devices/lab_pin.sym} 20 2850 0 1 {name=l222 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 20 2910 0 1 {name=l223 sig_type=std_logic lab=upbdummy}
+C {devices/lab_pin.sym} 20 2880 0 1 {name=l224 sig_type=std_logic lab=vdda}
+T {dummy: upb loaded as up} 60 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2880 0 0 {name=MDN5 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 400 2880 0 0 {name=l225 sig_type=std_logic lab=upb}
+C {devices/lab_pin.sym} 440 2850 0 1 {name=l226 sig_type=std_logic lab=upbdummy}
+C {devices/lab_pin.sym} 440 2910 0 1 {name=l227 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 440 2880 0 1 {name=l228 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2880 0 0 {name=MDP6 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2880 0 0 {name=l229 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 860 2850 0 1 {name=l230 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 860 2910 0 1 {name=l231 sig_type=std_logic lab=dndummy}
+C {devices/lab_pin.sym} 860 2880 0 1 {name=l232 sig_type=std_logic lab=vdda}
+T {dummy: 6/3 um loads dn as the switch driver loads dnb (its output swings freely, so it is smaller)} 900 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 2880 0 0 {name=MDN6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1240 2880 0 0 {name=l233 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1280 2850 0 1 {name=l234 sig_type=std_logic lab=dndummy}
+C {devices/lab_pin.sym} 1280 2910 0 1 {name=l235 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1280 2880 0 1 {name=l236 sig_type=std_logic lab=vssa}

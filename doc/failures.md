@@ -149,3 +149,31 @@ that flipped the ff case. The bench's 36-period window at the nominal corners (-
 never showed it. A 0.15/2 um NMOS from n1 to the stage's clocked foot, gated by q, now holds n1
 low in that state, so every node is driven in all four states of clock and x: n1 peaks at
 0.84 mV at ff, 125 C. The bench counts the full 64 periods and holds 1 us, with a row at 125 C.
+
+## PFD and pump static offset
+
+**Parks closing before their switches opened.** At zero skew the pump sank about 7 fC a cycle
+(32 ps of static offset at tt in steady state, 17-32 ps over the corners). Each park's inverter took
+its input from the PFD complement (upb, dn) while the switch followed up and dnb; upb led up by about
+20 ps under the heavier up load and the 64 um up switch gate is slow, so the up park closed 31 ps
+before its switch opened (down: 16 ps) and cut the up packet to 15 fC against 22 fC. Each park
+inverter now takes its input from its own switch gate, the up one with a 4 um pull-down for its
+32 um load, so both parks close 46-50 ps after their switches open at tt; both packets carry
+29.5 fC and the offset is 2.1, 3.6 and 0.0 ps at tt, ss and ff. upb and dn drive dummy inverters
+that load them as up and dnb are loaded.
+
+**Attempts that missed** (same PFD, pump and filter deck, 14 cycles, tt/ss/ff, against 54/17/46 ps
+at a 50 ps step and 43/19/40 ps at 5 ps before the fix; the first five at 50 ps, the rest at 5 ps):
+equal 8/4 um input inverters 69/32/58 ps; a 16/12 um up switch driver 78/34/60; PFD output
+inverters doubled 45/19/41; bias-line capacitors four and ten times 50/20/32 and 52/22/35; 3.7 pF
+on the cascode gate lines 43/20/41 (no change); a diode under each park (50 ps step) 48/15/39;
+parks closed late by weak drivers -12/-25/-17, with the source nodes floating; parks gated by a
+NAND and a NOR of switch gate and PFD complement 16/7/9.
+
+**Offset window inside the start-up transient.** The locked runs lasted 14 cycles and took C1's
+drift over cycles 8-13. The cascode nodes fill from their idle levels over the first 6 cycles and
+v1 then relaxes through R1 for about 20 more, so C1 read up to 1.5 fC a cycle more than the pump's
+net charge: 11 ps at tt on the fixed pump against 2 ps in steady state. The runs now last 28
+cycles with the window at cycles 22-28. The 50 ps maximum step with trap read the old pump 12 ps
+high at tt against a 5 ps step; on the fixed pump the pump's net charge at the two steps agrees
+within 3.5 ps of offset, and at ff it scatters by up to 0.8 fC (4 ps) from cycle to cycle.
