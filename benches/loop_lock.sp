@@ -1,0 +1,76 @@
+Rudnel loop: every block on transistors, started in lock; a 50 ps reference step, then ten cycles
+@INCLUDES@
+
+vsupply vdda 0 {vdd}
+vlogic vddl 0 {vdd}
+
+* 125 MHz reference, 200 ps edges; after the locked cycles every pulse comes 50 ps early
+vref ref_src 0 pwl(@REF_PWL@)
+rsource ref_src ref_in 50
+cpad ref_in 0 1p
+
+rrx_en rx_en vddl 1k
+rbias_en bias_en vddl 1k
+ricp2 icp2 vddl 1k
+ricp1 icp1 0 1k
+ricp0 icp0 0 1k
+rpre1 pre1 0 1k
+rpre0 pre0 0 1k
+rfcnt_en fcnt_en 0 1k
+rfcnt_clr fcnt_clr 0 1k
+@BANDPINS@
+* PFD held off through the pre-roll, on at a falling reference edge
+ven en_src 0 pwl(0 0 @T_ENABLE@ 0 @T_ENABLE_END@ 1.2)
+ren en_src pfd_en 1k
+
+xtop ref_in clk_out ref div ck2 late q0 q1 q2 q3 q4 q5 q6 q7 q8 q9
++ code0 code1 code2 code3 code4 code5 code6 mod pfd_en pre0 pre1 band0 band1 band2 band3
++ icp0 icp1 icp2 rx_en bias_en fcnt_en fcnt_clr vdda 0 rudnel
+cout clk_out 0 200f
+* the logic's inputs: reference and div clock pins, late capture, counter bits
+xrefin ref_n ref vddl 0 sg13g2_inv_1
+xdivin div_n div vddl 0 sg13g2_inv_1
+xlate late_n late vddl 0 sg13g2_inv_1
+cq0 q0 0 2f
+cq1 q1 0 2f
+cq2 q2 0 2f
+cq3 q3 0 2f
+cq4 q4 0 2f
+cq5 q5 0 2f
+cq6 q6 0 2f
+cq7 q7 0 2f
+cq8 q8 0 2f
+cq9 q9 0 2f
+
+* the accumulator, clocked by div, its code moved on the falling reference edge, through
+* inverting kit cells
+adiv [div ref] [div_d ref_d] sense
+.model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
+alogic [div_d ref_d] [mod_n c6 c5 c4 c3 c2 c1 c0] logic
+.model logic d_cosim simulation="ivlng" sim_args=["./lock_logic.vvp"] delay=1e-12
+adrive [mod_n c6 c5 c4 c3 c2 c1 c0] [mod_a c6a c5a c4a c3a c2a c1a c0a] drive
+.model drive dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+xmoddrv mod mod_a vddl 0 sg13g2_inv_1
+xcode0 code0 c0a vddl 0 sg13g2_inv_1
+xcode1 code1 c1a vddl 0 sg13g2_inv_1
+xcode2 code2 c2a vddl 0 sg13g2_inv_1
+xcode3 code3 c3a vddl 0 sg13g2_inv_1
+xcode4 code4 c4a vddl 0 sg13g2_inv_1
+xcode5 code5 c5a vddl 0 sg13g2_inv_1
+xcode6 code6 c6a vddl 0 sg13g2_inv_1
+
+* filter at the locked control voltage, receiver's coupling at the clock's mean, and the
+* oscillator from its warm state at that voltage
+.ic v(xtop.vctrl)=@VLOCK@ v(xtop.v1)=@VLOCK@ v(ref_in)=0.6
+@TANK_IC@
+
+.control
+set xtrtol=7
+save v(xtop.outp) v(xtop.outn) v(xtop.refd) v(div) v(mod) v(xtop.vctrl) v(pfd_en) i(vsupply)
+tran 1p @TSTOP@ 0 5p
+rusage
+set wr_singlescale
+set wr_vecnames
+wrdata lock.txt v(xtop.outp) v(xtop.outn) v(xtop.refd) v(div) v(mod) v(xtop.vctrl) v(pfd_en) i(vsupply)
+.endc
+.end

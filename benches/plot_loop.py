@@ -1,0 +1,68 @@
+"""Draw doc/loop_lock_tt.png from a loop bench run folder (default: the tt run)."""
+
+import argparse
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop  # noqa: E402
+import measure as wv  # noqa: E402
+
+RUN = "build/signoff/rudnel.sim.loop/spec/loop/tt"
+
+
+def pairs(table, refd, div, enable, vdd=1.2):
+    t = table["time"]
+    start = wv.crossings(t, table[enable], vdd / 2, "rise")
+    if len(start) == 0:
+        raise wv.MeasureError("the PFD never turned on")
+    return loop.pair_errors(wv.crossings(t, table[refd], vdd / 2, "rise"),
+                            wv.crossings(t, table[div], vdd / 2, "rise"), start[0])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", nargs="?", default=RUN)
+    parser.add_argument("--out", default="doc/loop_lock_tt.png")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    settle = wv.read_table(os.path.join(args.run, "settle.txt"))
+    lock = wv.read_table(os.path.join(args.run, "lock.txt"))
+    times, errors = pairs(settle, "v(refd)", "v(div)", "v(pfd_en)")
+    steps = wv.crossings(settle["time"], settle["v(stepped_a)"], 0.5, "rise")
+    lock_times, lock_errors = pairs(lock, "v(xtop.refd)", "v(div)", "v(pfd_en)")
+
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 7.2), dpi=100,
+                                                 gridspec_kw={"height_ratios": [3, 2, 2]})
+    top.plot(times * 1e6, errors * 1e12, linewidth=0.8, marker=".", markersize=2)
+    top.axhspan(-20, 20, color="0.85", zorder=0, label="within 20 ps")
+    if len(steps):
+        top.axvline(steps[0] * 1e6, color="0.4", linestyle="--", linewidth=0.8, label=f"{loop.STEP_CODES}-code DTC step")
+    top.set_ylabel("phase error, div - refd (ps)")
+    top.set_title(f"Settling run, {args.corner}: stand-in oscillator and dividers, other blocks on transistors")
+    top.legend(loc="upper right", fontsize=8)
+    middle.plot(settle["time"] * 1e6, settle["v(vctrl)"], linewidth=0.8)
+    middle.set_xlabel("time (us)")
+    middle.set_ylabel("vctrl (V)")
+    shown = lock_errors[:loop.LOCKED_CYCLES + 11]
+    bottom.plot(np.arange(len(shown)), shown * 1e12, marker="o")
+    bottom.axhline(0, color="0.6", linewidth=0.6)
+    bottom.axvline(loop.LOCKED_CYCLES - 0.5, color="0.4", linestyle="--", linewidth=0.8)
+    bottom.set_xlabel("reference cycle after the PFD turns on")
+    bottom.set_ylabel("phase error (ps)")
+    bottom.set_title(f"Every block on transistors: {loop.LOCKED_CYCLES} cycles in lock, then the reference "
+                     f"{loop.LOCK_OFFSET * 1e12:.0f} ps early", fontsize=10)
+    for axes in (top, middle, bottom):
+        axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(args.out)
+
+
+if __name__ == "__main__":
+    main()

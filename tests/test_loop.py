@@ -1,0 +1,354 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import loop  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+T = loop.T_REF
+
+
+def square(edges, time, high=1.2, width=1e-9, rise=20e-12):
+    """Pulses that rise through high/2 at the given times."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        start = edge - rise / 2
+        value += high * np.clip((time - start) / rise, 0, 1) * (time < edge + width)
+    return np.minimum(value, high)
+
+
+def test_pair_errors_sign_and_size():
+    refd = np.arange(1, 12) * T
+    div = refd + 30e-12
+    times, errors = loop.pair_errors(refd, div, 0.5 * T)
+    assert len(errors) == 11
+    assert errors == pytest.approx(np.full(11, 30e-12), abs=1e-15)
+    # swapped: div before refd gives the other sign
+    _, swapped = loop.pair_errors(div, refd, 0.5 * T)
+    assert swapped == pytest.approx(np.full(11, -30e-12), abs=1e-15)
+
+
+def test_pair_errors_from_waveforms():
+    time = np.linspace(0, 5 * T, 200001)
+    refd = square(np.arange(1, 5) * T, time)
+    div = square(np.arange(1, 5) * T - 45e-12, time)
+    edges_refd = loop.wv.crossings(time, refd, 0.6, "rise")
+    edges_div = loop.wv.crossings(time, div, 0.6, "rise")
+    _, errors = loop.pair_errors(edges_refd, edges_div, 0)
+    assert errors == pytest.approx(np.full(4, -45e-12), abs=0.5e-12)
+
+
+def test_pair_errors_start_skips_earlier_edges():
+    refd = np.arange(0, 10) * T + 1e-9
+    div = refd - 10e-12
+    times, _ = loop.pair_errors(refd, div, 4 * T)
+    assert times[0] == pytest.approx(4 * T + 1e-9)
+
+
+def test_pair_errors_missing_div_edge_fails():
+    refd = np.arange(1, 10) * T
+    div = np.delete(refd + 5e-12, 4)
+    with pytest.raises(MeasureError):
+        loop.pair_errors(refd, div, 0)
+
+
+def test_pair_errors_slip_fails():
+    # a div edge half a period off cannot be paired
+    refd = np.arange(1, 6) * T
+    div = refd + np.array([0, 0, 0.55 * T, 0, 0])
+    with pytest.raises(MeasureError):
+        loop.pair_errors(refd, div, 0)
+
+
+def test_pair_errors_empty_fails():
+    with pytest.raises(MeasureError):
+        loop.pair_errors([], [1e-9], 0)
+    with pytest.raises(MeasureError):
+        loop.pair_errors([1e-9], [], 0)
+
+
+def decaying(amplitude, tau, count=800, ripple=0.0):
+    times = np.arange(count) * T
+    errors = amplitude * np.exp(-times / tau) * np.cos(times / tau) + ripple * np.cos(np.arange(count) * 2.1)
+    return times, errors
+
+
+def test_settle_time_known_answer():
+    times = np.arange(800) * T
+    errors = np.where(times < 1.5e-6, 100e-12, 5e-12)
+    errors[::2] *= -1          # sign plays no part
+    settle = loop.settle_time(times, errors, times[-1] + T)
+    assert settle == pytest.approx(1.5e-6, abs=T)
+
+
+def test_settle_time_decay():
+    times, errors = decaying(300e-12, 0.4e-6)
+    settle = loop.settle_time(times, errors, times[-1] + T)
+    # |300 ps e^(-t/tau)| under 20 ps after tau ln(15) = 1.08 us, the cosine only shortens it
+    assert 0.5e-6 < settle < 1.1e-6
+
+
+def test_settle_time_needs_the_hold():
+    times = np.arange(300) * T        # 2.4 us of data
+    errors = np.where(times < 1.6e-6, 50e-12, 1e-12)
+    assert loop.settle_time(times, errors, times[-1] + T) is None
+    errors = np.where(times < 1.3e-6, 50e-12, 1e-12)
+    assert loop.settle_time(times, errors, times[-1] + T) == pytest.approx(1.3e-6, abs=T)
+
+
+def test_settle_time_ignores_the_step_after_end():
+    times = np.arange(600) * T
+    errors = np.where(times < 1e-6, 80e-12, 2e-12)
+    errors[times > 3.5e-6] = 26e-12      # the deliberate step
+    assert loop.settle_time(times, errors, 3.5e-6) == pytest.approx(1e-6, abs=T)
+    assert loop.settle_time(times, errors, times[-1] + T) is None
+
+
+def test_settle_time_late_spike_resets():
+    times = np.arange(600) * T
+    errors = np.full(600, 3e-12)
+    errors[200] = -21e-12
+    assert loop.settle_time(times, errors, times[-1] + T) == pytest.approx(times[201])
+
+
+def test_settle_time_no_data_fails():
+    with pytest.raises(MeasureError):
+        loop.settle_time([], [], 1e-6)
+
+
+def oscillator_and_div(mods, period=1 / 3.6e9, delay=150e-12):
+    cycles = [0]
+    for mod in mods:
+        cycles.append(cycles[-1] + 2 * (14 + mod))
+    osc = np.arange(cycles[-1] + 40) * period + 13e-12
+    div = np.array(cycles) * period + 13e-12 + delay
+    return osc, div
+
+
+def test_count_errors_right_and_wrong():
+    mods = [0, 1, 0, 0, 1, 1, 0, 1, 0, 0]
+    osc, div = oscillator_and_div(mods)
+    assert loop.count_errors(osc, div, mods) == 0
+    # the divider reading each mod one division late
+    late = [0] + mods[:-1]
+    assert loop.count_errors(osc, div, late) == 6
+    # one oscillator cycle swallowed in the fourth division
+    osc_short = np.delete(osc, 2 * 14 * 3 + 7)
+    assert loop.count_errors(osc_short, div, mods) == 1
+
+
+def test_count_errors_too_few_fails():
+    with pytest.raises(MeasureError):
+        loop.count_errors([1e-9, 2e-9], [1e-9], [0])
+    osc, div = oscillator_and_div([0, 1, 0])
+    with pytest.raises(MeasureError):
+        loop.count_errors(osc, div, [0])
+
+
+def test_levels_before_edges():
+    time = np.linspace(0, 40e-9, 4001)
+    mod = np.where((time > 8.3e-9) & (time < 16.3e-9), 1.2, 0.0)
+    levels = loop.levels_before([8e-9, 16e-9, 24e-9], time, mod, 0.6)
+    # the level read just before each edge: the edge at 16 ns still sees the 1 set after 8 ns
+    assert list(levels) == [0, 1, 0]
+
+
+def test_error_ratio_known_and_sign():
+    errors = np.array([50e-12] + [0] * 9 + [-10e-12])
+    assert loop.error_ratio(errors) == pytest.approx(0.2)
+    grown = np.array([50e-12] + [0] * 9 + [-60e-12])
+    assert loop.error_ratio(grown) == pytest.approx(1.2)
+    assert loop.error_ratio(np.array([-50e-12] + [0] * 9 + [10e-12])) == pytest.approx(0.2)
+
+
+def test_error_ratio_too_short_or_zero_fails():
+    with pytest.raises(MeasureError):
+        loop.error_ratio(np.full(10, 1e-12))
+    with pytest.raises(MeasureError):
+        loop.error_ratio(np.zeros(11))
+
+
+def test_window_frequency():
+    edges = np.arange(100) / 3.6e9
+    assert loop.window_frequency(edges, 0, 1e-8) == pytest.approx(3.6e9)
+    with pytest.raises(MeasureError):
+        loop.window_frequency(edges, 5e-8, 5.0005e-8)
+
+
+def test_fit_and_solve_tuning():
+    volts = np.array(loop.LEVELS)
+    freqs = 3.58e9 + 150e6 * (volts - 0.6) - 20e6 * (volts - 0.6) ** 2
+    coefficients = loop.fit_tuning(volts, freqs)
+    assert coefficients[0] == pytest.approx(3.58e9, rel=1e-9)
+    assert coefficients[1] == pytest.approx(150e6, rel=1e-6)
+    assert coefficients[2] == pytest.approx(-20e6, rel=1e-5)
+    assert loop.solve_tuning(coefficients, 3.6e9) == pytest.approx(0.7358, abs=2e-4)
+    with pytest.raises(MeasureError):
+        loop.solve_tuning(coefficients, 4.2e9)
+    with pytest.raises(MeasureError):
+        loop.fit_tuning(volts, freqs[::-1])
+
+
+def test_delay_after_folds_into_a_period():
+    causes = np.arange(50) * 100e-12
+    edges = causes[10:40:2] + 37e-12
+    assert loop.delay_after(edges, causes, 100e-12) == pytest.approx(37e-12)
+    assert loop.delay_after(edges + 100e-12, causes, 100e-12) == pytest.approx(37e-12)
+    with pytest.raises(MeasureError):
+        loop.delay_after([0.0], causes, 100e-12)
+
+
+def test_accumulator_model_half_alternates():
+    states = loop.accumulator(32768, 92 * 256, 6)
+    assert [mod for mod, _ in states] == [0, 1, 0, 1, 0, 1]
+    # the code comes from the residue before the update: 0, then 1/2, ...
+    assert [code for _, code in states] == [110, 64, 110, 64, 110, 64]
+    states = loop.accumulator(32768, 92 * 256, 4, read_at_edge=False)
+    assert [code for _, code in states] == [64, 110, 64, 110]
+
+
+def test_standin_div_cycles_follow_the_carry():
+    cycles = loop.standin_div_cycles(32768, 0, 6)
+    # first edge at the tenth ck2 edge; then 14 + mod read at each edge, mod one edge behind
+    assert list(np.diff(cycles)) == [28, 28, 30, 28, 30]
+    assert cycles[0] == 19
+
+
+def test_garbled_table_fails(tmp_path):
+    bad = tmp_path / "settle.txt"
+    bad.write_text(open(os.path.join(CASES, "loop_garbled.txt")).read())
+    with pytest.raises(MeasureError):
+        loop.wv.read_table(str(bad))
+    with pytest.raises(MeasureError):
+        loop.wv.read_table(str(tmp_path / "missing.txt"))
+
+
+def test_bench_needs_signoff_variables(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(MeasureError):
+        loop.Bench()
+
+
+REVERSALS_LOG = """settle_logic: 207.1 ns, phase error -479.7 ps
+Error: time reversal (1.02198819e-07->1.021949438e-07) in Icarus Shim VPI!
+
+Instance: alogic   Message: XSPICE time is behind vtime:
+Error: time reversal (4.62201256e-07->4.621952326e-07) in Icarus Shim VPI!
+"""
+
+
+def test_reversals_known_answer():
+    found = loop.reversals(REVERSALS_LOG)
+    assert [time for time, _ in found] == pytest.approx([1.021949438e-07, 4.621952326e-07])
+    assert [size for _, size in found] == pytest.approx([3.8752e-12, 6.0234e-12], rel=1e-3)
+
+
+def test_reversal_with_verilog_behind_is_garbled():
+    with pytest.raises(MeasureError):
+        loop.reversals("Error: time reversal (1.0e-07->1.1e-07) in Icarus Shim VPI!\n")
+
+
+def test_judge_reversals_span_and_size():
+    found = [(100e-9, 4e-12), (460e-9, 6e-12)]
+    loop.judge_reversals(found, 500e-9, 3e-6, "run")          # both before the span
+    with pytest.raises(MeasureError):
+        loop.judge_reversals(found, 400e-9, 3e-6, "run")      # the second inside it
+    with pytest.raises(MeasureError):
+        loop.judge_reversals(list(reversed(found)), 400e-9, 3e-6, "run")
+    with pytest.raises(MeasureError):
+        loop.judge_reversals([(50e-9, 12e-12)], 500e-9, 3e-6, "run")   # too large anywhere
+
+
+def test_only_a_stop_condition_excuses_an_interrupted_run():
+    stopped = ("7 : condition met: stop  when v(done_a) > 0.5\n"
+               "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n")
+    assert not loop.ERRORS.search(loop.STOPPED.sub("", stopped, count=1))
+    assert loop.ERRORS.search("doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n")
+    assert loop.ERRORS.search("Error: time reversal (1.0e-07->0.9e-07) in Icarus Shim VPI!\n")
+
+
+def test_newton_step_moves_onto_the_target():
+    coefficients = [3.6e9, 150e6, 0.0, 0.0]
+    # 1.5 MHz fast at 0.5 V on a 150 MHz/V line: 10 mV lower
+    assert loop.newton_step(coefficients, 0.5, 3.5865e9, 3.585e9) == pytest.approx(0.49, abs=1e-9)
+    assert loop.newton_step(coefficients, 0.5, 3.5835e9, 3.585e9) == pytest.approx(0.51, abs=1e-9)
+    with pytest.raises(MeasureError):
+        loop.newton_step([3.6e9, -150e6, 0.0, 0.0], 0.5, 3.5865e9, 3.585e9)
+
+
+def test_warm_state_averages_and_frequency():
+    time = np.linspace(0, 60e-9, 60001)
+    phase = 2 * np.pi * 3.6e9 * time
+    table = {"time": time, "v(outp)": 0.43 + 0.4 * np.sin(phase), "v(outn)": 0.43 - 0.4 * np.sin(phase)}
+    for index, node in enumerate(loop.SLOW_NODES):
+        table[f"v(xvco.{node})"] = np.full_like(time, 0.5 + 0.1 * index) + 0.01 * np.sin(phase)
+    state = loop.warm_state(table, 60e-9)
+    assert state["freq"] == pytest.approx(3.6e9, rel=1e-5)
+    assert state["cm"] == pytest.approx(0.43, abs=2e-3)
+    assert state["vrep"] == pytest.approx(0.6, abs=2e-3)
+    line = loop.tank_ic(state, "xtop.", "xtop.xvco.")
+    values = dict(item.split("=") for item in line.split()[1:])
+    values = {key: float(value) for key, value in values.items()}
+    assert values["v(xtop.outp)"] - values["v(xtop.outn)"] == pytest.approx(2 * loop.KICK, abs=1e-4)
+    assert values["v(xtop.outp)"] == pytest.approx(state["cm"] + loop.KICK, abs=1e-4)
+    # the p side's varactor gates are kicked with outp, the n side's with outn
+    assert values["v(xtop.xvco.gvhp)"] == pytest.approx(state["gvhp"] + loop.KICK, abs=1e-4)
+    assert values["v(xtop.xvco.gvln)"] == pytest.approx(state["gvln"] - loop.KICK, abs=1e-4)
+    assert values["v(xtop.xvco.vbpf)"] == pytest.approx(state["vbpf"], abs=1e-4)
+    with pytest.raises(MeasureError):
+        loop.warm_state({key: value[:5] for key, value in table.items()}, 60e-9)
+
+
+def test_reference_pwl_steps_early_from_the_given_pulse():
+    text = loop.reference_pwl(1e-9, 40e-9, step_at=3, step=50e-12)
+    values = [float(word) for word in text.split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    edges = loop.wv.crossings(times, levels, 0.6, "rise")
+    assert len(edges) == 5
+    assert np.diff(edges) == pytest.approx([8e-9, 8e-9, 8e-9 - 50e-12, 8e-9], abs=1e-15)
+    assert edges[0] == pytest.approx(1e-9 + 100e-12, abs=1e-15)
+    assert np.all(np.diff(times) >= 0)
+    plain = np.array([float(word) for word in loop.reference_pwl(1e-9, 40e-9).split()])
+    plain_edges = loop.wv.crossings(plain[0::2], plain[1::2], 0.6, "rise")
+    assert np.diff(plain_edges) == pytest.approx([8e-9] * 4, abs=1e-15)
+
+
+def run_states(rows, start, mods):
+    """Walk the d_state rows: ck2 edges between div rises, for each mod read at the div-raising edge."""
+    table = {}
+    for row in rows:
+        left, following = row.split("->")
+        state, level, mod = left.split()
+        table[(int(state), int(mod))] = (int(following), level)
+    state, lengths, count, mods = start, [], 0, list(mods)
+    levels = {int(row.split()[0]): row.split()[1] for row in rows}
+    while mods:
+        raised = levels[state] == "1s"
+        mod = mods[0]
+        state, _ = table[(state, mod)]
+        count += 1
+        if raised and levels[state] == "0s":
+            lengths.append(count)
+            count = 0
+            mods.pop(0)
+    return lengths
+
+
+def test_mmd_states_follow_mod():
+    rows, start = loop.mmd_states()
+    assert len(rows) == 2 * (14 + 15) and start == loop.MMD_START
+    # ten ck2 edges to the first div edge; then each division is 14 + the mod read at the edge
+    # that raised div
+    assert run_states(rows, start, [0, 1, 1, 0, 1, 0, 0]) == [10, 14, 15, 15, 14, 15, 14]
+    assert run_states(rows, start, [1, 0, 0, 1, 1, 1]) == [10, 15, 14, 14, 15, 15]
+
+
+def test_mmd_states_div_high_four_periods():
+    rows, _ = loop.mmd_states()
+    high = sorted(int(row.split()[0]) for row in rows if row.split()[1] == "0s" and row.split()[2] == "0")
+    assert high == [0, 1, 2, 3, 14, 15, 16, 17]

@@ -1,0 +1,57 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import results_table  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "results")
+README = f"# x\n\n{results_table.BEGIN}\nold\n{results_table.END}\n\ntail\n"
+
+
+def run(tmp_path, values="values.csv"):
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "results_table.py"),
+                           "--config", os.path.join(CASES, "config.toml"), "--values", os.path.join(CASES, values),
+                           "--pending", os.path.join(CASES, "pending"), "--readme", str(readme), "--stamp", "test"],
+                          capture_output=True, text=True, cwd=ROOT)
+    return done, readme.read_text()
+
+
+def row(text, name):
+    return [cell.strip() for cell in next(line for line in text.splitlines() if line.startswith(f"| {name} |")).split("|")[1:-1]]
+
+
+def test_values_land_under_their_corners(tmp_path):
+    done, text = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    header = row(text, "row")
+    assert header[2:6] == ["tt", "ss", "ff", "ff temp=125.0"]
+    spur = row(text, "spur")
+    assert spur[1] == "≤ -42"
+    assert spur[2:5] == ["-81.05", "-79.5", "-80.1"]     # tt, ss, ff: not in file order
+    low = row(text, "range_low")
+    assert low[1] == "≥ 1.7"
+    assert low[2:6] == ["", "1.61", "", "1.7"]
+    assert row(text, "settle")[2] == "pending"
+    assert text.startswith("# x\n") and text.endswith("tail\n") and "old" not in text
+
+
+def test_garbled_and_missing_values_fail(tmp_path):
+    done, text = run(tmp_path, "garbled.csv")
+    assert done.returncode != 0 and "not a number" in done.stderr
+    assert text == README
+    done, _ = run(tmp_path, "absent.csv")
+    assert done.returncode != 0 and "no such file" in done.stderr
+
+
+def test_missing_markers_fail():
+    with pytest.raises(results_table.TableError):
+        results_table.splice("# no markers\n", "table")
+    with pytest.raises(results_table.TableError):
+        results_table.splice(f"{results_table.END}\n{results_table.BEGIN}\n", "table")

@@ -177,3 +177,65 @@ net charge: 11 ps at tt on the fixed pump against 2 ps in steady state. The runs
 cycles with the window at cycles 22-28. The 50 ps maximum step with trap read the old pump 12 ps
 high at tt against a 5 ps step; on the fixed pump the pump's net charge at the two steps agrees
 within 3.5 ps of offset, and at ff it scatters by up to 0.8 fC (4 ps) from cycle to cycle.
+
+## Closed loop
+
+**Stand-in fitted to a cold oscillator.** The loop bench first fitted the tuning curve from
+runs of 4-6 ns a level that started from a kick. The oscillator's tail-gate filter, varactor gate
+feeds and replica bias settle over 100-300 ns, and in that time the tank slows by about 10 MHz
+(0.3 %), so the fitted lock voltage was 0.46 V where the settled tank needs 0.52 V, and the ten
+transistor cycles drifted 20 ps a cycle. A 300 ns warm-up run now reads the slow nodes'
+averages, every later transistor run starts from them (.ic, with the tank and the varactor gates
+kicked apart together), the tuning levels are held 30-40 ns, and Newton steps on warm runs find
+the lock voltage to within 30 ppm.
+
+**Lock point against a stiff control source.** The varactors ripple vctrl by about 25 mV at
+twice the oscillator frequency. Against a stiff source the tank ran some hundred ppm apart from
+the closed loop, where vctrl is the filter node, and the ten cycles drifted 3 ps a cycle. The
+warm-up and chain runs now drive v1 through the loop filter cell.
+
+**Ten cycles started with the pump cold.** Enabled straight into the judged cycles, the pump's
+cascode nodes filled from their idle levels over the first cycles and delivered net down charge,
+so a 50 ps start error grew to 76 ps. The transistor run now runs eight cycles in lock first and
+then steps the reference 50 ps early; the ten judged cycles follow the step.
+
+**Icarus time reversals voiding the run.** When ngspice rejects a time step after the Icarus
+side has advanced, the shim prints "Error: time reversal" and the Verilog side runs up to a few
+ps ahead for the next events. The bench's error check failed the 13-minute settling run on
+these lines at its end. They are now parsed: a reversal over 10 ps anywhere, or any inside the
+judged span, voids the run; the others (14 in the tt run, the largest 7.2 ps, all in the first
+0.5 us while the loop pulls in) are counted in the log.
+
+**Icarus dividers off by an oscillator cycle.** In the tt settling run the stand-in divider,
+then written in Icarus, counted one oscillator cycle too many at 2.32 us (a division of 8.61 ns
+against 8.33 ns), and the loop took a 278 ps phase step; at ss the Icarus side ran 103 ps ahead
+at 41 ns. Icarus cannot roll back when ngspice rejects a time step after an event. The
+stand-in divide-by-2 and 14/15 divider are now XSPICE models (d_tff and a d_state machine),
+whose events roll back with the time steps; Icarus keeps only the 125 MHz logic.
+
+**Edges known only to a time step.** The adc_bridges that give the Icarus side its div and refd
+edges report the first time point past the threshold, about 20 ps apart near the PFD's edges,
+so the step trigger read errors of -18.8, -37.2 and -55.7 ps, never stayed within its 18 ps
+window, and the run went to its 5 us limit without the phase step. A Verilog-A probe on each
+of the two nodes now bounds the time step as the node nears the threshold, which lands a time
+point within 1 ps past each rising crossing.
+
+**DTC code changing as refd rose.** The accumulator registered the code on the div edge and
+drove it to the DTC at once, about 100 ps after div, which in lock is while ref is high and, at
+ff, while refd was still rising: the switched loads pulled the DTC node back through its
+threshold and refd rose twice (558.61 and 558.84 ns). The code now reaches the DTC through a
+register on the falling edge of ref (rtl/accum.sv), as the DTC needs.
+
+**Pump charge misplaced by long time steps.** With the pump fixed, the settling run still sat
+at -25 ps (tt), -26 ps (ss) and -18 ps (ff) and never stayed within 20 ps. Hand runs of PFD,
+pump and bias into a held v1 showed why: with a 200 ps maximum step the net charge a cycle at
+zero skew read -2.3 fC against +0.07 fC with a 5 ps step (12 ps of phase), and even a 50 ps step
+scatters it by 1.3 fC from skew to skew. The converged transfer has no dead zone, 180-200 uA of
+gain near zero and a zero crossing at -0.4, -0.3 and -3.8 ps (tt, ss, ff at 0.51 V). A
+Verilog-A probe now bounds the step to 2 ps while up or dn is high and for about 0.2 ns after,
+which brings the charge within 0.02 fC of the 5 ps result. The pfdcp bench keeps its 50 ps
+step, so its static_offset_ps is good to only about 7 ps.
+
+**Accumulator of the transistor cycles at its default gain.** The Icarus model of the ten cycles
+was compiled before the DTC gain was fitted, so it ran at the reset gain (92.0 codes a period)
+while the bench placed the reference for the fitted 86.7. It is now compiled after the fit.
