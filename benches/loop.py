@@ -362,15 +362,20 @@ def reversals(text):
 
 
 def judge_reversals(found, start, stop, run):
-    """A reversal over LARGEST_REVERSAL, or any inside the judged span [start, stop], voids the run."""
+    """A reversal over LARGEST_REVERSAL, or any inside the judged span [start, stop], voids the run.
+
+    With start and stop None only the size is judged: where the Icarus side drives nothing but
+    mod and the code, which are read nanoseconds later, a reversal of a few ps changes nothing.
+    """
     for time, size in found:
         if size > LARGEST_REVERSAL:
             raise MeasureError(f"{run}: the Verilog side ran {size * 1e12:.1f} ps ahead at {time * 1e9:.2f} ns")
-        if start <= time <= stop:
+        if start is not None and start <= time <= stop:
             raise MeasureError(f"{run}: a {size * 1e12:.1f} ps time reversal at {time * 1e9:.2f} ns falls in the judged span")
     largest = max((size for _, size in found), default=0.0)
-    print(f"{run}: {len(found)} time reversals of the Icarus side, the largest {largest * 1e12:.1f} ps, "
-          f"none in the judged span {start * 1e9:.1f}..{stop * 1e9:.1f} ns")
+    where = f"none in the judged span {start * 1e9:.1f}..{stop * 1e9:.1f} ns" if start is not None else \
+        f"none over {LARGEST_REVERSAL * 1e12:.0f} ps"
+    print(f"{run}: {len(found)} time reversals of the Icarus side, the largest {largest * 1e12:.1f} ps, {where}")
 
 
 def vctrl_drive(points, through_filter):
@@ -579,7 +584,7 @@ def fit_dtc(bench):
 
 
 def driver_delay(time, bridge, net, vdd):
-    """Event to div net delay of the bridge and inverting kit cell: half the bridge's edge plus the cell."""
+    """Event to div net delay of the bridge and the inverting output buffer: half the bridge's edge plus the buffer."""
     falls = wv.crossings(time, bridge, vdd / 2, "fall")
     rises = wv.crossings(time, net, vdd / 2, "rise")
     delays = [rises[rises > fall][0] - fall for fall in falls if np.any(rises > fall)]
@@ -742,7 +747,8 @@ def lock_run(bench, band, vlock, state, gain, chain, dtc):
     judged = errors[LOCKED_CYCLES:LOCKED_CYCLES + 11]
     ratio = error_ratio(judged)
     compared = np.array([divs[np.argmin(np.abs(divs - time))] for time in times[:LOCKED_CYCLES + 11]])
-    judge_reversals(bench.reversals["lock"], times[0] - T_REF, compared[-1], "ten cycles")
+    # here the Icarus side drives only mod and the code pins
+    judge_reversals(bench.reversals["lock"], None, None, "ten cycles")
     mods = levels_before(compared, t, data["v(mod)"], bench.vdd / 2)
     wrong = count_errors(osc, compared, mods)
     # supply power over the locked cycles before the step
@@ -785,12 +791,20 @@ def main():
             wv.emit("cpu_cost_s", bench.cpu["cost"], 4)
             return
         if not options.skip_settle:
-            settle = settle_run(bench, band, coefficients, cvar, chain, dtc, gain)
-            if settle is None:
-                print("settling run: the phase error never stayed within 20 ps for 1 us")
+            # a settling run that fails prints no settle_ns, so its row fails; the transistor
+            # cycles are a run of their own and still give their figures
+            try:
+                settle = settle_run(bench, band, coefficients, cvar, chain, dtc, gain)
+            except MeasureError as error:
+                print(f"settling run failed: {error}; settle_ns is not printed")
+                settle = None
             else:
+                if settle is None:
+                    print("settling run: the phase error never stayed within 20 ps for 1 us")
+            if settle is not None:
                 wv.emit("settle_ns", settle * 1e9, 5)
-            wv.emit("cpu_settle_s", bench.cpu["settle"], 4)
+            if "settle" in bench.cpu:
+                wv.emit("cpu_settle_s", bench.cpu["settle"], 4)
         wrong, ratio, power = lock_run(bench, band, vlock, state, gain, chain, dtc)
         wv.emit("tr_count_errors", wrong)
         wv.emit("tr_error_ratio", ratio, 4)

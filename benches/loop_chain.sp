@@ -18,6 +18,9 @@ rfcnt_clr fcnt_clr 0 1k
 @VCTRL_DRIVE@
 xvco vctrl band0 band1 band2 band3 vbp_vco outp outn vdda 0 vco
 xcoil outp outn 0 coil
+* tank wire loads, as in the analog top (spice/rudnel.spice): 2 fF across the tank is 0.15 %
+cwtank_p outp 0 4f
+cwtank_n outn 0 4f
 xdiv2 outp outn ib_div2 ck2 vdda 0 div2
 xobuf ck2 clk_out vdda 0 obuf
 cout clk_out 0 200f

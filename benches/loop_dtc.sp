@@ -24,13 +24,13 @@ xbbpd divq refd late vdda 0 bbpd
 rdivq divq 0 1k
 xlate late_n late vddl 0 sg13g2_inv_1
 
-* the stand-in divider's output driver: bridge into an inverting kit cell, loaded as div
+* the stand-in divider's output driver: bridge into the mmd's last output buffer (inverting), loaded as div
 vclock clock 0 pulse(0 1.2 2n 100p 100p 3.9n 8n)
 aclock [clock] [clock_d] sense
 .model sense adc_bridge in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12
 adrive [clock_d] [clock_a] drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-xdivdrv divdrv clock_a vddl 0 sg13g2_inv_2
+xdivdrv clock_a divdrv vdda 0 obuf
 * PFD, BBPD and logic inputs and the wire, load estimate
 cdivdrv divdrv 0 25f
 

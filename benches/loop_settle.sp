@@ -86,7 +86,8 @@ rdone done_a 0 1meg
 xrefin ref_n ref vddl 0 sg13g2_inv_1
 
 * the logic's output cells
-xdivdrv div div_a vddl 0 sg13g2_inv_2
+* div through the last of the mmd's two output buffers (inverting), as the transistor mmd drives it
+xdivdrv div_a div vdda 0 obuf
 xcode0 code0 c0a vddl 0 sg13g2_inv_1
 xcode1 code1 c1a vddl 0 sg13g2_inv_1
 xcode2 code2 c2a vddl 0 sg13g2_inv_1

@@ -18,6 +18,9 @@ xcpdiode iref_cp iref_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 @VCTRL_DRIVE@
 xvco vctrl band0 band1 band2 band3 vbp_vco outp outn vdda 0 vco
 xcoil outp outn 0 coil
+* tank wire loads, as in the analog top (spice/rudnel.spice): 2 fF across the tank is 0.15 %
+cwtank_p outp 0 4f
+cwtank_n outn 0 4f
 xdiv2 outp outn ib_div2 ck2 vdda 0 div2
 xobuf ck2 clk_out vdda 0 obuf
 cout clk_out 0 200f

@@ -262,6 +262,9 @@ def test_judge_reversals_span_and_size():
         loop.judge_reversals(list(reversed(found)), 400e-9, 3e-6, "run")
     with pytest.raises(MeasureError):
         loop.judge_reversals([(50e-9, 12e-12)], 500e-9, 3e-6, "run")   # too large anywhere
+    loop.judge_reversals(found, None, None, "run")                     # size alone
+    with pytest.raises(MeasureError):
+        loop.judge_reversals([(50e-9, 12e-12)], None, None, "run")
 
 
 def test_only_a_stop_condition_excuses_an_interrupted_run():

@@ -194,6 +194,11 @@ twice the oscillator frequency. Against a stiff source the tank ran some hundred
 the closed loop, where vctrl is the filter node, and the ten cycles drifted 3 ps a cycle. The
 warm-up and chain runs now drive v1 through the loop filter cell.
 
+**Fits without the tank's wire loads.** The warm-up and chain decks left out the 4 fF a side
+that the analog top puts on the tank, 0.15 % of its capacitance, so the transistor cycles
+started with the tank 650-800 ppm slow at ss and the locked cycles drifted 3 ps a cycle. The
+decks now carry the same loads.
+
 **Ten cycles started with the pump cold.** Enabled straight into the judged cycles, the pump's
 cascode nodes filled from their idle levels over the first cycles and delivered net down charge,
 so a 50 ps start error grew to 76 ps. The transistor run now runs eight cycles in lock first and
@@ -235,6 +240,13 @@ gain near zero and a zero crossing at -0.4, -0.3 and -3.8 ps (tt, ss, ff at 0.51
 Verilog-A probe now bounds the step to 2 ps while up or dn is high and for about 0.2 ns after,
 which brings the charge within 0.02 fC of the 5 ps result. The pfdcp bench keeps its 50 ps
 step, so its static_offset_ps is good to only about 7 ps.
+
+**div slower than refd at the PFD.** Even with the pump's charge right, the settling run sat at
+-25 ps (tt), -26 (ss) and -18 (ff). div rose in 70 ps (20-80 %) from the first mmd cell's
+output against refd's 40 ps from the DTC, and the PFD's flops see a slow edge late by the
+difference in their input delay: in the PFD and pump deck alone, 7 fF more on div than on ref
+moved the zero-charge skew, read at the 0.6 V crossings, by -6.6 ps. div now leaves the mmd
+through two obuf cells, and the stand-in divider drives div through the same output buffer.
 
 **Accumulator of the transistor cycles at its default gain.** The Icarus model of the ten cycles
 was compiled before the DTC gain was fitted, so it ran at the reset gain (92.0 codes a period)
