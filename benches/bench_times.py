@@ -42,13 +42,14 @@ def report(times):
     if not times:
         return ["bench times: no run printed cpu seconds"]
     benches = sorted({bench for bench, _, _ in times})
-    corners = sorted({corner for _, corner, _ in times})
-    lines = ["bench times (CPU s, summed over samples):",
+    # signoff names a sample's or a condition's run folder after its corner: tt_sample_3, ss_temp_125
+    corners = sorted({corner.split("_")[0] for _, corner, _ in times})
+    lines = ["bench times (CPU s, summed over the samples and conditions of each corner):",
              "  " + "bench".ljust(10) + "".join(corner.rjust(10) for corner in corners)]
     for bench in benches:
         cells = []
         for corner in corners:
-            total = sum(value for (b, c, _), value in times.items() if b == bench and c == corner)
+            total = sum(value for (b, c, _), value in times.items() if b == bench and c.split("_")[0] == corner)
             cells.append(f"{total:10.1f}")
         lines.append("  " + bench.ljust(10) + "".join(cells))
     longest = max(times, key=times.get)

@@ -45,7 +45,7 @@ def main():
     if len(steps):
         top.axvline(steps[0] * 1e6, color="0.4", linestyle="--", linewidth=0.8, label=f"{loop.STEP_CODES}-code DTC step")
     top.set_ylabel("phase error, div - refd (ps)")
-    top.set_title(f"Settling run, {args.corner}: stand-in oscillator and dividers, other blocks on transistors")
+    top.set_title(f"Settling run, {args.corner}: oscillator and dividers stood in", fontsize=10)
     top.legend(loc="upper right", fontsize=8)
     middle.plot(settle["time"] * 1e6, settle["v(vctrl)"], linewidth=0.8)
     middle.set_xlabel("time (us)")

@@ -42,12 +42,17 @@ def rows_of(config):
             parts.append(f"≤ {spec['max']:g}")
         if not parts:
             raise TableError(f"{config}: row {spec['name']} has no limit")
-        rows.append((spec["name"], spec["figure"], " and ".join(parts), spec.get("unit", "")))
+        worst = max if "max" in spec else min
+        rows.append((spec["name"], spec["figure"], " and ".join(parts), spec.get("unit", ""), worst))
     return rows
 
 
+SAMPLE = re.compile(r"^(.*) sample (\d+)$")
+
+
 def values_of(path):
-    """{row: {where: (value, netlist)}} from signoff's values.csv."""
+    """{row: {where: [(value, netlist), ...]}} from signoff's values.csv; mismatch samples of a
+    corner ("tt sample 3") gather under the corner."""
     if not os.path.isfile(path):
         raise TableError(f"{path}: no such file; run make test first")
     values = {}
@@ -62,7 +67,11 @@ def values_of(path):
                 raise TableError(f"{path}:{line}: value {record['value']!r} is not a number") from None
             if not record["row"] or not record["where"] or not record["netlist"]:
                 raise TableError(f"{path}:{line}: a field is empty")
-            values.setdefault(record["row"], {})[record["where"]] = (value, record["netlist"])
+            where = record["where"]
+            sample = SAMPLE.match(where)
+            if sample:
+                where = f"{sample.group(1)} (worst sample)"
+            values.setdefault(record["row"], {}).setdefault(where, []).append((value, record["netlist"]))
     return values
 
 
@@ -80,20 +89,30 @@ def order(where):
     return (CORNERS.index(corner) if corner in CORNERS else len(CORNERS), where)
 
 
+def column_of(where):
+    """Samples of a corner share the corner's column."""
+    return where.replace(" (worst sample)", "")
+
+
 def table(rows, values, pending, stamp):
-    columns = sorted({where for measured in values.values() for where in measured}, key=order)
-    columns = [corner for corner in CORNERS if corner not in columns] + columns
-    columns = sorted(set(columns), key=order)
+    columns = {column_of(where) for measured in values.values() for where in measured} | set(CORNERS)
+    columns = sorted(columns, key=order)
     lines = [f"Generated from `{stamp}`. Every value is from a schematic netlist with estimated wire loads "
              "unless the last column says otherwise; no block is drawn yet.", "",
              "| row | limit | " + " | ".join(columns) + " | unit | bench | netlist |",
              "|---|---|" + "---|" * len(columns) + "---|---|---|"]
-    for name, figure, limit, unit in rows:
+    for name, figure, limit, unit, worst in rows:
         measured = values.get(name, {})
         cells = []
-        for where in columns:
-            cells.append(f"{measured[where][0]:.4g}" if where in measured else "")
-        netlists = sorted({netlist for _, netlist in measured.values()})
+        for column in columns:
+            found = [(where, points) for where, points in measured.items() if column_of(where) == column]
+            if not found:
+                cells.append("")
+                continue
+            where, points = found[0]
+            value = worst(value for value, _ in points)
+            cells.append(f"{value:.4g}" + (f" (worst of {len(points)} samples)" if len(points) > 1 else ""))
+        netlists = sorted({netlist for points in measured.values() for _, netlist in points})
         if not measured:
             state = "pending" if f"rudnel:spec:{name}" in pending else "no value"
             cells = [state] + [""] * (len(columns) - 1)

@@ -40,3 +40,14 @@ def test_no_times_is_said(tmp_path):
     write(str(tmp_path / "spec/vco/tt/run.log"), "garbled\n")
     assert bench_times.report(bench_times.run_times(str(tmp_path))) == [
         "bench times: no run printed cpu seconds"]
+
+
+def test_samples_and_conditions_gather_under_their_corner():
+    times = {("cp", "tt_sample_1", ""): 1.0, ("cp", "tt_sample_2", ""): 2.0, ("cp", "ss", ""): 5.0,
+             ("fcnt", "ss_temp_125", ""): 7.0, ("fcnt", "ss", ""): 3.0}
+    lines = bench_times.report(times)
+    header = lines[1].split()
+    assert header == ["bench", "ss", "tt"]
+    assert lines[2].split() == ["cp", "5.0", "3.0"]
+    assert lines[3].split() == ["fcnt", "10.0", "0.0"]
+    assert "fcnt/ss_temp_125" in lines[4]

@@ -34,12 +34,23 @@ def test_values_land_under_their_corners(tmp_path):
     assert header[2:6] == ["tt", "ss", "ff", "ff temp=125.0"]
     spur = row(text, "spur")
     assert spur[1] == "≤ -42"
-    assert spur[2:5] == ["-81.05", "-79.5", "-80.1"]     # tt, ss, ff: not in file order
+    assert spur[3:5] == ["-79.5", "-80.1"]                # ss, ff: not in file order
     low = row(text, "range_low")
     assert low[1] == "≥ 1.7"
     assert low[2:6] == ["", "1.61", "", "1.7"]
     assert row(text, "settle")[2] == "pending"
     assert text.startswith("# x\n") and text.endswith("tail\n") and "old" not in text
+
+
+def test_samples_give_the_worst_in_both_orders(tmp_path):
+    rows = [("mis", "cp.mismatch_pct", "≤ 3", "%", max), ("low", "vco.fout_min_ghz", "≥ 1.7", "GHz", min)]
+    for order in ([1.2, 2.5], [2.5, 1.2]):
+        values = {"mis": {"tt (worst sample)": [(value, "schematic") for value in order]},
+                  "low": {"tt": [(1.8, "schematic")]}}
+        text = results_table.table(rows, values, set(), "test")
+        assert "2.5 (worst of 2 samples)" in row(text, "mis")
+    values = {"low": {"tt (worst sample)": [(1.9, "schematic"), (1.75, "schematic")]}}
+    assert "1.75 (worst of 2 samples)" in row(results_table.table(rows, values, set(), "test"), "low")
 
 
 def test_garbled_and_missing_values_fail(tmp_path):

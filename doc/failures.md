@@ -248,6 +248,13 @@ difference in their input delay: in the PFD and pump deck alone, 7 fF more on di
 moved the zero-charge skew, read at the 0.6 V crossings, by -6.6 ps. div now leaves the mmd
 through two obuf cells, and the stand-in divider drives div through the same output buffer.
 
+**Open: the settling run at ss.** With the div buffers the loop settles at tt (1085 ns) and ff
+(1629 ns) and sits within a few ps of zero. At ss one of the five residue phases of F = 0.4
+reads +20 to +35 ps where the others read near 0, so the error never stays within 20 ps for
+1 us; a code-dependent DTC delay at ss is the suspect, not yet traced. At 2.75 us of the same
+run the stand-in divider slipped one oscillator cycle (+281 ps), with its events in XSPICE, so
+the slip is not the Icarus shim's; its cause is not found yet.
+
 **Accumulator of the transistor cycles at its default gain.** The Icarus model of the ten cycles
 was compiled before the DTC gain was fitted, so it ran at the reset gain (92.0 codes a period)
 while the bench placed the reference for the fitted 86.7. It is now compiled after the fit.
