@@ -87,7 +87,8 @@ covers the finding, or says plainly that none does yet.
        offset at most 2 ps.
      - cp bench prints the mismatch over 0.35-0.85 V with 20 mismatch samples; the pfdcp bench
        prints the static offset (2.1, 3.6 and 0.0 ps at tt, ss and ff after the park fix, as a
-       printed figure without a row). The BBPD check deck read offsets of -2.9 to 0 ps over six
+       printed figure without a row; its 50 ps step makes it good to about 7 ps, and hand runs
+       at a 5 ps step read -0.4, -0.3 and -3.8 ps). The BBPD check deck read offsets of -2.9 to 0 ps over six
        mismatch samples. The LMS, its model runs and the bring-up cases are not written yet.
 
 Second review of the plan

@@ -199,10 +199,11 @@ that the analog top puts on the tank, 0.15 % of its capacitance, so the transist
 started with the tank 650-800 ppm slow at ss and the locked cycles drifted 3 ps a cycle. The
 decks now carry the same loads.
 
-**Ten cycles started with the pump cold.** Enabled straight into the judged cycles, the pump's
-cascode nodes filled from their idle levels over the first cycles and delivered net down charge,
-so a 50 ps start error grew to 76 ps. The transistor run now runs eight cycles in lock first and
-then steps the reference 50 ps early; the ten judged cycles follow the step.
+**Ten cycles started straight after the PFD turned on.** Enabled straight into the judged
+cycles, a 50 ps start error grew to 76 ps instead of shrinking. The pump's cascode nodes filling
+from their idle levels was the first suspect; the tank's missing wire loads (above), found later,
+account for most of it and were not separated from it. The transistor run now runs eight cycles
+in lock first and then steps the reference 50 ps early; the ten judged cycles follow the step.
 
 **Icarus time reversals voiding the run.** When ngspice rejects a time step after the Icarus
 side has advanced, the shim prints "Error: time reversal" and the Verilog side runs up to a few

@@ -20,5 +20,7 @@ reference-rate blocks add little. A full settle on transistors therefore does no
 (oscillator and dividers stood in by a Verilog-A phase integrator and Icarus dividers fitted to
 their transistor runs at the corner, every other block on transistors) carries lock_settle, and
 the ten cycles with every block on transistors, started in lock, carry lock_count and
-lock_correct. The stand-in settling run costs about 280 CPU seconds a simulated microsecond at tt
-(the loop bench prints cpu_settle_s at every corner).
+lock_correct. The stand-in settling run, with its 2 ps steps while the pump switches, cost 382,
+418 and 391 CPU seconds a simulated microsecond at tt, ss and ff in the .ci/run rehearsal of
+2026-12-22 (the loop bench prints cpu_settle_s at every corner). The 200 ns run above predates
+the div output buffers added to the mmd; it was not repeated.
