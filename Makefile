@@ -9,7 +9,7 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist loop loop-cost plots test unit signoff clean
+.PHONY: all netlist loop model loop-cost budget crossings plots test unit signoff clean logic reset
 
 all: netlist
 
@@ -22,9 +22,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 netlist: $(NETLISTS)
 
+# FRAC=N runs the fits and the settling run alone at that fraction, printing each cycle's code
 loop: netlist
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
-	signoff sim signoff/rudnel.toml loop --corner $(CORNER)
+	$(if $(FRAC),LOOP_FRAC=$(FRAC) )signoff sim signoff/rudnel.toml loop --corner $(CORNER)
+
+model: netlist
+	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
+	signoff sim signoff/rudnel.toml model --corner $(CORNER)
 
 # Cost of the whole loop on transistors at tt: the fits, then the all-transistor deck for 200 ns.
 # It is a measurement for doc/loop_cost.md, run by hand; the models are the kit's typical corner.
@@ -39,6 +44,66 @@ loop-cost: netlist
 	SIGNOFF_DIR=$(CURDIR)/build/loop_cost SIGNOFF_HEADER=$(CURDIR)/build/loop_cost/header.spice \
 	  SIGNOFF_NETLIST=$(CURDIR)/build/loop_cost/cells.spice SIGNOFF_CORNER=tt SIGNOFF_VDD=1.2 \
 	  $(PYTHON) benches/loop.py --cost 200 | tee build/loop_cost/loop_cost.log
+
+# Logic: lint and synthesis checks, then the bench around the model (Verilator) and the reset test (Icarus)
+RTL := $(wildcard rtl/*.sv)
+logic:
+	verilator --lint-only -Wall --top-module ctrl $(RTL)
+	@mkdir -p build
+	yosys -q -p "read_slang $(RTL) --top ctrl; synth -top ctrl; check -assert; select -assert-none t:\$$*latch* t:\$$_DLATCH*; tee -o build/logic_stat.txt stat"
+	@grep -E "cells|DFF" build/logic_stat.txt
+	signoff sim signoff/rudnel.toml logic --corner tt
+
+reset:
+	@rm -rf build/reset && mkdir -p build/reset
+	SIGNOFF_DIR=$(CURDIR)/build/reset $(PYTHON) benches/reset.py
+
+# Noise budget at one corner: the model's block measurements in a run folder of their own, behind a
+# header written as signoff writes it for that corner, then the budget by source (estimates). The
+# tt plot goes to doc/.
+MOS_tt := tt
+MOS_ss := ss
+MOS_ff := ff
+RES_tt := typ
+RES_ss := wcs
+RES_ff := bcs
+TEMP_tt := 27
+TEMP_ss := 125
+TEMP_ff := -40
+VDD_tt := 1.2
+VDD_ss := 1.14
+VDD_ff := 1.26
+BUDGET := build/budget/$(CORNER)
+budget: netlist
+	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
+	@rm -rf $(BUDGET) && mkdir -p $(BUDGET)
+	@printf '%s\n' '* $(CORNER)' '.lib $(KIT_MODELS)/cornerMOSlv.lib mos_$(MOS_$(CORNER))' \
+	  '.lib $(KIT_MODELS)/cornerMOShv.lib mos_$(MOS_$(CORNER))' '.lib $(KIT_MODELS)/cornerRES.lib res_$(RES_$(CORNER))' \
+	  '.lib $(KIT_MODELS)/cornerCAP.lib cap_$(RES_$(CORNER))' '.lib $(KIT_MODELS)/cornerHBT.lib hbt_$(RES_$(CORNER))' \
+	  '.lib $(KIT_MODELS)/cornerDIO.lib dio_$(MOS_$(CORNER))' '.include $(KIT_MODELS)/sg13g2_bondpad.lib' \
+	  '.option seed=1 method=trap' '.temp $(TEMP_$(CORNER))' '.param vdd=$(VDD_$(CORNER))' >$(BUDGET)/header.spice
+	cat $(NETLISTS) >$(BUDGET)/cells.spice
+	set -o pipefail; SIGNOFF_DIR=$(CURDIR)/$(BUDGET) SIGNOFF_HEADER=$(CURDIR)/$(BUDGET)/header.spice \
+	  SIGNOFF_NETLIST=$(CURDIR)/$(BUDGET)/cells.spice SIGNOFF_CORNER=$(CORNER) SIGNOFF_VDD=$(VDD_$(CORNER)) \
+	  $(PYTHON) model/measure.py | tee $(BUDGET)/measure.log
+	set -o pipefail; $(PYTHON) model/budget.py $(BUDGET)/params.json --run "make budget CORNER=$(CORNER)" \
+	  --png $(if $(filter tt,$(CORNER)),doc/phase_noise_tt.png,$(BUDGET)/phase_noise.png) | tee $(BUDGET)/budget.log
+
+# Each block's shortest bench once at the crossings of the specification's ranges (corners in
+# crossings/rudnel.toml), outside CI. Every run has its own folder, so the same bench can run at
+# two corners at once; a run that fails or misses a row is logged and the others go on.
+CROSSINGS ?= ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES ?= vco pfdcp fcnt dtc cp mmd pfd
+CROSSING_JOBS ?= 3
+crossings: netlist
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo "$$bench $$corner"; done; done | \
+	  xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim -j 1 crossings/rudnel.toml $$0 --corner $$1 \
+	    --out build/crossings/$$0.$$1 >build/crossings/$$0.$$1.log 2>&1; \
+	    echo "exit $$?" >>build/crossings/$$0.$$1.log; echo "done $$0 $$1"'
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  grep -h -E "^$$bench $$corner:|^row |^exit |rror" build/crossings/$$bench.$$corner.log; \
+	done; done | tee build/crossings/summary.txt
 
 # plots for doc/, from the last tt runs of the vco and loop benches
 plots:

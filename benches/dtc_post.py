@@ -1,4 +1,4 @@
-"""Range, LSB, INL, base delay, supply sensitivity and power of the receiver and DTC."""
+"""Range, LSB, INL, code history, base delay, supply sensitivity and power of the receiver and DTC."""
 
 import os
 import re
@@ -10,7 +10,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, emit, read_table, run_dir  # noqa: E402
 
 TOP = 127
+WARM = 6                # cycles at the start that only settle the receiver
 SUPPLY_STEP = 0.02
+SEQUENCE = ["cycle", "code", "delay", "rx_delay", "total", "dtc_power", "rx_power"]
 ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.MULTILINE)
 
 
@@ -23,38 +25,52 @@ def table(folder, name, columns, rows=None):
     return data
 
 
-def code_delays(folder):
-    """Swept codes and their delays from ref_in to refd, in seconds."""
-    data = table(folder, "dtc_codes.txt", ["code", "delay"])
-    code, delay = data["code"], data["delay"]
-    if (len(code) < 16 or code[0] != 0 or code[-1] != TOP or np.any(np.diff(code) <= 0)
-            or np.any(code != np.round(code))):
-        raise MeasureError(f"dtc_codes.txt: want at least 16 rising integer codes from 0 to {TOP}")
-    # the deck leaves -1 where a measurement found no edge
-    failed = code[delay <= 0]
-    if len(failed):
-        raise MeasureError(f"dtc_codes.txt: no edge measured at codes {failed.astype(int).tolist()}")
-    return code.astype(int), delay
+def sequence(folder):
+    """The judged cycles of the code sequence: code, DTC delay, receiver delay, powers."""
+    data = table(folder, "dtc_sequence.txt", SEQUENCE)
+    code = data["code"]
+    if len(code) < WARM + 32:
+        raise MeasureError(f"dtc_sequence.txt: {len(code)} cycles, want at least {WARM + 32}")
+    if np.any(code != np.round(code)) or np.any(code < 0) or np.any(code > TOP):
+        raise MeasureError("dtc_sequence.txt: codes must be integers from 0 to 127")
+    judged = {name: values[WARM:] for name, values in data.items()}
+    # the deck leaves -1 where a measurement found no edge; an extra refd edge in the low phase
+    # comes before the timed ref edge and reads as a negative delay
+    for name in ["delay", "rx_delay", "total"]:
+        bad = judged["cycle"][judged[name] <= 0]
+        if len(bad):
+            raise MeasureError(f"dtc_sequence.txt: no {name} edge, or one too early, in cycles "
+                               f"{bad.astype(int).tolist()}")
+    codes = set(judged["code"].astype(int).tolist())
+    if 0 not in codes or TOP not in codes or len(codes) < 16:
+        raise MeasureError(f"dtc_sequence.txt: want at least 16 codes with 0 and {TOP}")
+    return judged
+
+
+def by_code(codes, values):
+    """Sorted codes and, for each, the values of its visits."""
+    codes = codes.astype(int)
+    keys = sorted(set(codes.tolist()))
+    return np.array(keys), [values[codes == key] for key in keys]
+
+
+def history(codes, delays):
+    """Largest spread of one code's delay over its visits, in ps, and that code."""
+    keys, visits = by_code(codes, delays)
+    spreads = [(float(np.ptp(found)) * 1e12, int(key)) for key, found in zip(keys, visits) if len(found) > 1]
+    if not spreads:
+        raise MeasureError("dtc_sequence.txt: no code is visited twice")
+    return max(spreads)
 
 
 def supply_delays(folder):
-    """Delays at mid code with the supply 20 mV low, nominal and 20 mV high."""
+    """Delays at code 64 with the supply 20 mV low, nominal and 20 mV high."""
     data = table(folder, "dtc_supply.txt", ["step", "delay"], rows=3)
     if not np.allclose(data["step"], [-SUPPLY_STEP, 0.0, SUPPLY_STEP], atol=1e-6):
         raise MeasureError(f"dtc_supply.txt: want steps -20, 0, +20 mV, got {data['step'].tolist()}")
     if np.any(data["delay"] <= 0):
         raise MeasureError("dtc_supply.txt: no edge measured at some supply")
     return data["delay"]
-
-
-def cycle(folder):
-    """Codes 0 and 127 over a full cycle: the next edge's delays and the supply powers."""
-    data = table(folder, "dtc_power.txt", ["code", "delay", "rx_delay", "dtc_power", "rx_power"], rows=2)
-    if not np.array_equal(data["code"], [0, TOP]):
-        raise MeasureError(f"dtc_power.txt: want codes 0 and {TOP}")
-    if any(np.any(data[name] <= 0) for name in ["delay", "rx_delay", "dtc_power", "rx_power"]):
-        raise MeasureError("dtc_power.txt: a delay or power is missing or not positive")
-    return data
 
 
 def park(folder):
@@ -75,7 +91,7 @@ def cpu_seconds(folder):
 
 
 def linearity(code, delay):
-    """Figures in ps; INL against the line through codes 0 and 127."""
+    """Figures in ps from each code's mean delay; INL against the line through codes 0 and 127."""
     delay_ps = delay * 1e12
     span = delay_ps[-1] - delay_ps[0]
     lsb = span / TOP
@@ -88,7 +104,6 @@ def linearity(code, delay):
         "inl_ps": float(np.max(np.abs(inl))),
         # smallest delay rise per code between neighbouring sweep points: below 0 is not monotonic
         "min_step_ps": float(np.min(slope)),
-        "delay_ps": delay_ps[0],
     }
     if np.any(adjacent):
         figures["dnl_lsb"] = float(np.max(np.abs(slope[adjacent] / lsb - 1.0)))
@@ -96,18 +111,28 @@ def linearity(code, delay):
 
 
 def figures(folder):
-    code, delay = code_delays(folder)
-    result = linearity(code, delay)
+    run = sequence(folder)
+    keys, visits = by_code(run["code"], run["delay"])
+    result = linearity(keys, np.array([np.mean(found) for found in visits]))
+    result["history_ps"], result["history_code"] = history(run["code"], run["delay"])
+    # the receiver's delay drifts a few ps over the run, which the total keeps
+    at_zero = run["code"] == 0
+    result["delay_ps"] = float(np.mean(run["total"][at_zero])) * 1e12
     supply = supply_delays(folder)
     # delay change for a 1 mV rise of the supply, from +-20 mV at code 64
     result["dly_per_mv"] = (supply[2] - supply[0]) * 1e12 / (2 * SUPPLY_STEP * 1e3)
-    full = cycle(folder)
-    # the sweep takes the first edge after a settling cycle; the next one must agree
-    result["edge_repeat_ps"] = float(np.max(np.abs(full["delay"] - delay[[0, -1]]))) * 1e12
-    result["rx_delay_ps"] = float(np.max(full["rx_delay"])) * 1e12
-    # rx alone at code 0; at code 127 its output stage also charges the first bank
-    result["rx_mw"] = full["rx_power"][0] * 1e3
-    result["power_mw"] = float(np.max(full["rx_power"] + full["dtc_power"])) * 1e3
+    result["rx_delay_ps"] = float(np.max(run["rx_delay"])) * 1e12
+    # power over a cycle at codes 0 and 127; the last cycle has none
+    powered = run["dtc_power"] > 0
+    sums = []
+    for end in (0, TOP):
+        chosen = powered & (run["code"] == end)
+        if not np.any(chosen) or np.any(run["rx_power"][chosen] <= 0):
+            raise MeasureError(f"dtc_sequence.txt: no power over a cycle at code {end}")
+        sums.append(float(np.mean(run["dtc_power"][chosen] + run["rx_power"][chosen])))
+        if end == 0:
+            result["rx_mw"] = float(np.mean(run["rx_power"][chosen])) * 1e3
+    result["power_mw"] = max(sums) * 1e3
     level, current = park(folder)
     result["park_mv"] = level * 1e3
     result["rx_off_ua"] = current * 1e6
@@ -119,12 +144,12 @@ def main():
     try:
         result = figures(folder)
         cpu = cpu_seconds(folder)
+        for name, value in result.items():
+            emit(name, value)
+        emit("cpu_s", cpu)
     except MeasureError as error:
         print(f"dtc_post: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        emit(name, value)
-    emit("cpu_s", cpu)
     return 0
 
 

@@ -2,12 +2,15 @@
 """Closed-loop bench: stand-in fits at the corner, the settling run, ten transistor cycles."""
 
 import argparse
+import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -26,17 +29,24 @@ KIT_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 F_REF = 125e6
 T_REF = 1 / F_REF
 FRAC = 26214                 # 1.8 GHz output, N = 28.8
-STEP_CODES = 4               # phase step of the settling run's last microsecond
 WINDOW = 20e-12              # settled: |phase error| within this
 HOLD = 1e-6                  # for at least this long
 SETTLE_OFFSET = 300e-12      # div lags refd by this at the first compared edges
 LOCK_OFFSET = 50e-12         # phase step of the reference before the ten transistor cycles
-LOCKED_CYCLES = 8            # transistor cycles in lock before that step, for the pump's nodes to settle
+LOCKED_CYCLES = 10           # transistor cycles in lock before that step: two of each residue phase
+PHASES = 5                   # residue phases of FRAC = 26214 (0.4 of a period a division)
+STEP = 100e-12               # reference step of the phase-step run, later
+PRE_STEP_CYCLES = 100        # locked stand-in cycles before it (the PFD-enable transient fades); the last ten are its baseline
+STEP_COMPARED = 125          # cycles compared with the model after it, the first microsecond
+STEP_CYCLES = STEP_COMPARED + 5
+TOP_STEPS = 2                # Newton steps of the lock point on the top deck
+TOP_SPAN = 20e-9             # each such run, PFD off
+TOP_MEASURED = 10e-9         # its last part, measured
+WORKERS = 3                  # one-thread ngspice runs side by side
 PRE_ROLL = 10e-9             # PFD off while the tank and dividers start
-LATEST = 5.1e-6              # no step by then ends the settling run (a 4 us settle and its hold)
-RESPONSE = 0.8e-6            # kept after the step
+LATEST = 5.1e-6              # the settling run ends here, settled or not (a 4 us settle and its hold)
 V_PRESET = 0.6               # band search and preset point
-LEVELS = [0.40, 0.50, 0.60, 0.70, 0.80]
+TUNING_PARTS = [[0.40, 0.50], [0.60, 0.70], [0.80]]   # levels of each parallel tuning run
 SLOT = 6e-9                  # band sweep, per band; the last half is measured
 FIRST_SLOT = 12e-9           # first band, from the warm state of a neighbour
 HOLD_FIRST = 40e-9           # tuning fit, first level
@@ -55,6 +65,7 @@ KICK = 0.2
 WARM_STEP = 100e-9           # each Newton step of the lock point
 LOCK_STEPS = 3
 LOCK_PPM = 30                # the ten cycles start with the tank this close to the target
+LOCK_FAR_PPM = 1000          # the stand-in's curve is shifted onto a warm tank no farther off than this
 SLOW_NODES = ("vbpf", "vrep", "vbl", "gvhp", "gvlp", "gvhn", "gvln")
 MMD_START = 4                # start state of the stand-in divider: div low, ten ck2 edges to go
 DTC_CODES = [64, 64, 0, 32, 48, 64, 80, 96, 127]
@@ -287,7 +298,7 @@ class Bench:
     def prepare(self):
         lines = [line.replace("$PDK_ROOT", self.kit).replace("$PDK", "ihp-sg13g2")
                  for line in open(os.path.join(self.kit, KIT_SPICEINIT)) if line.startswith("osdi")]
-        for module in ("oscillator", "landing", "pumpwatch"):
+        for module in ("oscillator", "landing", "pumpwatch", "edgewatch"):
             osdi = os.path.join(self.folder, f"{module}.osdi")
             self.command(["openvaf", os.path.join(STANDIN, f"{module}.va"), "-o", osdi], "openvaf")
             lines.append(f"osdi '{osdi}'")
@@ -295,11 +306,11 @@ class Bench:
         with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
             handle.write("\n".join(lines) + "\n")
 
-    def verilog(self, top, parameters, files):
+    def verilog(self, top, parameters, files, output=None):
         sources = [os.path.join(ROOT, "rtl", "accum.sv")] + [os.path.join(STANDIN, name) for name in files]
         flags = [f"-P{top}.{name}={value}" for name, value in parameters]
         self.command(["iverilog", "-g2012", "-s", top, *flags, "-o",
-                      os.path.join(self.folder, f"{top}.vvp"), *sources], "iverilog")
+                      os.path.join(self.folder, f"{output or top}.vvp"), *sources], "iverilog")
 
     def command(self, words, name):
         done = subprocess.run(words, cwd=self.folder, capture_output=True, text=True)
@@ -316,7 +327,7 @@ class Bench:
     def run(self, name, template, values, minutes=40, stops=False):
         """Fill a deck template, run it in the folder, return the log; any failure raises."""
         text = open(os.path.join(BENCHES, template)).read()
-        values = {"INCLUDES": self.includes(), **values}
+        values = {"INCLUDES": self.includes(), "NAME": name, **values}
         for key, value in values.items():
             text = text.replace(f"@{key}@", str(value))
         left = re.findall(r"@[A-Z_0-9]+@", text)
@@ -325,24 +336,33 @@ class Bench:
         deck = os.path.join(self.folder, f"{name}.sp")
         with open(deck, "w") as handle:
             handle.write(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         environment = dict(os.environ, SPICE_USERINIT_DIR=self.folder, PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
+        # runs go side by side, so each one's CPU comes from its own wait4, not from the children's total
         with open(os.path.join(self.folder, f"{name}.log"), "w") as log:
-            try:
-                done = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT,
-                                      env=environment, timeout=minutes * 60)
-            except subprocess.TimeoutExpired:
-                raise MeasureError(f"{name}: ngspice ran over {minutes} minutes") from None
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.folder, stdout=log,
+                                       stderr=subprocess.STDOUT, env=environment)
+            waited, usage = 0.0, None
+            while usage is None:
+                pid, status, used = os.wait4(process.pid, os.WNOHANG)
+                if pid == process.pid:
+                    usage, code = used, os.waitstatus_to_exitcode(status)
+                    process.returncode = code
+                    break
+                if waited > minutes * 60:
+                    process.kill()
+                    os.wait4(process.pid, 0)
+                    raise MeasureError(f"{name}: ngspice ran over {minutes} minutes")
+                time.sleep(0.5)
+                waited += 0.5
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
         text = open(os.path.join(self.folder, f"{name}.log"), errors="replace").read().replace("\r", "\n")
         self.reversals[name] = reversals(text)
         judged = REVERSAL.sub("", text)
         if stops:
             judged = STOPPED.sub("", judged, count=1)
         found = ERRORS.search(judged)
-        if done.returncode != 0 or found:
-            cause = found.group(0) if found else f"exit code {done.returncode}"
+        if process.returncode != 0 or found:
+            cause = found.group(0) if found else f"exit code {process.returncode}"
             raise MeasureError(f"{name}: ngspice failed ({cause}); see {name}.log")
         return text
 
@@ -375,7 +395,7 @@ def judge_reversals(found, start, stop, run):
     largest = max((size for _, size in found), default=0.0)
     where = f"none in the judged span {start * 1e9:.1f}..{stop * 1e9:.1f} ns" if start is not None else \
         f"none over {LARGEST_REVERSAL * 1e12:.0f} ps"
-    print(f"{run}: {len(found)} time reversals of the Icarus side, the largest {largest * 1e12:.1f} ps, {where}")
+    say(f"{run}: {len(found)} time reversals of the Icarus side, the largest {largest * 1e12:.1f} ps, {where}")
 
 
 def vctrl_drive(points, through_filter):
@@ -415,15 +435,41 @@ def static_bits(name, value, bits=4):
 
 # ---- the runs --------------------------------------------------------------------------------
 
-def tank_ic(state, tank="", core="xvco."):
+def tank_ic(state, tank="", core="xvco.", slow=True):
     """.ic line that starts the oscillator from a warm state: slow nodes at their averages, tank kicked."""
     if state is None:
         return f".ic v({tank}outp)=0.7 v({tank}outn)=0.5"
     values = {f"{tank}outp": state["cm"] + KICK, f"{tank}outn": state["cm"] - KICK}
-    for node in SLOW_NODES:
+    for node in SLOW_NODES if slow else ():
         kick = KICK if node in ("gvhp", "gvlp") else -KICK if node in ("gvhn", "gvln") else 0.0
         values[f"{core}{node}"] = state[node] + kick
     return ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in values.items())
+
+
+TANK_ONLY = set()            # deck templates whose operating point failed with the slow nodes held
+# At ff the chain deck's operating point with the slow nodes held took 28 minutes to fail in the
+# CI rehearsal of 2026-12-22, so at ff the whole-chain decks start from the tank alone at once.
+TANK_ONLY_AT = {"ff": {"loop_chain.sp", "loop_lock.sp"}}
+TANK_ONLY_OPTION = ".option rshunt=1e10"
+
+
+def warm_run_of(bench, name, template, values, state, tank="", core="xvco.", minutes=40):
+    """Run a deck of the whole chain from the warm state.
+
+    At ff the operating point of the chain decks failed with the oscillator's slow nodes held at
+    their warm values. With only the tank kicked ngspice solves them itself, and the delays and
+    amplitudes read from these decks barely depend on them. Once a template has needed that,
+    its later runs start the same way, so that runs which must repeat one another still do.
+    """
+    if template not in TANK_ONLY | TANK_ONLY_AT.get(getattr(bench, "corner", None), set()):
+        try:
+            return bench.run(name, template, {**values, "TANK_IC": tank_ic(state, tank, core)}, minutes=minutes)
+        except MeasureError as error:
+            say(f"{error}; {template} runs from here on with only the tank started from its warm state")
+            TANK_ONLY.add(template)
+    # a 10 Gohm shunt on every node (50 pA at 0.5 V) lets gmin stepping find the ff operating point
+    start = tank_ic(None if state is None else {"cm": state["cm"]}, tank, core, slow=False)
+    return bench.run(name, template, {**values, "TANK_IC": TANK_ONLY_OPTION + "\n" + start}, minutes=minutes)
 
 
 def warm_state(data, stop, span=WARM_AVERAGE):
@@ -444,9 +490,9 @@ def warm_run(bench, band, volts, span, start=None, name="warm"):
     bench.run(name, "loop_tank.sp", {"WHAT": f"warm-up of band {band} at {volts:.4f} V", "BANDS": static_bits("band", band),
                                      "VCTRL_DRIVE": vctrl_drive([(0.0, volts), (1.0, volts)], True), "TSTOP": f"{span:.6g}",
                                      "TANK_IC": tank_ic(start)})
-    state = warm_state(bench.table("tank.txt"), span)
-    early = warm_state(bench.table("tank.txt"), span - WARM_AVERAGE)
-    print(f"{name}: band {band} at {volts:.4f} V, {state['freq'] / 1e9:.5f} GHz over the last "
+    state = warm_state(bench.table(f"{name}.txt"), span)
+    early = warm_state(bench.table(f"{name}.txt"), span - WARM_AVERAGE)
+    say(f"{name}: band {band} at {volts:.4f} V, {state['freq'] / 1e9:.5f} GHz over the last "
           f"{WARM_AVERAGE * 1e9:.0f} ns ({(state['freq'] / early['freq'] - 1) * 1e6:+.0f} ppm on the span before); "
           + ", ".join(f"{node} {state[node]:.4f}" for node in (*SLOW_NODES, "cm")) + " V")
     return state
@@ -460,37 +506,36 @@ def fit_band(bench, target, state):
                                        "VCTRL_DRIVE": vctrl_drive([(0.0, V_PRESET), (1.0, V_PRESET)], False),
                                        "TSTOP": f"{stop:.6g}",
                                        "TANK_IC": tank_ic(state)})
-    data = bench.table("tank.txt")
+    data = bench.table("band.txt")
     edges = oscillator_edges(data["time"], data["v(outp)"], data["v(outn)"])
     ends = starts[1:] + [stop]
     freqs = [window_frequency(edges, end - SLOT / 2, end - 0.05e-9) for end in ends]
     for band, freq in enumerate(freqs):
-        print(f"band {band:2d}: {freq / 1e9:.4f} GHz at {V_PRESET} V")
+        say(f"band {band:2d}: {freq / 1e9:.4f} GHz at {V_PRESET} V")
+    bench.band_freqs = freqs
     band = int(np.argmin([abs(freq - target) for freq in freqs]))
-    print(f"band {band} is nearest the target {target / 1e9:.4f} GHz, as the band search picks")
+    say(f"band {band} is nearest the target {target / 1e9:.4f} GHz, as the band search picks")
     return band
 
 
-def fit_tuning_run(bench, band, state):
-    points, time, holds, ramps = [(0.0, LEVELS[0])], 0.0, [], []
-    for index, level in enumerate(LEVELS):
+def tuning_part(bench, name, band, state, levels):
+    """One run of the tuning fit: the given levels in turn from the warm state; frequencies and ramp loads."""
+    points, time, holds, ramps = [(0.0, levels[0])], 0.0, [], []
+    for index, level in enumerate(levels):
         time += HOLD_FIRST if index == 0 else HOLD_LEVEL
         holds.append(time)
         points.append((time, level))
-        if index + 1 < len(LEVELS):
+        if index + 1 < len(levels):
             ramps.append((time, time + RAMP))
             time += RAMP
-            points.append((time, LEVELS[index + 1]))
-    bench.run("tuning", "loop_tank.sp", {"WHAT": f"band {band} over vctrl", "BANDS": static_bits("band", band),
-                                         "VCTRL_DRIVE": vctrl_drive(points, False), "TSTOP": f"{time:.6g}",
-                                         "TANK_IC": tank_ic(state)})
-    data = bench.table("tank.txt")
+            points.append((time, levels[index + 1]))
+    bench.run(name, "loop_tank.sp", {"WHAT": f"band {band} over vctrl", "BANDS": static_bits("band", band),
+                                     "VCTRL_DRIVE": vctrl_drive(points, False), "TSTOP": f"{time:.6g}",
+                                     "TANK_IC": tank_ic(state)})
+    data = bench.table(f"{name}.txt")
     t = data["time"]
     edges = oscillator_edges(t, data["v(outp)"], data["v(outn)"])
     freqs = [window_frequency(edges, end - MEASURED, end - 0.05e-9) for end in holds]
-    for level, freq in zip(LEVELS, freqs):
-        print(f"tuning: {freq / 1e9:.4f} GHz at {level:.2f} V")
-    coefficients = fit_tuning(LEVELS, freqs)
     # varactor charge over whole cycles of each ramp, less the hold's leakage
     current = -data["i(vctrl)"]
     capacitances = []
@@ -502,9 +547,29 @@ def fit_tuning_run(bench, band, state):
         moved = charge(t, current, first, last) - leak * (last - first)
         step = np.interp(last, t, data["v(vctrl)"]) - np.interp(first, t, data["v(vctrl)"])
         capacitances.append(moved / step)
+    return freqs, capacitances
+
+
+def fit_tuning_run(bench, band, state, pool):
+    """Tuning curve of the band from parallel runs of a few levels each, all from the warm state."""
+    jobs = [pool.submit(in_worker, tuning_part, bench, f"tuning{index}", band, state, levels)
+            for index, levels in enumerate(TUNING_PARTS)]
+    freqs, capacitances = [], []
+    for index, job in enumerate(jobs):
+        part, error = collect(job, f"tuning run {index}")
+        if error is not None:
+            raise error
+        freqs += part[0]
+        capacitances += part[1]
+    levels = [level for part in TUNING_PARTS for level in part]
+    for level, freq in zip(levels, freqs):
+        say(f"tuning: {freq / 1e9:.4f} GHz at {level:.2f} V")
+    coefficients = fit_tuning(levels, freqs)
+    if not capacitances:
+        raise MeasureError("no ramp in the tuning runs to read the varactor load from")
     cvar = float(np.mean(capacitances))
-    print(f"vctrl load of the oscillator: {cvar * 1e15:.0f} fF (ramps give "
-          + ", ".join(f"{value * 1e15:.0f}" for value in capacitances) + ")")
+    say(f"vctrl load of the oscillator: {cvar * 1e15:.0f} fF (ramps give "
+        + ", ".join(f"{value * 1e15:.0f}" for value in capacitances) + ")")
     return coefficients, cvar
 
 
@@ -513,35 +578,49 @@ def tuning_curve(coefficients, volts, v0=V_PRESET):
     return coefficients[0] + x * (coefficients[1] + x * (coefficients[2] + x * coefficients[3]))
 
 
-def newton_step(coefficients, volts, measured, target, v0=V_PRESET):
-    """Control voltage that moves the measured frequency onto the target along the fitted slope."""
+def secant_step(points, target, coefficients, v0=V_PRESET):
+    """Next control voltage from the warm runs so far, (volts, frequency) in order.
+
+    After a change of vctrl the varactor feeds settle over some hundred ns and take back part of
+    the step, so a warm tank moves less than the tuning fit's slope says (0.4 of it at tt). The
+    slope between the last two runs is used, kept within 0.25 to 1.5 times the fitted slope; the
+    first step has only the fit.
+    """
+    volts, measured = points[-1]
     x = volts - v0
-    slope = coefficients[1] + x * (2 * coefficients[2] + 3 * x * coefficients[3])
-    if slope <= 0:
+    fitted = coefficients[1] + x * (2 * coefficients[2] + 3 * x * coefficients[3])
+    if fitted <= 0:
         raise MeasureError(f"the fitted tuning curve does not rise at {volts:.4f} V")
+    slope = fitted
+    if len(points) >= 2 and abs(points[-1][0] - points[-2][0]) > 1e-4:
+        secant = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        slope = min(max(secant, 0.25 * fitted), 1.5 * fitted)
     return volts - (measured - target) / slope
 
 
 def lock_point(bench, band, coefficients, target, state):
-    """The control voltage where the warm tank runs at the target, found by Newton steps on warm-up runs.
+    """The control voltage where the warm tank runs near the target, by secant steps on warm-up runs.
 
     The tuning run's levels come 30 ns apart, before the varactor feeds settle; a warm tank at the
-    fitted voltage runs a few hundred ppm off. The stand-in's curve is shifted onto the last point.
+    fitted voltage runs a few hundred ppm off. The stand-in's curve is shifted onto the last point,
+    so the stand-in runs are consistent whatever is left; the ten cycles find their own point on
+    the top deck.
     """
     vlock = solve_tuning(coefficients, target)
     state = warm_run(bench, band, vlock, WARM_AGAIN, start=state, name="warm_lock")
+    points = [(vlock, state["freq"])]
     for step in range(LOCK_STEPS):
-        error = state["freq"] / target - 1
-        if abs(error) <= LOCK_PPM * 1e-6:
+        if abs(state["freq"] / target - 1) <= LOCK_PPM * 1e-6:
             break
-        vlock = newton_step(coefficients, vlock, state["freq"], target)
+        vlock = secant_step(points, target, coefficients)
         state = warm_run(bench, band, vlock, WARM_STEP, start=state, name=f"warm_lock{step + 1}")
+        points.append((vlock, state["freq"]))
     error = state["freq"] / target - 1
-    if abs(error) > LOCK_PPM * 1e-6:
+    if abs(error) > LOCK_FAR_PPM * 1e-6:
         raise MeasureError(f"the warm tank stays {error * 1e6:+.0f} ppm from the target after {LOCK_STEPS} steps")
     shifted = [coefficients[0] + state["freq"] - tuning_curve(coefficients, vlock), *coefficients[1:]]
-    print(f"lock point: {vlock:.4f} V, warm tank {error * 1e6:+.0f} ppm from the target; the stand-in's curve is "
-          f"shifted {(shifted[0] - coefficients[0]) / 1e6:+.3f} MHz onto it")
+    say(f"lock point: {vlock:.4f} V, warm tank {error * 1e6:+.0f} ppm from the target; the stand-in's curve is "
+        f"shifted {(shifted[0] - coefficients[0]) / 1e6:+.3f} MHz onto it")
     return vlock, state, shifted
 
 
@@ -575,8 +654,8 @@ def fit_dtc(bench):
     source = float(np.median(pad[:len(DTC_CODES)] - (ref_delay + np.arange(len(DTC_CODES)) * T_REF)))
     drive = driver_delay(t, data["v(clock_a)"], data["v(divdrv)"], bench.vdd)
     for code, delay in zip(DTC_CODES[2:], delays[2:]):
-        print(f"dtc: code {code:3d} delays the reference {delay * 1e12:.1f} ps (pad to refd)")
-    print(f"dtc: {slope * 1e12:.3f} ps a code over {DTC_FIT[0]}..{DTC_FIT[1]}, range "
+        say(f"dtc: code {code:3d} delays the reference {delay * 1e12:.1f} ps (pad to refd)")
+    say(f"dtc: {slope * 1e12:.3f} ps a code over {DTC_FIT[0]}..{DTC_FIT[1]}, range "
           f"{(delays[-1] - delays[2]) * 1e12:.0f} ps; source to pad {source * 1e12:.0f} ps; div driver {drive * 1e12:.1f} ps")
     if slope <= 0:
         raise MeasureError("the DTC delay does not rise with the code")
@@ -598,14 +677,13 @@ def path_delay(dtc, code):
     return dtc["source"] + dtc["intercept"] + dtc["slope"] * code
 
 
-def predict_run(bench, band, vlock, gain, state):
-    """The transistor chain from the same start as the ten cycles: div edges, delays, amplitude."""
+def predict_run(bench, band, vlock, state):
+    """The transistor chain at the lock point: delays and amplitude for the stand-ins."""
     stop = PRE_ROLL + T_REF + 1.5e-9
-    bench.run("predict", "loop_chain.sp", {"BAND": band, "BANDPINS": static_bits("band", band),
-                                           "VCTRL_DRIVE": vctrl_drive([(0.0, vlock), (1.0, vlock)], True),
-                                           "TSTOP": f"{stop:.6g}",
-                                           "TANK_IC": tank_ic(state)})
-    data = bench.table("chain.txt")
+    values = {"BAND": band, "BANDPINS": static_bits("band", band),
+              "VCTRL_DRIVE": vctrl_drive([(0.0, vlock), (1.0, vlock)], True), "TSTOP": f"{stop:.6g}"}
+    warm_run_of(bench, "predict", "loop_chain.sp", values, state)
+    data = bench.table("predict.txt")
     t = data["time"]
     osc = oscillator_edges(t, data["v(outp)"], data["v(outn)"])
     ck2 = wv.crossings(t, data["v(ck2)"], bench.vdd / 2, "rise")
@@ -618,84 +696,44 @@ def predict_run(bench, band, vlock, gain, state):
     outp = data["v(outp)"][late]
     amplitude = float((outp.max() - outp.min()) / 2)
     vcm = float(np.mean((data["v(outp)"][late] + data["v(outn)"][late]) / 2))
-    print(f"chain at {vlock:.4f} V: oscillator to ck2 {osc_ck2 * 1e12:.1f} ps, ck2 to div {ck2_div * 1e12:.1f} ps, "
-          f"amplitude {amplitude:.3f} V a side about {vcm:.3f} V, {len(div)} div edges, {wrong} miscounted")
-    return {"div": div, "osc_ck2": osc_ck2, "ck2_div": ck2_div, "amplitude": amplitude, "vcm": vcm,
+    say(f"chain at {vlock:.4f} V: oscillator to ck2 {osc_ck2 * 1e12:.1f} ps, ck2 to div {ck2_div * 1e12:.1f} ps, "
+        f"amplitude {amplitude:.3f} V a side about {vcm:.3f} V, {len(div)} div edges, {wrong} miscounted")
+    return {"osc_ck2": osc_ck2, "ck2_div": ck2_div, "amplitude": amplitude, "vcm": vcm,
             "period_ck2": float(np.median(np.diff(ck2[-10:])))}
 
 
-def settle_run(bench, band, coefficients, cvar, chain, dtc, gain):
-    f0 = coefficients[0]
-    chain_delay = chain["osc_ck2"] + chain["ck2_div"]
+# ---- stand-in runs: settling and phase step -------------------------------------------------
+
+def standin_values(bench, band, coefficients, cvar, chain, dtc):
+    """Template values of the stand-in deck that every stand-in run shares."""
     ck2_delay = chain["osc_ck2"] - 1.1e-12           # landing lead and bridge
     div_delay = chain["ck2_div"] - 1e-12 - dtc["driver"]
     while div_delay <= 1e-12:
         div_delay += chain["period_ck2"]
-    cycles = standin_div_cycles(FRAC, gain, 12)
-    div_times = [cycle / f0 + chain_delay + 1.1e-12 for cycle in cycles]
-    chosen = next(index for index, time in enumerate(div_times) if time > PRE_ROLL)
-    states = accumulator(FRAC, gain, chosen)
-    code = states[chosen - 1][1]
-    wanted = div_times[chosen] - SETTLE_OFFSET - path_delay(dtc, code)
-    edge = math.floor((wanted - 0.5e-9) / T_REF)
-    ref_delay = wanted - edge * T_REF
-    enable = ref_delay + (edge - 1) * T_REF + T_REF / 2 + 0.3e-9
-    release = enable - 1.5e-9
-    stop = LATEST + RESPONSE + 0.2e-6
     start = write_mmd_states(os.path.join(bench.folder, "mmd.state"))
-    bench.verilog("settle_logic", [("FRAC", FRAC), ("GAIN", gain), ("STEP_CODES", STEP_CODES),
-                                   ("HOLD", f"{(HOLD + 50e-9) * 1e12:.1f}"), ("RESPONSE", f"{RESPONSE * 1e12:.1f}"),
-                                   ("LATEST", f"{LATEST * 1e12:.1f}"), ("START", f"{enable * 1e12:.1f}")],
-                  ["settle_logic.sv"])
-    values = {"REF_DELAY": f"{ref_delay:.6g}", "T_RELEASE": f"{release:.6g}", "T_RELEASE_END": f"{release + 0.1e-9:.6g}",
-              "T_ENABLE": f"{enable:.6g}", "T_ENABLE_END": f"{enable + 0.1e-9:.6g}", "BAND": band,
-              "F0": f"{f0:.8g}", "K1": f"{coefficients[1]:.8g}", "K2": f"{coefficients[2]:.8g}",
-              "K3": f"{coefficients[3]:.8g}", "AMPLITUDE": f"{chain['amplitude']:.4g}", "VCM": f"{chain['vcm']:.4g}",
-              "CVAR": f"{cvar:.4g}", "TSTOP": f"{stop:.6g}", "CK2_DELAY": f"{ck2_delay:.6g}",
-              "DIV_DELAY": f"{div_delay:.6g}", "MMD_START": start}
-    bench.run("settle", "loop_settle.sp", values, minutes=110, stops=True)
-    data = bench.table("settle.txt")
-    t = data["time"]
-    refd = wv.crossings(t, data["v(refd)"], bench.vdd / 2, "rise")
-    div = wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
-    times, errors = pair_errors(refd, div, enable)
-    steps = wv.crossings(t, data["v(stepped_a)"], 0.5, "rise")
-    end = steps[0] if len(steps) else t[-1]
-    x = np.interp(times, t, data["v(vctrl)"]) - V_PRESET
-    fvco = coefficients[0] + x * (coefficients[1] + x * (coefficients[2] + x * coefficients[3]))
-    for index, (time, error, freq) in enumerate(zip(times, errors, fvco)):
-        mark = " (after the step)" if time >= end and len(steps) else ""
-        print(f"cycle {index:4d} at {time * 1e9:8.2f} ns: vctrl {np.interp(time, t, data['v(vctrl)']):.4f} V, "
-              f"stand-in {freq / 1e9:.5f} GHz ({(freq / target_vco() - 1) * 1e6:+8.1f} ppm), "
-              f"phase error {error * 1e12:+8.2f} ps{mark}")
-    settle = settle_time(times, errors, end)
-    judge_reversals(bench.reversals["settle"], settle if settle is not None else t[-1], t[-1], "settling run")
-    simulated = t[-1]
-    print(f"settling run: {simulated * 1e6:.3f} us simulated in {bench.cpu['settle']:.0f} s of CPU, "
-          f"{bench.cpu['settle'] / (simulated * 1e6):.0f} s a microsecond; step at "
-          + (f"{end * 1e9:.1f} ns" if len(steps) else "none (no settling by the latest time)"))
-    response = errors[times >= end] if len(steps) else np.array([])
-    if len(response):
-        print(f"step response: {STEP_CODES} codes = {STEP_CODES * dtc['slope'] * 1e12:.1f} ps, peak error "
-              f"{np.max(np.abs(response)) * 1e12:.1f} ps, last {response[-1] * 1e12:+.2f} ps")
-    return settle
+    return {"BAND": band, "F0": f"{coefficients[0]:.8g}", "K1": f"{coefficients[1]:.8g}",
+            "K2": f"{coefficients[2]:.8g}", "K3": f"{coefficients[3]:.8g}",
+            "AMPLITUDE": f"{chain['amplitude']:.4g}", "VCM": f"{chain['vcm']:.4g}", "CVAR": f"{cvar:.4g}",
+            "CK2_DELAY": f"{ck2_delay:.6g}", "DIV_DELAY": f"{div_delay:.6g}", "MMD_START": start}
 
 
-def lock_setup(chain, gain, dtc):
-    """Reference delay and PFD enable time that put the first compared div edge in phase with refd.
+def place_reference(div_edges, frac, gain, dtc, offset):
+    """Reference delay and PFD enable time that put the first compared div edge offset after refd.
 
-    Returns the delay of the first reference pulse, the enable time, the first compared div edge
-    and the index of the reference pulse that it meets.
+    Returns the delay of the first reference pulse, the enable time (a falling reference edge and
+    0.3 ns), the first compared div edge and the index of the reference pulse that it meets.
     """
-    div = chain["div"]
-    chosen = int(np.nonzero(div > PRE_ROLL)[0][0])
-    states = accumulator(FRAC, gain, chosen)
-    code = states[chosen - 1][1]
-    wanted = div[chosen] - path_delay(dtc, code)
+    div = np.asarray(div_edges, dtype=float)
+    after = np.nonzero(div > PRE_ROLL)[0]
+    if len(after) == 0:
+        raise MeasureError(f"no div edge after the {PRE_ROLL * 1e9:.0f} ns pre-roll")
+    chosen = int(after[0])
+    code = accumulator(frac, gain, chosen)[chosen - 1][1]
+    wanted = div[chosen] - offset - path_delay(dtc, code)
     edge = math.floor((wanted - 0.5e-9) / T_REF)
     ref_delay = wanted - edge * T_REF
     enable = ref_delay + (edge - 1) * T_REF + T_REF / 2 + 0.3e-9
-    return ref_delay, enable, div[chosen], edge
+    return ref_delay, enable, float(div[chosen]), edge
 
 
 def reference_pwl(ref_delay, stop, step_at=None, step=LOCK_OFFSET, high=1.2, edge=200e-12, width=3.8e-9):
@@ -710,29 +748,289 @@ def reference_pwl(ref_delay, stop, step_at=None, step=LOCK_OFFSET, high=1.2, edg
     return pwl(points)
 
 
-def lock_deck(bench, name, band, vlock, state, ref_delay, enable, stop, minutes, step_at=None):
-    bench.run(name, "loop_lock.sp", {"REF_PWL": reference_pwl(ref_delay, stop, step_at),
-                                     "BANDPINS": static_bits("band", band),
-                                     "T_ENABLE": f"{enable:.6g}", "T_ENABLE_END": f"{enable + 0.1e-9:.6g}",
-                                     "VLOCK": f"{vlock:.5f}", "TSTOP": f"{stop:.6g}",
-                                     "TANK_IC": tank_ic(state, "xtop.", "xtop.xvco.")}, minutes=minutes)
+def standin_deck(bench, name, what, common, reference, preset, ic, enable, stop, logic, minutes):
+    values = {**common, "WHAT": what, "NAME": name, "REF_PWL": reference, "PRESET": preset, "IC": ic,
+              "T_ENABLE": f"{enable:.6g}", "T_ENABLE_END": f"{enable + 0.1e-9:.6g}", "TSTOP": f"{stop:.6g}",
+              "LOGIC": logic}
+    return bench.run(name, "loop_settle.sp", values, minutes=minutes, stops=True)
 
 
-def cost_run(bench, band, vlock, state, gain, chain, dtc, span):
+def standin_div_edges(bench, name, common, frac, gain, preset, ic):
+    """div edges of a stand-in deck before its PFD turns on, from a short run of that deck.
+
+    Until the PFD turns on, the stand-in oscillator runs at its preset or initial control voltage
+    and the dividers count from their start states, whatever the reference does; the run that
+    follows starts the same way.
+    """
+    stop = PRE_ROLL + T_REF + 2e-9
+    logic = f"{name}_logic"
+    bench.verilog("settle_logic", [("FRAC", frac), ("GAIN", gain), ("LATEST", "1e9"), ("START", "1e9")],
+                  ["settle_logic.sv"], output=logic)
+    standin_deck(bench, name, "start of the stand-in dividers", common, reference_pwl(1e-9, stop), preset, ic,
+                 stop + 1e-9, stop, logic, minutes=10)
+    data = bench.table(f"{name}.txt")
+    return wv.crossings(data["time"], data["v(div)"], bench.vdd / 2, "rise")
+
+
+CODE_LINE = re.compile(r"^settle_logic: code (\d+) at ([-+0-9.eE]+) ps$", re.M)
+WATCH_LINE = re.compile(r"^settle_logic: divider watch: (\d+) oscillator edges in the ck2 period ending at ([-+0-9.eE]+) ps$",
+                        re.M)
+
+
+def logged_codes(text):
+    """(time, code) of each code the stand-in logic moved to the DTC, from its log lines."""
+    found = [(float(time) * 1e-12, int(code)) for code, time in CODE_LINE.findall(text)]
+    if any(not 0 <= code <= 127 for _, code in found):
+        raise MeasureError("a logged DTC code lies outside 0..127")
+    return found
+
+
+def code_before(codes, edge):
+    """The last code moved before an edge, or None."""
+    before = [code for time, code in codes if time < edge]
+    return before[-1] if before else None
+
+
+def divider_slips(text):
+    """(time, oscillator edges) of each ck2 period of the stand-in divide-by-2 that was not two edges."""
+    return [(float(time) * 1e-12, int(count)) for count, time in WATCH_LINE.findall(text)]
+
+
+def standin_prediction(frac, gain, f0, chain):
+    """The first div edge after the pre-roll as the stand-in's state machine is meant to give it."""
+    chain_delay = chain["osc_ck2"] + chain["ck2_div"]
+    times = [cycle / f0 + chain_delay + 1.1e-12 for cycle in standin_div_cycles(frac, gain, 12)]
+    return next(time for time in times if time > PRE_ROLL)
+
+
+def settle_run(bench, frac, common, coefficients, chain, dtc, gain):
+    preset = "* preset to 0.6 V before the PFD turns on\nvpre1 pre1_src 0 pwl(0 1.2 @RELEASE@ 1.2 @RELEASE_END@ 0)\n" \
+             "rpre1 pre1_src pre1 1k"
+    dry = standin_div_edges(bench, "settle_start", common, frac, gain,
+                            preset.replace("@RELEASE@", "1").replace("@RELEASE_END@", "1.1"), "")
+    ref_delay, enable, first, _ = place_reference(dry, frac, gain, dtc, SETTLE_OFFSET)
+    predicted = standin_prediction(frac, gain, coefficients[0], chain)
+    say(f"settling run: first compared div edge at {first * 1e9:.3f} ns from the start run; the state machine's "
+        f"count predicts {predicted * 1e9:.3f} ns ({(predicted - first) * 1e12:+.0f} ps)")
+    release = enable - 1.5e-9
+    preset = preset.replace("@RELEASE_END@", f"{release + 0.1e-9:.6g}").replace("@RELEASE@", f"{release:.6g}")
+    stop = LATEST + 0.2e-6
+    bench.verilog("settle_logic", [("FRAC", frac), ("GAIN", gain), ("HOLD", f"{(HOLD + 50e-9) * 1e12:.1f}"),
+                                   ("LATEST", f"{LATEST * 1e12:.1f}"), ("START", f"{enable * 1e12:.1f}")],
+                  ["settle_logic.sv"], output="settle_logic")
+    text = standin_deck(bench, "settle", "settling run from the preset", common, reference_pwl(ref_delay, stop),
+                        preset, "", enable, stop, "settle_logic", minutes=110)
+    data = bench.table("settle.txt")
+    t = data["time"]
+    refd = wv.crossings(t, data["v(refd)"], bench.vdd / 2, "rise")
+    div = wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
+    times, errors = pair_errors(refd, div, enable)
+    codes = logged_codes(text)
+    x = np.interp(times, t, data["v(vctrl)"]) - V_PRESET
+    fvco = coefficients[0] + x * (coefficients[1] + x * (coefficients[2] + x * coefficients[3]))
+    for index, (when, error, freq) in enumerate(zip(times, errors, fvco)):
+        code = code_before(codes, when)
+        say(f"cycle {index:4d} at {when * 1e9:8.2f} ns: vctrl {np.interp(when, t, data['v(vctrl)']):.4f} V, "
+            f"stand-in {freq / 1e9:.5f} GHz ({(freq / target_vco(frac) - 1) * 1e6:+8.1f} ppm), code "
+            f"{code if code is not None else '-':>3}, phase error {error * 1e12:+8.2f} ps")
+    say(f"settling run: the first compared edge reads {errors[0] * 1e12:+.1f} ps (aimed at {SETTLE_OFFSET * 1e12:.0f} ps)")
+    for when, count in divider_slips(text):
+        say(f"settling run: the stand-in divide-by-2 saw {count} oscillator edges in the ck2 period "
+            f"ending at {when * 1e9:.3f} ns")
+    settle = settle_time(times, errors, t[-1])
+    # the Icarus side drives mod, the code and the stop flag here, all read nanoseconds later (the
+    # dividers are XSPICE's), so only a reversal's size is judged
+    judge_reversals(bench.reversals["settle"], None, None, "settling run")
+    say(f"settling run: {t[-1] * 1e6:.3f} us simulated in {bench.cpu['settle']:.0f} s of CPU, "
+        f"{bench.cpu['settle'] / (t[-1] * 1e6):.0f} s a microsecond; "
+        + (f"settled at {settle * 1e9:.0f} ns" if settle is not None else
+           f"the phase error never stayed within {WINDOW * 1e12:.0f} ps for {HOLD * 1e6:.0f} us (a miss)"))
+    return settle
+
+
+def step_run(bench, frac, common, dtc, gain, vlock):
+    """Stand-in loop started in lock; the reference source steps STEP later; per-cycle errors."""
+    preset = "rpre1 pre1 0 1k"
+    ic = f"v(vctrl)={vlock:.5f} v(v1)={vlock:.5f}"
+    dry = standin_div_edges(bench, "step_start", common, frac, gain, preset, ic)
+    ref_delay, enable, first, edge = place_reference(dry, frac, gain, dtc, 0.0)
+    stop = first + (PRE_STEP_CYCLES + STEP_CYCLES) * T_REF + 1e-9
+    bench.verilog("settle_logic", [("FRAC", frac), ("GAIN", gain), ("HOLD", "1e12"), ("LATEST", "1e12"),
+                                   ("START", f"{enable * 1e12:.1f}")], ["settle_logic.sv"], output="step_logic")
+    text = standin_deck(bench, "step", f"a {STEP * 1e12:.0f} ps reference step from lock", common,
+                        reference_pwl(ref_delay, stop, step_at=edge + PRE_STEP_CYCLES, step=-STEP),
+                        preset, ic, enable, stop, "step_logic", minutes=80)
+    data = bench.table("step.txt")
+    t = data["time"]
+    refd = wv.crossings(t, data["v(refd)"], bench.vdd / 2, "rise")
+    div = wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
+    times, errors = pair_errors(refd, div, enable)
+    if len(errors) < PRE_STEP_CYCLES + STEP_CYCLES:
+        raise MeasureError(f"phase-step run: {len(errors)} compared edges, {PRE_STEP_CYCLES + STEP_CYCLES} needed")
+    for when, count in divider_slips(text):
+        raise MeasureError(f"phase-step run: the stand-in divide-by-2 saw {count} oscillator edges in a ck2 period "
+                           f"at {when * 1e9:.3f} ns")
+    judge_reversals(bench.reversals["step"], None, None, "phase-step run")
+    deviation = step_deviation(errors, PRE_STEP_CYCLES)
+    for index, (when, error) in enumerate(zip(times, errors)):
+        mark = f", {deviation[index - PRE_STEP_CYCLES] * 1e12:+8.2f} ps from its phase before the step" \
+            if index >= PRE_STEP_CYCLES else ""
+        say(f"step cycle {index:4d} at {when * 1e9:8.2f} ns: phase error {error * 1e12:+8.2f} ps{mark}")
+    say(f"phase-step run: {t[-1] * 1e6:.3f} us simulated in {bench.cpu['step']:.0f} s of CPU")
+    return errors
+
+
+# ---- comparisons by residue phase ------------------------------------------------------------
+
+def phase_baseline(errors, end, phases=PHASES, groups=2):
+    """Mean error of each residue phase over the last groups x phases cycles before index end.
+
+    Entry j belongs to the cycles whose index is congruent to end + j modulo phases.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if end < groups * phases or end > len(errors):
+        raise MeasureError(f"{end} cycles before the step, {groups * phases} needed")
+    span = errors[end - groups * phases:end]
+    return span.reshape(groups, phases).mean(axis=0)
+
+
+def step_deviation(errors, step_index, phases=PHASES):
+    """Errors from the step on, less the pre-step error of the same residue phase."""
+    errors = np.asarray(errors, dtype=float)
+    baseline = phase_baseline(errors, step_index, phases)
+    after = errors[step_index:]
+    return after - baseline[np.arange(len(after)) % phases]
+
+
+def group_means(values, size=PHASES):
+    """Means of consecutive groups of size values; a short last group is dropped."""
+    values = np.asarray(values, dtype=float)
+    count = len(values) // size
+    if count == 0:
+        raise MeasureError(f"{len(values)} values, fewer than one group of {size}")
+    return values[:count * size].reshape(count, size).mean(axis=1)
+
+
+def model_deviation(transistor, model, step, cycles=STEP_COMPARED):
+    """Largest difference of the five-cycle means over the compared cycles, in % of the step."""
+    if len(transistor) < cycles or len(model) < cycles:
+        raise MeasureError(f"responses of {len(transistor)} and {len(model)} cycles, {cycles} needed")
+    if step == 0:
+        raise MeasureError("a zero step has no share")
+    ours, theirs = group_means(transistor[:cycles]), group_means(model[:cycles])
+    return float(np.max(np.abs(ours - theirs)) / abs(step) * 100)
+
+
+def find_step(errors, step):
+    """Index of the first cycle whose error jumps by more than half the step from the cycle before."""
+    errors = np.asarray(errors, dtype=float)
+    jumps = np.nonzero(np.abs(np.diff(errors)) > abs(step) / 2)[0]
+    if len(jumps) == 0:
+        raise MeasureError("no step in the per-cycle errors")
+    return int(jumps[0]) + 1
+
+
+def same_phase_drift(errors, phases=PHASES):
+    """Mean change a cycle between cycles of the same residue phase, phases apart."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < phases + 1:
+        raise MeasureError(f"{len(errors)} locked cycles, at least {phases + 1} needed")
+    return float(np.mean(errors[phases:] - errors[:-phases]) / phases)
+
+
+def same_phase_ratio(errors, locked, drift, cycles=10, phases=PHASES):
+    """Correction after a step at cycle locked, judged against the same residue phase before it.
+
+    Each judged cycle's reference is the last locked cycle of its phase, carried forward by the
+    drift. Returns |deviation ten cycles after the step| over |deviation at the step|.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if locked < phases or len(errors) < locked + cycles + 1:
+        raise MeasureError(f"{len(errors)} cycles with {locked} locked, {locked + cycles + 1} and {phases} needed")
+
+    def deviation(index):
+        reference = locked - phases + (index - locked) % phases
+        return errors[index] - (errors[reference] + drift * (index - reference))
+    start = deviation(locked)
+    if start == 0:
+        raise MeasureError("the step moved no error, so no ratio")
+    return abs(deviation(locked + cycles)) / abs(start)
+
+
+def late_margins(refd_edges, ref_falls, late_changes):
+    """Time from the last change of late to the falling reference edge that captures it.
+
+    For each refd edge, the capture is the first falling ref edge after it; the margin is taken
+    in cycles where late changes between the two. Returns the margins (s).
+    """
+    refd = np.asarray(refd_edges, dtype=float)
+    falls = np.asarray(ref_falls, dtype=float)
+    changes = np.asarray(late_changes, dtype=float)
+    margins = []
+    for edge in refd:
+        later = falls[falls > edge]
+        if len(later) == 0:
+            break
+        inside = changes[(changes > edge) & (changes < later[0])]
+        if len(inside):
+            margins.append(later[0] - inside[-1])
+    if not margins:
+        raise MeasureError("late never changed between a refd edge and the falling reference edge")
+    return np.array(margins)
+
+
+# ---- the transistor cycles -------------------------------------------------------------------
+
+def lock_deck(bench, name, what, band, vlock, state, ref_delay, enable, stop, minutes, step_at=None):
+    warm_run_of(bench, name, "loop_lock.sp", {"WHAT": what, "NAME": name,
+                                              "REF_PWL": reference_pwl(ref_delay, stop, step_at),
+                                              "BANDPINS": static_bits("band", band),
+                                              "T_ENABLE": f"{enable:.6g}", "T_ENABLE_END": f"{enable + 0.1e-9:.6g}",
+                                              "VLOCK": f"{vlock:.5f}", "TSTOP": f"{stop:.6g}"},
+                state, "xtop.", "xtop.xvco.", minutes=minutes)
+    return bench.table(f"{name}.txt")
+
+
+def top_lock_point(bench, band, vlock, state, coefficients, target):
+    """Lock point on the deck of the ten cycles itself, with the PFD held off: Newton steps on vctrl.
+
+    Returns the control voltage and the div edges of its run, which the run of the ten cycles
+    repeats up to the PFD's enable.
+    """
+    points = []
+    for step in range(TOP_STEPS + 1):
+        name = f"top{step}"
+        data = lock_deck(bench, name, f"lock-point fit at {vlock:.5f} V, PFD off", band, vlock, state,
+                         1e-9, TOP_SPAN + 1e-9, TOP_SPAN, minutes=20)
+        t = data["time"]
+        osc = oscillator_edges(t, data["v(xtop.outp)"], data["v(xtop.outn)"])
+        freq = window_frequency(osc, TOP_SPAN - TOP_MEASURED, TOP_SPAN)
+        error = freq / target - 1
+        say(f"top deck at {vlock:.5f} V: {freq / 1e9:.6f} GHz over its last {TOP_MEASURED * 1e9:.0f} ns, "
+            f"{error * 1e6:+.0f} ppm from the target ({bench.cpu[name]:.0f} s of CPU)")
+        if abs(error) <= LOCK_PPM * 1e-6:
+            return vlock, wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
+        points.append((vlock, freq))
+        vlock = secant_step(points, target, coefficients)
+    raise MeasureError(f"the top deck stays {error * 1e6:+.0f} ppm from the target after {TOP_STEPS} steps")
+
+
+def cost_run(bench, band, vlock, state, gain, div, dtc, span):
     """The all-transistor deck of the ten cycles run for a longer span: CPU seconds a simulated ns."""
-    ref_delay, enable, _, _ = lock_setup(chain, gain, dtc)
-    lock_deck(bench, "cost", band, vlock, state, ref_delay, enable, span, minutes=110)
+    ref_delay, enable, _, _ = place_reference(div, FRAC, gain, dtc, 0.0)
+    lock_deck(bench, "cost", "cost run", band, vlock, state, ref_delay, enable, span, minutes=110)
     seconds = bench.cpu["cost"]
-    print(f"all-transistor loop: {span * 1e9:.0f} ns simulated in {seconds:.0f} s of CPU, "
-          f"{seconds / (span * 1e9):.2f} s a ns; a 4 us settle would take {seconds / span * 4e-6 / 60:.0f} minutes")
+    say(f"all-transistor loop: {span * 1e9:.0f} ns simulated in {seconds:.0f} s of CPU, "
+        f"{seconds / (span * 1e9):.2f} s a ns; a 4 us settle would take {seconds / span * 4e-6 / 60:.0f} minutes")
     return seconds / (span * 1e9)
 
 
-def lock_run(bench, band, vlock, state, gain, chain, dtc):
-    ref_delay, enable, first, edge = lock_setup(chain, gain, dtc)
+def lock_run(bench, band, vlock, state, gain, dtc, coefficients, target):
+    vlock, div = top_lock_point(bench, band, vlock, state, coefficients, target)
+    ref_delay, enable, first, edge = place_reference(div, FRAC, gain, dtc, 0.0)
     stop = first + (LOCKED_CYCLES + 10) * T_REF + 1.5e-9
-    lock_deck(bench, "lock", band, vlock, state, ref_delay, enable, stop, minutes=55, step_at=edge + LOCKED_CYCLES)
-    data = bench.table("lock.txt")
+    data = lock_deck(bench, "lock", "locked cycles, a 50 ps reference step, ten cycles", band, vlock, state,
+                     ref_delay, enable, stop, minutes=55, step_at=edge + LOCKED_CYCLES)
     t = data["time"]
     osc = oscillator_edges(t, data["v(xtop.outp)"], data["v(xtop.outn)"])
     refd = wv.crossings(t, data["v(xtop.refd)"], bench.vdd / 2, "rise")
@@ -740,77 +1038,343 @@ def lock_run(bench, band, vlock, state, gain, chain, dtc):
     times, errors = pair_errors(refd, divs, enable)
     if len(errors) < LOCKED_CYCLES + 11:
         raise MeasureError(f"ten cycles: {len(errors)} compared edges, {LOCKED_CYCLES + 11} needed")
-    for index, (time, error) in enumerate(zip(times[:LOCKED_CYCLES + 11], errors)):
+    for index, (when, error) in enumerate(zip(times[:LOCKED_CYCLES + 11], errors)):
         mark = "locked" if index < LOCKED_CYCLES else f"cycle {index - LOCKED_CYCLES:2d} after the step"
-        print(f"transistor compare {index:2d} at {time * 1e9:7.2f} ns ({mark}): "
-              f"vctrl {np.interp(time, t, data['v(xtop.vctrl)']):.4f} V, phase error {error * 1e12:+7.2f} ps")
-    judged = errors[LOCKED_CYCLES:LOCKED_CYCLES + 11]
-    ratio = error_ratio(judged)
-    compared = np.array([divs[np.argmin(np.abs(divs - time))] for time in times[:LOCKED_CYCLES + 11]])
+        say(f"transistor compare {index:2d} at {when * 1e9:7.2f} ns ({mark}): "
+            f"vctrl {np.interp(when, t, data['v(xtop.vctrl)']):.4f} V, phase error {error * 1e12:+7.2f} ps")
+    drift = same_phase_drift(errors[:LOCKED_CYCLES])
+    ratio = same_phase_ratio(errors, LOCKED_CYCLES, drift)
+    compared = np.array([divs[np.argmin(np.abs(divs - when))] for when in times[:LOCKED_CYCLES + 11]])
     # here the Icarus side drives only mod and the code pins
     judge_reversals(bench.reversals["lock"], None, None, "ten cycles")
     mods = levels_before(compared, t, data["v(mod)"], bench.vdd / 2)
     wrong = count_errors(osc, compared, mods)
+    # late, captured on the falling edge of the logic's reference pin
+    falls = wv.crossings(t, data["v(ref)"], bench.vdd / 2, "fall")
+    changes = np.sort(np.concatenate([wv.crossings(t, data["v(late)"], bench.vdd / 2, edge) for edge in ("rise", "fall")]))
+    margins = late_margins(refd[refd > enable], falls, changes)
     # supply power over the locked cycles before the step
     span = (t >= compared[2]) & (t <= compared[LOCKED_CYCLES])
     grid = t[span]
     power = -float(trapezoid(data["i(vsupply)"][span], grid) / (grid[-1] - grid[0])) * bench.vdd
-    print(f"ten cycles: {LOCKED_CYCLES} locked cycles end at {errors[LOCKED_CYCLES - 1] * 1e12:+.2f} ps; the reference "
-          f"steps {LOCK_OFFSET * 1e12:.0f} ps early, and the error is {judged[0] * 1e12:+.2f} ps at the "
-          f"first judged edge and {judged[10] * 1e12:+.2f} ps ten cycles later; "
-          f"{t[-1] * 1e9:.1f} ns simulated in {bench.cpu['lock']:.0f} s of CPU")
-    return wrong, ratio, power * 1e3
+    say(f"ten cycles: same-phase drift {drift * 1e12:+.3f} ps a cycle over {LOCKED_CYCLES} locked cycles; the "
+        f"reference steps {LOCK_OFFSET * 1e12:.0f} ps early, {ratio:.3f} of the step's deviation from the locked "
+        f"phase is left ten cycles later; late settles {np.min(margins) * 1e9:.3f} ns before the falling reference "
+        f"edge at worst ({len(margins)} changes); {t[-1] * 1e9:.1f} ns simulated in {bench.cpu['lock']:.0f} s of CPU")
+    return {"wrong": wrong, "ratio": ratio, "drift": drift, "power": power * 1e3, "late": float(np.min(margins))}
+
+
+# ---- the model's side of the phase step ------------------------------------------------------
+
+def model_runner():
+    """The real-number model's runner, or None when the model is not in this tree."""
+    path = os.path.join(ROOT, "model", "runner.py")
+    if not os.path.isfile(path):
+        return None
+    sys.path.insert(0, os.path.join(ROOT, "model"))
+    import runner  # noqa: E402
+    return runner
+
+
+def filter_elements(netlist):
+    """Resistors and capacitors of the lf cell in a netlist: (kind, name, first node, second node, line)."""
+    match = re.search(r"^\.subckt\s+lf\s+v1\s+vctrl\b[^\n]*\n(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not match:
+        raise MeasureError("no lf cell in the netlist")
+    elements = []
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if not words or words[0].startswith(("*", "+")):
+            continue
+        lowered = [word.lower() for word in words]
+        if words[0][0] in "Xx" and "rppd" in lowered[1:5]:
+            elements.append(("r", words[0], lowered[1], lowered[2], line))
+        elif words[0][0] in "Xx" and "cap_cmim" in lowered[1:4]:
+            elements.append(("c", words[0], lowered[1], lowered[2], line))
+        elif words[0][0] in "Cc":
+            elements.append(("c", words[0], lowered[1], lowered[2], line))
+    return elements
+
+
+def probe_lines(elements):
+    """Each element copied between a probe node and ground, with the deck's measurement lines."""
+    parts, resistors, capacitors = [], [], []
+    for kind, name, first, second, line in elements:
+        words = line.split()
+        probe = f"p_{name.lower()}"
+        count = 3 if kind == "r" else 2
+        nodes = [probe, "0"] + ["0"] * (count - 2)
+        parts.append(" ".join([f"{words[0]}_probe", *nodes, *words[1 + count:]]))
+        if kind == "r":
+            parts.append(f"v{probe} {probe} 0 1")
+            resistors.append(f"let value = -1/i(v{probe})\necho \"resistor {name.lower()} $&value\"")
+        else:
+            parts.append(f"v{probe} {probe} 0 dc 0 ac 1")
+            capacitors.append(f"let value = -imag(i(v{probe}))/(2*pi*1e6)\necho \"capacitor {name.lower()} $&value\"")
+    return "\n".join(parts), "\n".join(resistors), "\n".join(capacitors)
+
+
+FILTER_LINE = re.compile(r"^(resistor|capacitor) (\S+) ([-+0-9.eE]+)\s*$", re.M)
+
+
+def filter_values(elements, text):
+    """r1, c1, c2, r3, c3 of the filter from the probe run's lines, grouped by the nodes the cell joins them to."""
+    read = {name: float(value) for _, name, value in FILTER_LINE.findall(text)}
+    total = {"r1": 0.0, "c1": 0.0, "c2": 0.0, "r3": 0.0, "c3": 0.0}
+    resistors = [(name.lower(), {first, second}) for kind, name, first, second, _ in elements if kind == "r"]
+    series = [name for name, nodes in resistors if "v1" in nodes and "vctrl" in nodes]
+    to_c1 = [(name, nodes) for name, nodes in resistors if "v1" in nodes and "vctrl" not in nodes]
+    if len(series) != 1 or len(to_c1) != 1:
+        raise MeasureError("the filter cell has no single R1 and R3")
+    c1_node = (to_c1[0][1] - {"v1"}).pop()
+    for kind, name, first, second, _ in elements:
+        key = name.lower()
+        if key not in read:
+            raise MeasureError(f"the probe run gave no value for {name}")
+        if kind == "r":
+            if key == series[0]:
+                total["r3"] += read[key]
+            elif key == to_c1[0][0]:
+                total["r1"] += read[key]
+            continue
+        node = first if second in ("vssa", "0") else second
+        slot = {"v1": "c2", "vctrl": "c3", c1_node: "c1"}.get(node)
+        if slot:
+            total[slot] += read[key]
+    if any(value <= 0 for value in total.values()):
+        raise MeasureError(f"filter values not all positive: {total}")
+    return total
+
+
+def fit_filter(bench):
+    elements = filter_elements(open(bench.netlist).read())
+    parts, resistors, capacitors = probe_lines(elements)
+    text = bench.run("filter", "loop_filter.sp", {"ELEMENTS": parts, "RESISTORS": resistors, "CAPACITORS": capacitors})
+    values = filter_values(elements, text)
+    say("filter at the corner: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()))
+    return values
+
+
+def fit_pump(bench):
+    text = bench.run("pump", "loop_pump.sp", {})
+    leak = re.search(r"pump off: ([-+0-9.eE]+) A", text)
+    up, down = bench.table("pump_up.txt"), bench.table("pump_dn.txt")
+    if leak is None:
+        raise MeasureError("pump run: no leakage line")
+    vout = up["v-sweep"] if "v-sweep" in up else up[sorted(key for key in up if key != "iup")[0]]
+    iup, idn = up["iup"], down["idn"]
+    reset = float(np.interp(0.6, vout, iup))
+    say(f"pump at the corner: up {reset * 1e6:.1f} uA, down {np.interp(0.6, vout, idn) * 1e6:.1f} uA at 0.6 V, "
+        f"off {float(leak.group(1)) * 1e9:.2f} nA")
+    return {"vout": [float(value) for value in vout], "iup_a": [float(value) for value in iup],
+            "idn_a": [float(value) for value in idn], "unit_a": reset / 8, "leak_a": float(leak.group(1))}
+
+
+def write_params(bench, band, coefficients, dtc, chain, vlock, pump, lf, cvar):
+    """params.json for the model's phase step, from this run's fits; returns its path.
+
+    Fitted here: the chosen band's tuning curve (the stand-in's), the pump, the filter, the DTC's
+    delays (its fitted line, pad to refd) and the divider delays. The other bands carry that curve
+    moved onto their own 0.6 V point; the step run stays in the chosen band. Pushing, drift and
+    the supply terms are zero because the step runs at a fixed supply and temperature, where the
+    model multiplies them by zero. The PFD's reset and pulse, the BBPD (LMS is off) and the
+    preset levels (no preset in the step) take the design values.
+    """
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise MeasureError("SIGNOFF_TEMP is not set: run through signoff")
+    volts = [0.4, 0.5, 0.6, 0.7, 0.8]
+    curve = [tuning_curve(coefficients, level) for level in volts]
+    centre = tuning_curve(coefficients, V_PRESET)
+    bands = [{"band": index, "vctrl": volts,
+              "f_osc_hz": curve if index == band else [value - centre + freq for value in curve]}
+             for index, freq in enumerate(bench.band_freqs)]
+    params = {"corner": bench.corner, "vdd": bench.vdd, "temp_c": float(os.environ["SIGNOFF_TEMP"]),
+              "vco": {"bands": bands, "pushing_hz_per_v": 0.0, "drift_hz_per_k": 0.0, "cvar_f": cvar},
+              "cp": pump, "lf": {**lf, "preset_v": [0.45, 0.6, 0.75]},
+              "dtc": {"delay_s": [dtc["intercept"] + dtc["slope"] * code for code in range(128)],
+                      "supply_s_per_v": 0.0},
+              "rx": {"supply_s_per_v": 0.0},
+              "pfd": {"reset_delay_s": 150e-12, "min_pulse_s": 60e-12},
+              "bbpd": {"offset_s": 0.0, "window_s": 1e-12},
+              "div": {"delay_s": chain["ck2_div"]}, "div2": {"delay_s": chain["osc_ck2"]},
+              "loop": {"vlock": vlock, "band": band}}
+    path = os.path.join(bench.folder, "params.json")
+    with open(path, "w") as handle:
+        json.dump(params, handle, indent=1)
+    return path
+
+
+def model_step(runner, params, band, vlock, gain):
+    """The model's response to the same step: per-cycle errors from the step on, less each phase's pre-step error.
+
+    The model steps its reference step_s earlier; the transistor run steps it STEP later, so the
+    model gets -STEP.
+    """
+    try:
+        errors = np.asarray(runner.phase_step(params, step_s=-STEP, frac=FRAC, cycles=PRE_STEP_CYCLES + STEP_CYCLES,
+                                              band=band, vlock=vlock, gain=gain, step_cycle=PRE_STEP_CYCLES,
+                                              outdir=os.path.join(os.path.dirname(params), "model_step")),
+                            dtype=float)
+    except runner.ModelError as error:
+        raise MeasureError(f"model phase step: {error}") from None
+    found = find_step(errors, STEP)
+    if found != PRE_STEP_CYCLES:
+        raise MeasureError(f"the model's step shows at cycle {found}, not {PRE_STEP_CYCLES}")
+    for index, error in enumerate(errors):
+        say(f"model cycle {index:4d}: phase error {error * 1e12:+8.2f} ps")
+    return step_deviation(errors, PRE_STEP_CYCLES)
+
+
+def compare_with_model(runner, deviation, fits, band, vlock, gain):
+    """loop.model_dev_pct of the phase step, or None with the reason said, when the model cannot run."""
+    bench, coefficients, dtc, chain, cvar, pump_job, filter_job = fits
+    try:
+        pump, error = collect(pump_job, "pump fit")
+        lf, other = collect(filter_job, "filter fit")
+        if error or other:
+            raise MeasureError("the pump or filter fit failed")
+        params = write_params(bench, band, coefficients, dtc, chain, vlock, pump, lf, cvar)
+        theirs = model_step(runner, params, band, vlock, gain)
+    except MeasureError as failure:
+        say(f"model comparison failed: {failure}; model_dev_pct is not printed")
+        return None
+    for index, (mine, model) in enumerate(zip(group_means(deviation[:STEP_COMPARED]),
+                                              group_means(theirs[:STEP_COMPARED]))):
+        say(f"five-cycle mean {index:2d}: transistors {mine * 1e12:+8.2f} ps, model {model * 1e12:+8.2f} ps")
+    return model_deviation(deviation, theirs, STEP)
+
+
+def step_and_model(bench, common, dtc, gain, vlock, runner, fits, band):
+    """The phase-step run, then the model on the same step when the model is in the tree."""
+    errors = step_run(bench, FRAC, common, dtc, gain, vlock)
+    deviation = step_deviation(errors, PRE_STEP_CYCLES)
+    if runner is None:
+        say("model comparison: the real-number model (model/runner.py) is not in this tree, "
+            "so model_dev_pct is not printed")
+        return None
+    return compare_with_model(runner, deviation, fits, band, vlock, gain)
+
+
+# ---- workers ---------------------------------------------------------------------------------
+
+_local = threading.local()
+
+
+def say(text):
+    """A line of the bench's log; a worker's lines wait until the main thread prints them in order."""
+    lines = getattr(_local, "lines", None)
+    if lines is None:
+        print(text, flush=True)
+    else:
+        lines.append(text)
+
+
+def in_worker(function, *args):
+    _local.lines = []
+    try:
+        return function(*args), None, _local.lines
+    except MeasureError as error:
+        return None, error, _local.lines
+
+
+def collect(job, what):
+    """The result of a worker after printing its lines; its failure is printed and returned as None."""
+    result, error, lines = job.result()
+    for line in lines:
+        say(line)
+    if error is not None:
+        say(f"{what} failed: {error}")
+    sys.stdout.flush()
+    return result, error
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--skip-settle", action="store_true", help="fits and the ten transistor cycles only")
     parser.add_argument("--cost", type=float, metavar="NS",
                         help="after the fits, run the all-transistor deck for NS ns and print its CPU cost only")
     options = parser.parse_args()
     try:
+        # LOOP_FRAC (make loop FRAC=..) runs the settling run alone at another fraction, outside CI
+        frac = int(os.environ.get("LOOP_FRAC", FRAC))
+        explore = "LOOP_FRAC" in os.environ
+        if not 0 < frac < 65536:
+            raise MeasureError(f"fraction {frac} lies outside 1..65535")
         bench = Bench()
-        print(f"loop bench at {bench.corner}, vdd {bench.vdd} V, target {target_vco() / 2e9:.6f} GHz out")
+        target = target_vco(frac)
+        print(f"loop bench at {bench.corner}, vdd {bench.vdd} V, fraction {frac}, target {target / 2e9:.6f} GHz out")
         bench.prepare()
-        target = target_vco()
+        pool = ThreadPoolExecutor(max_workers=WORKERS)
+        dtc_job = pool.submit(in_worker, fit_dtc, bench)
+        # the model's side of the phase step needs the pump and filter at this corner as well
+        runner = None if explore or options.cost else model_runner()
+        if runner is not None:
+            pump_job = pool.submit(in_worker, fit_pump, bench)
+            filter_job = pool.submit(in_worker, fit_filter, bench)
         state = warm_run(bench, WARM_BAND, V_PRESET, WARM, name="warm")
         band = fit_band(bench, target, state)
-        coefficients, cvar = fit_tuning_run(bench, band, state)
+        coefficients, cvar = fit_tuning_run(bench, band, state, pool)
         vlock, state, coefficients = lock_point(bench, band, coefficients, target, state)
-        dtc = fit_dtc(bench)
+        dtc, error = collect(dtc_job, "DTC fit")
+        if error is not None:
+            raise error
         gain_codes = (1 / (target / 2)) / dtc["slope"]
         gain = int(round(gain_codes * 256))
         if not 0 < gain < 1 << 15:
             raise MeasureError(f"DTC gain {gain_codes:.2f} codes a period does not fit 7.8 bits")
         print(f"locked vctrl {vlock:.4f} V from the fit; DTC gain {gain_codes:.3f} codes a period (word {gain})")
         bench.verilog("lock_logic", [("FRAC", FRAC), ("GAIN", gain)], ["lock_logic.sv"])
-        chain = predict_run(bench, band, vlock, gain, state)
-        wv.emit("cpu_fit_s", sum(bench.cpu[name] for name in bench.cpu), 4)
+        chain = predict_run(bench, band, vlock, state)
+        common = standin_values(bench, band, coefficients, cvar, chain, dtc)
+        wv.emit("cpu_fit_s", sum(bench.cpu.values()), 4)
         if options.cost:
-            wv.emit("cpu_per_ns_s", cost_run(bench, band, vlock, state, gain, chain, dtc, options.cost * 1e-9), 4)
+            _, div = top_lock_point(bench, band, vlock, state, coefficients, target)
+            wv.emit("cpu_per_ns_s", cost_run(bench, band, vlock, state, gain, div, dtc, options.cost * 1e-9), 4)
             wv.emit("cpu_cost_s", bench.cpu["cost"], 4)
             return
-        if not options.skip_settle:
-            # a settling run that fails prints no settle_ns, so its row fails; the transistor
-            # cycles are a run of their own and still give their figures
-            try:
-                settle = settle_run(bench, band, coefficients, cvar, chain, dtc, gain)
-            except MeasureError as error:
-                print(f"settling run failed: {error}; settle_ns is not printed")
-                settle = None
-            else:
-                if settle is None:
-                    print("settling run: the phase error never stayed within 20 ps for 1 us")
-            if settle is not None:
-                wv.emit("settle_ns", settle * 1e9, 5)
-            if "settle" in bench.cpu:
-                wv.emit("cpu_settle_s", bench.cpu["settle"], 4)
-        wrong, ratio, power = lock_run(bench, band, vlock, state, gain, chain, dtc)
-        wv.emit("tr_count_errors", wrong)
-        wv.emit("tr_error_ratio", ratio, 4)
+
+        # the settling run, the phase-step run and the ten cycles side by side
+        settle_job = pool.submit(in_worker, settle_run, bench, frac, common, coefficients, chain, dtc, gain)
+        if not explore:
+            fits = (bench, coefficients, dtc, chain, cvar, pump_job if runner else None, filter_job if runner else None)
+            step_job = pool.submit(in_worker, step_and_model, bench, common, dtc, gain, vlock, runner, fits, band)
+            lock_job = pool.submit(in_worker, lock_run, bench, band, vlock, state, gain, dtc, coefficients, target)
+        failed = []
+        settle, error = collect(settle_job, "settling run")
+        if error is None and settle is None:
+            failed.append("the settling run never stayed within 20 ps for 1 us")
+        elif error is not None:
+            failed.append("the settling run failed")
+        if explore:
+            print(f"fraction {frac} run outside CI: settle_ns is not printed as a figure")
+        elif settle is not None:
+            wv.emit("settle_ns", settle * 1e9, 5)
+        if "settle" in bench.cpu:
+            wv.emit("cpu_settle_s", bench.cpu["settle"], 4)
+        if explore:
+            pool.shutdown()
+            return
+
+        deviation_pct, error = collect(step_job, "phase-step run")
+        if error is None:
+            wv.emit("cpu_step_s", bench.cpu["step"], 4)
+            if deviation_pct is not None:
+                wv.emit("model_dev_pct", deviation_pct, 4)
+        else:
+            failed.append("the phase-step run failed")
+
+        cycles, error = collect(lock_job, "ten cycles")
+        pool.shutdown()
+        if error is not None:
+            raise error
+        wv.emit("tr_count_errors", cycles["wrong"])
+        wv.emit("tr_error_ratio", cycles["ratio"], 4)
+        wv.emit("tr_drift_ps", abs(cycles["drift"]) * 1e12, 4)
+        wv.emit("late_margin_ns", cycles["late"] * 1e9, 4)
         # the transistor deck's supplies; the power row's figure adds the logic's power, not known yet
-        wv.emit("supply_mw", power, 4)
-        wv.emit("cpu_tr_s", bench.cpu["lock"], 4)
+        wv.emit("supply_mw", cycles["power"], 4)
+        wv.emit("cpu_tr_s", sum(bench.cpu[name] for name in bench.cpu if name.startswith("top") or name == "lock"), 4)
+        if failed:
+            print("loop bench: " + "; ".join(failed))
     except MeasureError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -61,6 +61,6 @@ tran 1p @TSTOP@ 0 5p
 rusage
 set wr_singlescale
 set wr_vecnames
-wrdata chain.txt v(outp) v(outn) v(ck2) v(div) v(mod) v(vctrl) i(vctrl)
+wrdata @NAME@.txt v(outp) v(outn) v(ck2) v(div) v(mod) v(vctrl) i(vctrl)
 .endc
 .end

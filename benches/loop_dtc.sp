@@ -44,6 +44,6 @@ tran 1p @TSTOP@ 0 20p
 rusage
 set wr_singlescale
 set wr_vecnames
-wrdata dtc.txt v(ref_in) v(refd) v(clock_a) v(divdrv)
+wrdata @NAME@.txt v(ref_in) v(refd) v(clock_a) v(divdrv)
 .endc
 .end

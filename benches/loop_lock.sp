@@ -1,10 +1,10 @@
-Rudnel loop: every block on transistors, started in lock; a 50 ps reference step, then ten cycles
+Rudnel loop, @WHAT@: every block on transistors
 @INCLUDES@
 
 vsupply vdda 0 {vdd}
 vlogic vddl 0 {vdd}
 
-* 125 MHz reference, 200 ps edges; after the locked cycles every pulse comes 50 ps early
+* 125 MHz reference, 200 ps edges; after the locked cycles every pulse may come early
 vref ref_src 0 pwl(@REF_PWL@)
 rsource ref_src ref_in 50
 cpad ref_in 0 1p
@@ -19,7 +19,7 @@ rpre0 pre0 0 1k
 rfcnt_en fcnt_en 0 1k
 rfcnt_clr fcnt_clr 0 1k
 @BANDPINS@
-* PFD held off through the pre-roll, on at a falling reference edge
+* PFD held off through the pre-roll, on at a falling reference edge (or never, for the lock-point fit)
 ven en_src 0 pwl(0 0 @T_ENABLE@ 0 @T_ENABLE_END@ 1.2)
 ren en_src pfd_en 1k
 
@@ -66,11 +66,11 @@ xcode6 code6 c6a vddl 0 sg13g2_inv_1
 
 .control
 set xtrtol=7
-save v(xtop.outp) v(xtop.outn) v(xtop.refd) v(div) v(mod) v(xtop.vctrl) v(pfd_en) i(vsupply)
+save v(xtop.outp) v(xtop.outn) v(xtop.refd) v(div) v(mod) v(xtop.vctrl) v(pfd_en) v(ref) v(late) i(vsupply)
 tran 1p @TSTOP@ 0 5p
 rusage
 set wr_singlescale
 set wr_vecnames
-wrdata lock.txt v(xtop.outp) v(xtop.outn) v(xtop.refd) v(div) v(mod) v(xtop.vctrl) v(pfd_en) i(vsupply)
+wrdata @NAME@.txt v(xtop.outp) v(xtop.outn) v(xtop.refd) v(div) v(mod) v(xtop.vctrl) v(pfd_en) v(ref) v(late) i(vsupply)
 .endc
 .end

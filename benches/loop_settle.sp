@@ -1,11 +1,11 @@
-Rudnel loop settling run: oscillator and dividers stood in, fitted at the corner
+Rudnel loop, @WHAT@: oscillator and dividers stood in, fitted at the corner
 @INCLUDES@
 
 vsupply vdda 0 {vdd}
 vlogic vddl 0 {vdd}
 
 * 125 MHz reference, 1.2 V, 200 ps edges behind 50 ohm and the pad
-vref ref_src 0 pulse(0 1.2 @REF_DELAY@ 200p 200p 3.8n 8n)
+vref ref_src 0 pwl(@REF_PWL@)
 rsource ref_src ref_in 50
 cpad ref_in 0 1p
 
@@ -15,9 +15,7 @@ rbias_en bias_en vddl 1k
 ricp2 icp2 vddl 1k
 ricp1 icp1 0 1k
 ricp0 icp0 0 1k
-* preset to 0.6 V until @T_RELEASE@, PFD on at the falling reference edge after
-vpre1 pre1_src 0 pwl(0 1.2 @T_RELEASE@ 1.2 @T_RELEASE_END@ 0)
-rpre1 pre1_src pre1 1k
+@PRESET@
 rpre0 pre0 0 1k
 ven en_src 0 pwl(0 0 @T_ENABLE@ 0 @T_ENABLE_END@ 1.2)
 ren en_src pfd_en 1k
@@ -47,9 +45,12 @@ cwdnb dnb 0 3f
 vrun run 0 pwl(0 0 1f 1)
 nosc vctrl outp outn run 0 oscillator_fit
 
-* 2 ps steps while the pump switches, so its charge a cycle is right with a 200 ps maximum step
+* 5 ps steps while the pump switches, so its charge a cycle is right with a 200 ps maximum step
 nwatch up dn 0 pump_watch
-.model pump_watch pumpwatch fine=2e-12 tau=50e-12
+.model pump_watch pumpwatch fine=5e-12 tau=50e-12
+* 10 ps steps on the receiver's and DTC's ramps, from the pad's rise to refd's
+nedge ref_in refd 0 edge_watch
+.model edge_watch edgewatch fine=10e-12 vin=0.3 vout={vdd/2}
 
 * time points within 1 ps of the rising crossings of refd and div, for the bridges below
 nlandrefd refd 0 landing_edge
@@ -73,13 +74,12 @@ azero zero low
 * accumulator and step trigger in Icarus, on the sensed div and refd edges
 asense [div ref refd] [div_d ref_d refd_d] sense
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
-alogic [div_d ref_d refd_d] [mod c6 c5 c4 c3 c2 c1 c0 stepped done] logic
-.model logic d_cosim simulation="ivlng" sim_args=["./settle_logic.vvp"] delay=1e-12
+alogic [div_d ref_d refd_d ck2_d osc_d] [mod c6 c5 c4 c3 c2 c1 c0 done] logic
+.model logic d_cosim simulation="ivlng" sim_args=["./@LOGIC@.vvp"] delay=1e-12
 adrive [div_n c6 c5 c4 c3 c2 c1 c0] [div_a c6a c5a c4a c3a c2a c1a c0a] drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-aflags [stepped done] [stepped_a done_a] flag
+aflags [done] [done_a] flag
 .model flag dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
-rstepped stepped_a 0 1meg
 rdone done_a 0 1meg
 
 * the logic's reference clock pin
@@ -97,16 +97,16 @@ xcode5 code5 c5a vddl 0 sg13g2_inv_1
 xcode6 code6 c6a vddl 0 sg13g2_inv_1
 
 * the receiver's coupling capacitor starts charged to the clock's mean
-.ic v(ref_in)=0.6
+.ic v(ref_in)=0.6 @IC@
 
 .control
 set xtrtol=7
-save v(refd) v(div) v(vctrl) v(pfd_en) v(stepped_a) v(done_a)
+save v(refd) v(div) v(vctrl) v(pfd_en) v(done_a)
 stop when v(done_a) > 0.5
 tran 1p @TSTOP@ 0 200p
 rusage
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(refd) v(div) v(vctrl) v(pfd_en) v(stepped_a) v(done_a)
+wrdata @NAME@.txt v(refd) v(div) v(vctrl) v(pfd_en) v(done_a)
 .endc
 .end

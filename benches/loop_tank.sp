@@ -36,6 +36,6 @@ tran 1p @TSTOP@ 0 5p
 rusage
 set wr_singlescale
 set wr_vecnames
-wrdata tank.txt v(outp) v(outn) v(vctrl) i(vctrl) v(xvco.vbpf) v(xvco.vrep) v(xvco.vbl) v(xvco.gvhp) v(xvco.gvlp) v(xvco.gvhn) v(xvco.gvln)
+wrdata @NAME@.txt v(outp) v(outn) v(vctrl) i(vctrl) v(xvco.vbpf) v(xvco.vrep) v(xvco.vbl) v(xvco.gvhp) v(xvco.gvlp) v(xvco.gvhn) v(xvco.gvln)
 .endc
 .end

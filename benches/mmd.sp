@@ -18,8 +18,21 @@ xrtn tn inn vssa rppd w=1u l=1.3u m=1 b=0
 xctp inp vssa cap_cmim w=3u l=3u m=1
 xctn inn vssa cap_cmim w=3u l=3u m=1
 
-* bias stand-in: about 100 uA into div2's diode at tt
-xrib vdda ib vssa rppd w=0.5u l=10.7u m=1 b=0
+* bias cell as in the top: enable and icp code 4 from logic outputs, and the pump's reference
+* leg on iref_cp, with the pump off and its filter preset to 0.6 V
+rbias_en bias_en vdda 1k
+ricp2 icp2 vdda 1k
+ricp1 icp1 vssa 1k
+ricp0 icp0 vssa 1k
+xbias bias_en icp0 icp1 icp2 iref_cp vbp_vco ib vdda vssa bias
+rup up vssa 1k
+rupb upb vdda 1k
+rdn dn vssa 1k
+rdnb dnb vdda 1k
+xcp up upb dn dnb iref_cp v1 vdda vssa cp
+rpre1 pre1 vdda 1k
+rpre0 pre0 vssa 1k
+xlf v1 vctrl pre0 pre1 vdda vssa lf
 
 xdiv2 inp inn ib ck2 vd_div2 vssa div2
 xmmd ck2 mod div vd_mmd vssa mmd

@@ -33,23 +33,31 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     settle = wv.read_table(os.path.join(args.run, "settle.txt"))
+    step = wv.read_table(os.path.join(args.run, "step.txt"))
     lock = wv.read_table(os.path.join(args.run, "lock.txt"))
     times, errors = pairs(settle, "v(refd)", "v(div)", "v(pfd_en)")
-    steps = wv.crossings(settle["time"], settle["v(stepped_a)"], 0.5, "rise")
+    _, step_errors = pairs(step, "v(refd)", "v(div)", "v(pfd_en)")
     lock_times, lock_errors = pairs(lock, "v(xtop.refd)", "v(div)", "v(pfd_en)")
 
-    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 7.2), dpi=100,
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 7.8), dpi=100,
                                                  gridspec_kw={"height_ratios": [3, 2, 2]})
     top.plot(times * 1e6, errors * 1e12, linewidth=0.8, marker=".", markersize=2)
     top.axhspan(-20, 20, color="0.85", zorder=0, label="within 20 ps")
-    if len(steps):
-        top.axvline(steps[0] * 1e6, color="0.4", linestyle="--", linewidth=0.8, label=f"{loop.STEP_CODES}-code DTC step")
-    top.set_ylabel("phase error, div - refd (ps)")
+    top.set_ylabel("div - refd (ps)")
+    top.set_xlabel("time (us)")
     top.set_title(f"Settling run, {args.corner}: oscillator and dividers stood in", fontsize=10)
     top.legend(loc="upper right", fontsize=8)
-    middle.plot(settle["time"] * 1e6, settle["v(vctrl)"], linewidth=0.8)
-    middle.set_xlabel("time (us)")
-    middle.set_ylabel("vctrl (V)")
+    stepped = loop.find_step(step_errors, loop.STEP)
+    deviation = loop.step_deviation(step_errors, stepped)[:loop.STEP_COMPARED]
+    cycles = np.arange(len(step_errors)) - stepped
+    middle.plot(cycles, step_errors * 1e12, linewidth=0.6, color="0.6", label="per cycle")
+    means = loop.group_means(deviation)
+    middle.plot(np.arange(len(means)) * loop.PHASES + (loop.PHASES - 1) / 2, means * 1e12, marker="o", markersize=3,
+                label="five-cycle mean, less the phase's error before the step")
+    middle.set_xlabel("reference cycle after the step")
+    middle.set_ylabel("div - refd (ps)")
+    middle.set_title(f"Phase-step run, {args.corner}: reference {loop.STEP * 1e12:.0f} ps later, from lock", fontsize=10)
+    middle.legend(loc="lower right", fontsize=8)
     shown = lock_errors[:loop.LOCKED_CYCLES + 11]
     bottom.plot(np.arange(len(shown)), shown * 1e12, marker="o")
     bottom.axhline(0, color="0.6", linewidth=0.6)

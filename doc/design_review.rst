@@ -20,46 +20,59 @@ covers the finding, or says plainly that none does yet.
      - serious
      - ck2 counted in the fcnt block over 64 reference cycles, threshold half a step below the
        target, four decisions and a fifth nearest-band comparison.
-     - fcnt bench (row fcnt_count) shows the counter at 1.8 GHz. The band search logic and the
-       model's cold-start sweep over 64 targets do not exist yet.
+     - fcnt bench (row fcnt_count) shows the counter at 1.8 GHz. The logic bench's search_sweep
+       case runs the band search over 65 targets (the 3.66 GHz case first) and keeps the nearest
+       band every time; its cold starts lock at 0.549-0.664 V (model, design values). The model
+       bench's cold-start sweep (both ends, 1.8 GHz and every band edge, two start phases) locks
+       in the nearest band at tt, ss and ff.
    * - DR-2
      - Band one step off, vctrl railed: the output sits 1.4 % low and a windowed count still
        declares lock.
      - serious
      - Cumulative ref minus div count; lock after 1024 cycles without a slip, loss of lock on a
        move of 2; lock-wait timeout and LOCK_FAIL.
-     - None yet: lockdet and its logic bench are not written.
+     - rtl/lockdet.sv keeps the cumulative count difference (div count Gray-coded into ref,
+       sampled on the falling ref edge). Logic bench cases band_off, slip, temp_lose and the
+       +1.4 % hop of frac_hop. The band_off case uses a band three steps low, because with the
+       design values a band one step off still reaches the target at about 0.83 V and locks;
+       vctrl rails, lock is never declared and LOCK_FAIL sets after three timeouts. Loss of lock
+       fires on any move of the count while locked, stricter than the move of 2 planned.
    * - DR-3
      - A div-clocked flop samples late from edge k or k-1, so LMS pairs it with the wrong residue
        and g runs to a clamp.
      - serious
      - late captured on the falling edge of ref, taken into div a cycle later, sgn(r - 1/2)
        delayed to match; LMS only while locked.
-     - None yet: the LMS logic, its model sweep and the planted one-cycle-lag fault are not
-       written.
+     - rtl/lms.sv; logic bench cases lms_high and lms_low (gain preset 30 % off converges to
+       89.60 and 89.61 codes against 89.61); the planted fault lms_late_lag (tests/faults) is
+       caught by the logic bench with 11 failed checks.
    * - DR-4
      - A band-indexed Icp table serves the wrong entry across corners: fc 2.62-2.71 MHz at ff,
        1.35 MHz at ss.
      - moderate
      - No table; Icp stays at its reset value and Kvco is held flat.
-     - None yet: the model's bandwidth rows are pending. The vco bench prints Kvco over
-       0.4-0.8 V at each corner; it is not yet flat to the plan's ±10 % (±14-22 %).
+     - Model bench, rows bandwidth and phase_margin at tt, ss and ff with Icp at its reset value,
+       and the bandwidth's extremes over the cold-start targets as extra figures (1.90-2.33 MHz
+       over the three corners). The vco bench prints Kvco over 0.4-0.8 V at each corner; it is
+       not flat to the plan's ±10 % (about ±16-18 %), which the model's sweep shows the
+       bandwidth row tolerates.
    * - DR-5
      - code = round(g(1 - r)) moves the mean delay with g, so LMS steps ramp the output by up to
        197 ppm.
      - moderate
      - Centred code 64 + round(g(1/2 - r)) in rtl/accum.sv.
      - tests/test_loop_accum.py runs accum.sv in Icarus and checks the mean code stays 64 for
-       several g. The model's cold-start run is not written yet.
+       several g. The model's cold-start runs drive the same accum.sv under LMS.
    * - DR-6
      - Fits, model and loop in one script take 38 minutes a corner.
      - serious
      - Model and loop are separate benches; the phase step folds into the settling run's last
        microsecond; runs are cut at settle plus 1 us; every run prints its CPU seconds.
-     - The loop bench prints cpu_fit_s, cpu_settle_s and cpu_tr_s, every other bench prints
-       cpu_s, and CI prints every bench's time and the critical path. doc/loop_cost.md records
-       the all-transistor cost (2.53 CPU s a simulated ns at tt), which rules out a full settle
-       on transistors. The model bench does not exist yet, so its time is not known.
+     - Changed again after the first loop (RL-6). The loop bench prints the CPU seconds of its
+       fits, settling, phase-step and ten-cycle runs, every other bench prints cpu_s, and CI
+       prints every bench's time and the critical path. doc/loop_cost.md records the
+       all-transistor cost (2.53 CPU s a simulated ns at tt), which rules out a full settle on
+       transistors. The model bench takes 664-741 CPU s a corner, most of it in its block decks.
    * - DR-7
      - During band search the pump averages plus or minus Icp/2 into v1 and moves vctrl by about
        a band.
@@ -72,13 +85,15 @@ covers the finding, or says plainly that none does yet.
      - The supply-jitter budget counted the oscillator's pushing at 3 ps instead of 4.4-6.2 ps.
      - moderate
      - Budget recomputed to 18 ps; pushing is a printed vco-bench figure with an 80 MHz/V limit.
-     - The vco bench prints pushing at every corner: 120-213 MHz/V, over the plan's 80 MHz/V,
-       because the bias current follows vdda. The model's supply_jitter row is pending.
+     - Replaced by RL-1: the vco bench's pushing row (at most 40 MHz/V) and the model bench's
+       supply_jitter row at tt, ss and ff.
    * - DR-9
      - Phase margin left out the PFD's sampling delay (2.9 degrees at 2 MHz).
      - moderate
      - The model includes exp(-sT/2) and the DTC and divider delays.
-     - None yet: the model is not written.
+     - model/loop.py puts the PFD's sampling delay T/2 and the div2 and mmd delays into the open
+       loop; rows bandwidth and phase_margin of the model bench (the DTC's delay lies in the
+       reference path, outside the loop).
    * - DR-10
      - Pump mismatch and BBPD offset give sign-sign LMS a dead zone of about 15 ps; the
        DTC_RANGE rule never fires.
@@ -89,7 +104,9 @@ covers the finding, or says plainly that none does yet.
        prints the static offset (2.1, 3.6 and 0.0 ps at tt, ss and ff after the park fix, as a
        printed figure without a row; its 50 ps step makes it good to about 7 ps, and hand runs
        at a 5 ps step read -0.4, -0.3 and -3.8 ps). The BBPD check deck read offsets of -2.9 to 0 ps over six
-       mismatch samples. The LMS, its model runs and the bring-up cases are not written yet.
+       mismatch samples. Logic bench: the DTC_RANGE counter flags a 450 ps DTC (case dtc_range), and with ±3 ps BBPD
+       offset and ±3 % pump mismatch the gain settles at 89.66-90.88 codes without it. The
+       bring-up cases are not written yet.
 
 Second review of the plan
 -------------------------
@@ -115,8 +132,11 @@ written into its entry in signoff/pending.
      - serious
      - An accepted FRAC write clears locked and restarts the band search from the preset; a
        model case hops and steps FRAC while locked and holds vctrl within 0.4-0.8 V.
-     - None yet: seq, bandsearch, regs and the model are not written. The rule stands in the
-       pending entry logic_frac_write.
+     - The plan changed after the first loop (RL-3): a write within 0.65 of a band step of the
+       chosen band's count is hitless, one farther away clears locked, parks LMS and restarts
+       the search. Logic bench cases frac_hop (+12 MHz hitless; -12 MHz and +1.4 % re-search and
+       relock in 12.1 us), frac_step (1.9 kHz steps to both window edges never drop locked,
+       vctrl 0.467-0.775 V) and frac_in_search (model, design values).
    * - R2-2
      - The TSPC counter's stored nodes float; fast silicon at 125 °C leaks them away while the
        slow bits wait and after en falls, so a wrong count picks the wrong band.
@@ -138,3 +158,90 @@ written into its entry in signoff/pending.
      - The retiming: tests/test_loop_accum.py and the loop bench. The constraints: none yet, the
        flow is not written; the rule stands in the pending entry flow_div_timing. The loop
        bench's logic runs without gate delays, so it cannot show a late code.
+
+Review after the first loop
+---------------------------
+
+The first loop's measured figures changed the plan in five places, and the changed plan was read
+once more against the specification. The findings and the runs that now cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RL-1
+     - Pushing of 120-213 MHz/V gives 31-44 ps pk-pk from the oscillator alone for 3 mV at 1 MHz.
+     - serious
+     - Tail and varactor bias taken from a bandgap-referenced source instead of vdda; pushing
+       row at 40 MHz/V.
+     - vco bench row pushing at tt, ss and ff (settled pushing 5.6, 4.4 and 15.5 MHz/V in the
+       last hand runs); model bench row supply_jitter. Not closed: 100 ns after a supply step the
+       oscillator reads 59-78 MHz/V, because the bandgap loop takes about 200 ns to correct the
+       tail, and the model uses the settled figure (pending entry vco_pushing_step).
+   * - RL-2
+     - A constant-gm tail swaps the supply term for a temperature term of 76-135 MHz.
+     - serious
+     - No constant-gm tail; the vco bench prints the drift at fixed vctrl and band from -40 to
+       125 °C.
+     - vco bench figure drift_mhz (-14.5, -8.8 and -22.4 MHz at tt, ss and ff in the last hand
+       runs); logic bench cases temp_hold and temp_lose (model, design values).
+   * - RL-3
+     - A 0.4-step hitless FRAC window re-searches after the first 1.9 kHz step.
+     - serious
+     - Window of 0.65 of a band step about the chosen band's own count.
+     - Logic bench cases frac_hop, frac_step and frac_in_search (see R2-1).
+   * - RL-4
+     - A 4-code DTC step as the model comparison measures the residue pattern.
+     - serious
+     - A separate phase-step run from lock with a 100 ps reference step; each residue phase's
+       pre-step error subtracted; five-cycle means over the first microsecond.
+     - Loop bench figure model_dev_pct, row model_agreement at tt, ss and ff.
+   * - RL-5
+     - The ten cycles read the residue pattern as drift.
+     - moderate
+     - Drift and correction from cycles of the same residue phase.
+     - Loop bench figure tr_drift_ps (project row lock_drift) and row lock_correct.
+   * - RL-6
+     - Fits, settling and ten cycles in series take 24-36 minutes a corner.
+     - moderate
+     - Fits as parallel one-thread runs, then the settling, phase-step and ten-cycle runs side
+       by side.
+     - CI's bench times and critical path (.ci/run prints them).
+   * - RL-7
+     - Kvco flat only to ±22 % stacks the bandwidth spread to ±35 %.
+     - moderate
+     - Kvco flatness kept as a requirement; the model prints the bandwidth's extremes over its
+       cold-start targets.
+     - Model bench: 1.90-2.33 MHz over the cold-start targets at tt, ss and ff, inside the
+       row's 1.4-2.6 MHz. Flatness is still about ±15-19 % (vco bench); three attempts are
+       recorded in doc/failures.md.
+   * - RL-8
+     - Lock never settles at ss: one residue phase at +20 to +35 ps and a stand-in divider slip.
+     - serious
+     - The settling run's time step is held to 10 ps while a reference edge crosses the
+       receiver and DTC (a probe that draws no current), and the DTC's plates are reset while
+       their bit is off; the run does not tell which of the two cured it.
+     - Loop bench row lock_settle at tt, ss and ff.
+   * - RL-9
+     - At other fractions, codes in one band about 17 codes wide read +21 to +50 ps.
+     - serious
+     - A plate left floating while its bit was off kept the charge of earlier codes; every plate
+       is now reset while its bit is off.
+     - DTC bench row dtc_history (worst change of a code's delay with the previous code, 0.26,
+       0.70 and 0.40 ps at tt, ss and ff in the DTC's hand runs); `make loop CORNER=tt
+       FRAC=39630` settled in 582 ns with every cycle from 800 ns on inside -5.5 to +8.6 ps
+       (doc/loop_cost.md).
+   * - RL-10
+     - The oscillator's bandgap, started from its enable, settles with its diodes nearly off at
+       tt 1.14 V, at ff and at ss -40 °C; the oscillator then runs up to 41 MHz high. No bench
+       saw it, because each took its operating point with the enable already high.
+     - serious
+     - Bandgap amplifier input pair made unequal (5 against 4 um) so that at equal inputs the
+       loop climbs out of the low state; resistors lengthened to keep the current.
+     - vco bench start run from the enable (row vco_start, at most 1 us) at every corner, and
+       the four crossings in doc/crossings.md.

@@ -180,7 +180,7 @@ def test_window_frequency():
 
 
 def test_fit_and_solve_tuning():
-    volts = np.array(loop.LEVELS)
+    volts = np.array([0.40, 0.50, 0.60, 0.70, 0.80])
     freqs = 3.58e9 + 150e6 * (volts - 0.6) - 20e6 * (volts - 0.6) ** 2
     coefficients = loop.fit_tuning(volts, freqs)
     assert coefficients[0] == pytest.approx(3.58e9, rel=1e-9)
@@ -275,13 +275,21 @@ def test_only_a_stop_condition_excuses_an_interrupted_run():
     assert loop.ERRORS.search("Error: time reversal (1.0e-07->0.9e-07) in Icarus Shim VPI!\n")
 
 
-def test_newton_step_moves_onto_the_target():
+def test_secant_step_moves_onto_the_target():
     coefficients = [3.6e9, 150e6, 0.0, 0.0]
-    # 1.5 MHz fast at 0.5 V on a 150 MHz/V line: 10 mV lower
-    assert loop.newton_step(coefficients, 0.5, 3.5865e9, 3.585e9) == pytest.approx(0.49, abs=1e-9)
-    assert loop.newton_step(coefficients, 0.5, 3.5835e9, 3.585e9) == pytest.approx(0.51, abs=1e-9)
+    # first step on the fit: 1.5 MHz fast at 0.5 V on a 150 MHz/V line is 10 mV lower
+    assert loop.secant_step([(0.5, 3.5865e9)], 3.585e9, coefficients) == pytest.approx(0.49, abs=1e-9)
+    assert loop.secant_step([(0.5, 3.5835e9)], 3.585e9, coefficients) == pytest.approx(0.51, abs=1e-9)
+    # the warm tank moved 0.6 MHz for those 10 mV (60 MHz/V): the next step uses that slope
+    points = [(0.5, 3.5865e9), (0.49, 3.5859e9)]
+    assert loop.secant_step(points, 3.585e9, coefficients) == pytest.approx(0.475, abs=1e-9)
+    # the same two runs in the other order give the same slope
+    assert loop.secant_step(points[::-1], 3.585e9, coefficients) == pytest.approx(0.5 - 1.5e6 / 60e6, abs=1e-9)
+    # a secant that reads backwards is held at a quarter of the fitted slope
+    backwards = [(0.5, 3.5865e9), (0.49, 3.5870e9)]
+    assert loop.secant_step(backwards, 3.585e9, coefficients) == pytest.approx(0.49 - 2e6 / 37.5e6, abs=1e-9)
     with pytest.raises(MeasureError):
-        loop.newton_step([3.6e9, -150e6, 0.0, 0.0], 0.5, 3.5865e9, 3.585e9)
+        loop.secant_step([(0.5, 3.5865e9)], 3.585e9, [3.6e9, -150e6, 0.0, 0.0])
 
 
 def test_warm_state_averages_and_frequency():
@@ -355,3 +363,249 @@ def test_mmd_states_div_high_four_periods():
     rows, _ = loop.mmd_states()
     high = sorted(int(row.split()[0]) for row in rows if row.split()[1] == "0s" and row.split()[2] == "0")
     assert high == [0, 1, 2, 3, 14, 15, 16, 17]
+
+
+def test_place_reference_aims_the_first_compared_edge():
+    dtc = {"slope": 6e-12, "intercept": 300e-12, "source": 60e-12, "driver": 50e-12}
+    div = np.array([6.65e-9, 14.40e-9, 22.15e-9])
+    ref_delay, enable, first, edge = loop.place_reference(div, loop.FRAC, 23552, dtc, 300e-12)
+    assert first == pytest.approx(14.40e-9)
+    code = loop.accumulator(loop.FRAC, 23552, 1)[0][1]
+    # the reference pulse that meets the chosen div edge leaves the source offset + path earlier
+    pulse = ref_delay + edge * T
+    assert first - pulse - loop.path_delay(dtc, code) == pytest.approx(300e-12, abs=1e-15)
+    assert 0 < ref_delay <= T
+    # the PFD turns on 0.3 ns after the falling edge of the pulse before
+    assert enable == pytest.approx(pulse - T / 2 + 0.3e-9, abs=1e-15)
+    # the other sign of offset moves the reference, not the div edge
+    later = loop.place_reference(div, loop.FRAC, 23552, dtc, -300e-12)
+    assert later[0] + later[3] * T - pulse == pytest.approx(600e-12, abs=1e-15)
+    with pytest.raises(MeasureError):
+        loop.place_reference(np.array([1e-9, 5e-9]), loop.FRAC, 23552, dtc, 0.0)
+
+
+LOG = """settle_logic: code 73 at 17344.7 ps
+Error: time reversal (1.0e-9->0.9e-9) in Icarus Shim VPI!
+settle_logic: code 36 at 25332.3 ps
+settle_logic: divider watch: 3 oscillator edges in the ck2 period ending at 2750000.5 ps
+settle_logic: code 92 at 33328.7 ps
+"""
+
+
+def test_logged_codes_and_divider_watch():
+    codes = loop.logged_codes(LOG)
+    assert codes == [(pytest.approx(17.3447e-9), 73), (pytest.approx(25.3323e-9), 36), (pytest.approx(33.3287e-9), 92)]
+    assert loop.code_before(codes, 26e-9) == 36
+    assert loop.code_before(codes, 40e-9) == 92
+    assert loop.code_before(codes, 10e-9) is None
+    slips = loop.divider_slips(LOG)
+    assert slips == [(pytest.approx(2.7500005e-6), 3)]
+    assert loop.divider_slips("settle_logic: code 1 at 5.0 ps\n") == []
+    with pytest.raises(MeasureError):
+        loop.logged_codes("settle_logic: code 130 at 5.0 ps\n")
+
+
+def pattern(cycles, phases=5):
+    """A residue pattern of five phases, one of them 30 ps off."""
+    return np.array([30e-12 if index % phases == 2 else -2e-12 * (index % phases) for index in range(cycles)])
+
+
+def test_step_deviation_removes_each_phase():
+    before = pattern(40)
+    response = 100e-12 * np.exp(-np.arange(60) / 12.0)
+    errors = np.concatenate([before, pattern(100)[40:100] + response])
+    deviation = loop.step_deviation(errors, 40)
+    assert deviation == pytest.approx(response, abs=1e-16)
+    # the phase that sits 30 ps off does not show in the deviation
+    assert np.max(np.abs(deviation[20:] - response[20:])) < 1e-15
+    with pytest.raises(MeasureError):
+        loop.step_deviation(errors, 6)
+
+
+def test_phase_baseline_averages_the_last_two_groups():
+    errors = np.arange(20, dtype=float)
+    assert loop.phase_baseline(errors, 20) == pytest.approx([12.5, 13.5, 14.5, 15.5, 16.5])
+    assert loop.phase_baseline(errors, 15) == pytest.approx([7.5, 8.5, 9.5, 10.5, 11.5])
+
+
+def test_group_means_and_model_deviation():
+    assert loop.group_means([1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11]) == pytest.approx([3, 8])
+    with pytest.raises(MeasureError):
+        loop.group_means([1, 2])
+    transistor = np.full(125, 10e-12)
+    model = np.full(125, 10e-12)
+    model[50:55] = 25e-12                  # one five-cycle mean 15 ps apart
+    assert loop.model_deviation(transistor, model, 100e-12) == pytest.approx(15.0)
+    # both orders
+    assert loop.model_deviation(model, transistor, 100e-12) == pytest.approx(15.0)
+    assert loop.model_deviation(transistor, model, -100e-12) == pytest.approx(15.0)
+    # a response of the other sign is far off, not equal
+    assert loop.model_deviation(transistor, -transistor, 100e-12) == pytest.approx(20.0)
+    with pytest.raises(MeasureError):
+        loop.model_deviation(transistor[:100], model, 100e-12)
+    with pytest.raises(MeasureError):
+        loop.model_deviation(transistor, model, 0.0)
+
+
+def test_find_step():
+    errors = np.concatenate([np.full(12, 2e-12), np.full(5, -98e-12)])
+    assert loop.find_step(errors, 100e-12) == 12
+    assert loop.find_step(-errors, 100e-12) == 12
+    with pytest.raises(MeasureError):
+        loop.find_step(np.full(20, 1e-12), 100e-12)
+
+
+def test_same_phase_drift_ignores_the_pattern():
+    errors = pattern(10) + 0.4e-12 * np.arange(10)
+    assert loop.same_phase_drift(errors) == pytest.approx(0.4e-12, abs=1e-18)
+    assert loop.same_phase_drift(pattern(10) - 0.7e-12 * np.arange(10)) == pytest.approx(-0.7e-12, abs=1e-18)
+    # a straight line through the same cycles reads the pattern as drift
+    assert abs(np.polyfit(np.arange(8), pattern(8), 1)[0]) > 1e-12
+    with pytest.raises(MeasureError):
+        loop.same_phase_drift(pattern(5))
+
+
+def test_same_phase_ratio():
+    locked = pattern(10) + 0.2e-12 * np.arange(10)
+    after = pattern(21)[10:] + 0.2e-12 * np.arange(10, 21) + 50e-12 * 0.6 ** np.arange(11)
+    errors = np.concatenate([locked, after])
+    assert loop.same_phase_ratio(errors, 10, 0.2e-12) == pytest.approx(0.6 ** 10, rel=1e-6)
+    # a correction of the wrong sign reads above 1
+    grown = np.concatenate([locked, pattern(21)[10:] + 0.2e-12 * np.arange(10, 21) + 50e-12 * 1.1 ** np.arange(11)])
+    assert loop.same_phase_ratio(grown, 10, 0.2e-12) == pytest.approx(1.1 ** 10, rel=1e-6)
+    with pytest.raises(MeasureError):
+        loop.same_phase_ratio(errors[:15], 10, 0.0)
+    with pytest.raises(MeasureError):
+        loop.same_phase_ratio(np.concatenate([locked, pattern(21)[10:] + 0.2e-12 * np.arange(10, 21)]), 10, 0.2e-12)
+
+
+def test_late_margins():
+    refd = np.arange(1, 6) * T
+    falls = refd - 0.4e-9 + T / 2           # falling reference edge 3.6 ns after refd
+    changes = np.array([refd[0] + 0.3e-9, refd[2] + 0.9e-9, refd[2] + 0.2e-9, refd[4] + 5e-9])
+    margins = loop.late_margins(refd, falls, np.sort(changes))
+    # the later of the two changes after refd[2] counts; the change after the fall of refd[4] does not
+    assert margins == pytest.approx([3.3e-9, 2.7e-9], abs=1e-15)
+    # a change after the capture is not a margin
+    with pytest.raises(MeasureError):
+        loop.late_margins(refd, falls, refd + 3.7e-9)
+    with pytest.raises(MeasureError):
+        loop.late_margins(refd, falls, np.array([]))
+
+
+FILTER = """.subckt lf v1 vctrl pre0 pre1 vdda vssa
+XR1 v1 vc vssa rppd w=1u l=50.03u m=1 b=0
+XC1a vc vssa cap_cmim w=70.66u l=70.66u m=1
+XC1b vc vssa cap_cmim w=70.66u l=70.66u m=1
+XC2 v1 vssa cap_cmim w=25.64u l=25.64u m=1
+XR3 v1 vctrl vssa rppd w=1u l=31.84u m=1 b=0
+XC3 vctrl vssa cap_cmim w=18.02u l=18.02u m=1
+CW1 v1 vssa 10f m=1
+XMI0p p0b pre0 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_filter_values_by_node():
+    elements = loop.filter_elements(FILTER)
+    assert [name for _, name, *_ in elements] == ["XR1", "XC1a", "XC1b", "XC2", "XR3", "XC3", "CW1"]
+    parts, resistors, capacitors = loop.probe_lines(elements)
+    assert "XR1_probe p_xr1 0 0 rppd w=1u l=50.03u m=1 b=0" in parts
+    assert "XC2_probe p_xc2 0 cap_cmim w=25.64u l=25.64u m=1" in parts
+    assert resistors.count("echo") == 2 and capacitors.count("echo") == 5
+    text = ("resistor xr1 12900\nresistor xr3 8250\ncapacitor xc1a 1.5e-11\ncapacitor xc1b 1.5e-11\n"
+            "capacitor xc2 0.99e-12\ncapacitor xc3 0.49e-12\ncapacitor cw1 1e-14\n")
+    values = loop.filter_values(elements, text)
+    assert values == pytest.approx({"r1": 12900, "c1": 3e-11, "c2": 1e-12, "r3": 8250, "c3": 0.49e-12})
+    # R1 and R3 swapped in the cell are still told apart by their nodes
+    swapped = FILTER.replace("XR1 v1 vc", "XR1 v1 vctrl").replace("XR3 v1 vctrl", "XR3 v1 vc")
+    swapped_values = loop.filter_values(loop.filter_elements(swapped), text)
+    assert swapped_values["r1"] == pytest.approx(8250) and swapped_values["r3"] == pytest.approx(12900)
+    with pytest.raises(MeasureError):
+        loop.filter_values(elements, text.replace("capacitor xc3 0.49e-12\n", ""))
+    with pytest.raises(MeasureError):
+        loop.filter_elements(FILTER.replace(".subckt lf", ".subckt other"))
+
+
+def test_write_params_keys(tmp_path, monkeypatch):
+    class Fitted:
+        folder = str(tmp_path)
+        corner = "tt"
+        vdd = 1.2
+        band_freqs = [3.3e9 + 30e6 * band for band in range(16)]
+    dtc = {"slope": 6e-12, "intercept": 300e-12, "source": 60e-12, "driver": 50e-12}
+    chain = {"osc_ck2": 120e-12, "ck2_div": 320e-12}
+    pump = {"vout": [0.3, 0.9], "iup_a": [2e-4, 2e-4], "idn_a": [2e-4, 2e-4], "unit_a": 2.5e-5, "leak_a": 1e-11}
+    lf = {"r1": 13e3, "c1": 30e-12, "c2": 1e-12, "r3": 8.3e3, "c3": 0.5e-12}
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(MeasureError):
+        loop.write_params(Fitted(), 10, [3.6e9, 150e6, 0.0, 0.0], dtc, chain, 0.55, pump, lf, 330e-15)
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    path = loop.write_params(Fitted(), 10, [3.6e9, 150e6, 0.0, 0.0], dtc, chain, 0.55, pump, lf, 330e-15)
+    params = loop.json.load(open(path))
+    assert params["temp_c"] == 125.0
+    assert len(params["vco"]["bands"]) == 16
+    chosen = params["vco"]["bands"][10]
+    assert chosen["vctrl"] == [0.4, 0.5, 0.6, 0.7, 0.8]
+    assert chosen["f_osc_hz"][0] == pytest.approx(3.6e9 - 30e6)
+    # the other bands carry the chosen band's curve through their own 0.6 V point
+    assert params["vco"]["bands"][3]["f_osc_hz"][2] == pytest.approx(3.39e9)
+    assert params["vco"]["bands"][3]["f_osc_hz"][4] - params["vco"]["bands"][3]["f_osc_hz"][0] == pytest.approx(60e6)
+    delays = params["dtc"]["delay_s"]
+    assert len(delays) == 128 and delays[0] == pytest.approx(300e-12) and delays[127] == pytest.approx(1062e-12)
+    assert params["div"]["delay_s"] == pytest.approx(320e-12) and params["div2"]["delay_s"] == pytest.approx(120e-12)
+    assert params["cp"]["unit_a"] == pytest.approx(2.5e-5) and params["lf"]["r1"] == pytest.approx(13e3)
+
+
+class FakeBench:
+    """Records the .ic lines it is given; fails while the slow nodes are held, if asked to."""
+
+    def __init__(self, fail_held):
+        self.fail_held = fail_held
+        self.ics = []
+
+    def run(self, name, template, values, minutes=40):
+        self.ics.append(values["TANK_IC"])
+        if self.fail_held and "vbpf" in values["TANK_IC"]:
+            raise loop.MeasureError(f"{name}: ngspice failed (Error); see {name}.log")
+        return ""
+
+
+WARM = {"cm": 0.42, "vbpf": 0.75, "vrep": 0.97, "vbl": 0.80, "gvhp": 0.97, "gvlp": 0.80, "gvhn": 0.97, "gvln": 0.80}
+
+
+def test_warm_run_keeps_slow_nodes_when_it_can():
+    loop.TANK_ONLY.clear()
+    bench = FakeBench(fail_held=False)
+    loop.warm_run_of(bench, "predict", "chain_a.sp", {}, WARM)
+    assert len(bench.ics) == 1 and "v(xvco.vbpf)=0.75000" in bench.ics[0]
+
+
+def test_warm_run_falls_back_to_the_tank_and_stays_there():
+    loop.TANK_ONLY.clear()
+    bench = FakeBench(fail_held=True)
+    loop.warm_run_of(bench, "top0", "chain_b.sp", {}, WARM, "xtop.", "xtop.xvco.")
+    loop.warm_run_of(bench, "top1", "chain_b.sp", {}, WARM, "xtop.", "xtop.xvco.")
+    assert len(bench.ics) == 3
+    assert "xtop.xvco.vbpf" in bench.ics[0]
+    assert bench.ics[1] == bench.ics[2] == (loop.TANK_ONLY_OPTION + "\n"
+                                            f".ic v(xtop.outp)={0.42 + loop.KICK:.5f} v(xtop.outn)={0.42 - loop.KICK:.5f}")
+
+
+def test_warm_run_failing_both_ways_raises():
+    loop.TANK_ONLY.clear()
+
+    class Broken(FakeBench):
+        def run(self, name, template, values, minutes=40):
+            raise loop.MeasureError("ngspice failed")
+
+    with pytest.raises(loop.MeasureError):
+        loop.warm_run_of(Broken(True), "predict", "chain_c.sp", {}, WARM)
+
+
+def test_warm_run_at_ff_starts_from_the_tank():
+    loop.TANK_ONLY.clear()
+    bench = FakeBench(fail_held=False)
+    bench.corner = "ff"
+    loop.warm_run_of(bench, "predict", "loop_chain.sp", {}, WARM)
+    assert bench.ics == [loop.TANK_ONLY_OPTION + "\n" f".ic v(outp)={0.42 + loop.KICK:.5f} v(outn)={0.42 - loop.KICK:.5f}"]

@@ -21,23 +21,63 @@ def linear(band, vctrl, step=30e6, kvco=150e6):
     return 3.4e9 + step * band + kvco * (vctrl - 0.6)
 
 
-def write_point(folder, name, freq, vctrl, band, vdd=1.2, current=1.9e-3):
+def write_point(folder, name, freq, vctrl, band, vdd=1.2, current=1.9e-3, therm=None):
     time = 2e-9 + np.arange(500) * 5e-12
     bits = [vdd * ((band >> bit) & 1) for bit in range(4)]
     columns = [time, 0.7 * np.sin(2 * math.pi * freq * time + 0.3), np.full_like(time, vctrl)]
     columns += [np.full_like(time, level) for level in bits]
     columns += [np.full_like(time, vdd), np.full_like(time, current)]
+    names = "time vout v(v1) v(band0) v(band1) v(band2) v(band3) v(vdda) isup"
+    if therm is not None:
+        columns.append(np.full_like(time, therm))
+        names += " v(therm)"
     with open(os.path.join(folder, name), "w") as handle:
-        handle.write("time vout v(v1) v(band0) v(band1) v(band2) v(band3) v(vdda) isup\n")
+        handle.write(names + "\n")
         np.savetxt(handle, np.column_stack(columns), fmt="%.10e")
 
 
-def write_run(folder, model=linear, push=(3.5e9, 3.4964e9)):
+# thermometer Vbe at -40 and 125 C, as the bench's pnpMPA at 1 uA reads them
+THERM = (0.858, 0.575)
+
+
+# start run: enable at 1 ns, the frequency settles exponentially from START_OFFSET off, the supply
+# steps 30 mV down at 150 ns and 30 mV up from there at 250 ns (10 ns ramps), run ends at 350 ns
+START_TAU = 10e-9
+START_OFFSET = -0.2
+ENABLE = 1e-9
+
+
+def write_start(folder, final=3.5e9, push=(3.5e9, 3.4964e9), offset=START_OFFSET, tau=START_TAU,
+                steps=(-0.03, 0.03), enable=ENABLE, columns_left_out=()):
+    time = np.arange(0, 350e-9, 5e-12)
+    vdd = np.interp(time, [0, 150e-9, 160e-9, 250e-9, 260e-9, 350e-9],
+                    [1.2, 1.2, 1.2 + steps[0], 1.2 + steps[0], 1.2 + steps[1], 1.2 + steps[1]])
+    settle = 1 + offset * np.exp(-np.clip(time - enable, 0, None) / tau)
+    level = np.interp(time, [0, 150e-9, 160e-9, 250e-9, 260e-9, 350e-9],
+                      [final, final, push[0], push[0], push[1], push[1]])
+    freq = level * settle
+    phase = 2 * math.pi * np.cumsum(freq) * 5e-12
+    en = np.where(time > enable, 1.2, 0.0)
+    data = {"time": time, "vout": 0.7 * np.sin(phase + 0.3), "v(v1)": np.full_like(time, 0.6)}
+    for bit in range(4):
+        data[f"v(band{bit})"] = np.full_like(time, 1.2 * ((7 >> bit) & 1))
+    data.update({"v(vdda)": vdd, "isup": np.full_like(time, 1.9e-3), "v(en)": en})
+    names = [name for name in data if name not in columns_left_out]
+    with open(os.path.join(folder, "start.dat"), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([data[name] for name in names]), fmt="%.10e")
+
+
+def write_run(folder, model=linear, push=(3.5e9, 3.4964e9), drift=(3.52e9, 3.49e9), therm=THERM, drift_band=7,
+              step=(3.5015e9, 3.4985e9)):
     for band in range(16):
         for vctrl in FULL if band in (0, 7, 15) else ENDS:
             write_point(folder, f"tune_b{band}_v{vctrl}.dat", model(band, vctrl), vctrl, band)
     write_point(folder, "push_-0.03.dat", push[0], 0.6, 7, vdd=1.17)
     write_point(folder, "push_0.03.dat", push[1], 0.6, 7, vdd=1.23)
+    write_start(folder, push=step)
+    write_point(folder, "drift_-40.dat", drift[0], 0.6, drift_band, therm=therm[0])
+    write_point(folder, "drift_125.dat", drift[1], 0.6, drift_band, therm=therm[1])
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write("Total elapsed time (seconds) = 171.5 \n")
 
@@ -69,8 +109,15 @@ def test_known_figures(tmp_path):
     assert values["kvco_min_mhz_per_v"] == pytest.approx(150, abs=1)
     assert values["kvco_max_mhz_per_v"] == pytest.approx(150, abs=1)
     assert values["kvco_flat_pct"] == pytest.approx(0, abs=0.5)
-    # 3.6 MHz lost over 60 mV
+    # 3.6 MHz lost over 60 mV; in the start run's steps 3 MHz
     assert values["pushing_mhz_per_v"] == pytest.approx(60, abs=1)
+    assert values["pushing_step_mhz_per_v"] == pytest.approx(50, abs=1)
+    # 30 MHz lower hot than cold
+    assert values["drift_mhz"] == pytest.approx(-30, abs=0.5)
+    # settles from 20 % low with 10 ns: within 1 % after ln(20) tau, 0.1 % after ln(200) tau,
+    # read at the end of the cycle that is last outside (at most one 0.29 ns period late)
+    assert values["start_ns"] == pytest.approx(10 * math.log(20), abs=0.35)
+    assert values["start_fine_ns"] == pytest.approx(10 * math.log(200), abs=0.35)
     assert values["i_ma"] == pytest.approx(1.9)
     assert values["cpu_s"] == pytest.approx(171.5)
     table = np.loadtxt(os.path.join(tmp_path, "vco_tuning.txt"), skiprows=1)
@@ -158,5 +205,122 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     write_run(tmp_path)
     os.remove(os.path.join(tmp_path, "run.log"))
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_drift_sign_and_size(tmp_path):
+    write_run(tmp_path, drift=(3.49e9, 3.5125e9))
+    code, values = run_post(tmp_path)
+    assert code == 0
+    assert values["drift_mhz"] == pytest.approx(22.5, abs=0.5)
+
+
+def test_drift_needs_the_temperature_to_change(tmp_path):
+    write_run(tmp_path, therm=(0.737, 0.737))
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_drift_with_the_runs_swapped_fails(tmp_path):
+    write_run(tmp_path, therm=THERM[::-1])
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_drift_in_another_band_fails(tmp_path):
+    write_run(tmp_path, drift_band=8)
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_missing_drift_run_fails(tmp_path, temp):
+    write_run(tmp_path)
+    os.remove(os.path.join(tmp_path, f"drift_{temp}.dat"))
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_garbled_drift_run_fails(tmp_path):
+    write_run(tmp_path)
+    shutil.copy(os.path.join(CASES, "vco_garbled", "drift_125.dat"), tmp_path)
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_drift_run_without_thermometer_fails(tmp_path):
+    write_run(tmp_path)
+    write_point(tmp_path, "drift_125.dat", 3.49e9, 0.6, 7)
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+@pytest.mark.parametrize("offset", [-0.2, 0.1])
+def test_start_from_either_side(tmp_path, offset):
+    write_run(tmp_path)
+    write_start(tmp_path, offset=offset, tau=15e-9)
+    code, values = run_post(tmp_path)
+    assert code == 0
+    assert values["start_ns"] == pytest.approx(15 * math.log(abs(offset) / 0.01), abs=0.35)
+    assert values["start_fine_ns"] == pytest.approx(15 * math.log(abs(offset) / 0.001), abs=0.35)
+
+
+def test_start_counts_from_the_enable(tmp_path):
+    write_run(tmp_path)
+    write_start(tmp_path, enable=31e-9)
+    code, values = run_post(tmp_path)
+    assert code == 0
+    assert values["start_ns"] == pytest.approx(10 * math.log(20), abs=0.35)
+
+
+@pytest.mark.parametrize("step", [(3.5e9, 3.5024e9), (3.5024e9, 3.5e9)])
+def test_step_pushing_in_either_direction(tmp_path, step):
+    write_run(tmp_path, step=step)
+    code, values = run_post(tmp_path)
+    assert code == 0
+    assert values["pushing_step_mhz_per_v"] == pytest.approx(40, abs=1)
+    assert values["pushing_mhz_per_v"] == pytest.approx(60, abs=1)
+
+
+def test_missing_pushing_run_fails(tmp_path):
+    write_run(tmp_path)
+    os.remove(os.path.join(tmp_path, "push_0.03.dat"))
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_pushing_with_the_steps_swapped_fails(tmp_path):
+    write_run(tmp_path)
+    write_start(tmp_path, steps=(0.03, -0.03))
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_pushing_without_supply_steps_fails(tmp_path):
+    write_run(tmp_path)
+    write_start(tmp_path, steps=(0.0, 0.0))
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+@pytest.mark.parametrize("column", ["v(en)", "v(vdda)", "vout"])
+def test_start_run_missing_a_column_fails(tmp_path, column):
+    write_run(tmp_path)
+    write_start(tmp_path, columns_left_out=(column,))
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_missing_start_run_fails(tmp_path):
+    write_run(tmp_path)
+    os.remove(os.path.join(tmp_path, "start.dat"))
+    code, values = run_post(tmp_path)
+    assert code != 0 and not values
+
+
+def test_enable_that_never_rises_fails(tmp_path):
+    write_run(tmp_path)
+    write_start(tmp_path, enable=400e-9)
     code, values = run_post(tmp_path)
     assert code != 0 and not values

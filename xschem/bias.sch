@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: iref = k vdda / Rb} -400 -1020 0 0 0.4 0.4 {}
+T {bias: iref = k vdda / Rb for the pump, a bandgap current for the oscillator} -400 -1020 0 0 0.4 0.4 {}
 T {iref = (7/13) vdda / (4 rppd units); the filter R1 is two of the same units, so Icp R1 tracks vdda only} -400 -980 0 0 0.25 0.25 {}
 T {MOS junction areas: left at 0, the kit computes them from w, l and ng (pre_layout=1)} -400 -955 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=en}
@@ -221,18 +221,6 @@ C {devices/lab_pin.sym} 1280 1890 0 1 {name=l138 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1280 1950 0 1 {name=l139 sig_type=std_logic lab=ib_div2}
 C {devices/lab_pin.sym} 1280 1920 0 1 {name=l140 sig_type=std_logic lab=vdda}
 T {ib_div2, 32 units, 100 uA} 1320 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1920 0 0 {name=MV l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1660 1920 0 0 {name=l141 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1700 1890 0 1 {name=l142 sig_type=std_logic lab=vbp_vco}
-C {devices/lab_pin.sym} 1700 1950 0 1 {name=l143 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1700 1920 0 1 {name=l144 sig_type=std_logic lab=vssa}
-T {50 uA sink} 1740 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2160 0 0 {name=MVR l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -20 2160 0 0 {name=l145 sig_type=std_logic lab=vbp_vco}
-C {devices/lab_pin.sym} 20 2130 0 1 {name=l146 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 20 2190 0 1 {name=l147 sig_type=std_logic lab=vbp_vco}
-C {devices/lab_pin.sym} 20 2160 0 1 {name=l148 sig_type=std_logic lab=vdda}
-T {VCO tail reference geometry} 60 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 2160 0 0 {name=MU1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 2160 0 0 {name=l149 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 440 2130 0 1 {name=l150 sig_type=std_logic lab=vdda}
@@ -275,3 +263,145 @@ C {devices/lab_pin.sym} 860 2370 0 1 {name=l174 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 860 2430 0 1 {name=l175 sig_type=std_logic lab=vbp_vco}
 C {devices/lab_pin.sym} 860 2400 0 1 {name=l176 sig_type=std_logic lab=vdda}
 T {off: vbp_vco to vdda} 900 2440 0 0 0.2 0.2 {}
+
+T {oscillator reference: current-mode bandgap, I = Vbe/R2 + dVbe/R0, flat in supply and temperature} -400 2620 0 0 0.25 0.25 {}
+T {its PMOS gate is vbp_vco itself: the tail copies the sources at the same length, so both see the same drain-voltage change with vdda} -400 2650 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MG1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l1000 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} -20 2700 0 0 {name=l1001 sig_type=std_logic lab=vbp_vco}
+C {devices/lab_pin.sym} 20 2730 0 1 {name=l1002 sig_type=std_logic lab=vbe_a}
+C {devices/lab_pin.sym} 20 2700 0 1 {name=l1003 sig_type=std_logic lab=vdda}
+T {Q1 leg, 11 uA; the tail's length and finger} 40 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 2700 0 0 {name=MG2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 2670 0 1 {name=l1004 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 400 2700 0 0 {name=l1005 sig_type=std_logic lab=vbp_vco}
+C {devices/lab_pin.sym} 440 2730 0 1 {name=l1006 sig_type=std_logic lab=vbe_b}
+C {devices/lab_pin.sym} 440 2700 0 1 {name=l1007 sig_type=std_logic lab=vdda}
+T {Q2 leg} 460 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 2700 0 0 {name=MG4 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 2670 0 1 {name=l1008 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 820 2700 0 0 {name=l1009 sig_type=std_logic lab=vbp_vco}
+C {devices/lab_pin.sym} 860 2730 0 1 {name=l1010 sig_type=std_logic lab=vbn_ref}
+C {devices/lab_pin.sym} 860 2700 0 1 {name=l1011 sig_type=std_logic lab=vdda}
+T {amplifier and start-up bias} 880 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 1260 2700 0 0 {name=QG1 model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
+C {devices/lab_pin.sym} 1280 2730 0 1 {name=l1012 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1240 2700 0 0 {name=l1013 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1280 2670 0 1 {name=l1014 sig_type=std_logic lab=vbe_a}
+T {Q1: one pnpMPA} 1300 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 1680 2700 0 0 {name=QG2a model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
+C {devices/lab_pin.sym} 1700 2730 0 1 {name=l1015 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1660 2700 0 0 {name=l1016 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1700 2670 0 1 {name=l1017 sig_type=std_logic lab=ve_x8}
+T {Q2: eight pnpMPA} 1720 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 2100 2700 0 0 {name=QG2b model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
+C {devices/lab_pin.sym} 2120 2730 0 1 {name=l1018 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2080 2700 0 0 {name=l1019 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2120 2670 0 1 {name=l1020 sig_type=std_logic lab=ve_x8}
+C {sg13g2_pr/pnpMPA.sym} 2520 2700 0 0 {name=QG2c model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
+C {devices/lab_pin.sym} 2540 2730 0 1 {name=l1021 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2500 2700 0 0 {name=l1022 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2540 2670 0 1 {name=l1023 sig_type=std_logic lab=ve_x8}
+C {sg13g2_pr/pnpMPA.sym} 2940 2700 0 0 {name=QG2d model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
+C {devices/lab_pin.sym} 2960 2730 0 1 {name=l1024 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2920 2700 0 0 {name=l1025 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2960 2670 0 1 {name=l1026 sig_type=std_logic lab=ve_x8}
+C {sg13g2_pr/pnpMPA.sym} 1680 2940 0 0 {name=QG2e model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
+C {devices/lab_pin.sym} 1700 2970 0 1 {name=l1027 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1660 2940 0 0 {name=l1028 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1700 2910 0 1 {name=l1029 sig_type=std_logic lab=ve_x8}
+C {sg13g2_pr/pnpMPA.sym} 2100 2940 0 0 {name=QG2f model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
+C {devices/lab_pin.sym} 2120 2970 0 1 {name=l1030 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2080 2940 0 0 {name=l1031 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2120 2910 0 1 {name=l1032 sig_type=std_logic lab=ve_x8}
+C {sg13g2_pr/pnpMPA.sym} 2520 2940 0 0 {name=QG2g model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
+C {devices/lab_pin.sym} 2540 2970 0 1 {name=l1033 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2500 2940 0 0 {name=l1034 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2540 2910 0 1 {name=l1035 sig_type=std_logic lab=ve_x8}
+C {sg13g2_pr/pnpMPA.sym} 2940 2940 0 0 {name=QG2h model=pnpMPA spiceprefix=X w=1.0e-6 l=2.0e-6 m=1}
+C {devices/lab_pin.sym} 2960 2970 0 1 {name=l1036 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2920 2940 0 0 {name=l1037 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2960 2910 0 1 {name=l1038 sig_type=std_logic lab=ve_x8}
+C {sg13g2_pr/rppd.sym} 0 3180 0 0 {name=RG0 w=1u l=50u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 3150 0 1 {name=l1039 sig_type=std_logic lab=vbe_b}
+C {devices/lab_pin.sym} 0 3210 0 1 {name=l1040 sig_type=std_logic lab=ve_x8}
+T {R0, 12.5 k: the PTAT part, dVbe = VT ln 8 plus the pair's offset} 60 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 3180 0 0 {name=RG2a w=0.5u l=251u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 420 3150 0 1 {name=l1041 sig_type=std_logic lab=vbe_a}
+C {devices/lab_pin.sym} 420 3210 0 1 {name=l1042 sig_type=std_logic lab=vssa}
+T {R2, 130 k: the CTAT part; the ratio also cancels rppd's +170 ppm/K. Both 14 % longer than first drawn to take back the offset's extra current} 480 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 3180 0 0 {name=RG2b w=0.5u l=251u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 840 3150 0 1 {name=l1043 sig_type=std_logic lab=vbe_b}
+C {devices/lab_pin.sym} 840 3210 0 1 {name=l1044 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3180 0 0 {name=MGA1 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 3150 0 1 {name=l1045 sig_type=std_logic lab=ref_mirror}
+C {devices/lab_pin.sym} 1240 3180 0 0 {name=l1046 sig_type=std_logic lab=vbe_b}
+C {devices/lab_pin.sym} 1280 3210 0 1 {name=l1047 sig_type=std_logic lab=ref_tail}
+C {devices/lab_pin.sym} 1280 3180 0 1 {name=l1048 sig_type=std_logic lab=vssa}
+T {NMOS pair: its inputs sit at Vbe, 0.6-0.9 V. MGA2 is 25 % wider on purpose: at equal inputs it pulls vbp_vco down, so while the diodes are still off the loop climbs instead of resting in a false state just below them (seen at -40 C at every process)} 1300 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3180 0 0 {name=MGA2 l=1u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 3150 0 1 {name=l1049 sig_type=std_logic lab=vbp_vco}
+C {devices/lab_pin.sym} 1660 3180 0 0 {name=l1050 sig_type=std_logic lab=vbe_a}
+C {devices/lab_pin.sym} 1700 3210 0 1 {name=l1051 sig_type=std_logic lab=ref_tail}
+C {devices/lab_pin.sym} 1700 3180 0 1 {name=l1052 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3180 0 0 {name=MGA3 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 3150 0 1 {name=l1053 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2080 3180 0 0 {name=l1054 sig_type=std_logic lab=ref_mirror}
+C {devices/lab_pin.sym} 2120 3210 0 1 {name=l1055 sig_type=std_logic lab=ref_mirror}
+C {devices/lab_pin.sym} 2120 3180 0 1 {name=l1056 sig_type=std_logic lab=vdda}
+T {mirror load} 2140 3220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 3180 0 0 {name=MGA4 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2540 3150 0 1 {name=l1057 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2500 3180 0 0 {name=l1058 sig_type=std_logic lab=ref_mirror}
+C {devices/lab_pin.sym} 2540 3210 0 1 {name=l1059 sig_type=std_logic lab=vbp_vco}
+C {devices/lab_pin.sym} 2540 3180 0 1 {name=l1060 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3420 0 0 {name=MGA5 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3390 0 1 {name=l1061 sig_type=std_logic lab=ref_tail}
+C {devices/lab_pin.sym} -20 3420 0 0 {name=l1062 sig_type=std_logic lab=vbn_ref}
+C {devices/lab_pin.sym} 20 3450 0 1 {name=l1063 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 20 3420 0 1 {name=l1064 sig_type=std_logic lab=vssa}
+T {amplifier tail, 5 uA} 40 3460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 3420 0 0 {name=CGC model=cap_cmim w=20u l=20u spiceprefix=X m=1}
+C {devices/lab_pin.sym} 420 3390 0 1 {name=l1065 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 420 3450 0 1 {name=l1066 sig_type=std_logic lab=vbp_vco}
+T {dominant pole, 0.6 pF to vdda: the gate follows supply ripple} 480 3460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3420 0 0 {name=MGN l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 3390 0 1 {name=l1067 sig_type=std_logic lab=vbn_ref}
+C {devices/lab_pin.sym} 820 3420 0 0 {name=l1068 sig_type=std_logic lab=vbn_ref}
+C {devices/lab_pin.sym} 860 3450 0 1 {name=l1069 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 860 3420 0 1 {name=l1070 sig_type=std_logic lab=vssa}
+T {NMOS diode, 11 uA} 880 3460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3420 0 0 {name=MGU1 l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 3390 0 1 {name=l1071 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1240 3420 0 0 {name=l1072 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1280 3450 0 1 {name=l1073 sig_type=std_logic lab=start_ref}
+C {devices/lab_pin.sym} 1280 3420 0 1 {name=l1074 sig_type=std_logic lab=vdda}
+T {start-up pull-up, about 1 uA} 1300 3460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3420 0 0 {name=MGU2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 3390 0 1 {name=l1075 sig_type=std_logic lab=start_ref}
+C {devices/lab_pin.sym} 1660 3420 0 0 {name=l1076 sig_type=std_logic lab=vbn_ref}
+C {devices/lab_pin.sym} 1700 3450 0 1 {name=l1077 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 1700 3420 0 1 {name=l1078 sig_type=std_logic lab=vssa}
+T {running: holds start_ref low; 2 um long so the kick lasts until the diodes conduct} 1720 3460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3420 0 0 {name=MGU3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 3390 0 1 {name=l1079 sig_type=std_logic lab=vbp_vco}
+C {devices/lab_pin.sym} 2080 3420 0 0 {name=l1080 sig_type=std_logic lab=start_ref}
+C {devices/lab_pin.sym} 2120 3450 0 1 {name=l1081 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 2120 3420 0 1 {name=l1082 sig_type=std_logic lab=vssa}
+T {kicks the reference on} 2140 3460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3660 0 0 {name=MGU4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3630 0 1 {name=l1083 sig_type=std_logic lab=start_ref}
+C {devices/lab_pin.sym} -20 3660 0 0 {name=l1084 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 20 3690 0 1 {name=l1085 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 20 3660 0 1 {name=l1086 sig_type=std_logic lab=vssa}
+T {off: start_ref low} 40 3700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 3660 0 0 {name=MGO2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 3630 0 1 {name=l1087 sig_type=std_logic lab=vbn_ref}
+C {devices/lab_pin.sym} 400 3660 0 0 {name=l1088 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 440 3690 0 1 {name=l1089 sig_type=std_logic lab=vssa}
+C {devices/lab_pin.sym} 440 3660 0 1 {name=l1090 sig_type=std_logic lab=vssa}
+T {off: amplifier tail off} 460 3700 0 0 0.2 0.2 {}
+C {devices/capa.sym} 840 3660 0 0 {name=CWb m=1 value=10f}
+C {devices/lab_pin.sym} 840 3630 0 1 {name=l1091 sig_type=std_logic lab=vbp_vco}
+C {devices/lab_pin.sym} 840 3690 0 1 {name=l1092 sig_type=std_logic lab=vssa}
+T {wire load estimate, line to the oscillator} 900 3700 0 0 0.2 0.2 {}

@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 1060 0 0 1 {name=l46 lab=plate6}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l47 lab=vssa}
 C {devices/lab_pin.sym} 1060 60 0 1 {name=l48 lab=vssa}
 T {side s: 1.5 fF/um2 area plus 0.04 fF/um edge, so every weight is an exact binary multiple} 100 -220 0 0 0.2 0.2 {}
-T {plate floats when off, leaving the switch junction in series} 100 -190 0 0 0.2 0.2 {}
+T {an off plate floats while in is high, leaving the switch junction in series} 100 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -60 0 0 {name=M7 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -60 0 0 {name=l49 lab=load}
 C {devices/lab_pin.sym} 1420 -90 0 1 {name=l50 lab=vdda}
@@ -142,3 +142,54 @@ C {devices/lab_pin.sym} 20 560 0 1 {name=l79 lab=vssa}
 C {devices/lab_pin.sym} 20 590 0 1 {name=l80 lab=vssa}
 T {pulls load down while in is low, so the fall settles within the half period and no delay depends on the last code} 60 550 0 0 0.2 0.2 {}
 T {M13 overlaps the rising edge for one inverter delay: a fixed charge, the same at every code} 0 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 150 0 0 {name=MR4 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 700 150 0 0 {name=l97 lab=reset}
+C {devices/lab_pin.sym} 740 120 0 1 {name=l98 lab=plate4}
+C {devices/lab_pin.sym} 740 150 0 1 {name=l99 lab=vssa}
+C {devices/lab_pin.sym} 740 180 0 1 {name=l100 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 150 0 0 {name=MR5 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 150 0 0 {name=l101 lab=reset}
+C {devices/lab_pin.sym} 900 120 0 1 {name=l102 lab=plate5}
+C {devices/lab_pin.sym} 900 150 0 1 {name=l103 lab=vssa}
+C {devices/lab_pin.sym} 900 180 0 1 {name=l104 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 150 0 0 {name=MR6 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 150 0 0 {name=l105 lab=reset}
+C {devices/lab_pin.sym} 1060 120 0 1 {name=l106 lab=plate6}
+C {devices/lab_pin.sym} 1060 150 0 1 {name=l107 lab=vssa}
+C {devices/lab_pin.sym} 1060 180 0 1 {name=l108 lab=vssa}
+T {plate resets: after in falls the three large plates are grounded with the load node, so each rising edge finds them floating with no charge and the delay keeps no memory of earlier codes} 720 220 0 0 0.2 0.2 {}
+T {binary like their switches, so the weights stay binary; a reset on the four small plates would add more drain to them than their share} 720 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -500 800 0 0 {name=RD w=0.5u l=74u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -500 770 0 1 {name=l201 lab=clear}
+C {devices/lab_pin.sym} -500 830 0 1 {name=l202 lab=dly}
+C {sg13g2_pr/cap_cmim.sym} -400 900 0 0 {name=CD model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} -400 870 0 1 {name=l203 lab=dly}
+C {devices/lab_pin.sym} -400 930 0 1 {name=l204 lab=vssa}
+T {reset pulse: dly rises through 40 kohm and 50 fF, so reset lasts 1.5 to 2.3 ns over the corners and ends at least 1 ns before the next rising edge} -540 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -280 900 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -300 900 0 0 {name=l205 lab=in}
+C {devices/lab_pin.sym} -260 870 0 1 {name=l206 lab=dly}
+C {devices/lab_pin.sym} -260 900 0 1 {name=l207 lab=vssa}
+C {devices/lab_pin.sym} -260 930 0 1 {name=l208 lab=vssa}
+T {empties dly while in is high, so every pulse starts from 0 V} -240 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l209 lab=in}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l210 lab=vdda}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l211 lab=vdda}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l212 lab=nor_mid}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l213 lab=dly}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l214 lab=nor_mid}
+C {devices/lab_pin.sym} 20 900 0 1 {name=l215 lab=vdda}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l216 lab=reset}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l217 lab=in}
+C {devices/lab_pin.sym} 220 770 0 1 {name=l218 lab=reset}
+C {devices/lab_pin.sym} 220 800 0 1 {name=l219 lab=vssa}
+C {devices/lab_pin.sym} 220 830 0 1 {name=l220 lab=vssa}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 180 900 0 0 {name=l221 lab=dly}
+C {devices/lab_pin.sym} 220 870 0 1 {name=l222 lab=reset}
+C {devices/lab_pin.sym} 220 900 0 1 {name=l223 lab=vssa}
+C {devices/lab_pin.sym} 220 930 0 1 {name=l224 lab=vssa}
+T {reset = NOR(in, dly); the slow dly edge turns the resets off slowly, which keeps their channel charge off the plates} 40 950 0 0 0.2 0.2 {}

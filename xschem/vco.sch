@@ -18,21 +18,22 @@ T {Complementary LC core; the coil sits outside, across outp and outn} -600 -120
 T {MOS junction areas: left at 0, the kit's subcircuit computes them from w, l and ng (pre_layout=1)} -600 -90 0 0 0.2 0.2 {}
 T {Band bits: a set bit opens its switch and removes its capacitance, so frequency rises with the code} -600 -60 0 0 0.2 0.2 {}
 T {Varactors: the kit's rfmode=1 nmos is the same four-terminal d g s b subcircuit with the RF model; s, d and b on vctrl} -600 -30 0 0 0.2 0.2 {}
-T {Their gates are AC-coupled and biased from a replica of the core stack, which reads the same at rest and oscillating} -600 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=0.5u w=160u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Their gates are AC-coupled and biased from vrep, a flipped voltage follower one PMOS threshold above a bandgap-current drop on rppd: it tracks the varactor's threshold and does not follow vdda} -600 0 0 0 0.2 0.2 {}
+T {The tail and the follower bias mirror the reference's PMOS gate (vbp), whose current is flat in supply and temperature} -600 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=0.5u w=640u ng=320 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbpf}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdda}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdda}
-T {40 x bias reference fingers, 2 mA} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RF w=0.5u l=96u model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {160 x the reference's source, 1.8-2.1 mA; wide so it stays saturated with 0.3 V across it} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RF w=0.5u l=30u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l5 lab=vbp}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l6 lab=vbpf}
-T {tail gate filter, 50k} 330 -60 0 0 0.2 0.2 {}
+T {tail gate filter, 16k} 330 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CF model=cap_cmim w=28u l=28u spiceprefix=X m=1}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l7 lab=vbpf}
 C {devices/lab_pin.sym} 500 30 0 1 {name=l8 lab=vdda}
-T {1.2 pF, corner 2.7 MHz} 530 -60 0 0 0.2 0.2 {}
+T {1.2 pF; with the tail's 2.6 pF gate, corner 2.6 MHz} 530 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MP1 l=0.13u w=160u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l9 lab=outp}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l10 lab=outn}
@@ -55,29 +56,59 @@ C {devices/lab_pin.sym} 320 570 0 1 {name=l21 lab=outn}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l22 lab=outp}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l23 lab=vssa}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l24 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MRS l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 30 0 1 {name=l25 lab=vrep}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l26 lab=vbpf}
-C {devices/lab_pin.sym} 720 -30 0 1 {name=l27 lab=vdda}
-C {devices/lab_pin.sym} 720 0 0 1 {name=l28 lab=vdda}
-T {replica source, 1/40 of tail} 740 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=MRP l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 230 0 1 {name=l29 lab=vrn}
-C {devices/lab_pin.sym} 680 200 0 0 {name=l30 lab=vrn}
-C {devices/lab_pin.sym} 720 170 0 1 {name=l31 lab=vrep}
-C {devices/lab_pin.sym} 720 200 0 1 {name=l32 lab=vrep}
-T {one pair PMOS, 1/20} 740 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MRN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 720 370 0 1 {name=l33 lab=vrn}
-C {devices/lab_pin.sym} 680 400 0 0 {name=l34 lab=vrn}
-C {devices/lab_pin.sym} 720 430 0 1 {name=l35 lab=vssa}
-C {devices/lab_pin.sym} 720 400 0 1 {name=l36 lab=vssa}
-T {one pair NMOS, 1/20} 740 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RLA w=0.5u l=54u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MRQ l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 -30 0 1 {name=l1000 lab=vdda}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l1001 lab=vbpf}
+C {devices/lab_pin.sym} 720 30 0 1 {name=l1002 lab=vrn}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l1003 lab=vdda}
+T {7 uA into RN; 2 um so it keeps its current as vdda moves} 740 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MRN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 170 0 1 {name=l1004 lab=vrb}
+C {devices/lab_pin.sym} 680 200 0 0 {name=l1005 lab=vrb}
+C {devices/lab_pin.sym} 720 230 0 1 {name=l1006 lab=vssa}
+C {devices/lab_pin.sym} 720 200 0 1 {name=l1007 lab=vssa}
+T {diode for the follower's current sink} 740 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 400 0 0 {name=MRX l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 370 0 1 {name=l1008 lab=vrx}
+C {devices/lab_pin.sym} 680 400 0 0 {name=l1009 lab=vrb}
+C {devices/lab_pin.sym} 720 430 0 1 {name=l1010 lab=vssa}
+C {devices/lab_pin.sym} 720 400 0 1 {name=l1011 lab=vssa}
+T {follower current, 7 uA} 740 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MRP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l1012 lab=vrep}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l1013 lab=vrn}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l1014 lab=vrx}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l1015 lab=vrep}
+T {follower: vrep one PMOS threshold above vrn, so the varactors' overdrive holds over process and temperature} 1540 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 200 0 0 {name=MSH l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 170 0 1 {name=l1016 lab=vrep}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l1017 lab=vrx}
+C {devices/lab_pin.sym} 1520 230 0 1 {name=l1018 lab=vssa}
+C {devices/lab_pin.sym} 1520 200 0 1 {name=l1019 lab=vssa}
+T {shunt: sinks what the feed gives beyond the follower and the ladder} 1540 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MRF l=0.5u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 370 0 1 {name=l1020 lab=vdda}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l1021 lab=vbpf}
+C {devices/lab_pin.sym} 1520 430 0 1 {name=l1022 lab=vrep}
+C {devices/lab_pin.sym} 1520 400 0 1 {name=l1023 lab=vdda}
+T {feed, 65 uA; 55 mV from vdda still gives 20 uA at ss, -40 C, 1.14 V; the shunt takes the rest} 1540 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 200 0 0 {name=CX model=cap_cmim w=5u l=5u spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1800 170 0 1 {name=l1024 lab=vrx}
+C {devices/lab_pin.sym} 1800 230 0 1 {name=l1025 lab=vssa}
+T {follower loop compensation} 1830 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 450 0 0 {name=CR model=cap_cmim w=20u l=20u spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1800 420 0 1 {name=l1026 lab=vrep}
+C {devices/lab_pin.sym} 1800 480 0 1 {name=l1027 lab=vssa}
+T {0.6 pF, keeps tank ripple off vrep} 1830 390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 450 0 0 {name=CWr m=1 value=2f}
+C {devices/lab_pin.sym} 2000 420 0 1 {name=l1028 lab=vrep}
+C {devices/lab_pin.sym} 2000 480 0 1 {name=l1029 lab=vssa}
+T {wire load estimate} 2030 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=RLA w=0.5u l=63u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 270 0 1 {name=l37 lab=vrep}
 C {devices/lab_pin.sym} 1000 330 0 1 {name=l38 lab=vbl}
-T {lower tap, 0.85 of vrep} 1030 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 550 0 0 {name=RLB w=0.5u l=306u model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {lower tap, 0.82 of vrep} 1030 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 550 0 0 {name=RLB w=0.5u l=297u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 520 0 1 {name=l39 lab=vbl}
 C {devices/lab_pin.sym} 1000 580 0 1 {name=l40 lab=vssa}
 T {ladder bottom, 5 uA} 1030 490 0 0 0.2 0.2 {}
@@ -107,7 +138,7 @@ C {devices/lab_pin.sym} 420 1070 0 1 {name=l53 lab=vctrl}
 C {devices/lab_pin.sym} 380 1100 0 0 {name=l54 lab=gvlp}
 C {devices/lab_pin.sym} 420 1130 0 1 {name=l55 lab=vctrl}
 C {devices/lab_pin.sym} 420 1100 0 1 {name=l56 lab=vctrl}
-T {varactor, lower tap, 0.85 of vrep} 440 1040 0 0 0.2 0.2 {}
+T {varactor, lower tap, 0.82 of vrep} 440 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 550 1100 0 0 {name=RVlp w=0.5u l=38u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 550 1070 0 1 {name=l57 lab=gvlp}
 C {devices/lab_pin.sym} 550 1130 0 1 {name=l58 lab=vbl}
@@ -312,3 +343,17 @@ C {devices/capa.sym} 2300 0 0 0 {name=CWv m=1 value=3f}
 C {devices/lab_pin.sym} 2300 -30 0 1 {name=l197 lab=vctrl}
 C {devices/lab_pin.sym} 2300 30 0 1 {name=l198 lab=vssa}
 T {wire load estimate} 2330 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 600 0 0 {name=MRQ2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 720 570 0 1 {name=l1000 lab=vdda}
+C {devices/lab_pin.sym} 680 600 0 0 {name=l1001 lab=vbpf}
+C {devices/lab_pin.sym} 720 630 0 1 {name=l1002 lab=vrb}
+C {devices/lab_pin.sym} 720 600 0 1 {name=l1003 lab=vdda}
+T {7 uA into MRN} 740 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=RN w=0.5u l=132u model=rppd body=vssa spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 -30 0 1 {name=l1004 lab=vrn}
+C {devices/lab_pin.sym} 1000 30 0 1 {name=l1005 lab=vssa}
+T {69k: vrn = 0.45 V, a bandgap current on rppd, flat in process and temperature} 1030 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 150 0 0 {name=CN model=cap_cmim w=30u l=30u spiceprefix=X m=1}
+C {devices/lab_pin.sym} 1200 120 0 1 {name=l1006 lab=vrn}
+C {devices/lab_pin.sym} 1200 180 0 1 {name=l1007 lab=vssa}
+T {1.3 pF: RN's noise rolls off at 1.6 MHz} 1230 90 0 0 0.2 0.2 {}

@@ -1,0 +1,222 @@
+#!/usr/bin/env python3
+"""Phase-noise budget by source and supply-induced jitter, from the block measurements (estimates)."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+def _loop_module():
+    """model/loop.py: the one already imported as loop, or loaded by path (benches/ has a loop.py too)."""
+    here = os.path.join(os.path.dirname(os.path.abspath(__file__)), "loop.py")
+    module = sys.modules.get("loop")
+    if module is not None and os.path.abspath(getattr(module, "__file__", "")) == here:
+        return module
+    if "model_loop" not in sys.modules:
+        import importlib.util
+        spec = importlib.util.spec_from_file_location("model_loop", here)
+        loaded = importlib.util.module_from_spec(spec)
+        sys.modules["model_loop"] = loaded
+        spec.loader.exec_module(loaded)
+    return sys.modules["model_loop"]
+
+
+lp = _loop_module()
+LoopError, need, number, series = lp.LoopError, lp.need, lp.number, lp.series
+
+BAND = (10e3, 40e6)            # integration span of the jitter row
+GRID = 600                     # points a decade-spaced grid over the span holds
+SUPPLY_AMPLITUDE = 3e-3        # V peak on vdda
+SUPPLY_FREQUENCY = 1e6
+# Contributions that no deck of the model bench simulates, at the architecture's allocation. They
+# are carried into the total so that it is not optimistic, and each is printed as an allocation.
+ALLOCATED_S = {"reference source (allocation, not simulated)": 0.2e-12,
+               "div2 and mmd (allocation, not simulated)": 0.3e-12,
+               "output buffer (allocation, not simulated)": 0.2e-12}
+
+
+def integrate(freq, psd, low, high, points=4000):
+    """Integral of a one-sided density over [low, high], interpolated log-log between its points."""
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if len(freq) < 2 or np.any(np.diff(freq) <= 0) or np.any(psd <= 0) or not np.all(np.isfinite(psd)):
+        raise LoopError("a noise density must be positive on rising frequencies")
+    if low < freq[0] * (1 - 1e-9) or high > freq[-1] * (1 + 1e-9) or high <= low:
+        raise LoopError(f"integration span {low:g}..{high:g} Hz lies outside the density's {freq[0]:g}..{freq[-1]:g} Hz")
+    grid = np.logspace(math.log10(low), math.log10(high), points)
+    values = np.exp(np.interp(np.log(grid), np.log(freq), np.log(psd)))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)))
+
+
+def spectrum(params, path):
+    freq = series(params, f"{path}.freq_hz")
+    psd = series(params, f"{path}.psd", len(freq))
+    if len(freq) < 10 or np.any(np.diff(freq) <= 0) or np.any(psd <= 0):
+        raise LoopError(f"params: {path} is no noise spectrum")
+    return freq, psd
+
+
+def on_grid(freq, psd, grid):
+    return np.exp(np.interp(np.log(grid), np.log(freq), np.log(psd)))
+
+
+def flicker(freq, psd):
+    """The part of a density above its value at the top of its sweep (the white floor there)."""
+    return np.maximum(np.asarray(psd) - psd[-1], 0.0)
+
+
+# ---- sources, as output time-error densities (s^2/Hz, one-sided) ----------------------------
+
+def edge_jitter(params, name):
+    """rms time error of one edge of a stage: its output noise at its switching point over the edge's slope."""
+    freq, psd = spectrum(params, f"noise.{name}")
+    slope = number(params, f"noise.slopes_v_per_s.{name}")
+    if slope <= 0:
+        raise LoopError(f"params: noise.slopes_v_per_s.{name} is not positive")
+    return math.sqrt(integrate(freq, psd, freq[0], freq[-1])) / slope
+
+
+def sampled(sigma, grid):
+    """A per-reference-edge white time error as a one-sided density up to half the reference rate."""
+    return np.full_like(grid, 2 * sigma ** 2 / lp.F_REF)
+
+
+def pump_input(params, icp, grid):
+    """Pump noise at the reference, in time: the noise with both switches on, gated by the reset pulse."""
+    freq, psd = spectrum(params, "noise.cp_on")
+    duty = number(params, "pfd.min_pulse_s") / lp.T_REF
+    if not 0 < duty < 0.5:
+        raise LoopError(f"pump on for {duty:.3g} of a cycle")
+    white = psd[-1]
+    current = duty * white + duty ** 2 * on_grid(freq, flicker(freq, psd) + 1e-300, grid)
+    return current * (lp.T_REF / icp) ** 2
+
+
+def filter_oscillator(params, kvco, f_osc, grid):
+    """The filter's open-loop noise at vctrl, through the oscillator's gain, as time at the oscillator."""
+    freq, psd = spectrum(params, "noise.lf_vctrl")
+    return on_grid(freq, psd, grid) * (kvco / (2 * np.pi * f_osc * grid)) ** 2
+
+
+def isf_value(coefficients, phase):
+    value = coefficients[0]
+    for order in range(1, (len(coefficients) - 1) // 2 + 1):
+        value += coefficients[2 * order - 1] * math.cos(2 * math.pi * order * phase)
+        value += coefficients[2 * order] * math.sin(2 * math.pi * order * phase)
+    return value
+
+
+def oscillator(params, f_osc, grid):
+    """Tank noise through the impulse sensitivity, cyclostationary: h at each bias point weights its noise.
+
+    Kicks went into outp only; outn's sensitivity is outp's half a cycle later.
+    """
+    coefficients = series(params, "vco.isf.h_fourier_rad_per_c")
+    if len(coefficients) < 3 or len(coefficients) % 2 == 0:
+        raise LoopError("params: vco.isf.h_fourier_rad_per_c needs an odd count of three or more")
+    points = need(params, "noise.vco_tank.points")
+    if not isinstance(points, list) or len(points) < 4:
+        raise LoopError("params: noise.vco_tank.points needs four or more bias points")
+    white, flicker_terms = 0.0, {"outp": np.zeros_like(grid), "outn": np.zeros_like(grid)}
+    for entry in points:
+        wrapped = {"p": entry}
+        phase = number(wrapped, "p.phase")
+        for node, shift in (("outp", 0.0), ("outn", 0.5)):
+            sensitivity = isf_value(coefficients, phase + shift)
+            white += sensitivity ** 2 * number(wrapped, f"p.{node}.white_psd") / len(points)
+            freq, psd = spectrum(wrapped, f"p.{node}")
+            flicker_terms[node] += sensitivity * np.sqrt(on_grid(freq, flicker(freq, psd) + 1e-300, grid)) / len(points)
+    phase_psd = (white + flicker_terms["outp"] ** 2 + flicker_terms["outn"] ** 2) / (2 * np.pi * grid) ** 2
+    return phase_psd / (2 * np.pi * f_osc) ** 2
+
+
+def quantisation(params, grid):
+    """The DTC's rounding after LMS, as a white per-edge error: deterministic, shown apart from the total."""
+    delays = series(params, "dtc.delay_s", 128)
+    lsb = (delays[-1] - delays[0]) / 127
+    return sampled(lsb / math.sqrt(12), grid)
+
+
+# ---- budget ----------------------------------------------------------------------------------
+
+def budget(params, point, grid=None):
+    """Output time-error densities by source at one loop point, and their integrals over BAND."""
+    grid = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), GRID) if grid is None else grid
+    loop = point["loop"]
+    closed = np.abs(loop.closed(grid)) ** 2
+    error = np.abs(loop.error(grid)) ** 2
+    f_osc = 2 * point["f_out_hz"]
+    densities = {
+        "receiver": sampled(edge_jitter(params, "rx"), grid) * closed,
+        "DTC": sampled(math.hypot(edge_jitter(params, "dtc_cell1"), edge_jitter(params, "dtc_cell2")), grid) * closed,
+        "pump": pump_input(params, point["icp_a"], grid) * closed,
+        "filter": filter_oscillator(params, point["kvco_hz_per_v"], f_osc, grid) * error,
+        "oscillator": oscillator(params, f_osc, grid) * error,
+    }
+    rms = {name: math.sqrt(integrate(grid, density, *BAND)) for name, density in densities.items()}
+    for name, value in ALLOCATED_S.items():
+        rms[name] = value
+    total = math.sqrt(sum(value ** 2 for value in rms.values()))
+    apart = math.sqrt(integrate(grid, quantisation(params, grid) * closed, *BAND))
+    return {"grid": grid, "densities": densities, "rms_s": rms, "total_s": total, "quantisation_s": apart,
+            "f_out_hz": point["f_out_hz"]}
+
+
+def supply_jitter(params, point, amplitude=SUPPLY_AMPLITUDE, freq=SUPPLY_FREQUENCY):
+    """Peak-to-peak output time error for a supply sine: the reference path's delay through the closed loop
+    plus the oscillator's pushing through the error transfer, added as if in phase."""
+    loop = point["loop"]
+    delay = abs(number(params, "rx.supply_s_per_v") + number(params, "dtc.supply_s_per_v"))
+    reference = 2 * delay * amplitude * abs(loop.closed(freq))
+    push = abs(number(params, "vco.pushing_hz_per_v"))
+    oscillator_part = 2 * push * amplitude / (2 * np.pi * freq * 2 * point["f_out_hz"]) * abs(loop.error(freq))
+    return {"reference_s": float(reference), "oscillator_s": float(oscillator_part),
+            "total_s": float(reference + oscillator_part)}
+
+
+def largest(entries):
+    """Index of the entry with the largest total."""
+    if not entries:
+        raise LoopError("nothing to pick a worst from")
+    return max(range(len(entries)), key=lambda index: entries[index]["total_s"])
+
+
+def analyse(params):
+    summary = lp.analyse(params)
+    budgets = [budget(params, point) for point in summary["points"]]
+    supplies = [supply_jitter(params, point) for point in summary["points"]]
+    worst_budget, worst_supply = largest(budgets), largest(supplies)
+    return {"loop": summary, "budgets": budgets, "supplies": supplies, "jitter_s": budgets[worst_budget]["total_s"],
+            "jitter_at_hz": budgets[worst_budget]["f_out_hz"], "supply_jitter_s": supplies[worst_supply]["total_s"],
+            "supply_at_hz": summary["points"][worst_supply]["f_out_hz"]}
+
+
+def report(result):
+    for entry, supply in zip(result["budgets"], result["supplies"]):
+        print(f"estimate at {entry['f_out_hz'] / 1e9:.3f} GHz, 10 kHz to 40 MHz: "
+              + ", ".join(f"{name} {value * 1e12:.3f}" for name, value in entry["rms_s"].items())
+              + f" ps rms; total {entry['total_s'] * 1e12:.3f} ps rms (DTC rounding, deterministic, "
+              f"{entry['quantisation_s'] * 1e12:.3f} ps apart); supply 3 mV at 1 MHz: reference path "
+              f"{supply['reference_s'] * 1e12:.2f}, oscillator {supply['oscillator_s'] * 1e12:.2f}, "
+              f"sum {supply['total_s'] * 1e12:.2f} ps pk-pk")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("params", help="params.json from model/measure.py")
+    options = parser.parse_args()
+    try:
+        result = analyse(lp.load(options.params))
+    except LoopError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)
+    report(result)
+    print(f"jitter_ps = {result['jitter_s'] * 1e12:.4g}")
+    print(f"supply_jitter_ps = {result['supply_jitter_s'] * 1e12:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,151 @@
+
+import numpy as np
+import pytest
+
+from model_scripts import load
+
+
+ms = load("model_measure", "measure.py")
+
+PERIOD = 281e-12
+
+
+def crossings_with_step(kick, step, drift=0.0, start=0.0, stop=6e-9):
+    count = np.arange(int((stop - start) / PERIOD))
+    times = start + count * PERIOD + drift * count ** 2
+    return times + np.where(times > kick, step, 0.0)
+
+
+@pytest.mark.parametrize("step", [0.3e-12, -0.2e-12])
+def test_kick_step_is_read_with_its_sign(step):
+    kick = 9 * PERIOD + 0.3 * PERIOD
+    found, phase, period = ms.kick_response(crossings_with_step(kick, step), kick, 5.8e-9)
+    assert found == pytest.approx(step, abs=2e-15)
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert phase == pytest.approx(0.3 + ms.KICK_WIDTH / 2 / PERIOD, abs=1e-3)
+
+
+def test_kick_step_is_not_a_drifting_period():
+    kick = 2.5e-9
+    found, _, _ = ms.kick_response(crossings_with_step(kick, 0.1e-12, drift=2e-16), kick, 5.8e-9)
+    assert found == pytest.approx(0.1e-12, abs=5e-15)
+
+
+def test_kick_without_crossings_fails():
+    with pytest.raises(ms.MeasureError):
+        ms.kick_response(crossings_with_step(2.5e-9, 0.0, stop=2.7e-9), 2.5e-9, 5.8e-9)
+
+
+def test_fourier_fit_returns_known_coefficients():
+    phases = (np.arange(20) * 0.618) % 1
+    truth = [0.5, 2.0, -1.0, 0.3, 0.0, 0.0, 0.1]
+    coefficients = ms.fourier_fit(phases, ms.fourier_value(truth, phases))
+    assert np.allclose(coefficients, truth, atol=1e-9)
+    assert ms.fourier_rms(truth) == pytest.approx(np.sqrt(0.25 + (4 + 1 + 0.09 + 0.01) / 2))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bbpd_threshold_both_orders(order):
+    decisions = [(-3e-12, 0), (-1e-12, 0), (1e-12, 1), (3e-12, 1)][::order]
+    threshold, bracket, late = ms.bbpd_threshold(decisions)
+    assert threshold == pytest.approx(0.0)
+    assert bracket == pytest.approx(2e-12)
+    assert late == 1
+
+
+def test_bbpd_flipping_twice_fails():
+    with pytest.raises(ms.MeasureError):
+        ms.bbpd_threshold([(-2e-12, 0), (0.0, 1), (2e-12, 0)])
+
+
+def point(freq, vdd, vctrl=0.6, therm=0.7):
+    return {"freq": freq, "vdd": vdd, "vctrl": vctrl, "therm": therm}
+
+
+def test_pushing_slope_and_sign():
+    low, middle, high = point(3.6e9 - 0.09e6, 1.17), point(3.6e9, 1.2), point(3.6e9 + 0.09e6, 1.23)
+    assert ms.pushing(low, middle, high) == pytest.approx(3e6, rel=1e-6)
+    assert ms.pushing(point(3.6e9 + 0.09e6, 1.17), middle, point(3.6e9 - 0.09e6, 1.23)) == pytest.approx(-3e6, rel=1e-6)
+
+
+def test_pushing_from_another_bias_state_fails():
+    with pytest.raises(ms.MeasureError):
+        ms.pushing(point(3.6e9 + 64e6, 1.17), point(3.6e9, 1.2), point(3.6e9 + 0.1e6, 1.23))
+
+
+def test_drift_needs_the_temperature_to_change():
+    assert ms.drift(point(3.56e9, 1.2, therm=0.84), point(3.55e9, 1.2, therm=0.58)) == pytest.approx(-10e6 / 165)
+    with pytest.raises(ms.MeasureError):
+        ms.drift(point(3.56e9, 1.2, therm=0.7), point(3.55e9, 1.2, therm=0.7))
+
+
+def test_tuning_curves_need_every_band_rising():
+    points = [(band, volts, 3.3e9 + 30e6 * band + 150e6 * volts) for band in range(16) for volts in (0.3, 0.6, 0.9)]
+    curves = ms.tuning_curves(points)
+    assert [entry["band"] for entry in curves] == list(range(16))
+    assert curves[3]["vctrl"] == [0.3, 0.6, 0.9]
+    with pytest.raises(ms.MeasureError):
+        ms.tuning_curves([p for p in points if p[0] != 9])
+    falling = [(band, volts, freq if band != 4 else 4e9 - freq) for band, volts, freq in points]
+    with pytest.raises(ms.MeasureError):
+        ms.tuning_curves(falling)
+
+
+def test_delay_after_folds_into_the_period():
+    causes = np.arange(20) * 100e-12
+    edges = causes[5:] + 30e-12 + 200e-12
+    assert ms.delay_after(edges, causes, 100e-12) == pytest.approx(30e-12)
+    with pytest.raises(ms.MeasureError):
+        ms.delay_after([0.5e-12], [1e-12], 100e-12)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(ms.MeasureError):
+        ms.tune_point(str(tmp_path / "tune_b0_v0.3.dat"), 1.2)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "tune_b0_v0.3.dat"
+    path.write_text("time vout v(v1)\n1e-9 0.1\n")
+    with pytest.raises(ms.MeasureError):
+        ms.tune_point(str(path), 1.2)
+
+
+def test_runner_needs_its_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ms.MeasureError):
+        ms.Runner()
+
+
+def test_header_temperature():
+    assert ms.header_temperature("* ss\n.temp 125\n.param vdd=1.14\n") == 125.0
+    with pytest.raises(ms.MeasureError):
+        ms.header_temperature("* no temperature\n")
+
+
+def test_noise_spectrum_reads_density_squared(tmp_path):
+    path = tmp_path / "cp_noise.txt"
+    rows = "\n".join(f"{freq:g} 2e-12" for freq in np.logspace(3, 9, 13))
+    path.write_text("frequency cp_noise\n" + rows + "\n")
+    spectrum = ms.noise_spectrum(str(path), "cp_noise")
+    assert spectrum["psd"][0] == pytest.approx(4e-24)
+    path.write_text("frequency cp_noise\n" + rows.replace("2e-12", "-2e-12") + "\n")
+    with pytest.raises(ms.MeasureError):
+        ms.noise_spectrum(str(path), "cp_noise")
+    with pytest.raises(ms.MeasureError):
+        ms.noise_spectrum(str(path), "lf_noise")
+
+
+def test_edge_delays_known_edges():
+    time = np.arange(0, 30e-9, 5e-12)
+    rises = [5.6e-9, 13.6e-9, 21.6e-9]
+
+    def square(delay):
+        phase = (time - delay - 5.6e-9 + 4e-9) % 8e-9
+        return np.where(phase >= 4e-9, 1.2, 0.0)
+
+    table = {"time": time, "v(ref_in)": square(0.0), "v(ref)": square(90e-12), "v(refd)": square(800e-12)}
+    rows = ms.edge_delays(table, rises, 1.2, 1.2)
+    assert np.allclose(rows[:, 0], 90e-12, atol=6e-12)
+    assert np.allclose(rows[:, 1], 710e-12, atol=6e-12)
+    assert np.allclose(rows[:, 2], 800e-12, atol=6e-12)

@@ -20,6 +20,64 @@ read up to 0.2 V of bias error. The bias now comes from a quiet 1/40 replica of 
 frequency ripples vctrl by 25 mV and lifts its mean by 12 mV, so the post script lost the 0.6 V
 point and exited. Points are grouped by the voltage behind the bench's source resistor.
 
+**Pushing of 120-213 MHz/V.** The tail current was k·vdda/Rb, and the replica that biased the
+varactor gates hung from vdda through a PMOS with 0.18 V across it, deep in triode. Long hand-run
+decks at tt (band 7, 0.6 V, 120-150 ns at each supply) split the settled -129 MHz/V: with the tail's
+source-gate voltage held it read -67, with the varactor taps held -56, with both held -16, and with
+an ideal tail current and the taps held -4.6. So each bias path was worth 40-70 MHz/V and the tail's
+own output conductance about 11 MHz/V (its 160 um were in triode with 0.35 V across them). The tail
+now copies a current-mode bandgap straight from its PMOS gate, the tail is 640 um wide, and the taps
+come from a flipped voltage follower.
+
+**Replica fed from a long PMOS near the rail.** A first cure kept the replica stack and fed it from
+a 2 um PMOS mirror. vrep still moved 0.15 V per volt of supply and pushing read -39 MHz/V settled:
+with 0.15 V across it at 125 C even a weak-inversion source loses about 37 % of its current per
+volt. The follower's PMOS now carries a fixed current with its drain 0.5 V down, and a shunt NMOS
+takes whatever the feed gives beyond it, so the feed may sit in triode.
+
+**NMOS mirror between the bandgap and the tail diode.** Copying the bandgap current through an
+NMOS sink into the old PMOS diode left 23 %/V on the tail current, from the sink's drain following
+vdda. The tail now takes the bandgap's PMOS gate itself. Its sources have the tail's length, and the
+bandgap's loop moves that gate to hold their current as vdda moves, which holds the tail's as well.
+
+**Pushing read from the operating point.** The bench took each supply from an operating point with
+the tank at rest, where the tail node sits 0.2 V above its running value. Released from there, the
+tail's drain charge kicks its filtered gate and the varactor gates' coupling capacitors start off
+their running charge, and both settle over 100-300 ns. The first build's 174.8 MHz/V was -129
+settled. With the new bias the cold start read 20-36 MHz/V against about 1 MHz/V settled. Every run
+now starts with the tank's common mode and the tail node held at the running values of the run
+before it. In hand-run decks that start read within 3 MHz/V of a 150 ns run at tt (first follower)
+and, on the final circuit at ff, 14 MHz/V at 2 ns against 17 MHz/V settled after 60-100 ns; the
+bench's ff figure, started from band 7's state, reads 11 MHz/V, so it is about 6 MHz/V low there.
+
+**Temperature option undone by reset.** In ngspice, `option temp=-40` followed by `reset` runs at
+the deck's own temperature again. The drift runs set the temperature after the reset, and a pnpMPA
+thermometer in the bench must fall 0.2-0.4 V from the cold to the hot run or the figure is refused.
+
+**Kvco flatness of 13-21 % (open).** Two taps 0.15-0.18 V apart give a bell-shaped Kvco that peaks
+near 0.55 V, with the 0.4-0.5 and 0.7-0.8 V slopes 20-35 % under the peak. The upper tap cannot
+rise above about 1.03 V, because the follower's feed needs 0.1 V from vdda at ss, so no third tap
+fits above it. Attempts (vco bench, schematic, tt/ss/ff, worst band): the rebuilt bias with vrep one
+NMOS and one PMOS threshold up and the lower tap at 0.85 read 15.9/22.7/21.5 %; vrep one PMOS
+threshold above a bandgap drop on rppd, which keeps the varactors' overdrive over process, with the
+lower tap at 0.82 read 14.5/21.1/13.2 % with its follower short of feed at tt (next note); with the
+feed widened and RN at 69 k it reads 16.8/16.3/17.6 %. Not tried yet: an upper varactor of shorter channel,
+whose lower threshold moves its step up in vctrl, and a lower tap near 0.7.
+
+**Follower feed too weak at ss, -40 C, 1.14 V.** That crossing read 65 MHz/V of pushing. vrep's
+target is highest there (slow, cold thresholds), 1.09-1.12 V, and the 8 um feed with 30-50 mV across
+it gave less than the follower and the ladder draw, so the shunt was off and vrep followed vdda. At
+tt the same feed was already short of the raised target of the second attempt, which held vrep
+13 mV low. The feed is now 24 um (65 uA, 20 uA at 55 mV) and RN is 69 k, which puts the target at
+0.99 V at tt and 1.07 V at that crossing. Hand-run DC sweeps from 1.14 to 1.26 V move vrep by 5 mV
+at tt and 10 mV at that crossing.
+
+**Open: no tail headroom at ss, -40 C, 1.11 V.** The ss crossing at -40 C reads pushing of
+110 MHz/V (vco bench, schematic). Its low step, 1.11 V, leaves the tail in triode: the core draws
+1.46 mA against 1.62 mA at 1.14 V and runs 5.6 MHz slower, while 1.14 to 1.17 V moves it 1.0 MHz.
+The follower's target, 1.07 V there, also leaves it little feed. Not fixed yet; a wider tail or a
+lower follower target are the candidates.
+
 ## Receiver and DTC
 
 **Corner spread of the DTC range.** An inverter driving the switched capacitors directly spread
@@ -46,6 +104,37 @@ repeat error against the next edge (0.9-2.0 ps).
 **Code change while refd is high.** At ss a code step from 0 to 127 with refd high pulls the
 loaded node through the sense threshold and puts an extra rising edge on refd. The code must
 change only while ref is low.
+
+**Delay remembering earlier codes.** A bit turned off while its load node was still high (the
+code moves just after ref falls, before the second stage has cleared) left its floating plate
+near 0 V, so the clear pushed the plate below ground, where the switch clamped it. The charge
+that stayed relaxed over many cycles, fastest at 125 C. On the DTC bench's two-pass sequence a
+code's delay moved by up to 2.27, 3.01 and 1.96 ps (tt, ss, ff, schematic) with the previous
+code, worst at code 0. Each stage now grounds the plates of bits 4 to 6 for 1.5 to 2.3 ns after
+its input falls (a NOR of in and an RC-delayed clear), so each rising edge finds them floating
+with no charge; the same bench reads 0.26, 0.70 and 0.40 ps, the rest from the four small
+plates, which have no reset.
+
+**Plate resets that cost range or linearity.** Resets gated by clear on all seven plates, as
+large as the switches, took 17 % of the range at ss (ff would fall to about 540 ps), and at half
+size 10.5 %. Minimum resets on the small plates and scaled ones above, still gated by clear,
+held the plates at 0 V while the load node began to rise, and the small, fast plates caught more
+of that than their share: DNL 0.83 LSB at tt. The one-shot fixed the timing, but a minimum reset
+on each of the four small plates adds a fixed drain to each, which left DNL at 0.38 LSB. Resets
+on bits 4 to 6 alone are binary like their switches; range 814, 1026 and 641 ps, DNL 0.10, 0.18
+and 0.08 LSB (tt, ss, ff). Adding minimum resets on bits 2 and 3 as well brought the history at
+ss to 0.13 ps but the DNL to 0.24 LSB, and was left out.
+
+**Settling-run phase errors that were not the DTC's.** The settling run of the loop bench steps
+up to 200 ps (the oscillator stand-in lands a point every half period, about 140 ps) and bounds
+the step only near the refd and div thresholds and while the pump switches, so the receiver's
+and DTC's ramps before refd rises are taken in a few long steps. Hand runs of receiver and DTC
+alone with that step control and a free-running oscillator stand-in (tt, a fraction of 17000)
+read delays up to 41 ps short and 21 ps long against a 5 ps step, in bands of neighbouring codes;
+at ss, on the five codes of F = 26214 with a 200 ps step and no oscillator, they read 83 ps short
+to 48 ps long. Bounding the step to 10 ps from the edge of ref_in to the edge of refd brings the
+tt runs within -1.1 to +0.3 ps (not yet run at ss).
+The loop bench does not have that bound yet; the DTC bench keeps a fixed 15 ps step.
 
 ## Charge pump and bias
 
@@ -136,6 +225,13 @@ four times the widths bring six samples to -2.9 to 0 ps.
 **Check decks misread.** In ngspice `>` and `<` inside let and if are redirections, vectors made
 after a tran vanish with the next run, and compose parses bare negative numbers as one
 expression. The decks use gt and lt, make their vectors first and bracket negative numbers.
+
+**PFD gain near zero against real drivers.** The PFD bench (output buffers driving refd and
+div, the BBPD on both lines, the pump's switch inputs on the outputs) reads a pulse-width gain
+of 1.26, 1.30 and 1.23 between -10 and +10 ps (tt, ss, ff), against about 1.01 at 1 ns, and
+1.23 at ff with a 1 ps step as with 2 ps, so it is not a time-step effect. Without the BBPD it is
+the same at tt. The cause is not traced. The earlier hand runs of PFD, pump and bias (Closed
+loop, below) read a charge gain near zero of 180-200 uA, near the nominal current.
 
 ## Counter (fcnt)
 
@@ -259,3 +355,213 @@ the slip is not the Icarus shim's; its cause is not found yet.
 **Accumulator of the transistor cycles at its default gain.** The Icarus model of the ten cycles
 was compiled before the DTC gain was fitted, so it ran at the reset gain (92.0 codes a period)
 while the bench placed the reference for the fitted 86.7. It is now compiled after the fit.
+
+**Settling run started 1.3 ns from its aim.** The bench placed the reference from a count of
+the stand-in divider's states, which put the first compared div edge about 1.3 ns from where
+the XSPICE machine put it (two ck2 periods later in a hand run with made-up delays), so the run
+started with about 1 ns of phase error instead of 300 ps. The reason is in how the XSPICE
+models start and was not traced further. The bench now runs the settling deck itself for 20 ns
+with the PFD off, reads the div edges, and places the reference from them; the stand-in
+oscillator and dividers do not see the reference before the PFD turns on, so the long run starts
+the same way. The phase-step run and the ten cycles are placed the same way, from their own
+decks.
+
+**Lock point by Newton steps stalled.** With the bandgap-referenced oscillator, a warm tank
+moves only about 0.4 of the tuning fit's slope when vctrl is stepped, because the varactor
+feeds take back part of the step over some hundred ns. Newton steps along the fitted slope left
+the tank +345 ppm (tt) and +290 ppm (ss) from the target after two of three steps, and the bench
+would have stopped. The steps now use the slope between the last two warm runs (held within
+0.25 to 1.5 times the fit). The stand-in's curve is shifted onto the last warm point, so the
+stand-in runs need no 30 ppm landing; the ten cycles fit their own point on the top deck.
+The stand-in has no such slow term, which the phase-step comparison with the model has to bear
+in mind.
+
+**Phase-step run voided by a 0.3 ps time reversal.** A hand run of the phase-step run failed on a
+0.3 ps reversal of the Icarus shim inside the compared span. In the stand-in runs the Icarus side
+drives only mod, the code pins and the stop flag, all read nanoseconds later, so the settling and
+phase-step runs now judge a reversal by its size (10 ps at most), as the ten cycles already did.
+
+**Settling run at ss, resolved.** Two changes reached the settling run together: the DTC plates
+that reset while their bit is off, and a Verilog-A probe that bounds the time step to 10 ps from
+the pad's rise to refd's (benches/standin/edgewatch.va). With both, the ss run of 2026-12-22
+settled at 1038 ns, and after that each of the five residue phases averaged +7.0 to +12.3 ps
+(before, one of them read +20 to +35 ps). The run did not separate the two causes. The stand-in
+divider did not slip in that run or in its phase-step run; its cause was not found, and the
+bench now has the Icarus side count the oscillator edges of each ck2 period and print any that is
+not two, so a slip is located to the divide-by-2 or ruled out there.
+
+**Phase-step baseline taken too early.** In the first phase-step run (ss, 40 locked cycles before
+the step) the PFD's turn-on pulled the error from +12 ps to -28 ps and it was still climbing when
+the step came; the loop's own offset at ss is about +8 ps. Each phase's pre-step error was
+therefore 10 ps low, and the response after the step sat +10.5 ps from it for the rest of the
+microsecond, a tenth of the step before any model is compared. The run now has 100 locked cycles
+before the step (not yet rerun at ss).
+
+**Ten cycles not still at tt.** In the tt run of 2026-12-22 the locked cycles before the step
+climbed from +7 to +44 ps (same-phase drift 4.98 ps a cycle against the 1 ps row), while the top
+deck's lock point was within 1 ppm. vctrl fell from 0.477 V to 0.442 V in the first five cycles
+after the PFD turned on: the pump's nodes fill from their idle levels and dump charge into the
+filter, the same turn-on transient that moved the phase-step run's start. At ss the drift was
+0.23 ps a cycle. Not fixed yet; starting the pump's internal nodes at their running levels, or
+more locked cycles before the step, are the candidates.
+
+## Model block measurements
+
+**Noise analysis stopped as unconverged.** The pump and filter decks' `noise` ended with "Too many
+iterations without convergence" right after an `op` that had converged. The noise input source had
+no AC value, which ngspice reports this way. Each noise input source now carries `ac 1`.
+
+**Pushing of -1059 MHz/V at tt.** The pushing run at 1.17 V started from a second DC operating
+point of the oscillator's bias (vrep 0.68 V and vbp_vco 0.70 V against 0.99 and 0.63 V at 1.2 V) and
+ran 64 MHz high for its whole 4.5 ns. Which point ngspice finds depends on what else is in the deck:
+with the divider and the PFD on ck2 it found the second one, without them the first. The divider
+moved to a deck of its own, and pushing is now read from three runs (30 mV below, at and above the
+supply) whose two halves must agree, so a run from the other state is an error and not a figure.
+The second operating point itself is not traced; whether a supply ramp can reach it is not known.
+
+**Kick run that never started.** With the divider on ck2 the impulse run's operating point failed
+in every stepping mode and ngspice fell back to a transient operating point, which ran 17 minutes.
+A tank stand-in deck (the mmd bench's sine sources behind the tank's parallel resistance) then
+failed the same way at ss, with or without the mmd, and a supply ramp from zero left div2 idle for
+30 ns while its bias came up. div2's delay is now read from ck2 in the kick run itself, and the mmd
+runs alone from a buffered clock with its supplies ramped from zero, where the operating point of
+the TSPC cells is trivial.
+
+**PFD deck stopped at a 3 ps skew.** A 2 ps step limit stopped the run at the two sources'
+breakpoints 3 ps apart ("timestep too small"), and a 1 ps print step alone made 53 000 points and
+265 s of CPU. The deck now runs with a 20 ps step; the sources' breakpoints still time each edge.
+
+**Receiver noise read off its switching point.** The receiver's output sat at 0.15 V in the
+operating point: only its first stage is self-biased at its switching point, and the second
+stage's threshold lies below that level. The noise is now taken at the first stage's output with
+its own slope, and the second stage's noise is left out.
+
+**DTC cell bias point off the middle.** A 2 mV input sweep put the second cell's output at 0.86 V,
+since the two inverters after the RC node give a gain of some hundreds. A 10 uV sweep around the
+first crossing now places both cells within 30 mV of mid-supply.
+
+**BBPD decisions that never flipped at ss.** The PFD deck's skews of -6 to +2 ps at the sources put
+-3 to +5 ps at the PFD pins at ss, since the input buffers add 2-3 ps there, and the BBPD said late
+at every one: its flip lies near -2.7 ps. The sources now step from -16 to +4 ps.
+
+## Real-number model
+
+**Oscillator stalled in femtosecond steps.** The first runs crawled at 0.4 us of simulated time a
+second once the PFD ran. Verilator folds `$realtime * 1e-12` into whole time units, so every model
+read the time in whole picoseconds and the oscillator, short of its next half cycle, kept solving
+for a few femtoseconds that never arrived. The time now goes through a real variable first
+(`rnm::now`), and a half cycle counts as reached within 1e-5 of a cycle, the size of one step of
+the 1 fs event grid.
+
+**Timer processes piling up.** With `fork ... join_any; disable fork` around the oscillator's wait,
+Verilator 5.046 kept every killed process in a growing list, and each resume walked it (two
+thirds of the CPU in a tree increment). The oscillator now starts a plain timer each solve and
+lets a stale one expire silently (a generation count), so nothing is disabled. Both fixes together
+bring a 30 us cold start to about 1 s.
+
+**Accumulator never left reset.** Two-state flops start at zero, so a reset that starts low has no
+falling edge and the asynchronous reset of the accumulator never ran: FRAC stayed zero, mod never
+rose and the loop locked to 14 x 125 MHz. The testbenches now take reset high, low, then high.
+
+**FRAC write lost.** The first write came two pclk cycles after reset release, while the register
+block's own reset synchroniser still held it, so every cold start ran at the reset FRAC. The bench
+now waits four pclk cycles and reads FRAC back before it enables the sequence.
+
+**Phase-step start a period off.** The alignment move before the PFD turns on was wrapped into
+0..8 ns, so a lag near a period moved the reference by almost a whole cycle and the PFD paired div
+with the following refd (-8 ns). The move is now wrapped to half a period either side.
+
+## Control logic
+
+**Forced slip that did not slip.** The logic bench first forced a cycle slip by moving the mmd
+model's count back by one division length. The count wraps modulo that length, so it reached zero
+on the same ck2 edge as before and no div edge was lost. The bench now lengthens the running
+division by 14 ck2 periods right after a div edge, which loses exactly one div edge.
+
+**Control word expected in the div domain with the oscillator off.** The APB case checked that
+FRAC had reached the accumulator before CTRL.EN was set. The word crosses into the div domain by
+handshake, and div does not run while the oscillator is off, so the word waits there until the
+oscillator starts. This is the intended behaviour, and the case now checks the ref-domain copy.
+
+**DTC_RANGE left standing after CTRL.EN went low.** The flag lives in the div domain and was
+cleared by CTRL.EN synchronised into div, but div stops with the oscillator as soon as EN goes
+low, so whether the clear arrived depended on a race with the oscillator's stop. In the logic bench's
+dtc_range case (model, design values) STATUS still read DTC_RANGE with EN low. The flag is now
+cleared from EN until the first lock, which always spans the band search while div runs, and
+STATUS hides it while EN is low.
+
+## Oscillator bias start-up and crossings
+
+**Oscillator bandgap resting in a false state.** Started from its enable rather than from an
+operating point, the bandgap that feeds vbp_vco settled at -40 C with its diodes nearly off:
+vbe_a 0.70 V instead of 0.87 V at ss, 1.14 V, and the same at ff, 1.26 V and at tt, 1.14 V. The
+oscillator then ran 41 MHz high at ss, -40 C, with vrep at 0.83 V instead of 1.08 V. At 125 C
+it did reach the right state, but only after 1-3 us. The cause is the amplifier's own offset:
+at equal inputs it lets vbp_vco rise, and while the diodes carry almost nothing the only pull the
+other way is the start-up device, which had already let go at about a tenth of the running
+current. The output-side input transistor is now 25 % wider, so that at equal inputs the loop
+climbs, and the start-up's sense device is twice as long, so it holds on longer. The offset adds
+a current that does not vary with temperature, about 14 %, so R0 and R2 are both 14 % longer.
+Hand-run starts of the bias cell (enable at 1 ns, 4 pF on vbp_vco through 16 k) now end in the
+running state at tt, ss, ff and the four crossings, at 1.11-1.32 V, within 1.5 mV of it after
+1 us, and the current is within 2.3 % of its earlier value at every corner. A wider amplifier tail
+(6 or 8 um) gave a faster start but latched the loop at its high-current end (vbp_vco near
+0.2 V) at ss, -40 C, 1.11 V, and a start-up sense of 3 um length stayed partly on at ff, -40 C.
+The sign-off benches had not seen any of this, because every bench takes its operating point
+with the enable already high.
+
+**Pushing at ss, -40 C read from the tank's start.** The 110 MHz/V at that crossing was not the
+tail's headroom alone. A hand-run 150 ns transient from the running state read 28 MHz/V settled
+(3.46714 GHz at 1.11 V, 3.46797 GHz at 1.14 V), 20 MHz/V after 10 ns and 290 MHz/V after 4 ns:
+at 1.11 V the tail has 0.17 V across it and its current is 4 % lower than at 1.14 V, so the tank
+takes longer to reach its amplitude, and the bench read the first 4.5 ns. Each pushing level now
+runs 20 ns from band 7's running state and keeps the last 2.5 ns. The crossing now reads
+23.1 MHz/V (`make crossings CROSSING_BENCHES=vco`, schematic); the tail was not changed.
+
+**Slow bias loop under a supply step.** The new start run of the vco bench also steps the supply
+30 mV down and then 60 mV up, 10 ns ramps, and reads each level over its last 20 ns, 100 ns
+after the step. That reads 64.8/58.7/78.3 MHz/V at tt/ss/ff (vco bench, schematic) against
+5.6/4.4/15.5 MHz/V for the pushing row's levels, each started from its own operating point. A hand-run step at tt shows why: the tail's gate follows vdda
+through CF only to within 1.7 mV (the tail's gate-drain capacitance sees a tail node that moves
+by 4.5 mV), the tail current drops 2.5 % at once, the tank runs 1.4 MHz faster, and the bandgap
+loop takes about 200 ns to take the error back. For a 1 MHz ripple on the supply that step
+response is the figure that counts, so it is printed as vco.pushing_step_mhz_per_v for the
+supply jitter estimate and listed as vco_pushing_step. Candidates: a larger CF, so the tail
+gate follows vdda more closely, and a faster bandgap loop (its amplifier runs on about 5 uA).
+
+**Kvco flatness (still open).** No new attempt was made in this pass; the three recorded above
+stand. With the bandgap change the vco bench reads 17.2/15.0/19.1 % at tt/ss/ff (schematic),
+against the specification's 10 %.
+
+**Pushing at ff, -40 C with wcs passives (open).** That crossing reads 72.2 MHz/V: the core
+current rises 3 % from 1.26 to 1.29 V and the tank runs 6.4 MHz slower. The bandgap's start-up
+sense coming partly on at a cold, high supply is the suspect; it is not traced yet.
+
+## Closing the corners
+
+**Loop bench stopped at every corner after the oscillator repair.** The CI run of the oscillator
+repair failed lock_count and lock_correct at tt, ss and ff: the lock-point search ended 90-205 ppm
+from the target after three steps, because the new bias's slow nodes kept moving through the warm
+runs. The steps now take the slope between the last two warm runs (see the loop bench's note on
+Newton steps above), and the CI rehearsal of 2026-12-22 reached the settling and ten-cycle runs at
+tt and ss.
+
+**Chain deck's operating point at ff.** In the same rehearsal the loop bench stopped at ff in its
+chain run (oscillator, dividers and accumulator on transistors): with the oscillator's slow nodes
+held at their warm values by .ic, gmin and source stepping failed and the transient operating
+point ended in "timestep too small" at a varactor node. Hand runs of that deck showed that it
+runs when only the tank is kicked and ngspice solves the slow nodes itself, which changes the
+delays and amplitude read from it very little. The bench now retries a chain deck that way and
+keeps to it for later runs of the same deck.
+
+**Phase-step run stopped by its slip watch.** In the rehearsal the phase-step run at tt and ss
+ended when the divide-by-2 watch saw a ck2 period with one oscillator edge (1275.95 ns at tt,
+368.14 ns at ss), so no model comparison was printed. Not traced yet; model_agreement stays in
+signoff/pending with this reason.
+
+**Top deck's operating point at ff.** With the chain decks started from the tank alone, the
+first deck of the ten cycles (every block on transistors) still failed its operating point at ff
+after 452 s (gmin and source stepping failed, "timestep too small" at a varactor coupling node).
+A 10 Gohm shunt on every node (`.option rshunt=1e10`, 50 pA at 0.5 V) let dynamic gmin stepping
+finish in a hand run of that deck; the decks started from the tank alone now carry it. Not yet
+through a whole loop bench run at ff.

@@ -1,4 +1,6 @@
-# Cost of the all-transistor settle
+# Cost of the loop bench
+
+## Why two runs
 
 Run: `make loop-cost` on 2026-12-21 (tt, 1.2 V, 27 °C; schematic netlists with estimated wire loads,
 one ngspice thread). It runs the loop bench's fits, then the deck of the ten transistor cycles
@@ -16,11 +18,55 @@ Icarus through d_cosim) for 200 ns of simulated time.
 
 The time step is set by the 3.6 GHz tank and the CML divider, which switch all the time; the
 reference-rate blocks add little. A full settle on transistors therefore does not stay under
-30 minutes a corner, so it is not the lock run. The two-run method serves: the settling run
-(oscillator and dividers stood in by a Verilog-A phase integrator and Icarus dividers fitted to
-their transistor runs at the corner, every other block on transistors) carries lock_settle, and
-the ten cycles with every block on transistors, started in lock, carry lock_count and
-lock_correct. The stand-in settling run, with its 2 ps steps while the pump switches, cost 382,
-418 and 391 CPU seconds a simulated microsecond at tt, ss and ff in the .ci/run rehearsal of
-2026-12-22 (the loop bench prints cpu_settle_s at every corner). The 200 ns run above predates
-the div output buffers added to the mmd; it was not repeated.
+30 minutes a corner, so it is not the lock run. The 200 ns run above predates the div output
+buffers added to the mmd and was not repeated. On the loaded machine of 2026-12-22 the same deck
+took 4.5 to 6 s a simulated ns.
+
+## How the bench spends its time
+
+The bench runs its ngspice decks as one-thread processes, up to three side by side, and reads
+each run's CPU from its own process. The fits come first: the oscillator's warm-up, band sweep and
+lock-point runs in series, the tuning levels in three runs side by side, the DTC fit beside them.
+Then three runs go side by side, and the slowest of them sets the wall time:
+
+| run | what it is | simulated |
+|---|---|---|
+| settling run | stand-in oscillator and dividers, the rest on transistors, from the 0.6 V preset with div 300 ps behind refd; stops once the error has held within 18 ps for 1.05 us, or at 5.1 us (a miss) | 1.6 to 5.3 us |
+| phase-step run | the same deck started in lock at the stand-in's lock point; the reference source steps 100 ps later after 100 cycles, and 130 cycles follow | 1.85 us |
+| ten cycles | lock point on the top deck (PFD off, 20 ns a secant step), then every block on transistors: 10 locked cycles, the reference 50 ps early, 10 more | 0.2 us |
+
+Two step-size probes keep the stand-in runs accurate with a 200 ps maximum step: 5 ps while the
+pump switches (it was 2 ps) and 10 ps from the pad's rise to refd's. Each stand-in run is placed
+from a 20 ns run of its own deck, which costs 15 to 25 s.
+
+## Figures by run
+
+All figures are from the schematic (estimated wire loads), one ngspice thread a run, on a machine
+shared with other work, so the CPU figures are on the high side.
+
+| corner | run | settle_ns | tr_count_errors | tr_error_ratio | tr_drift_ps | late_margin_ns | model_dev_pct | CPU s (fits, settle, step, cycles) | wall |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | `signoff sim signoff/rudnel.toml loop --corner ss`, 2026-12-22, two runs side by side, 40 cycles before the step | 1038 | 0 | 0.385 | 0.23 | 1.585 | not printed (no model) | 1160, 1520, 977, 1085 | 61 min |
+| tt | `signoff sim signoff/rudnel.toml loop --corner tt`, 2026-12-22, three runs side by side, 100 cycles before the step, model merged | 910 | 0 | 0.305 | 4.98 (misses the 1 ps row) | 2.271 | 13.58 | 1186, 1356, 1274, 1189 | 42 min |
+
+The ss run gave supply_mw = 5.27 and the tt run 6.40. ff was not run with this bench. In its settling run all five residue phases sat at +7.0 to +12.3 ps
+(mean of each) after the settle, with no slip of the stand-in divider.
+
+## Settling run at another fraction
+
+Run: `make loop CORNER=tt FRAC=39630` on 2026-12-22 (fits and the settling run alone, one ngspice
+run at a time; 0.6047 of a period a division, so the residue takes a new code almost every cycle).
+The loop settled at 582 ns and the run stopped at 1.65 us, after 1257 s of CPU (760 s a simulated
+microsecond). From 800 ns on, the 107 compared cycles read -5.5 to +8.6 ps, and after a nine-cycle
+moving mean is taken out, no 16-code band of codes sits more than 1.2 ps from the rest. The earlier
+bench, at another fraction, had 18 of about 230 cycles at +21 to +50 ps in one band of codes.
+
+## Model on the same step
+
+The bench hands the model (model/runner.py, phase_step) a params file written from its own fits
+at the corner and the same step, 100 cycles into lock, and prints loop.model_dev_pct from the
+five-cycle means of both responses. A hand trial on 2026-12-22 fed the model the ss run's fits
+(with the pump's typical currents, since that run had no pump fit) and compared it with the ss
+phase-step run above, which had only 40 cycles before the step: the five-cycle means differed by
+16 ps at most, 16 % of the step, the largest in the second group. It checks the plumbing and is
+not a figure of the row.

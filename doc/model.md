@@ -1,0 +1,134 @@
+# Real-number model
+
+The model runs Rudnel's control logic (rtl/ctrl.sv, as synthesised) around real-number
+SystemVerilog models of every analog block, in Verilator. Each block reads its parameters at time
+0 from a params.json that the model bench measures at the same corner from the block schematics
+(model/measure.py); a key that is missing stops the run. Nothing in the model is a fitted constant
+of its own, and no params file is committed: benches with no corner take theirs from
+model/design_values.py, which writes the architecture's targets.
+
+## Blocks
+
+One file a block, each written as its equations.
+
+| file | block | model | parameters |
+|---|---|---|---|
+| reference.sv | crystal | 125 MHz edges from a start phase, one phase step, one alignment move | plusargs |
+| rx.sv | receiver | fixed 100 ps share of the path delay plus `rx.supply_s_per_v` (vdda - vdd) | rx.* |
+| dtc.sv | DTC | refd = ref_in + `dtc.delay_s[code]` + supply term; the 128-entry table is the INL | dtc.* |
+| pfd.sv | tristate PFD | flops set by refd and div, cleared `reset_delay_s` after the later one; each output reaches the pump `min_pulse_s` after its flop, so a narrower pulse does nothing | pfd.* |
+| bbpd.sv | sampling flop | late = div high at refd + `offset_s`; random within `window_s` of div's edge (seeded) | bbpd.* |
+| cp.sv | charge pump | up and down current tables against the output voltage, scaled by (icp + 4)/8, plus leakage; re-read every 100 ps while a switch is on | cp.* |
+| lf.sv | loop filter | exact modal solution of the three-node RC network between events (below) | lf.* |
+| vco.sv | oscillator | f = f_band(vctrl) + pushing (vdda - vdd) + drift (T - T0); phase as a real | vco.* |
+| div2.sv | divide-by-2 | ck2 toggles on each rising oscillator edge, `div2.delay_s` later | div2.delay_s |
+| mmd.sv | 14/15 divider | the ck2 edge that raises div reads mod; div high for 4 of 14 + mod ck2 periods, `div.delay_s` after ck2 | div.delay_s |
+| fcnt.sv | counter | 10-bit count of ck2 edges, en retimed by two ck2 flops, clr asynchronous | none |
+| params.sv | reader | flattens params.json into dotted keys ("vco.bands.3.f_osc_hz.2") | +params=PATH |
+
+The filter is C dx/dt = -G x + b i with nodes vc1 (C1), v1 (C2) and vctrl (C3). With
+S = C^-1/2 G C^-1/2 = Q L Q' found once by Jacobi rotations, each mode y = Q' C^1/2 x decays as
+e^-lh towards its forced value, and the mode with l = 0 (the network has no path to ground)
+ramps as beta i h. Between two pump events vctrl is therefore p + q h + r1 e^-l1 h + r2 e^-l2 h,
+which the oscillator integrates in closed form. Over each half cycle the oscillator takes f on
+the tangent of the band's curve at the step's start, so
+
+    dphase = f(v0) h + K(v0) (integral of vctrl dt - v0 h)
+
+and the time of the next half cycle is solved from it by Newton's method. A pump, preset, band
+or enable event wakes the oscillator, which integrates up to the event and solves again, so every
+edge time is exact to the 1 fs event grid.
+
+rudnel_analog.sv wires the blocks as in the chip; its ports mirror ctrl's analog side, and vctrl
+and the PFD's last phase error (`phase_err_s`, div - refd) are real outputs. rudnel_model.sv
+adds ctrl and the checks, each a line starting "assertion:" in the log:
+
+- vctrl within 0.35-0.85 V while locked,
+- exactly one div edge between falling ref edges while locked (lockdet samples on that edge),
+- no unknown code, band, pump code or preset while the bias is on.
+
+## Runs
+
+model/runner.py builds the testbench tops once per run folder (`verilator --binary --timing -O2`)
+and runs them.
+
+| case | top | what it does | figure |
+|---|---|---|---|
+| cold start | model_tb.sv | reset, FRAC written and read back, CTRL.EN; the sequencer runs bias, band search, lock and LMS; the output frequency averaged over 64 reference cycles must come within 10 ppm of the target and stay there for at least the last 4 us of a 32 us run | coldstart_us (worst) |
+| spur | model_tb.sv | cold start at ratio 14.5 + 1/64 (F = 33792), then 16 accumulator periods (14864 ck2 edges) after 40 us; the time error of the ck2 edges is transformed on exactly those periods, and the largest bin that is not a reference harmonic gives 20 log10(2 pi f a / 2) | frac_spur_dbc |
+| phase step | step_tb.sv | accum.sv alone drives the models at a given band, pump code and DTC gain, the filter started at vlock; after one alignment move the PFD turns on and the reference steps by step_s at a given cycle | list of div - refd errors (for loop.model_dev_pct) |
+
+The cold-start targets are both ends of the range (F = 2621 and 49807), 1.8 GHz (F = 26214) and
+every band edge inside the range, where the target sits halfway between two bands at the search
+voltage of 0.6 V, each from two reference start phases (seeds 1 and 2).
+
+The phase step is called as
+
+    runner.phase_step(params_path, step_s=100e-12, frac=26214, cycles=400, band=7, vlock=0.6,
+                      gain=23552, icp=4, step_cycle=200, outdir=None)
+
+and returns one error a reference cycle, cycle 0 being the first comparison after the PFD turns on.
+
+## Model bench
+
+`make model CORNER=tt` runs `signoff sim signoff/rudnel.toml model --corner tt`. model/bench.py
+measures the blocks at the corner (model/measure.py), prints bw_mhz and pm_deg from the s-domain
+loop (model/loop.py) at 1.755, 1.8 and 1.845 GHz, jitter_ps and supply_jitter_ps from the noise
+budget (model/noise.py, estimates from .noise and the impulse sensitivity function), then runs the
+cold-start sweep and the spur run two at a time. It also prints the bandwidth's extremes and the
+smallest phase margin over the cold-start targets, the count of assertion failures and its CPU
+seconds. A step that fails prints no figure of its own and says why.
+
+## Planted fault
+
+`fault_pump` (tests/faults/pump_reference_leg.patch) draws the bottom device of the pump's
+reference leg, MNBref, at twice its width. Every stack mirrored from it then carries half its
+current, up and down alike, so the pump's own unit check still reads 8 units at the reset code
+while the pump delivers 109 uA instead of 202 uA. On a patched copy at tt (`signoff sim
+signoff/rudnel.toml model --corner tt`, run by hand) the model bench printed bw_mhz = 1.236
+(1.167-1.338 MHz over the cold-start targets), and the bandwidth row missed its 1.4 MHz floor.
+A first attempt that drew the pump bias resistor Rb at twice its length stopped the block
+measurements in the oscillator's pushing deck instead, so the row would have failed without a
+figure. It was replaced.
+
+## Results
+
+Figures of the model, with parameters measured from the schematics at each corner. Jitter figures
+are estimates from .noise and the impulse sensitivity function, not from a noisy transient.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| bw_mhz (worst of three frequencies) | 1.4-2.6 MHz | 2.313 | 2.190 | 2.328 |
+| bw over the cold-start targets | | 2.020-2.313 | 1.901-2.190 | 2.126-2.328 |
+| pm_deg (smallest) | >= 50 | 53.5 | 52.1 | 54.9 |
+| coldstart_us (worst of 20 runs) | <= 20 | 13.75 | 17.30 | 16.50 |
+| jitter_ps, estimate | <= 2.5 ps rms | 1.277 | 1.386 | 1.349 |
+| supply_jitter_ps | <= 30 ps pk-pk | 4.55 | 6.52 | 4.25 |
+| frac_spur_dbc (stretch) | <= -45 | -50.5 | -50.1 | -58.8 |
+| assertion failures | 0 | 0 | 0 | 0 |
+| bench CPU | about 600 s | 709 s | 741 s | 664 s |
+
+Runs: `signoff sim signoff/rudnel.toml model --corner tt` (and `--corner ss`, `--corner ff`),
+schematic blocks, Verilator 5.046, every column on the final code. Runs before the block
+measurements' divider and BBPD decks were revised read the same to the printed digits but for the
+spur (-51.3 dBc at tt, -57.2 dBc at ff) and the ff cold start (16.40 us). A first ss run stopped in the block measurements, whose BBPD
+deck saw late = 1 at every skew from -3.0 to +3.3 ps; with that deck's wider skews the second ss
+run gave the column above.
+At tt every cold start locked in the band nearest its target, with vctrl between 0.49 and
+0.70 V. The slowest cold starts (F = 2621, 37284, 45934, 49807, 12.9-13.8 us) wait for LMS: until
+lock is declared (13.4 us, after 1024 steady cycles) the DTC runs on its preset gain of 92 codes a
+period against about 89 measured, and the residue pattern then moves the 64-cycle mean by up to
+12 ppm. The plot shows the slowest run. At ff the DTC's range is 644 ps, so the gain LMS has to
+reach is about 110 codes against the preset 92, and the cold starts there take 13.8-16.5 us; the
+1.8 GHz target, where the residue pattern repeats every five cycles, settles before lock (6.9 us).
+At ss the range is 1028 ps and the gain about 69 codes, so LMS walks 23 codes down from the preset
+and the slowest cold start takes 17.3 us, the closest any corner comes to the 20 us limit. A
+preset gain nearer the corners' mean, or a larger LMS step until the first sign change, would
+take most of that wait out; both are the logic's choice.
+
+![cold start at tt](model_coldstart_tt.png)
+
+The block measurements take most of the bench's CPU (three decks at a time; their own log reads
+between 592 and 1030 s of ngspice by their own log, elapsed per deck); the Verilator build takes
+about 80 s and each of the 21 runs about 1-2 s. The whole bench reads 709 s at tt, 741 s at ss
+and 664 s at ff, above the 10 CPU minutes it aims at.

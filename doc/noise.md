@@ -1,0 +1,137 @@
+# Block measurements, loop and noise budget
+
+The model takes its parameters from short transistor-level decks run at the model bench's own
+corner. `model/measure.py` writes them into the run folder as `params.json`; `model/loop.py` builds
+the linear loop from them, and `model/noise.py` turns the measured noise sources into a phase-noise
+budget and the supply-induced jitter. `make budget CORNER=tt` runs all three by hand in
+`build/budget/CORNER/`, behind a header written as signoff writes it for that corner, and prints the
+budget by source. Every jitter and phase-noise figure below is an estimate from simulated
+sensitivities and device noise: ngspice devices are silent in a transient, so no figure here is a
+measured random jitter.
+
+## Decks
+
+Each deck is a plain ngspice deck in `benches/model_*.sp`, filled with the corner's header and
+cells and run in `blocks/` of the run folder, three at a time, one thread each. Every block is
+loaded by its next stage and driven through a real source impedance.
+
+| deck | what it measures | params keys |
+|---|---|---|
+| model_vco_tune (2 runs) | oscillator frequency of all 16 bands at vctrl 0.3, 0.5, 0.7 and 0.9 V, each run 2.6 ns from the last run's running state, vctrl on v1 through the filter's R3 and C3 | vco.bands |
+| model_vco_push | band 7 at 0.6 V: supply 30 mV either side of the corner's and at it, then -40 and 125 C with a Vbe thermometer | vco.pushing_hz_per_v, vco.drift_hz_per_k |
+| model_vco_isf | 20 charge kicks of 10 fC into outp, 3.3 ns apart with golden-ratio offsets, in one 75 ns transient; a 20 mV vctrl ramp at the end; tank to ck2 through div2 | vco.isf, vco.cvar_f, div2.delay_s |
+| model_vco_noise | .noise of the short-circuit current into each tank node, the tank held at 8 points of its running cycle (from the kick run), 10 kHz to 100 MHz and at the carrier | noise.vco_tank |
+| model_div | the 14/15 divider at 14, ck2 from a 40 ps clock through an output buffer at half the kick run's frequency, into the PFD and BBPD; the supplies ramp up from zero | div.delay_s |
+| model_cp | pump up and down currents over 0.1 to 1.1 V at the reset code, current per icp unit (codes 4 and 11), leakage, .noise with both switches on | cp.*, noise.cp_on |
+| model_lf | R1, R3 from DC and C1, C2, C3 from 1 MHz admittances of a filter alone; the three presets with pump and oscillator attached; .noise at vctrl, pump off | lf.*, noise.lf_vctrl |
+| model_dtc | receiver and DTC delay, pad to refd, for codes 0 to 127 in one run; receiver and DTC delay at 20 mV either side of the supply | dtc.delay_s, dtc.supply_s_per_v, rx.supply_s_per_v, noise.slopes_v_per_s |
+| model_refnoise | .noise of the receiver's first stage at its self-biased point and of each DTC cell with its input at the level where its output crosses mid-supply | noise.rx, noise.dtc_cell1, noise.dtc_cell2 |
+| model_pfd | PFD pulse at zero skew and reset after the later edge at 1 ns skew; BBPD decisions at skews of a few ps, each after a priming cycle of the opposite sign | pfd.*, bbpd.* |
+
+Notes on the keys. `dtc.supply_s_per_v` is the DTC alone (ref to refd); the receiver's is
+`rx.supply_s_per_v`, so the reference path's delay sensitivity is their sum. `lf.c3` is the filter
+cell's own C3; the oscillator's load on vctrl while running is `vco.cvar_f`, and the loop adds it to
+C3. `bbpd.offset_s` is the skew at the PFD pins (div after refd) at which `late` flips, and
+`bbpd.window_s` is the bracket of tested skews around it (a noiseless run resolves every tested
+skew, so this is the test's resolution, not a metastability window); `pfd.reset_delay_s` runs from
+the later input's edge to the end of the earlier output's pulse (propagation plus reset), and
+`pfd.min_pulse_s` is the up and down pulse width at zero skew; `bbpd.late_when_div_late` gives the sign.
+The divider delays are folded into one input period each, since the edge that caused a given output
+edge is not counted. `vco.isf` holds the impulse sensitivity as rad/C (`h_*`) and as Gamma, with
+q_max the single-ended tank capacitance (from the coil's 1.5 nH and the measured period) times the
+swing. `cpu_s` lists each deck's CPU seconds.
+
+The tuning points come from 2.6 ns runs, so they read the tank a few hundred ppm away from its
+settled frequency (its bias filters settle over 100-300 ns). That moves the lock voltage by a few
+mV and leaves the slope, which is what the loop uses, unchanged.
+
+## Loop
+
+The loop gain is taken in the oscillator's phase,
+
+    L(s) = Icp Z(s) Kvco / (s N_osc) exp(-s tau),   N_osc = f_osc / f_ref,
+
+where Z is the pump current at v1 to vctrl through C2, R1 + C1 and R3 + C3 (C3 including the
+oscillator's running load), Icp the mean of the up and down currents at the lock voltage, and Kvco the
+slope of the chosen band's fitted curve at the lock voltage. The band is the one whose frequency at
+0.6 V lies nearest the target, as the band search lands. tau is half a reference period for the
+sampling PFD plus the div2 and mmd delays. The DTC sits in the reference path, outside the loop, so
+its delay does not enter the margin. The bandwidth is the unity-gain frequency. The loop is solved at
+1.755, 1.8 and 1.845 GHz; the bandwidth printed is the one farthest from 2 MHz and the margin the
+smallest.
+
+## Noise budget
+
+Each source becomes an output time-error density (s²/Hz, one-sided), shaped by the closed loop, and
+is integrated from 10 kHz to 40 MHz.
+
+- Receiver and DTC: the output noise of each stage at its switching point, integrated over the
+  sweep, divided by the slope of that node on the timed edge (from the DTC run at code 64), is one
+  edge's rms error; as a white sequence at 125 MHz it is 2σ²/f_ref, through L/(1+L). This is
+  conservative for the DTC cells: two inverters after each cell's RC node give a DC gain of some
+  hundreds at the switching point, and low-frequency noise amplified by it counts in full, although
+  an edge of a few hundred ps does not see all of that gain.
+- Pump: the noise with both switches on, as in the reset pulse, gated by the pulse width d/T: d·S
+  for the white part and d²·S for the flicker part, referred to time by T/Icp, through L/(1+L).
+- Filter: vctrl noise with the loop open, through Kvco/(2π f_osc f), through 1/(1+L).
+- Oscillator: h(θ)² times the tank-node noise at each of the 8 bias points, averaged over the cycle
+  (outn's sensitivity is outp's half a cycle later), over (2πf)², for the white part; the flicker
+  part is weighted by h(θ) before squaring. Through 1/(1+L).
+- Not simulated: the reference source, div2 and mmd, and the output buffer enter at the
+  architecture's allocations (0.2, 0.3 and 0.2 ps) and are printed as allocations. The PFD's and the
+  BBPD's own noise is not estimated.
+- The DTC's rounding after LMS (LSB/√12 a reference edge) is deterministic and is printed apart from
+  the total.
+
+Supply-induced jitter is the peak-to-peak output error for 3 mV peak at 1 MHz on vdda: the receiver
+and DTC delay sensitivity through L/(1+L), plus the oscillator's pushing through 1/(1+L), added as if
+in phase. The feedback path's (div2, mmd) delay sensitivity is not measured and not included.
+
+## Results
+
+Runs: `make budget CORNER=tt` and `make budget CORNER=ff` at commit 7229f01, and at ss the same
+target at commit a051fa1 followed by `model/measure.py --reuse dtc tune isf push refnoise cp lf` at
+7229f01 (the first ss run's BBPD skews missed the ss offset, see the failure notes; only the PFD,
+divider and tank-noise decks ran again). All figures are from the model's linear loop and budget on
+schematic block measurements; every jitter figure is an estimate.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth at 1.755 / 1.8 / 1.845 GHz (MHz) | 2.14 / 2.24 / 2.31 | 2.11 / 2.19 / 2.09 | 2.33 / 2.21 / 2.22 |
+| phase margin, worst (deg) | 53.5 | 52.1 | 54.9 |
+| Kvco at the lock point (MHz/V) | 159-183 | 167-180 | 157-163 |
+| Icp at the lock point (uA) | 202 | 173 | 238 |
+| random jitter 10 kHz-40 MHz, worst (ps rms, estimate) | 1.28 | 1.39 | 1.35 |
+| of it: DTC / oscillator / filter (ps) | 1.08 / 0.52 / 0.14 | 1.30 / 0.18 / 0.16 | 0.96 / 0.84 / 0.11 |
+| DTC rounding, deterministic, apart (ps) | 0.55 | 0.67 | 0.43 |
+| supply jitter, 3 mV at 1 MHz, worst (ps pk-pk, estimate) | 4.55 | 6.52 | 4.25 |
+| of it: receiver and DTC / pushing (ps) | 4.12 / 0.43 | 5.73 / 0.79 | 2.80 / 1.45 |
+| pushing, band 7 at 0.6 V (MHz/V) | +3.14 | +5.75 | +11.20 |
+| receiver / DTC delay against supply (ps/mV) | -0.109 / -0.468 | -0.150 / -0.664 | -0.105 / -0.279 |
+| DTC range, codes 0 to 127 (ps) | 817 | 1028 | 644 |
+| PFD pulse at zero skew (ps) | 183 | 242 | 142 |
+| BBPD flip, div after refd (ps) | -2.1 | -2.7 | -2.4 |
+| div2 / mmd delay (ps) | 104 / 307 | 185 / 429 | 44 / 226 |
+| impulse sensitivity, Gamma rms / dc | 0.39 / -0.14 | 0.36 / -0.05 | 0.43 / -0.16 |
+| ngspice CPU of the measurement (s) | 1000 | 1085 | 873 |
+
+The oscillator alone, free-running, reads -98, -109 and -94 dBc/Hz at 1 MHz from 3.56, 3.46 and
+3.64 GHz (tt, ss, ff) in this estimate, with the flicker part still dominant up to several MHz; the
+loop takes it out below its 2 MHz bandwidth.
+
+The random total is dominated by the DTC, whose estimate is conservative (see above), and by the
+oscillator's flicker noise, which its ISF's DC term carries up (largest at ff, smallest at ss). The
+pump and the receiver are negligible. The supply figure is dominated by the reference path's delay
+sensitivity, which the loop passes at 1 MHz with some peaking; pushing adds little since the
+oscillator's bias no longer follows the supply.
+
+The measurement takes 870-1085 s of ngspice CPU a corner on this loaded machine, against about 6
+minutes aimed for. The DTC table (128 codes in one 1 us run, 310-340 s) and the tuning curves (64
+short runs, 300-410 s) take most of it; the three-at-a-time runs finish in 6-8 minutes of wall time.
+
+![Phase noise by source at tt](phase_noise_tt.png)
+
+What was not run: the oscillator's impulse sensitivity and tank noise at bands other than 7 and
+vctrl other than 0.6 V (they are applied at all three frequencies); the feedback path's delay against
+supply; the noise of the PFD, BBPD, div2, mmd and output buffer (allocations stand in for the last
+three); the model bench itself, which calls these scripts, at any corner from this branch.
