@@ -39,11 +39,14 @@ STEP = 100e-12               # reference step of the phase-step run, later
 PRE_STEP_CYCLES = 100        # locked stand-in cycles before it (the PFD-enable transient fades); the last ten are its baseline
 STEP_COMPARED = 125          # cycles compared with the model after it, the first microsecond
 STEP_CYCLES = STEP_COMPARED + 5
-TOP_STEPS = 2                # Newton steps of the lock point on the top deck
+SLIP_JUMP = 250e-12          # a cycle-to-cycle change of the phase error above this is a divider slip
+TOP_STEPS = 3                # Newton steps of the lock point on the top deck
 TOP_SPAN = 20e-9             # each such run, PFD off
 TOP_MEASURED = 10e-9         # its last part, measured
 WORKERS = 3                  # one-thread ngspice runs side by side
 PRE_ROLL = 10e-9             # PFD off while the tank and dividers start
+KICK_WINDOW = (4e-9, 10e-9)  # all-transistor decks: vctrl's mean here, after the tank's start, before the PFD turns on
+KICK_TOLERANCE = 2e-3        # the filter's start level and vctrl's mean after the tank's start agree within this
 LATEST = 5.1e-6              # the settling run ends here, settled or not (a 4 us settle and its hold)
 V_PRESET = 0.6               # band search and preset point
 TUNING_PARTS = [[0.40, 0.50], [0.60, 0.70], [0.80]]   # levels of each parallel tuning run
@@ -67,6 +70,7 @@ LOCK_STEPS = 3
 LOCK_PPM = 30                # the ten cycles start with the tank this close to the target
 LOCK_FAR_PPM = 1000          # the stand-in's curve is shifted onto a warm tank no farther off than this
 SLOW_NODES = ("vbpf", "vrep", "vbl", "gvhp", "gvlp", "gvhn", "gvln")
+STANDIN_LEAD = 2e-12         # the stand-in oscillator's landing lead past a crossing (1 ps) and its bridge's delay
 MMD_START = 4                # start state of the stand-in divider: div low, ten ck2 edges to go
 DTC_CODES = [64, 64, 0, 32, 48, 64, 80, 96, 127]
 DTC_FIT = (32, 96)           # codes of the gain fit
@@ -706,7 +710,7 @@ def predict_run(bench, band, vlock, state):
 
 def standin_values(bench, band, coefficients, cvar, chain, dtc):
     """Template values of the stand-in deck that every stand-in run shares."""
-    ck2_delay = chain["osc_ck2"] - 1.1e-12           # landing lead and bridge
+    ck2_delay = chain["osc_ck2"] - STANDIN_LEAD
     div_delay = chain["ck2_div"] - 1e-12 - dtc["driver"]
     while div_delay <= 1e-12:
         div_delay += chain["period_ck2"]
@@ -791,6 +795,15 @@ def code_before(codes, edge):
     return before[-1] if before else None
 
 
+def error_jumps(errors, limit):
+    """(index, change) of each cycle whose phase error moved by more than limit from the cycle before."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 2:
+        raise MeasureError(f"{len(errors)} compared cycles, at least 2 needed to look for jumps")
+    changes = np.diff(errors)
+    return [(int(index) + 1, float(changes[index])) for index in np.nonzero(np.abs(changes) > limit)[0]]
+
+
 def divider_slips(text):
     """(time, oscillator edges) of each ck2 period of the stand-in divide-by-2 that was not two edges."""
     return [(float(time) * 1e-12, int(count)) for count, time in WATCH_LINE.findall(text)]
@@ -799,7 +812,7 @@ def divider_slips(text):
 def standin_prediction(frac, gain, f0, chain):
     """The first div edge after the pre-roll as the stand-in's state machine is meant to give it."""
     chain_delay = chain["osc_ck2"] + chain["ck2_div"]
-    times = [cycle / f0 + chain_delay + 1.1e-12 for cycle in standin_div_cycles(frac, gain, 12)]
+    times = [cycle / f0 + chain_delay + STANDIN_LEAD for cycle in standin_div_cycles(frac, gain, 12)]
     return next(time for time in times if time > PRE_ROLL)
 
 
@@ -867,9 +880,16 @@ def step_run(bench, frac, common, dtc, gain, vlock):
     times, errors = pair_errors(refd, div, enable)
     if len(errors) < PRE_STEP_CYCLES + STEP_CYCLES:
         raise MeasureError(f"phase-step run: {len(errors)} compared edges, {PRE_STEP_CYCLES + STEP_CYCLES} needed")
+    # a slip of the stand-in divide-by-2 moves div by an oscillator period (0.55 ns), which the
+    # analog edges show; the watch in the cosimulation is printed beside them
     for when, count in divider_slips(text):
-        raise MeasureError(f"phase-step run: the stand-in divide-by-2 saw {count} oscillator edges in a ck2 period "
-                           f"at {when * 1e9:.3f} ns")
+        say(f"phase-step run: the cosimulated divider watch counted {count} oscillator edges in the ck2 period "
+            f"ending at {when * 1e9:.3f} ns")
+    jumps = error_jumps(errors, SLIP_JUMP)
+    if jumps:
+        raise MeasureError("phase-step run: the phase error jumps by " + ", ".join(
+            f"{jump * 1e12:+.0f} ps at {times[index] * 1e9:.3f} ns" for index, jump in jumps)
+            + f", more than {SLIP_JUMP * 1e12:.0f} ps from one cycle to the next: a divider slip")
     judge_reversals(bench.reversals["step"], None, None, "phase-step run")
     deviation = step_deviation(errors, PRE_STEP_CYCLES)
     for index, (when, error) in enumerate(zip(times, errors)):
@@ -981,44 +1001,66 @@ def late_margins(refd_edges, ref_falls, late_changes):
 
 # ---- the transistor cycles -------------------------------------------------------------------
 
-def lock_deck(bench, name, what, band, vlock, state, ref_delay, enable, stop, minutes, step_at=None):
+def lock_deck(bench, name, what, band, vlock, state, ref_delay, enable, stop, minutes, step_at=None, offset=0.0):
+    """The all-transistor deck; vctrl starts at vlock, the filter's v1 and big capacitor at vlock + offset."""
     warm_run_of(bench, name, "loop_lock.sp", {"WHAT": what, "NAME": name,
                                               "REF_PWL": reference_pwl(ref_delay, stop, step_at),
                                               "BANDPINS": static_bits("band", band),
                                               "T_ENABLE": f"{enable:.6g}", "T_ENABLE_END": f"{enable + 0.1e-9:.6g}",
-                                              "VLOCK": f"{vlock:.5f}", "TSTOP": f"{stop:.6g}"},
+                                              "VLOCK": f"{vlock:.5f}", "VFILTER": f"{vlock + offset:.5f}",
+                                              "TSTOP": f"{stop:.6g}"},
                 state, "xtop.", "xtop.xvco.", minutes=minutes)
     return bench.table(f"{name}.txt")
+
+
+def window_mean(t, values, start, stop):
+    """Time average of a sampled signal over [start, stop]."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError(f"no samples cover {start * 1e9:.2f}..{stop * 1e9:.2f} ns")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate([[start], t[inside], [stop]])
+    level = np.interp(grid, t, values)
+    return float(trapezoid(level, grid) / (stop - start))
 
 
 def top_lock_point(bench, band, vlock, state, coefficients, target):
     """Lock point on the deck of the ten cycles itself, with the PFD held off: Newton steps on vctrl.
 
-    Returns the control voltage and the div edges of its run, which the run of the ten cycles
-    repeats up to the PFD's enable.
+    The tank's start couples charge into vctrl through the varactors, so vctrl's mean soon sits a
+    few mV off its start level; the filter's v1 and big capacitor then start at that mean (from
+    the run before), or R1 would carry the difference into the big capacitor during the locked
+    cycles and move the lock point under them. Returns the control voltage, that offset and the
+    div edges of the accepted run, which the run of the ten cycles repeats up to the PFD's enable.
     """
-    points = []
+    points, offset = [], 0.0
     for step in range(TOP_STEPS + 1):
         name = f"top{step}"
         data = lock_deck(bench, name, f"lock-point fit at {vlock:.5f} V, PFD off", band, vlock, state,
-                         1e-9, TOP_SPAN + 1e-9, TOP_SPAN, minutes=20)
+                         1e-9, TOP_SPAN + 1e-9, TOP_SPAN, minutes=20, offset=offset)
         t = data["time"]
         osc = oscillator_edges(t, data["v(xtop.outp)"], data["v(xtop.outn)"])
         freq = window_frequency(osc, TOP_SPAN - TOP_MEASURED, TOP_SPAN)
         error = freq / target - 1
-        say(f"top deck at {vlock:.5f} V: {freq / 1e9:.6f} GHz over its last {TOP_MEASURED * 1e9:.0f} ns, "
-            f"{error * 1e6:+.0f} ppm from the target ({bench.cpu[name]:.0f} s of CPU)")
-        if abs(error) <= LOCK_PPM * 1e-6:
-            return vlock, wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
-        points.append((vlock, freq))
-        vlock = secant_step(points, target, coefficients)
-    raise MeasureError(f"the top deck stays {error * 1e6:+.0f} ppm from the target after {TOP_STEPS} steps")
+        kicked = window_mean(t, data["v(xtop.vctrl)"], *KICK_WINDOW) - vlock
+        say(f"top deck at {vlock:.5f} V, filter at {vlock + offset:.5f} V: {freq / 1e9:.6f} GHz over its last "
+            f"{TOP_MEASURED * 1e9:.0f} ns, {error * 1e6:+.0f} ppm from the target; vctrl's mean "
+            f"{kicked * 1e3:+.2f} mV from its start after the tank's start ({bench.cpu[name]:.0f} s of CPU)")
+        if abs(error) <= LOCK_PPM * 1e-6 and abs(kicked - offset) <= KICK_TOLERANCE:
+            return vlock, offset, wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
+        points.append((vlock + kicked, freq))
+        # the next run: vctrl's mean where the frequency is wanted, the filter already there
+        vlock = secant_step(points, target, coefficients) - kicked
+        offset = kicked
+    raise MeasureError(f"the top deck stays {error * 1e6:+.0f} ppm from the target, its filter "
+                       f"{(kicked - offset) * 1e3:+.2f} mV from vctrl's mean, after {TOP_STEPS} steps")
 
 
-def cost_run(bench, band, vlock, state, gain, div, dtc, span):
+def cost_run(bench, band, vlock, state, gain, div, dtc, span, offset=0.0):
     """The all-transistor deck of the ten cycles run for a longer span: CPU seconds a simulated ns."""
     ref_delay, enable, _, _ = place_reference(div, FRAC, gain, dtc, 0.0)
-    lock_deck(bench, "cost", "cost run", band, vlock, state, ref_delay, enable, span, minutes=110)
+    lock_deck(bench, "cost", "cost run", band, vlock, state, ref_delay, enable, span, minutes=110, offset=offset)
     seconds = bench.cpu["cost"]
     say(f"all-transistor loop: {span * 1e9:.0f} ns simulated in {seconds:.0f} s of CPU, "
         f"{seconds / (span * 1e9):.2f} s a ns; a 4 us settle would take {seconds / span * 4e-6 / 60:.0f} minutes")
@@ -1026,11 +1068,14 @@ def cost_run(bench, band, vlock, state, gain, div, dtc, span):
 
 
 def lock_run(bench, band, vlock, state, gain, dtc, coefficients, target):
-    vlock, div = top_lock_point(bench, band, vlock, state, coefficients, target)
+    vlock, offset, div = top_lock_point(bench, band, vlock, state, coefficients, target)
     ref_delay, enable, first, edge = place_reference(div, FRAC, gain, dtc, 0.0)
+    if enable < KICK_WINDOW[1]:
+        say(f"ten cycles: the PFD turns on at {enable * 1e9:.2f} ns, inside the window that reads vctrl's mean "
+            f"in the lock-point runs (up to {KICK_WINDOW[1] * 1e9:.0f} ns), which ran with the PFD off")
     stop = first + (LOCKED_CYCLES + 10) * T_REF + 1.5e-9
     data = lock_deck(bench, "lock", "locked cycles, a 50 ps reference step, ten cycles", band, vlock, state,
-                     ref_delay, enable, stop, minutes=55, step_at=edge + LOCKED_CYCLES)
+                     ref_delay, enable, stop, minutes=55, step_at=edge + LOCKED_CYCLES, offset=offset)
     t = data["time"]
     osc = oscillator_edges(t, data["v(xtop.outp)"], data["v(xtop.outn)"])
     refd = wv.crossings(t, data["v(xtop.refd)"], bench.vdd / 2, "rise")
@@ -1327,8 +1372,8 @@ def main():
         common = standin_values(bench, band, coefficients, cvar, chain, dtc)
         wv.emit("cpu_fit_s", sum(bench.cpu.values()), 4)
         if options.cost:
-            _, div = top_lock_point(bench, band, vlock, state, coefficients, target)
-            wv.emit("cpu_per_ns_s", cost_run(bench, band, vlock, state, gain, div, dtc, options.cost * 1e-9), 4)
+            vtop, offset, div = top_lock_point(bench, band, vlock, state, coefficients, target)
+            wv.emit("cpu_per_ns_s", cost_run(bench, band, vtop, state, gain, div, dtc, options.cost * 1e-9, offset), 4)
             wv.emit("cpu_cost_s", bench.cpu["cost"], 4)
             return
 

@@ -609,3 +609,36 @@ def test_warm_run_at_ff_starts_from_the_tank():
     bench.corner = "ff"
     loop.warm_run_of(bench, "predict", "loop_chain.sp", {}, WARM)
     assert bench.ics == [loop.TANK_ONLY_OPTION + "\n" f".ic v(outp)={0.42 + loop.KICK:.5f} v(outn)={0.42 - loop.KICK:.5f}"]
+
+
+def test_error_jumps_finds_a_divider_slip_not_the_step():
+    # five residue phases a few ps apart, the 100 ps step at cycle 12, then a slip of one
+    # oscillator period (0.555 ns, div late) at cycle 30 and its return at cycle 41
+    errors = np.tile([0.0, -2e-12, 3e-12, 1e-12, -1e-12], 10)
+    errors[12:] -= 100e-12
+    errors[30:] += 555e-12
+    errors[41:] -= 555e-12
+    jumps = loop.error_jumps(errors, loop.SLIP_JUMP)
+    assert [index for index, _ in jumps] == [30, 41]
+    assert jumps[0][1] == pytest.approx(555e-12 + 1e-12, abs=1e-15)
+    assert jumps[1][1] < 0
+    assert loop.error_jumps(errors[:29], loop.SLIP_JUMP) == []
+    with pytest.raises(MeasureError):
+        loop.error_jumps([1e-12], loop.SLIP_JUMP)
+
+
+def test_window_mean_of_a_ramp_with_ripple():
+    # 0.5 V plus a 10 mV/ns ramp and a 35 mV ripple at 3.6 GHz: the ripple averages out over
+    # whole periods, the ramp gives its midpoint
+    t = np.linspace(0, 20e-9, 200001)
+    v = 0.5 + 1e7 * t + 0.035 * np.sin(2 * np.pi * 3.6e9 * t)
+    period = 1 / 3.6e9
+    mean = loop.window_mean(t, v, 4e-9, 4e-9 + 18 * period)
+    assert mean == pytest.approx(0.5 + 1e7 * (4e-9 + 9 * period), abs=2e-5)
+    # a step up after 5 ns: the mean over 4..10 ns is weighted by time, not by samples
+    step = np.where(t < 5e-9, 0.5, 0.6)
+    assert loop.window_mean(t, step, 4e-9, 10e-9) == pytest.approx(0.5 + 0.1 * 5 / 6, abs=1e-4)
+    with pytest.raises(MeasureError):
+        loop.window_mean(t, v, 4e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        loop.window_mean(t, v, 10e-9, 4e-9)
