@@ -1,19 +1,17 @@
 """Range, LSB, INL, code history, base delay, supply sensitivity and power of the receiver and DTC."""
 
 import os
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, emit, read_table, run_dir  # noqa: E402
+from measure import MeasureError, post, read_table  # noqa: E402
 
 TOP = 127
 WARM = 6                # cycles at the start that only settle the receiver
 SUPPLY_STEP = 0.02
 SEQUENCE = ["cycle", "code", "delay", "rx_delay", "total", "dtc_power", "rx_power"]
-ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.MULTILINE)
 
 
 def table(folder, name, columns, rows=None):
@@ -78,18 +76,6 @@ def park(folder):
     return data["ref_level"][0], data["rx_current"][0]
 
 
-def cpu_seconds(folder):
-    """ngspice's own run time from `rusage everything` (one thread, so CPU seconds)."""
-    path = os.path.join(folder, "run.log")
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        found = ELAPSED.findall(handle.read())
-    if not found:
-        raise MeasureError(f"{path}: no 'Total elapsed time' line (rusage missing?)")
-    return float(found[-1])
-
-
 def linearity(code, delay):
     """Figures in ps from each code's mean delay; INL against the line through codes 0 and 127."""
     delay_ps = delay * 1e12
@@ -140,17 +126,7 @@ def figures(folder):
 
 
 def main():
-    folder = run_dir()
-    try:
-        result = figures(folder)
-        cpu = cpu_seconds(folder)
-        for name, value in result.items():
-            emit(name, value)
-        emit("cpu_s", cpu)
-    except MeasureError as error:
-        print(f"dtc_post: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("dtc_post", figures)
 
 
 if __name__ == "__main__":

@@ -12,20 +12,18 @@ keeper, and leakage that lifts n1 towards the n2 pull-down's threshold flips the
 """
 
 import os
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, emit, read_table, run_dir  # noqa: E402
+from measure import MeasureError, cpu_seconds, crossings, emit, read_table, run_dir  # noqa: E402
 
 BITS = 10
 READ_AFTER = 20e-9      # first read after en falls
 READ_BY = 60e-9         # the band search reads within a few 8 ns reference periods
 HOLD_MIN = 0.9e-6       # shortest hold after the first read that the bench must show
 LEGAL = 0.2             # a bit within this share of a rail reads; otherwise it is an error
-ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.MULTILINE)
 
 
 def read_word(table, when, vdd):
@@ -112,17 +110,6 @@ def analyse(table, vdd):
                 span = time[mask][-1] - time[mask][0]
                 result[name] = -np.trapezoid(table["i(vd)"][mask], time[mask]) / span * vdd
     return result
-
-
-def cpu_seconds(log_path):
-    """ngspice's own run time from `rusage everything` (one thread, so CPU seconds)."""
-    if not os.path.isfile(log_path):
-        raise MeasureError(f"{log_path}: no such file")
-    with open(log_path) as handle:
-        found = ELAPSED.findall(handle.read())
-    if not found:
-        raise MeasureError(f"{log_path}: no 'Total elapsed time' line (rusage missing?)")
-    return float(found[-1])
 
 
 def main():

@@ -1,10 +1,21 @@
-"""Waveform reading and edge timing shared by the bench scripts."""
+"""Waveform reading, edge timing, run logs and the signoff environment shared by the bench scripts."""
 
+import collections
 import math
 import os
+import re
 import sys
 
 import numpy as np
+
+
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.MULTILINE)
+# what signoff hands a bench script, in the order it is read: field, variable, type
+SIGNOFF_VARIABLES = (("folder", "SIGNOFF_DIR", str), ("header", "SIGNOFF_HEADER", str),
+                     ("netlist", "SIGNOFF_NETLIST", str), ("corner", "SIGNOFF_CORNER", str),
+                     ("vdd", "SIGNOFF_VDD", float), ("kit", "PDK_ROOT", str))
+SignoffRun = collections.namedtuple("SignoffRun", [field for field, _, _ in SIGNOFF_VARIABLES])
 
 
 class MeasureError(Exception):
@@ -73,3 +84,72 @@ def emit(name, value, digits=6):
 def run_dir():
     """The run folder signoff gives a post script, or the current one by hand."""
     return os.environ.get("SIGNOFF_DIR", os.getcwd())
+
+
+def signoff_run(folder=None, hint="run through signoff"):
+    """The run folder (folder if given), the corner's header, netlist, name and supply, and the kit.
+
+    A variable that is not set, a supply that is no number, or a header or netlist that is not
+    there is an error; hint says how the script is meant to be run.
+    """
+    values = []
+    for field, variable, kind in SIGNOFF_VARIABLES:
+        if field == "folder" and folder:
+            values.append(folder)
+            continue
+        if variable not in os.environ:
+            raise MeasureError(f"{variable} is not set: {hint}")
+        try:
+            values.append(kind(os.environ[variable]))
+        except ValueError:
+            raise MeasureError(f"{variable}={os.environ[variable]!r} is no number") from None
+    run = SignoffRun(*values)
+    for path in (run.header, run.netlist):
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path}: no such file")
+    return run
+
+
+def write_deck(template, values, path):
+    """Write the deck template benches/<template> to path with each @KEY@ filled from values; returns path.
+
+    A placeholder left unfilled is an error.
+    """
+    text = open(os.path.join(BENCHES, template)).read()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise MeasureError(f"{template}: unfilled {', '.join(sorted(set(left)))}")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def cpu_seconds(log_path):
+    """ngspice's own run time from `rusage everything` (one thread, so CPU seconds)."""
+    if not os.path.isfile(log_path):
+        raise MeasureError(f"{log_path}: no such file")
+    with open(log_path) as handle:
+        found = ELAPSED.findall(handle.read())
+    if not found:
+        raise MeasureError(f"{log_path}: no 'Total elapsed time' line (rusage missing?)")
+    return float(found[-1])
+
+
+def post(script, figures):
+    """Print figures(run folder) and ngspice's CPU seconds from its run.log, all or none.
+
+    A MeasureError goes to stderr under the script's name; returns the exit status.
+    """
+    folder = run_dir()
+    try:
+        result = figures(folder)
+        cpu = cpu_seconds(os.path.join(folder, "run.log"))
+        for name, value in result.items():
+            emit(name, value)
+        emit("cpu_s", cpu)
+    except MeasureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    return 0

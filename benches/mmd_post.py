@@ -6,17 +6,15 @@ ck2 edge, so the expected count is 14 + (mod high at that edge).
 """
 
 import os
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, emit, read_table, run_dir  # noqa: E402
+from measure import MeasureError, cpu_seconds, crossings, emit, read_table, run_dir  # noqa: E402
 
 SETTLE = 10e-9          # div2 converter bias and first mmd cycles
 MEAN_RATIO = 14.4       # 14, 15, 14, 14, 15
-ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.MULTILINE)
 
 
 def need(table, *names):
@@ -96,17 +94,6 @@ def analyse(table, vdd, settle=SETTLE):
             current = np.trapezoid(table[column][window], time[window]) / (div[-1] - div[0])
             result[f"power_{block}_w"] = -current * vdd
     return result
-
-
-def cpu_seconds(log_path):
-    """ngspice's own run time from `rusage everything` (one thread, so CPU seconds)."""
-    if not os.path.isfile(log_path):
-        raise MeasureError(f"{log_path}: no such file")
-    with open(log_path) as handle:
-        found = ELAPSED.findall(handle.read())
-    if not found:
-        raise MeasureError(f"{log_path}: no 'Total elapsed time' line (rusage missing?)")
-    return float(found[-1])
 
 
 def main():

@@ -1,13 +1,10 @@
 """Pulse widths, balance and gain near zero of the PFD, and the turn-on of the pump's switches."""
 
 import os
-import re
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, emit, read_table, run_dir  # noqa: E402
+from measure import MeasureError, crossings, post, read_table  # noqa: E402
 
 CYCLE = 4e-9
 FIRST = 1.0e-9          # source edge of cycle 0
@@ -17,7 +14,6 @@ ZERO, LEAD, LAG, UP_LONG, DOWN_LONG = 1, 2, 3, 4, 5
 # the switch is on once its gate has swung 90 % of the supply
 SWING = 0.9
 COLUMNS = ["time", "v(refd)", "v(div)", "v(up)", "v(dnb)", "v(xcp.upbgate)", "v(xcp.dngate)"]
-ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.MULTILINE)
 
 
 def one(edges, start, stop, what):
@@ -101,17 +97,6 @@ def figures(folder, vdd):
     return result
 
 
-def cpu_seconds(folder):
-    path = os.path.join(folder, "run.log")
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        found = ELAPSED.findall(handle.read())
-    if not found:
-        raise MeasureError(f"{path}: no 'Total elapsed time' line (rusage missing?)")
-    return float(found[-1])
-
-
 def supply():
     value = os.environ.get("SIGNOFF_VDD")
     if value is None:
@@ -120,17 +105,7 @@ def supply():
 
 
 def main():
-    folder = run_dir()
-    try:
-        result = figures(folder, supply())
-        cpu = cpu_seconds(folder)
-        for name, value in result.items():
-            emit(name, value)
-        emit("cpu_s", cpu)
-    except MeasureError as error:
-        print(f"pfd_post: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("pfd_post", lambda folder: figures(folder, supply()))
 
 
 if __name__ == "__main__":

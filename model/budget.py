@@ -6,7 +6,6 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import loop as lp  # noqa: E402
 import noise as nz  # noqa: E402
 import plot_phase_noise  # noqa: E402
 
@@ -46,18 +45,11 @@ def main():
     parser.add_argument("--png", help="phase noise plot by source at the worst frequency")
     parser.add_argument("--run", default="", help="name of the run, for the plot's title")
     options = parser.parse_args()
-    try:
-        params = lp.load(options.params)
-        result = nz.analyse(params)
-    except lp.LoopError as error:
-        print(f"budget: {error}", file=sys.stderr)
-        sys.exit(1)
+    params, result = nz.analyse_file(options.params, "budget")
     print(f"noise budget at {params.get('corner', '?')} (model, every figure an estimate)")
     print(table(result))
     if options.png:
-        entry = next(b for b in result["budgets"] if b["f_out_hz"] == result["jitter_at_hz"])
-        plot_phase_noise.plot(entry, options.png, f"Rudnel phase noise by source at {entry['f_out_hz'] / 1e9:.3f} GHz, "
-                                                  f"{params.get('corner', '?')}, model estimate {options.run}".strip())
+        plot_phase_noise.plot_worst(params, result, options.png, options.run)
         print(f"wrote {options.png}")
 
 

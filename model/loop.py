@@ -217,6 +217,15 @@ def load(path):
     return params
 
 
+def exit_on_error(program, work):
+    """work(); a LoopError from it goes to stderr under the program's name and ends it with status 1."""
+    try:
+        return work()
+    except LoopError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def report(summary):
     for point in summary["points"]:
         print(f"loop at {point['f_out_hz'] / 1e9:.3f} GHz: band {point['band']}, vctrl {point['vctrl_v']:.3f} V, "
@@ -229,11 +238,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", help="params.json from model/measure.py")
     options = parser.parse_args()
-    try:
-        summary = analyse(load(options.params))
-    except LoopError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    summary = exit_on_error("loop", lambda: analyse(load(options.params)))
     report(summary)
     print(f"bw_mhz = {summary['bw_hz'] / 1e6:.4g}")
     print(f"pm_deg = {summary['pm_deg']:.4g}")

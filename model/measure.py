@@ -36,7 +36,7 @@ PARALLEL = 3
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"
                     r"no such vector|could not find|unknown subckt|cannot open|doAnalyses:|simulation interrupted|"
                     r"no convergence", re.I | re.M)
-ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
+ELAPSED = wv.ELAPSED
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -60,22 +60,9 @@ class Runner:
     """The run folder, the corner's header and cells, and the decks run there, PARALLEL at a time."""
 
     def __init__(self, folder=None):
-        try:
-            base = folder or os.environ["SIGNOFF_DIR"]
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.corner = os.environ["SIGNOFF_CORNER"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.kit = os.environ["PDK_ROOT"]
-        except KeyError as missing:
-            raise MeasureError(f"{missing.args[0]} is not set: run through signoff or by hand with it set") from None
-        except ValueError:
-            raise MeasureError(f"SIGNOFF_VDD={os.environ['SIGNOFF_VDD']!r} is no number") from None
-        for path in (self.header, self.netlist):
-            if not os.path.isfile(path):
-                raise MeasureError(f"{path}: no such file")
-        self.base = base
-        self.folder = os.path.join(base, SUBFOLDER)
+        self.base, self.header, self.netlist, self.corner, self.vdd, self.kit = wv.signoff_run(
+            folder, hint="run through signoff or by hand with it set")
+        self.folder = os.path.join(self.base, SUBFOLDER)
         os.makedirs(self.folder, exist_ok=True)
         self.temp = header_temperature(open(self.header).read())
         self.cpu = {}
@@ -94,16 +81,7 @@ class Runner:
         return "\n".join(lines)
 
     def deck(self, name, template, values):
-        text = open(os.path.join(BENCHES, template)).read()
-        for key, value in {"INCLUDES": self.includes(), **values}.items():
-            text = text.replace(f"@{key}@", str(value))
-        left = re.findall(r"@[A-Z_0-9]+@", text)
-        if left:
-            raise MeasureError(f"{template}: unfilled {', '.join(sorted(set(left)))}")
-        path = os.path.join(self.folder, f"{name}.sp")
-        with open(path, "w") as handle:
-            handle.write(text)
-        return path
+        return wv.write_deck(template, {"INCLUDES": self.includes(), **values}, os.path.join(self.folder, f"{name}.sp"))
 
     def run(self, jobs, minutes=20):
         """Run (name, template, values) decks, PARALLEL at a time; any failure raises after all end."""

@@ -194,6 +194,14 @@ def analyse(params):
             "supply_at_hz": summary["points"][worst_supply]["f_out_hz"]}
 
 
+def analyse_file(path, program):
+    """The params file at path and its analysis; a bad one ends the program as lp.exit_on_error does."""
+    def work():
+        params = lp.load(path)
+        return params, analyse(params)
+    return lp.exit_on_error(program, work)
+
+
 def report(result):
     for entry, supply in zip(result["budgets"], result["supplies"]):
         print(f"estimate at {entry['f_out_hz'] / 1e9:.3f} GHz, 10 kHz to 40 MHz: "
@@ -208,11 +216,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", help="params.json from model/measure.py")
     options = parser.parse_args()
-    try:
-        result = analyse(lp.load(options.params))
-    except LoopError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    _, result = analyse_file(options.params, "noise")
     report(result)
     print(f"jitter_ps = {result['jitter_s'] * 1e12:.4g}")
     print(f"supply_jitter_ps = {result['supply_jitter_s'] * 1e12:.4g}")

@@ -9,7 +9,6 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import loop as lp  # noqa: E402
 import noise as nz  # noqa: E402
 
 
@@ -41,21 +40,21 @@ def plot(entry, path, title):
     plt.close(figure)
 
 
+def plot_worst(params, result, path, run=""):
+    """The plot at the output frequency of the worst jitter, titled with the corner and the run's name."""
+    entry = next(b for b in result["budgets"] if b["f_out_hz"] == result["jitter_at_hz"])
+    plot(entry, path, f"Rudnel phase noise by source at {entry['f_out_hz'] / 1e9:.3f} GHz, "
+                      f"{params.get('corner', '?')}, model estimate {run}".strip())
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params")
     parser.add_argument("png")
     parser.add_argument("--run", default="", help="name of the run, for the title")
     options = parser.parse_args()
-    try:
-        params = lp.load(options.params)
-        result = nz.analyse(params)
-    except lp.LoopError as error:
-        print(f"plot_phase_noise: {error}", file=sys.stderr)
-        sys.exit(1)
-    entry = result["budgets"][[b["f_out_hz"] for b in result["budgets"]].index(result["jitter_at_hz"])]
-    plot(entry, options.png, f"Rudnel phase noise by source at {entry['f_out_hz'] / 1e9:.3f} GHz, "
-                             f"{params.get('corner', '?')}, model estimate {options.run}".strip())
+    params, result = nz.analyse_file(options.params, "plot_phase_noise")
+    plot_worst(params, result, options.png, options.run)
 
 
 if __name__ == "__main__":

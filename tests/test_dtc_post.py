@@ -8,6 +8,7 @@ import pytest
 BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
 sys.path.insert(0, BENCHES)
 import dtc_post  # noqa: E402
+from garble import garble_line  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # the deck's sweep: every sixteenth code and both sides of the carries
@@ -145,12 +146,7 @@ def test_short_sequence_fails(tmp_path):
 
 def test_garbled_line_fails(tmp_path):
     folder = make_run(tmp_path)
-    path = os.path.join(folder, "dtc_sequence.txt")
-    with open(path) as handle:
-        lines = handle.readlines()
-    lines[10] = lines[10].replace("e-", "x-", 1)
-    with open(path, "w") as handle:
-        handle.writelines(lines)
+    garble_line(os.path.join(folder, "dtc_sequence.txt"), 10, "e-", "x-")
     with pytest.raises(MeasureError):
         dtc_post.figures(folder)
 

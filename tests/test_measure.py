@@ -64,3 +64,58 @@ def test_emit_refuses_nan(capsys):
     assert capsys.readouterr().out == "x = 1.5\n"
     with pytest.raises(wv.MeasureError):
         wv.emit("x", float("nan"))
+
+
+def test_cpu_seconds_takes_the_last_run(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total elapsed time (seconds) = 3.5 \nTotal elapsed time (seconds) = 12.25 \n")
+    assert wv.cpu_seconds(str(log)) == 12.25
+    log.write_text("Total analysis time (seconds) = 1\n")
+    with pytest.raises(wv.MeasureError, match="rusage"):
+        wv.cpu_seconds(str(log))
+    with pytest.raises(wv.MeasureError, match="no such file"):
+        wv.cpu_seconds(str(tmp_path / "none.log"))
+
+
+def signoff_environment(monkeypatch, tmp_path, **changes):
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "netlist.spice").write_text("* cells\n")
+    values = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+              "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.08",
+              "PDK_ROOT": "/kit", **changes}
+    for name, value in values.items():
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+
+
+def test_signoff_run_reads_the_environment(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path)
+    run = wv.signoff_run()
+    assert (run.folder, run.corner, run.vdd, run.kit) == (str(tmp_path), "ss", 1.08, "/kit")
+    assert run.header.endswith("header.spice") and run.netlist.endswith("netlist.spice")
+    assert wv.signoff_run("elsewhere").folder == "elsewhere"
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"SIGNOFF_CORNER": None}, "SIGNOFF_CORNER is not set: run through signoff"),
+    ({"SIGNOFF_VDD": "1.2V"}, "is no number"),
+    # the supply is read before the kit
+    ({"SIGNOFF_VDD": "high", "PDK_ROOT": None}, "is no number"),
+    ({"SIGNOFF_NETLIST": "/none.spice"}, "/none.spice: no such file"),
+])
+def test_signoff_run_refuses(monkeypatch, tmp_path, changes, message):
+    signoff_environment(monkeypatch, tmp_path, **changes)
+    with pytest.raises(wv.MeasureError, match=message):
+        wv.signoff_run()
+
+
+def test_write_deck_fills_every_placeholder(tmp_path):
+    values = {"INCLUDES": "* no includes", "VLOW": 0.25, "VHIGH": 0.95, "VSTEP": 0.01}
+    deck = wv.write_deck("model_cp.sp", values, str(tmp_path / "cp.sp"))
+    text = open(deck).read()
+    assert "* no includes" in text and "dc vout 0.25 0.95 0.01" in text and "@" not in text
+    del values["VSTEP"]
+    with pytest.raises(wv.MeasureError, match="unfilled @VSTEP@"):
+        wv.write_deck("model_cp.sp", values, str(tmp_path / "cp.sp"))

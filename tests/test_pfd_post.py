@@ -8,6 +8,7 @@ import pytest
 BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
 sys.path.insert(0, BENCHES)
 import pfd_post  # noqa: E402
+from garble import garble_line  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD = 1.2
@@ -161,11 +162,7 @@ def test_gate_never_swings_fails(tmp_path):
 def test_garbled_or_missing_file_fails(tmp_path):
     folder = make_run(tmp_path)
     path = os.path.join(folder, "pfd_waves.txt")
-    with open(path) as handle:
-        lines = handle.readlines()
-    lines[500] = lines[500].replace("e", "q", 1)
-    with open(path, "w") as handle:
-        handle.writelines(lines)
+    garble_line(path, 500, "e", "q")
     with pytest.raises(MeasureError):
         pfd_post.figures(folder, VDD)
     os.remove(path)

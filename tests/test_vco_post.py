@@ -93,14 +93,46 @@ def run_post(folder):
     return result.returncode, values
 
 
+def post(folder, change=None, **run):
+    """Exit code and figures of vco_post on a run written by write_run(folder, **run), then change(folder)."""
+    write_run(folder, **run)
+    if change is not None:
+        change(folder)
+    return run_post(folder)
+
+
+def figures(folder, change=None, **run):
+    code, values = post(folder, change, **run)
+    assert code == 0
+    return values
+
+
+def without(prefix):
+    """Removes the run's files whose names start with prefix (at least one)."""
+    def change(folder):
+        names = [name for name in os.listdir(folder) if name.startswith(prefix)]
+        assert names, f"no file {prefix}* to remove"
+        for name in names:
+            os.remove(os.path.join(folder, name))
+    return change
+
+
+def garbled(name):
+    """Puts the garbled copy of a file from the cases in place of the run's."""
+    return lambda folder: shutil.copy(os.path.join(CASES, "vco_garbled", name), folder)
+
+
+def start(**changes):
+    """Writes the start run again with write_start's defaults but for changes."""
+    return lambda folder: write_start(folder, **changes)
+
+
 def curves_of(model):
     return {band: (np.array(FULL), np.array([model(band, v) for v in FULL])) for band in range(16)}
 
 
 def test_known_figures(tmp_path):
-    write_run(tmp_path)
-    code, values = run_post(tmp_path)
-    assert code == 0
+    values = figures(tmp_path)
     # oscillator 3.4 GHz - 37.5 MHz at band 0, +450 + 37.5 MHz at band 15; output is half
     assert values["fout_min_ghz"] == pytest.approx((3.4e9 - 37.5e6) / 2e9, abs=2e-5)
     assert values["fout_max_ghz"] == pytest.approx((3.4e9 + 450e6 + 37.5e6) / 2e9, abs=2e-5)
@@ -173,154 +205,59 @@ def test_bands_out_of_order_fail():
 
 
 def test_pushing_sign_and_size(tmp_path):
-    write_run(tmp_path, push=(3.5e9, 3.5048e9))
-    code, values = run_post(tmp_path)
-    assert code == 0
+    values = figures(tmp_path, push=(3.5e9, 3.5048e9))
     assert values["pushing_mhz_per_v"] == pytest.approx(80, abs=1)
 
 
-def test_missing_band_fails(tmp_path):
-    write_run(tmp_path)
-    for name in os.listdir(tmp_path):
-        if name.startswith("tune_b9_"):
-            os.remove(os.path.join(tmp_path, name))
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
-
-
-def test_missing_end_of_range_fails(tmp_path):
-    write_run(tmp_path)
-    os.remove(os.path.join(tmp_path, "tune_b4_v0.85.dat"))
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
-
-
-def test_garbled_file_fails(tmp_path):
-    write_run(tmp_path)
-    shutil.copy(os.path.join(CASES, "vco_garbled", "tune_b0_v0.35.dat"), tmp_path)
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
-
-
-def test_missing_log_fails(tmp_path):
-    write_run(tmp_path)
-    os.remove(os.path.join(tmp_path, "run.log"))
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
-
-
 def test_drift_sign_and_size(tmp_path):
-    write_run(tmp_path, drift=(3.49e9, 3.5125e9))
-    code, values = run_post(tmp_path)
-    assert code == 0
+    values = figures(tmp_path, drift=(3.49e9, 3.5125e9))
     assert values["drift_mhz"] == pytest.approx(22.5, abs=0.5)
-
-
-def test_drift_needs_the_temperature_to_change(tmp_path):
-    write_run(tmp_path, therm=(0.737, 0.737))
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
-
-
-def test_drift_with_the_runs_swapped_fails(tmp_path):
-    write_run(tmp_path, therm=THERM[::-1])
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
-
-
-def test_drift_in_another_band_fails(tmp_path):
-    write_run(tmp_path, drift_band=8)
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
-
-
-@pytest.mark.parametrize("temp", [-40, 125])
-def test_missing_drift_run_fails(tmp_path, temp):
-    write_run(tmp_path)
-    os.remove(os.path.join(tmp_path, f"drift_{temp}.dat"))
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
-
-
-def test_garbled_drift_run_fails(tmp_path):
-    write_run(tmp_path)
-    shutil.copy(os.path.join(CASES, "vco_garbled", "drift_125.dat"), tmp_path)
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
-
-
-def test_drift_run_without_thermometer_fails(tmp_path):
-    write_run(tmp_path)
-    write_point(tmp_path, "drift_125.dat", 3.49e9, 0.6, 7)
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
 
 
 @pytest.mark.parametrize("offset", [-0.2, 0.1])
 def test_start_from_either_side(tmp_path, offset):
-    write_run(tmp_path)
-    write_start(tmp_path, offset=offset, tau=15e-9)
-    code, values = run_post(tmp_path)
-    assert code == 0
+    values = figures(tmp_path, start(offset=offset, tau=15e-9))
     assert values["start_ns"] == pytest.approx(15 * math.log(abs(offset) / 0.01), abs=0.35)
     assert values["start_fine_ns"] == pytest.approx(15 * math.log(abs(offset) / 0.001), abs=0.35)
 
 
 def test_start_counts_from_the_enable(tmp_path):
-    write_run(tmp_path)
-    write_start(tmp_path, enable=31e-9)
-    code, values = run_post(tmp_path)
-    assert code == 0
+    values = figures(tmp_path, start(enable=31e-9))
     assert values["start_ns"] == pytest.approx(10 * math.log(20), abs=0.35)
 
 
 @pytest.mark.parametrize("step", [(3.5e9, 3.5024e9), (3.5024e9, 3.5e9)])
 def test_step_pushing_in_either_direction(tmp_path, step):
-    write_run(tmp_path, step=step)
-    code, values = run_post(tmp_path)
-    assert code == 0
+    values = figures(tmp_path, step=step)
     assert values["pushing_step_mhz_per_v"] == pytest.approx(40, abs=1)
     assert values["pushing_mhz_per_v"] == pytest.approx(60, abs=1)
 
 
-def test_missing_pushing_run_fails(tmp_path):
-    write_run(tmp_path)
-    os.remove(os.path.join(tmp_path, "push_0.03.dat"))
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
+# runs vco_post must refuse: write_run's keywords, then a change to the written run
+REFUSED = [
+    pytest.param({}, without("tune_b9_"), id="missing_band"),
+    pytest.param({}, without("tune_b4_v0.85.dat"), id="missing_end_of_range"),
+    pytest.param({}, garbled("tune_b0_v0.35.dat"), id="garbled_file"),
+    pytest.param({}, without("run.log"), id="missing_log"),
+    pytest.param({"therm": (0.737, 0.737)}, None, id="drift_without_a_temperature_change"),
+    pytest.param({"therm": THERM[::-1]}, None, id="drift_runs_swapped"),
+    pytest.param({"drift_band": 8}, None, id="drift_in_another_band"),
+    pytest.param({}, without("drift_-40.dat"), id="missing_drift_run_-40"),
+    pytest.param({}, without("drift_125.dat"), id="missing_drift_run_125"),
+    pytest.param({}, garbled("drift_125.dat"), id="garbled_drift_run"),
+    pytest.param({}, lambda folder: write_point(folder, "drift_125.dat", 3.49e9, 0.6, 7),
+                 id="drift_run_without_thermometer"),
+    pytest.param({}, without("push_0.03.dat"), id="missing_pushing_run"),
+    pytest.param({}, start(steps=(0.03, -0.03)), id="pushing_steps_swapped"),
+    pytest.param({}, start(steps=(0.0, 0.0)), id="pushing_without_supply_steps"),
+    *[pytest.param({}, start(columns_left_out=(column,)), id=f"start_run_without_{column}")
+      for column in ["v(en)", "v(vdda)", "vout"]],
+    pytest.param({}, without("start.dat"), id="missing_start_run"),
+    pytest.param({}, start(enable=400e-9), id="enable_that_never_rises"),
+]
 
 
-def test_pushing_with_the_steps_swapped_fails(tmp_path):
-    write_run(tmp_path)
-    write_start(tmp_path, steps=(0.03, -0.03))
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
-
-
-def test_pushing_without_supply_steps_fails(tmp_path):
-    write_run(tmp_path)
-    write_start(tmp_path, steps=(0.0, 0.0))
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
-
-
-@pytest.mark.parametrize("column", ["v(en)", "v(vdda)", "vout"])
-def test_start_run_missing_a_column_fails(tmp_path, column):
-    write_run(tmp_path)
-    write_start(tmp_path, columns_left_out=(column,))
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
-
-
-def test_missing_start_run_fails(tmp_path):
-    write_run(tmp_path)
-    os.remove(os.path.join(tmp_path, "start.dat"))
-    code, values = run_post(tmp_path)
-    assert code != 0 and not values
-
-
-def test_enable_that_never_rises_fails(tmp_path):
-    write_run(tmp_path)
-    write_start(tmp_path, enable=400e-9)
-    code, values = run_post(tmp_path)
+@pytest.mark.parametrize("run, change", REFUSED)
+def test_refused_run_fails(tmp_path, run, change):
+    code, values = post(tmp_path, change, **run)
     assert code != 0 and not values
