@@ -399,11 +399,18 @@ before the step (not yet rerun at ss).
 
 **Ten cycles not still at tt.** In the tt run of 2026-12-22 the locked cycles before the step
 climbed from +7 to +44 ps (same-phase drift 4.98 ps a cycle against the 1 ps row), while the top
-deck's lock point was within 1 ppm. vctrl fell from 0.477 V to 0.442 V in the first five cycles
-after the PFD turned on: the pump's nodes fill from their idle levels and dump charge into the
-filter, the same turn-on transient that moved the phase-step run's start. At ss the drift was
-0.23 ps a cycle. Not fixed yet; starting the pump's internal nodes at their running levels, or
-more locked cycles before the step, are the candidates.
+deck's lock point was within 1 ppm. First read as the pump's nodes filling from idle; the ff run
+of the same day (drift 7.6 ps a cycle) showed the cause instead. vctrl's mean, read over 4 ns
+windows, sat 8 mV above its start level from the tank's start on (the varactors' channels lie on
+vctrl and their gates swing with the tank, so the tank's start moves charge onto vctrl), while
+the filter's big capacitor stayed at the start level. R1 then carried the difference into the big
+capacitor with R1(C2 + C3), about 20 ns: vctrl's mean fell 25 mV over 30-60 ns, during the
+locked cycles, and the frequency the top deck had matched at 10-20 ns went with it. Holding v1
+and vctrl at the start level through a switch until 4 ns (a hand run at ff) made it worse:
+vctrl's mean fell 26 mV as soon as the switch let go, since the hold had suppressed the ripple
+that sets the mean. Fix: each lock-point run reads vctrl's mean over 4-10 ns, and the next run
+starts v1 and the big capacitor at that mean, with vctrl at its start level; a lock point is taken
+when the frequency is within 30 ppm and the filter's start level within 2 mV of that mean.
 
 ## Model block measurements
 
@@ -556,8 +563,19 @@ keeps to it for later runs of the same deck.
 
 **Phase-step run stopped by its slip watch.** In the rehearsal the phase-step run at tt and ss
 ended when the divide-by-2 watch saw a ck2 period with one oscillator edge (1275.95 ns at tt,
-368.14 ns at ss), so no model comparison was printed. Not traced yet; model_agreement stays in
-signoff/pending with this reason.
+368.14 ns at ss), so no model comparison was printed. Traced on 2026-12-22 by rerunning the tt
+phase-step deck with the stand-in oscillator's outputs and the XSPICE events written out: the
+stand-in oscillator bounds each time step to land 0.1 ps past its next zero crossing, so its
+samples read about ±1.7 mV, and the bridge that digitises them switches at -0.5 mV. At
+1275.527 ns one falling crossing was sampled at -0.5 mV (the step landed 0.03 ps past it, since
+vctrl moved within the step), the bridge missed that edge and the next rising one, and the
+divide-by-2 lost an oscillator period: the analog div edges moved +277 ps in one cycle (the
+oscillator runs at 3.6 GHz). At ff the watch printed a ck2 period of four edges at 938 ns with no
+jump in the analog edges there, so the watch in the cosimulation can also read wrong. Fix: the
+stand-in lands 1 ps past each crossing (17 mV at 3.6 GHz, the landing error ten times smaller);
+the chain delays subtract that lead. The phase-step run now judges a slip from the analog div
+edges (a cycle-to-cycle change over 250 ps, which a lost oscillator period of 278 ps exceeds and
+the 100 ps step does not) and prints the watch's lines beside them.
 
 **Top deck's operating point at ff.** With the chain decks started from the tank alone, the
 first deck of the ten cycles (every block on transistors) still failed its operating point at ff
