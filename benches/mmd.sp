@@ -36,6 +36,14 @@ xlf v1 vctrl pre0 pre1 vdda vssa lf
 
 xdiv2 inp inn ib ck2 vd_div2 vssa div2
 xmmd ck2 mod div vd_mmd vssa mmd
+* Start state of the divider's dynamic nodes. With the stand-in at rest (both sides at 0.6 V) div2's
+* latches sit balanced and its self-biased output stage parks ck2 at its trip point, so the 2/3
+* cells' clocked third stages (xa, xb, xm) are held by off-device leakage alone. At ss, -40 C that
+* leakage is too small for the operating point (gmin and source stepping fail; the NaN then shows
+* up first at the bias cell's pnpMPA). These nodes are pinned for the operating point only and run
+* free from t = 0; the counts are read after SETTLE, once ck2 has set every cell's state.
+.ic v(xmmd.x0.xa)=0 v(xmmd.x0.xb)=0 v(xmmd.x0.xm)=0 v(xmmd.x1.xa)=0 v(xmmd.x1.xb)=0 v(xmmd.x1.xm)=0
+.ic v(xmmd.x2.xa)=0 v(xmmd.x2.xb)=0 v(xmmd.x2.xm)=0
 xobuf ck2 clk_out vd_obuf vssa obuf
 xcout clk_out vssa cap_cmim w=11.5u l=11.5u m=1
 * fcnt input (clock inverter, first retiming flop, clock gate), about 10 fF
