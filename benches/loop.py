@@ -34,6 +34,7 @@ HOLD = 1e-6                  # for at least this long
 SETTLE_OFFSET = 300e-12      # div lags refd by this at the first compared edges
 LOCK_OFFSET = 50e-12         # phase step of the reference before the ten transistor cycles
 LOCKED_CYCLES = 10           # transistor cycles in lock before that step: two of each residue phase
+TURN_ON_CYCLES = 30          # cycles before those, while the pump and its bias settle after the PFD turns on
 PHASES = 5                   # residue phases of FRAC = 26214 (0.4 of a period a division)
 STEP = 100e-12               # reference step of the phase-step run, later
 PRE_STEP_CYCLES = 100        # locked stand-in cycles before it (the PFD-enable transient fades); the last ten are its baseline
@@ -1034,11 +1035,20 @@ def top_lock_point(bench, band, vlock, state, coefficients, target):
     cycles and move the lock point under them. Returns the control voltage, that offset and the
     div edges of the accepted run, which the run of the ten cycles repeats up to the PFD's enable.
     """
-    points, offset = [], 0.0
+    points, offset, offsets = [], 0.0, True
     for step in range(TOP_STEPS + 1):
         name = f"top{step}"
-        data = lock_deck(bench, name, f"lock-point fit at {vlock:.5f} V, PFD off", band, vlock, state,
-                         1e-9, TOP_SPAN + 1e-9, TOP_SPAN, minutes=20, offset=offset)
+        try:
+            data = lock_deck(bench, name, f"lock-point fit at {vlock:.5f} V, PFD off", band, vlock, state,
+                             1e-9, TOP_SPAN + 1e-9, TOP_SPAN, minutes=20, offset=offset)
+        except MeasureError as error:
+            if offset == 0.0:
+                raise
+            # the operating point with v1 apart from vctrl failed: v1 starts at vctrl from here on
+            say(f"{error}; the lock-point runs start v1 at vctrl's start level from here on")
+            offset, offsets = 0.0, False
+            data = lock_deck(bench, name, f"lock-point fit at {vlock:.5f} V, PFD off", band, vlock, state,
+                             1e-9, TOP_SPAN + 1e-9, TOP_SPAN, minutes=20, offset=offset)
         t = data["time"]
         osc = oscillator_edges(t, data["v(xtop.outp)"], data["v(xtop.outn)"])
         freq = window_frequency(osc, TOP_SPAN - TOP_MEASURED, TOP_SPAN)
@@ -1047,12 +1057,15 @@ def top_lock_point(bench, band, vlock, state, coefficients, target):
         say(f"top deck at {vlock:.5f} V, filter at {vlock + offset:.5f} V: {freq / 1e9:.6f} GHz over its last "
             f"{TOP_MEASURED * 1e9:.0f} ns, {error * 1e6:+.0f} ppm from the target; vctrl's mean "
             f"{kicked * 1e3:+.2f} mV from its start after the tank's start ({bench.cpu[name]:.0f} s of CPU)")
-        if abs(error) <= LOCK_PPM * 1e-6 and abs(kicked - offset) <= KICK_TOLERANCE:
+        if abs(error) <= LOCK_PPM * 1e-6 and (abs(kicked - offset) <= KICK_TOLERANCE or not offsets):
+            if not offsets:
+                say(f"lock point: v1 starts {(kicked - offset) * 1e3:+.2f} mV from vctrl's mean, so the locked "
+                    f"cycles may drift while R1 evens them out")
             return vlock, offset, wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
         points.append((vlock + kicked, freq))
         # the next run: vctrl's mean where the frequency is wanted, the filter already there
         vlock = secant_step(points, target, coefficients) - kicked
-        offset = kicked
+        offset = kicked if offsets else 0.0
     raise MeasureError(f"the top deck stays {error * 1e6:+.0f} ppm from the target, its filter "
                        f"{(kicked - offset) * 1e3:+.2f} mV from vctrl's mean, after {TOP_STEPS} steps")
 
@@ -1073,23 +1086,28 @@ def lock_run(bench, band, vlock, state, gain, dtc, coefficients, target):
     if enable < KICK_WINDOW[1]:
         say(f"ten cycles: the PFD turns on at {enable * 1e9:.2f} ns, inside the window that reads vctrl's mean "
             f"in the lock-point runs (up to {KICK_WINDOW[1] * 1e9:.0f} ns), which ran with the PFD off")
-    stop = first + (LOCKED_CYCLES + 10) * T_REF + 1.5e-9
-    data = lock_deck(bench, "lock", "locked cycles, a 50 ps reference step, ten cycles", band, vlock, state,
-                     ref_delay, enable, stop, minutes=55, step_at=edge + LOCKED_CYCLES, offset=offset)
+    # the PFD's turn-on moves vctrl by 20 mV over its first cycles (the pump and its bias go from
+    # idle to their running levels), and the loop takes some 30 cycles to recover: those cycles
+    # are run and listed, and the locked cycles that are judged come after them
+    before = TURN_ON_CYCLES + LOCKED_CYCLES
+    stop = first + (before + 10) * T_REF + 1.5e-9
+    data = lock_deck(bench, "lock", "turn-on and locked cycles, a 50 ps reference step, ten cycles", band, vlock,
+                     state, ref_delay, enable, stop, minutes=90, step_at=edge + before, offset=offset)
     t = data["time"]
     osc = oscillator_edges(t, data["v(xtop.outp)"], data["v(xtop.outn)"])
     refd = wv.crossings(t, data["v(xtop.refd)"], bench.vdd / 2, "rise")
     divs = wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
     times, errors = pair_errors(refd, divs, enable)
-    if len(errors) < LOCKED_CYCLES + 11:
-        raise MeasureError(f"ten cycles: {len(errors)} compared edges, {LOCKED_CYCLES + 11} needed")
-    for index, (when, error) in enumerate(zip(times[:LOCKED_CYCLES + 11], errors)):
-        mark = "locked" if index < LOCKED_CYCLES else f"cycle {index - LOCKED_CYCLES:2d} after the step"
+    if len(errors) < before + 11:
+        raise MeasureError(f"ten cycles: {len(errors)} compared edges, {before + 11} needed")
+    for index, (when, error) in enumerate(zip(times[:before + 11], errors)):
+        mark = "after the PFD's turn-on" if index < TURN_ON_CYCLES else "locked" if index < before else \
+            f"cycle {index - before:2d} after the step"
         say(f"transistor compare {index:2d} at {when * 1e9:7.2f} ns ({mark}): "
             f"vctrl {np.interp(when, t, data['v(xtop.vctrl)']):.4f} V, phase error {error * 1e12:+7.2f} ps")
-    drift = same_phase_drift(errors[:LOCKED_CYCLES])
-    ratio = same_phase_ratio(errors, LOCKED_CYCLES, drift)
-    compared = np.array([divs[np.argmin(np.abs(divs - when))] for when in times[:LOCKED_CYCLES + 11]])
+    drift = same_phase_drift(errors[TURN_ON_CYCLES:before])
+    ratio = same_phase_ratio(errors[TURN_ON_CYCLES:], LOCKED_CYCLES, drift)
+    compared = np.array([divs[np.argmin(np.abs(divs - when))] for when in times[:before + 11]])
     # here the Icarus side drives only mod and the code pins
     judge_reversals(bench.reversals["lock"], None, None, "ten cycles")
     mods = levels_before(compared, t, data["v(mod)"], bench.vdd / 2)
@@ -1099,10 +1117,11 @@ def lock_run(bench, band, vlock, state, gain, dtc, coefficients, target):
     changes = np.sort(np.concatenate([wv.crossings(t, data["v(late)"], bench.vdd / 2, edge) for edge in ("rise", "fall")]))
     margins = late_margins(refd[refd > enable], falls, changes)
     # supply power over the locked cycles before the step
-    span = (t >= compared[2]) & (t <= compared[LOCKED_CYCLES])
+    span = (t >= compared[TURN_ON_CYCLES]) & (t <= compared[before])
     grid = t[span]
     power = -float(trapezoid(data["i(vsupply)"][span], grid) / (grid[-1] - grid[0])) * bench.vdd
-    say(f"ten cycles: same-phase drift {drift * 1e12:+.3f} ps a cycle over {LOCKED_CYCLES} locked cycles; the "
+    say(f"ten cycles: same-phase drift {drift * 1e12:+.3f} ps a cycle over {LOCKED_CYCLES} locked cycles after "
+        f"{TURN_ON_CYCLES} from the PFD's turn-on; the "
         f"reference steps {LOCK_OFFSET * 1e12:.0f} ps early, {ratio:.3f} of the step's deviation from the locked "
         f"phase is left ten cycles later; late settles {np.min(margins) * 1e9:.3f} ns before the falling reference "
         f"edge at worst ({len(margins)} changes); {t[-1] * 1e9:.1f} ns simulated in {bench.cpu['lock']:.0f} s of CPU")

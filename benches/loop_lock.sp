@@ -59,10 +59,10 @@ xcode4 code4 c4a vddl 0 sg13g2_inv_1
 xcode5 code5 c5a vddl 0 sg13g2_inv_1
 xcode6 code6 c6a vddl 0 sg13g2_inv_1
 
-* vctrl at its start level, the filter's v1 and big capacitor where vctrl's mean sits once the
-* tank has started (the varactors couple the tank's start into vctrl), the receiver's coupling at
-* the clock's mean, and the oscillator from its warm state
-.ic v(xtop.vctrl)=@VLOCK@ v(xtop.v1)=@VFILTER@ v(xtop.xlf.vc)=@VFILTER@ v(ref_in)=0.6
+* vctrl at its start level, the filter's v1 (and through R1 its big capacitor) where vctrl's mean
+* sits once the tank has started (the varactors couple the tank's start into vctrl), the
+* receiver's coupling at the clock's mean, and the oscillator from its warm state
+.ic v(xtop.vctrl)=@VLOCK@ v(xtop.v1)=@VFILTER@ v(ref_in)=0.6
 @TANK_IC@
 
 .control

@@ -41,7 +41,7 @@ touches only the bias cell's vbp_vco branch, which neither bench loads.
 | pfd | ff_hot_low | min_pulse_ps 152.2, turn_on_ps 122.9, pulse_margin_ps 37.5, skew_ps 2.06 | pfd_pulse_margin met |
 | pfd | ss_bcs | min_pulse_ps 221.1, turn_on_ps 167.6, pulse_margin_ps 53.5, skew_ps 3.09 | pfd_pulse_margin met |
 | pfd | ff_wcs | min_pulse_ps 140.1, turn_on_ps 93.6, pulse_margin_ps 49.5, skew_ps 1.59 | pfd_pulse_margin met |
-| mmd | ss_cold | no figure: the operating point fails (timestep too small at the bias cell's pnpMPA) | mmd_count not measured, listed as crossing_mmd_ss_cold |
+| mmd | ss_cold | count_errors 0, div_delay_ps 432.3, div2_delay_ps 368.5, power_mw 2.59; at 4.2 GHz in, 8 errors in 9 periods (0 at 3.8 and 4.0 GHz in hand runs) | mmd_count met (after the bench's start state, below) |
 | mmd | ff_hot_low | count_errors 0 (also at 2.1 GHz), div_delay_ps 285.9, power_mw 2.92 | mmd_count met |
 | mmd | ss_bcs | count_errors 0, div_delay_ps 433.4, power_mw 2.63 | mmd_count met |
 | mmd | ff_wcs | count_errors 0, div_delay_ps 229.9, power_mw 3.48 | mmd_count met |
@@ -57,11 +57,17 @@ At ff_hot_low signoff printed preset_hold as "not measured": the figure, 0.0017 
 that signoff suspects a unit error and asks for as_printed. The bench prints millivolts, so the
 row is met with a large margin there as well.
 
-The divider bench at ss_cold stops at its operating point. ngspice's gmin and source stepping
-both fail, with the last trouble reported at the bias cell's bandgap transistor (xbias.xqg1). A
-hand-run operating point of the same deck fails with the bias cell as it was before the
-oscillator's bandgap change as well, so the change did not cause it. The cause is not traced yet,
-and the case stays in signoff/pending as crossing_mmd_ss_cold.
+The divider bench at ss_cold first stopped at its operating point, with ngspice naming the bias
+cell's bandgap transistor (xbias.xqg1) only because every node had already gone to NaN. Hand-run
+decks (2026-12-22) showed the bias cell alone solves at that corner (vbp_vco 0.546 V, 224 uA, the
+same after a 20 us supply ramp), the deck without the bias cell still failed and the deck without
+the mmd solved: the 2/3 cells' clocked nodes xa, xb and xm are held only by the leakage of
+transistors that are off while the stand-in oscillator rests, too little for ngspice at -40 C. The
+bench now gives those nodes a start state for the operating point alone (benches/mmd.sp), and
+the run above is with it (build/mmdcold_ss_cold_fix); at tt, ss and ff the mmd bench still
+counts without error (div_delay_ps 312.5, 438.3, 227.3). At ss_cold the divider's limit lies
+between 4.0 and 4.2 GHz in, above the 1.90 GHz the oscillator reaches there. The loop bench
+was not run at the crossings.
 
 ## Oscillator
 

@@ -187,6 +187,16 @@ stood in for by its input capacitance in that bench, and the step is 5 ps. The c
 window was cut from 64 to 36 reference periods (518 edges, bit 9 set), since the full window took
 5-8 CPU minutes a corner.
 
+**Divider bench, no operating point at ss, -40 C, 1.14 V.** With the oscillator stand-in at rest,
+div2's latches sit balanced and its self-biased output parks ck2 at its trip point (0.51 V); the
+2/3 cells' clocked nodes xa, xb and xm are then held only by the leakage of transistors that are
+off, too little at -40 C for ngspice: gmin and source stepping failed and every node went to NaN,
+ngspice naming the bias cell's pnpMPA only because it reported trouble there last. The bias cell
+alone solved at that corner; without the bias cell the deck still failed, without the mmd it
+solved, and at tt the same deck had been rescued only by source stepping. Fix: the bench starts
+xa, xb and xm of the three cells at 0 V for the operating point alone; the counts are read after
+10 ns as before.
+
 ## PFD, filter and BBPD
 
 **PFD reset pulse of 337 ps.** A NAND, four inverters and a second NAND in the reset path, with a
