@@ -60,8 +60,11 @@ nlanddiv div 0 landing_edge
 * dividers stood in by XSPICE models, whose events roll back with the analog time steps:
 * div2 as a toggle flop, the 14/15 divider as a state machine that reads mod at the ck2 edge
 * that raises div (as the transistor mmd does); delays fitted to the transistor chain
+* the stand-in's samples land 1 ps past each crossing (18 mV), but a breakpoint of another source
+* can cut a step to land a few fs past one: the bridge switches 1 uV below zero, so any sample past a
+* falling crossing reads low (at -0.5 mV one such sample at 0.02 ps was read high and an edge pair lost)
 aosc [%vd(outp outn)] [osc_d] crossing
-.model crossing adc_bridge in_low=-0.5m in_high=-0.5m rise_delay=1e-12 fall_delay=1e-12
+.model crossing adc_bridge in_low=-1u in_high=-1u rise_delay=1e-12 fall_delay=1e-12
 adiv2 one osc_d zero zero ck2_d ck2n_d halve
 .model halve d_tff clk_delay=@CK2_DELAY@ set_delay=1e-12 reset_delay=1e-12
 ammd [mod] ck2_d zero [div_n] swallow

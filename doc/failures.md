@@ -581,11 +581,17 @@ samples read about ±1.7 mV, and the bridge that digitises them switches at -0.5
 vctrl moved within the step), the bridge missed that edge and the next rising one, and the
 divide-by-2 lost an oscillator period: the analog div edges moved +277 ps in one cycle (the
 oscillator runs at 3.6 GHz). At ff the watch printed a ck2 period of four edges at 938 ns with no
-jump in the analog edges there, so the watch in the cosimulation can also read wrong. Fix: the
-stand-in lands 1 ps past each crossing (17 mV at 3.6 GHz, the landing error ten times smaller);
-the chain delays subtract that lead. The phase-step run now judges a slip from the analog div
-edges (a cycle-to-cycle change over 250 ps, which a lost oscillator period of 278 ps exceeds and
-the 100 ps step does not) and prints the watch's lines beside them.
+jump in the analog edges there. The first fix, landing 1 ps past each crossing (18 mV), cleared
+the tt case but not ff: a rerun of the ff deck with the outputs written showed the ff loss at
+1008.863 ns, where a step ended 0.96 ps short of its bound (a breakpoint of another source) and
+sampled -0.4 mV just past a falling crossing, again read high by the -0.5 mV bridge; the next
+sample lay past the following rising crossing, so the edge pair was lost. Fix: the bridge now
+switches 1 uV below zero, so any sample past a falling crossing reads low, and a sample before a
+crossing is followed by one that lands 1 ps past it; the chain delays subtract the 1 ps lead. A
+rerun of the same ff deck to 1.01 us with both changes showed no lost edge and no jump. The
+phase-step run now judges a slip from the analog div edges (a cycle-to-cycle change over 250 ps,
+which a lost oscillator period of 278 ps exceeds and the 100 ps step does not) and prints the
+watch's lines beside them.
 
 **Top deck's operating point at ff.** With the chain decks started from the tank alone, the
 first deck of the ten cycles (every block on transistors) still failed its operating point at ff
