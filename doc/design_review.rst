@@ -204,7 +204,10 @@ once more against the specification. The findings and the runs that now cover th
    * - RL-5
      - The ten cycles read the residue pattern as drift.
      - moderate
-     - Drift and correction from cycles of the same residue phase.
+     - Drift and correction from cycles of the same residue phase, judged on ten locked cycles
+       that follow 30 cycles after the PFD's turn-on (the pump and its bias move vctrl 20 mV
+       as they leave idle); the lock-point runs start the filter's v1 where vctrl's mean sits
+       after the tank's start (doc/failures.md, "Ten cycles not still at tt").
      - Loop bench figure tr_drift_ps (project row lock_drift) and row lock_correct.
    * - RL-6
      - Fits, settling and ten cycles in series take 24-36 minutes a corner.
@@ -225,7 +228,10 @@ once more against the specification. The findings and the runs that now cover th
      - serious
      - The settling run's time step is held to 10 ps while a reference edge crosses the
        receiver and DTC (a probe that draws no current), and the DTC's plates are reset while
-       their bit is off; the run does not tell which of the two cured it.
+       their bit is off; the run does not tell which of the two cured it. The stand-in
+       divider's slip was traced to the bridge that digitises the stand-in oscillator (a
+       sample cut just past a falling crossing read high); it now switches 1 uV below zero,
+       and a slip is judged from the analog div edges.
      - Loop bench row lock_settle at tt, ss and ff.
    * - RL-9
      - At other fractions, codes in one band about 17 codes wide read +21 to +50 ps.
