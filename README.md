@@ -102,14 +102,16 @@ three at a time:
   draws no current holds the time step to 10 ps while a reference edge crosses the receiver and
   DTC, because longer steps there put tens of picoseconds of error on some codes.
 - **Phase-step run**: the same stand-ins, started in lock; after 100 locked cycles the reference
-  source steps by 100 ps. The real-number model runs the same step with the fitted Kvco, Icp,
+  source steps by 100 ps. A divider slip is judged from the analog div edges (a jump of more than
+  250 ps from one cycle to the next). The real-number model runs the same step with the fitted Kvco, Icp,
   filter and delays, each residue phase's pre-step error is subtracted, and five-cycle means over
   the first microsecond give loop.model_dev_pct.
 - **Ten cycles** with every block on transistors (the analog top `spice/rudnel.spice`), started
-  from a lock point fitted on the same deck: locked cycles, then the reference 50 ps early, then
-  the ten judged cycles. Drift and correction compare cycles of the same residue phase
-  (loop.tr_drift_ps), and the BBPD's capture margin on the falling reference edge is printed
-  (loop.late_margin_ns).
+  from a lock point fitted on the same deck (the filter's v1 started where vctrl's mean sits once
+  the tank has started): 30 cycles while the pump and its bias leave idle after the PFD turns on,
+  ten locked cycles, then the reference 50 ps early, then the ten judged cycles. Drift and
+  correction compare cycles of the same residue phase (loop.tr_drift_ps), and the BBPD's capture
+  margin on the falling reference edge is printed (loop.late_margin_ns).
 
 The settling, phase-step and ten-cycle runs go side by side after the fits. `make loop CORNER=tt
 FRAC=39630` runs the fits and the settling run alone at another fraction, outside CI.
