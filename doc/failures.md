@@ -419,8 +419,25 @@ locked cycles, and the frequency the top deck had matched at 10-20 ns went with 
 and vctrl at the start level through a switch until 4 ns (a hand run at ff) made it worse:
 vctrl's mean fell 26 mV as soon as the switch let go, since the hold had suppressed the ripple
 that sets the mean. Fix: each lock-point run reads vctrl's mean over 4-10 ns, and the next run
-starts v1 and the big capacitor at that mean, with vctrl at its start level; a lock point is taken
-when the frequency is within 30 ppm and the filter's start level within 2 mV of that mean.
+starts v1 (and through R1 the big capacitor) at that mean, with vctrl at its start level; a lock
+point is taken when the frequency is within 30 ppm and v1's start level within 2 mV of that mean.
+(Starting the big capacitor's own node by .ic as well made the ff operating point fail; v1 alone
+solved in 11 s.) Attempt 1, that change alone, at tt: 5.49 ps a cycle; vctrl's mean held 0.472 V
+until two cycles after the PFD turned on and then fell 36 mV, and the stand-in phase-step run
+showed the same 20 mV fall at tt, so the rest is the PFD's turn-on: the pump and its bias leave
+idle over the first cycles. Attempt 2: 30 cycles after the turn-on are run and listed before the
+ten judged locked cycles: 1.40 ps a cycle at tt (build/sim_loop_tt3); the error peaked at +60 ps
+14 cycles after the turn-on and was still falling from +31.6 to +22.1 ps over the judged cycles.
+Still missed; next are the pump's bias nodes started at their running levels (read from the
+phase-step run), or about 50 turn-on cycles.
+
+**Model agreement at ff.** With the stand-in slips gone, the phase-step run compared with the
+model gave 13.65 % at tt (build/sim_loop_tt3), 10.59 % at ss and 22.6 % at ff (build/sim_loop_ff3)
+against 20 %. At ff the transistors answer the 100 ps step more slowly over the first 10-20
+cycles (five-cycle means -66.7 against -44.8 ps, -33.5 against -10.9 ps) and agree within 1 ps
+from the 15th group on. The model takes the pump's charge as Icp times the pulse width; the
+source-switched pump fills its switch and cascode nodes at the start of each pulse, which long
+pulses at the start of the step show most. Not yet modelled; model_agreement stays pending.
 
 ## Model block measurements
 
