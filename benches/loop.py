@@ -41,7 +41,7 @@ PRE_STEP_CYCLES = 100        # locked stand-in cycles before it (the PFD-enable 
 STEP_COMPARED = 125          # cycles compared with the model after it, the first microsecond
 STEP_CYCLES = STEP_COMPARED + 5
 SLIP_JUMP = 250e-12          # a cycle-to-cycle change of the phase error above this is a divider slip
-TOP_STEPS = 3                # Newton steps of the lock point on the top deck
+TOP_STEPS = 5                # Newton steps of the lock point on the top deck (v1's start level moves vctrl's mean too)
 TOP_SPAN = 20e-9             # each such run, PFD off
 TOP_MEASURED = 10e-9         # its last part, measured
 WORKERS = 3                  # one-thread ngspice runs side by side
@@ -1063,11 +1063,12 @@ def top_lock_point(bench, band, vlock, state, coefficients, target):
                     f"cycles may drift while R1 evens them out")
             return vlock, offset, wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
         points.append((vlock + kicked, freq))
+        apart = kicked - offset
         # the next run: vctrl's mean where the frequency is wanted, the filter already there
         vlock = secant_step(points, target, coefficients) - kicked
         offset = kicked if offsets else 0.0
-    raise MeasureError(f"the top deck stays {error * 1e6:+.0f} ppm from the target, its filter "
-                       f"{(kicked - offset) * 1e3:+.2f} mV from vctrl's mean, after {TOP_STEPS} steps")
+    raise MeasureError(f"the top deck stays {error * 1e6:+.0f} ppm from the target, vctrl's mean "
+                       f"{apart * 1e3:+.2f} mV from v1's start, after {TOP_STEPS} steps")
 
 
 def cost_run(bench, band, vlock, state, gain, div, dtc, span, offset=0.0):
