@@ -428,8 +428,11 @@ showed the same 20 mV fall at tt, so the rest is the PFD's turn-on: the pump and
 idle over the first cycles. Attempt 2: 30 cycles after the turn-on are run and listed before the
 ten judged locked cycles: 1.40 ps a cycle at tt (build/sim_loop_tt3); the error peaked at +60 ps
 14 cycles after the turn-on and was still falling from +31.6 to +22.1 ps over the judged cycles.
-Still missed; next are the pump's bias nodes started at their running levels (read from the
-phase-step run), or about 50 turn-on cycles.
+At ff the lock-point runs first stopped 37 ppm from the target after four runs, since v1's start
+level moves vctrl's mean as well (by about 0.44 of the gap); with five steps the fifth run was
+16 ppm off with vctrl's mean 0.4 mV from v1. In the CI rehearsal of 507f132 the drift was 1.40,
+0.54 and 1.53 ps a cycle at tt, ss and ff. Still missed at tt and ff; next are the pump's bias
+nodes started at their running levels (read from the phase-step run), or about 50 turn-on cycles.
 
 **Model agreement at ff.** With the stand-in slips gone, the phase-step run compared with the
 model gave 13.65 % at tt (build/sim_loop_tt3), 10.59 % at ss and 22.6 % at ff (build/sim_loop_ff3)
@@ -614,5 +617,6 @@ watch's lines beside them.
 first deck of the ten cycles (every block on transistors) still failed its operating point at ff
 after 452 s (gmin and source stepping failed, "timestep too small" at a varactor coupling node).
 A 10 Gohm shunt on every node (`.option rshunt=1e10`, 50 pA at 0.5 V) let dynamic gmin stepping
-finish in a hand run of that deck; the decks started from the tank alone now carry it. Not yet
-through a whole loop bench run at ff.
+finish in a hand run of that deck; the decks started from the tank alone now carry it. The CI
+rehearsal of 507f132 (2026-12-22) ran the whole loop bench at ff with it: settled at 790 ns, no
+miscounted division, 0.587 of the step left after ten cycles, late captured 2.48 ns early.
