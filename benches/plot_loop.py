@@ -58,14 +58,18 @@ def main():
     middle.set_ylabel("div - refd (ps)")
     middle.set_title(f"Phase-step run, {args.corner}: reference {loop.STEP * 1e12:.0f} ps later, from lock", fontsize=10)
     middle.legend(loc="lower right", fontsize=8)
-    shown = lock_errors[:loop.LOCKED_CYCLES + 11]
-    bottom.plot(np.arange(len(shown)), shown * 1e12, marker="o")
+    before = loop.TURN_ON_CYCLES + loop.LOCKED_CYCLES
+    shown = lock_errors[:before + 11]
+    bottom.axvspan(-0.5, loop.TURN_ON_CYCLES - 0.5, color="0.9", zorder=0, label="after the PFD's turn-on")
+    bottom.axvspan(loop.TURN_ON_CYCLES - 0.5, before - 0.5, color="0.8", zorder=0, label="judged locked cycles")
+    bottom.plot(np.arange(len(shown)), shown * 1e12, marker="o", markersize=3)
     bottom.axhline(0, color="0.6", linewidth=0.6)
-    bottom.axvline(loop.LOCKED_CYCLES - 0.5, color="0.4", linestyle="--", linewidth=0.8)
+    bottom.axvline(before - 0.5, color="0.4", linestyle="--", linewidth=0.8)
     bottom.set_xlabel("reference cycle after the PFD turns on")
     bottom.set_ylabel("phase error (ps)")
-    bottom.set_title(f"Every block on transistors: {loop.LOCKED_CYCLES} cycles in lock, then the reference "
-                     f"{loop.LOCK_OFFSET * 1e12:.0f} ps early", fontsize=10)
+    bottom.set_title(f"All on transistors: {loop.TURN_ON_CYCLES} turn-on, {loop.LOCKED_CYCLES} locked cycles, "
+                     f"then the reference {loop.LOCK_OFFSET * 1e12:.0f} ps early", fontsize=10)
+    bottom.legend(loc="lower right", fontsize=8)
     for axes in (top, middle, bottom):
         axes.grid(True, linewidth=0.3)
     figure.tight_layout()

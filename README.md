@@ -108,6 +108,10 @@ FRAC=39630` runs the fits and the settling run alone at another fraction, outsid
 
 ![Lock transient at tt](doc/loop_lock_tt.png)
 
+The plot (and doc/loop_lock_ss.png) is drawn by `benches/plot_loop.py` from the loop bench's
+run folders of the CI rehearsal of 507f132 (schematic; settling and phase-step runs with the
+stand-in oscillator and dividers, the bottom panel with every block on transistors).
+
 ## The model and the logic
 
 The control logic (`rtl/`, one module a file, top `ctrl`) runs the start-up sequence, the band
