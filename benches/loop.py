@@ -881,8 +881,8 @@ def step_run(bench, frac, common, dtc, gain, vlock):
     times, errors = pair_errors(refd, div, enable)
     if len(errors) < PRE_STEP_CYCLES + STEP_CYCLES:
         raise MeasureError(f"phase-step run: {len(errors)} compared edges, {PRE_STEP_CYCLES + STEP_CYCLES} needed")
-    # a slip of the stand-in divide-by-2 moves div by an oscillator period (0.55 ns), which the
-    # analog edges show; the watch in the cosimulation is printed beside them
+    # a slip of the stand-in divide-by-2 moves div by an oscillator period (0.28 ns at 3.6 GHz),
+    # which the analog edges show; the watch in the cosimulation is printed beside them
     for when, count in divider_slips(text):
         say(f"phase-step run: the cosimulated divider watch counted {count} oscillator edges in the ck2 period "
             f"ending at {when * 1e9:.3f} ns")
@@ -1087,9 +1087,9 @@ def lock_run(bench, band, vlock, state, gain, dtc, coefficients, target):
     if enable < KICK_WINDOW[1]:
         say(f"ten cycles: the PFD turns on at {enable * 1e9:.2f} ns, inside the window that reads vctrl's mean "
             f"in the lock-point runs (up to {KICK_WINDOW[1] * 1e9:.0f} ns), which ran with the PFD off")
-    # the PFD's turn-on moves vctrl by 20 mV over its first cycles (the pump and its bias go from
-    # idle to their running levels), and the loop takes some 30 cycles to recover: those cycles
-    # are run and listed, and the locked cycles that are judged come after them
+    # the PFD's turn-on moves vctrl by 20-36 mV over its first cycles (the pump and its bias go
+    # from idle to their running levels), and the loop takes 30 cycles and more to recover: those
+    # cycles are run and listed, and the locked cycles that are judged come after them
     before = TURN_ON_CYCLES + LOCKED_CYCLES
     stop = first + (before + 10) * T_REF + 1.5e-9
     data = lock_deck(bench, "lock", "turn-on and locked cycles, a 50 ps reference step, ten cycles", band, vlock,

@@ -2,13 +2,12 @@
 
 import glob
 import os
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, emit, frequency, read_table, run_dir  # noqa: E402
+from measure import MeasureError, cpu_seconds, crossings, emit, frequency, read_table, run_dir  # noqa: E402
 
 BANDS = 16
 BAND_BITS = ("v(band0)", "v(band1)", "v(band2)", "v(band3)")
@@ -30,7 +29,6 @@ THERMOMETER_DROP = (0.2, 0.4)
 # the transients start at 2 ns and hold about 2.5 ns; the first cycle is dropped
 SETTLE = 0.3e-9
 TOLERANCE = 0.01
-ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.MULTILINE)
 
 
 def point(path):
@@ -221,17 +219,6 @@ def drift_point(path):
         raise MeasureError(f"{path}: no column v(therm)")
     entry["therm"] = float(np.mean(table["v(therm)"]))
     return entry
-
-
-def cpu_seconds(path):
-    """ngspice's own run time from `rusage everything` (one thread, so CPU seconds)."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        found = ELAPSED.findall(handle.read())
-    if not found:
-        raise MeasureError(f"{path}: no 'Total elapsed time' line")
-    return float(found[-1])
 
 
 def nominal(points, band, vctrl):

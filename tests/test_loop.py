@@ -613,14 +613,14 @@ def test_warm_run_at_ff_starts_from_the_tank():
 
 def test_error_jumps_finds_a_divider_slip_not_the_step():
     # five residue phases a few ps apart, the 100 ps step at cycle 12, then a slip of one
-    # oscillator period (0.555 ns, div late) at cycle 30 and its return at cycle 41
+    # oscillator period (278 ps at 3.6 GHz, div late) at cycle 30 and its return at cycle 41
     errors = np.tile([0.0, -2e-12, 3e-12, 1e-12, -1e-12], 10)
     errors[12:] -= 100e-12
-    errors[30:] += 555e-12
-    errors[41:] -= 555e-12
+    errors[30:] += 278e-12
+    errors[41:] -= 278e-12
     jumps = loop.error_jumps(errors, loop.SLIP_JUMP)
     assert [index for index, _ in jumps] == [30, 41]
-    assert jumps[0][1] == pytest.approx(555e-12 + 1e-12, abs=1e-15)
+    assert jumps[0][1] == pytest.approx(278e-12 + 1e-12, abs=1e-15)
     assert jumps[1][1] < 0
     assert loop.error_jumps(errors[:29], loop.SLIP_JUMP) == []
     with pytest.raises(MeasureError):

@@ -15,8 +15,8 @@ module oscillator(vctrl, outp, outn, run, vssa);
     parameter real vcm = 0.6;
     parameter real cvar = 0.2e-12;    // varactor load on vctrl
     parameter real rout = 50.0;
-    parameter real lead = 1e-12;      // step lands this far past a crossing: 17 mV at 3.6 GHz, so a
-                                      // step cut short by a fast vctrl change still lands past it
+    parameter real lead = 1e-12;      // step lands this far past a crossing: 18 mV at 3.6 GHz, so a
+                                      // step cut short by a vctrl change still lands past it
 
     real x, f, turns, next;
 
