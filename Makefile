@@ -9,7 +9,7 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist loop model loop-cost budget crossings plots test unit signoff clean logic reset
+.PHONY: all netlist layout loop model loop-cost budget crossings plots test unit signoff clean logic reset
 
 all: netlist
 
@@ -21,6 +21,23 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; exit 1; }
 
 netlist: $(NETLISTS)
+
+# Layout of the pump and its bias: Magic scripts in layout/, GDS and extraction in build/ (never
+# committed). gds_post.py adds the EXTBlock layer that Magic leaves out of rppd; signoff's extract
+# writes the capacitance-only netlists that the benches simulate (build/extracted/).
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KLAYOUT ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+LAYOUT_CELLS := cp bias
+GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+
+build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/gds_post.py
+	@mkdir -p build/layout
+	rm -f $@ && cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl >$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@: see build/layout/$*.log"; exit 1; }
+	$(PYTHON_KLAYOUT) layout/gds_post.py $@
+
+layout: netlist $(GDS)
+	signoff extract signoff/cp.toml $(LAYOUT_CELLS)
 
 # FRAC=N runs the fits and the settling run alone at that fraction, printing each cycle's code
 loop: netlist
@@ -113,12 +130,12 @@ plots:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
-	@for config in signoff/*.toml; do \
+signoff: netlist $(GDS)
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 test: unit netlist signoff
 

@@ -318,14 +318,14 @@ C {devices/lab_pin.sym} 1660 2400 0 0 {name=l213 sig_type=std_logic lab=upbgate}
 C {devices/lab_pin.sym} 1700 2370 0 1 {name=l214 sig_type=std_logic lab=upgate}
 C {devices/lab_pin.sym} 1700 2430 0 1 {name=l215 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1700 2400 0 1 {name=l216 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 0 2640 0 0 {name=CBN model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2640 0 0 {name=CBN1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2610 0 1 {name=l217 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 0 2670 0 1 {name=l218 sig_type=std_logic lab=vssa}
-T {holds vbn against the gate kick} 60 2680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 2640 0 0 {name=CBP model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+T {holds vbn against the gate kick: 3.75 pF as four 25 x 25 um plates (the kit's generator draws 30 um at most)} 60 2680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2640 0 0 {name=CBP1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2610 0 1 {name=l219 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 420 2670 0 1 {name=l220 sig_type=std_logic lab=vbp}
-T {holds vbp against the gate kick} 480 2680 0 0 0.2 0.2 {}
+T {holds vbp against the gate kick: four 25 x 25 um plates, as vbn} 480 2680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MDP5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 2880 0 0 {name=l221 sig_type=std_logic lab=upb}
 C {devices/lab_pin.sym} 20 2850 0 1 {name=l222 sig_type=std_logic lab=vdda}
@@ -348,3 +348,21 @@ C {devices/lab_pin.sym} 1240 2880 0 0 {name=l233 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1280 2850 0 1 {name=l234 sig_type=std_logic lab=dndummy}
 C {devices/lab_pin.sym} 1280 2910 0 1 {name=l235 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 1280 2880 0 1 {name=l236 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 0 3100 0 0 {name=CBN2 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 3070 0 1 {name=l300 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 0 3130 0 1 {name=l301 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 420 3100 0 0 {name=CBP2 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3070 0 1 {name=l302 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 420 3130 0 1 {name=l303 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/cap_cmim.sym} 0 3260 0 0 {name=CBN3 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 3230 0 1 {name=l304 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 0 3290 0 1 {name=l305 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 420 3260 0 0 {name=CBP3 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3230 0 1 {name=l306 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 420 3290 0 1 {name=l307 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/cap_cmim.sym} 0 3420 0 0 {name=CBN4 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 3390 0 1 {name=l308 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 0 3450 0 1 {name=l309 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 420 3420 0 0 {name=CBP4 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3390 0 1 {name=l310 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 420 3450 0 1 {name=l311 sig_type=std_logic lab=vbp}

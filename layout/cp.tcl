@@ -1,0 +1,162 @@
+# Charge pump (xschem/cp.sch) drawn in Magic for IHP SG13G2: the kit's devices placed at explicit
+# coordinates, wired by the procedures of layout/lib.tcl. Run from build/layout (make layout);
+# writes cp.gds there.
+#
+# Floor plan, bottom to top: nmos switches and drivers; the nmos mirror rows (bottom devices at
+# l = 1.5, cascodes at l = 0.5); the pmos cascode and mirror rows; pmos switches and drivers;
+# the two rppd; the eight 25 x 25 um MIM plates of the bias lines to the right.
+#
+# Matching. The up/down ratio rests on four equal stacks against their references: down against
+# copy (nmos) and up against the pmos reference. Each of those devices is drawn as two halves
+# (the schematic's 0/1 instances), and each row puts the halves in common-centroid order
+# A B [ref] B A, so a gradient across a row moves both members of a pair alike. Dummies at the
+# row ends give the end halves the same neighbours as the inner ones. The switches of each stack
+# sit in their row in the same left-to-right order as the stacks they gate, under them.
+
+source [file join [file dirname [info script]] lib.tcl]
+
+rl::start cp
+
+# ---- spines (left channel), supplies first and wide --------------------------------------------
+set nets {vssa vdda out iref up upb dn dnb vbn vcp vbp
+          nscopy nsdown nsref ntcopy ntdown ntref psref psup ptref ptup
+          dngate dnbgate upgate upbgate upbdummy dndummy}
+set xr [rl::spines 0 $nets]
+set x0 [expr {$xr + 3.0}]
+
+# ---- nmos switches, parks and drivers (l = 0.13), in their own substrate ring -------------------
+# Order follows the stacks above: copy0, down0, reference, down1, copy1; then the up side's
+# nmos parks and the drivers. MNH* are the parks' nmos, MNS* the switches.
+set y 2.0
+lassign [rl::row $x0 $y {
+    {XMNScopy0 n 16 0.13 4 ntcopy vdda vssa}
+    {XMNHcopy0 n 4 0.13 1 vdda vssa ntcopy}
+    {XMNSdown0 n 16 0.13 4 ntdown dngate vssa}
+    {XMNHdown0 n 4 0.13 1 vdda dnbgate ntdown}
+    {XMNSref n 4 0.13 1 ntref vdda vssa}
+    {XMNHref n 1 0.13 1 vdda vssa ntref}
+    {XMNSdown1 n 16 0.13 4 ntdown dngate vssa}
+    {XMNHdown1 n 4 0.13 1 vdda dnbgate ntdown}
+    {XMNScopy1 n 16 0.13 4 ntcopy vdda vssa}
+    {XMNHcopy1 n 4 0.13 1 vdda vssa ntcopy}
+    {XMNSref0 n 8 0.13 2 ptref vdda vdda}
+    {XMNSup0 n 8 0.13 2 ptup upgate vdda}
+    {XMNSup1 n 8 0.13 2 ptup upgate vdda}
+    {XMNSref1 n 8 0.13 2 ptref vdda vdda}
+    {XMDN1 n 4 0.13 1 dngate dnb vssa}
+    {XMDN2 n 2 0.13 1 dnbgate dngate vssa}
+    {XMDN3 n 6 0.13 2 upbgate up vssa}
+    {XMDN4 n 4 0.13 1 upgate upbgate vssa}
+    {XMDN5 n 6 0.13 2 upbdummy upb vssa}
+    {XMDN6 n 3 0.13 1 dndummy dn vssa}
+}] ytop xend
+set xmax $xend
+rl::ring p [expr {$x0 - 1.6}] [expr {$y - 1.0}] [expr {$xend + 1.0}] [expr {$ytop + 0.6}] vssa
+
+# ---- nmos mirror: bottom devices (l = 1.5) and cascodes (l = 0.5), one guard ring --------------
+# Common centroid copy0 down0 ref down1 copy1 in both rows, dummies (all on vssa) at the ends.
+set yr [expr {$ytop + 3.0}]
+set y [expr {$yr + 1.0}]
+lassign [rl::row $x0 $y {
+    {XDNB0 n 18.75 1.5 2 vssa vssa vssa}
+    {XMNBcopy0 n 150 1.5 16 nscopy vbn ntcopy}
+    {XMNBdown0 n 150 1.5 16 nsdown vbn ntdown}
+    {XMNBref n 37.5 1.5 4 nsref vbn ntref}
+    {XMNBdown1 n 150 1.5 16 nsdown vbn ntdown}
+    {XMNBcopy1 n 150 1.5 16 nscopy vbn ntcopy}
+    {XDNB1 n 18.75 1.5 2 vssa vssa vssa}
+}] ytop xend
+set xmax [expr {max($xmax, $xend)}]
+lassign [rl::row $x0 [expr {$ytop + 0.6}] {
+    {XDNC0 n 20 0.5 2 vssa vssa vssa}
+    {XMNCcopy0 n 100 0.5 10 vcp iref nscopy}
+    {XMNCdown0 n 100 0.5 10 out iref nsdown}
+    {XMNCref n 25 0.5 2 vbn iref nsref}
+    {XMNCdown1 n 100 0.5 10 out iref nsdown}
+    {XMNCcopy1 n 100 0.5 10 vcp iref nscopy}
+    {XDNC1 n 20 0.5 2 vssa vssa vssa}
+}] ytop xend2
+set xmax [expr {max($xmax, $xend2)}]
+rl::ring p [expr {$x0 - 1.6}] $yr [expr {$xmax + 1.0}] [expr {$ytop + 0.6}] vssa
+
+# ---- pmos mirror: cascodes (l = 0.3) and bottom devices (l = 0.5), one n-well tap ring ----------
+# Common centroid ref0 up0 up1 ref1, dummies (all on vdda) at the ends.
+set yr [expr {$ytop + 3.5}]
+set y [expr {$yr + 1.0}]
+lassign [rl::row $x0 $y {
+    {XDPC0 p 20 0.3 2 vdda vdda vdda}
+    {XMPCref0 p 200 0.3 20 vbp vcp psref}
+    {XMPCup0 p 200 0.3 20 out vcp psup}
+    {XMPCup1 p 200 0.3 20 out vcp psup}
+    {XMPCref1 p 200 0.3 20 vbp vcp psref}
+    {XDPC1 p 20 0.3 2 vdda vdda vdda}
+}] ytop xend
+set xp $xend
+lassign [rl::row $x0 [expr {$ytop + 0.6}] {
+    {XDPB0 p 20 0.5 2 vdda vdda vdda}
+    {XMPBref0 p 200 0.5 20 psref vbp ptref}
+    {XMPBup0 p 200 0.5 20 psup vbp ptup}
+    {XMPBup1 p 200 0.5 20 psup vbp ptup}
+    {XMPBref1 p 200 0.5 20 psref vbp ptref}
+    {XDPB1 p 20 0.5 2 vdda vdda vdda}
+}] ytop xend
+set xp [expr {max($xp, $xend)}]
+rl::ring n [expr {$x0 - 1.6}] $yr [expr {$xp + 1.0}] [expr {$ytop + 0.6}] vdda
+
+# ---- pmos switches, parks and drivers (l = 0.13), in their own n-well ring -----------------------
+set yr [expr {$ytop + 3.5}]
+set y [expr {$yr + 1.0}]
+lassign [rl::row $x0 $y {
+    {XMPScopy0 p 8 0.13 2 ntcopy vssa vssa}
+    {XMPSdown0 p 8 0.13 2 ntdown dnbgate vssa}
+    {XMPSref p 2 0.13 1 ntref vssa vssa}
+    {XMPSdown1 p 8 0.13 2 ntdown dnbgate vssa}
+    {XMPScopy1 p 8 0.13 2 ntcopy vssa vssa}
+    {XMPSref0 p 32 0.13 8 ptref vssa vdda}
+    {XMPHref0 p 8 0.13 2 vssa vdda ptref}
+    {XMPSup0 p 32 0.13 8 ptup upbgate vdda}
+    {XMPHup0 p 8 0.13 2 vssa upgate ptup}
+    {XMPSup1 p 32 0.13 8 ptup upbgate vdda}
+    {XMPHup1 p 8 0.13 2 vssa upgate ptup}
+    {XMPSref1 p 32 0.13 8 ptref vssa vdda}
+    {XMPHref1 p 8 0.13 2 vssa vdda ptref}
+    {XMDP1 p 8 0.13 2 dngate dnb vdda}
+    {XMDP2 p 4 0.13 1 dnbgate dngate vdda}
+    {XMDP3 p 8 0.13 2 upbgate up vdda}
+    {XMDP4 p 4 0.13 1 upgate upbgate vdda}
+    {XMDP5 p 8 0.13 2 upbdummy upb vdda}
+    {XMDP6 p 6 0.13 2 dndummy dn vdda}
+}] ytop xend
+rl::ring n [expr {$x0 - 1.6}] $yr [expr {$xend + 1.0}] [expr {$ytop + 0.6}] vdda
+set xmax [expr {max($xmax, $xp, $xend)}]
+
+# ---- the two rppd, in a substrate ring ----------------------------------------------------------
+# RN (29 um, 7.5 kohm) sets the nmos reference's bottom drain; RP (5.5 um, 745 ohm) the pmos one.
+set yr [expr {$ytop + 3.0}]
+lassign [rl::rrow [expr {$x0 + 1.0}] [expr {$yr + 1.2}] {
+    {XRN 1 29 iref vbn}
+    {XRP 2 5.5 vbp vcp}
+}] ytop xend
+rl::ring p [expr {$x0 - 1.6}] $yr [expr {$xend + 1.5}] [expr {$ytop + 0.6}] vssa
+set ymax [expr {$ytop + 0.6}]
+
+# ---- bias-line decoupling: eight 25 x 25 um cap_cmim beside the pump ----------------------------
+# vbn to vssa and vdda to vbp (3.75 pF each), in two columns to the right of the rows; each plate
+# keeps 5 um free at its left for its top-plate tap. The second column sits 1.5 um higher, so no
+# metal4 run of one column passes over a tap of the other.
+set xc [expr {$xmax + 20.0}]
+set i 0
+foreach {inst top bot} {XCBN1 vbn vssa XCBN2 vbn vssa XCBN3 vbn vssa XCBN4 vbn vssa
+                        XCBP1 vdda vbp XCBP2 vdda vbp XCBP3 vdda vbp XCBP4 vdda vbp} {
+    set col [expr {$i / 4}]
+    set r [expr {$i % 4}]
+    rl::cmim $inst 25 25 [expr {$xc + $col * 33.0}] [expr {15.0 + $r * 28.0 + $col * 1.5}] $top $bot
+    incr i
+}
+
+rl::finish_tracks
+rl::finish_m4
+rl::finish_spines {up upb dn dnb iref out vdda vssa}
+
+gds write cp
+quit -noprompt
