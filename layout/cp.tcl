@@ -4,7 +4,7 @@
 #
 # Floor plan, bottom to top: nmos switches and drivers; the nmos mirror rows (bottom devices at
 # l = 1.5, cascodes at l = 0.5); the pmos cascode and mirror rows; pmos switches and drivers;
-# the two rppd; the eight 25 x 25 um MIM plates of the bias lines to the right.
+# the two rppd; the eight 25 x 25 um MIM plates of the bias lines on top.
 #
 # Matching. The up/down ratio rests on four equal stacks against their references: down against
 # copy (nmos) and up against the pmos reference. Each of those devices is drawn as two halves
@@ -17,11 +17,11 @@ source [file join [file dirname [info script]] lib.tcl]
 
 rl::start cp
 
-# ---- spines (left channel), supplies first and wide --------------------------------------------
-set nets {vssa vdda out iref up upb dn dnb vbn vcp vbp
+# ---- supply spines in the left channel; every other net gets a local spine (below) ------------
+set nets {out iref up upb dn dnb vbn vcp vbp
           nscopy nsdown nsref ntcopy ntdown ntref psref psup ptref ptup
           dngate dnbgate upgate upbgate upbdummy dndummy}
-set xr [rl::spines 0 $nets]
+set xr [rl::spines 0 {vssa vdda}]
 set x0 [expr {$xr + 3.0}]
 
 # ---- nmos switches, parks and drivers (l = 0.13), in their own substrate ring -------------------
@@ -141,19 +141,23 @@ rl::ring p [expr {$x0 - 1.6}] $yr [expr {$xend + 1.5}] [expr {$ytop + 0.6}] vssa
 set ymax [expr {$ytop + 0.6}]
 
 # ---- bias-line decoupling: eight 25 x 25 um cap_cmim beside the pump ----------------------------
-# vbn to vssa and vdda to vbp (3.75 pF each), in two columns to the right of the rows; each plate
-# keeps 5 um free at its left for its top-plate tap. The second column sits 1.5 um higher, so no
-# metal4 run of one column passes over a tap of the other.
-set xc [expr {$xmax + 20.0}]
+# vbn to vssa and vdda to vbp (3.75 pF each), in two rows of four over the pump's rows; each plate
+# keeps 5 um free at its left for its top-plate tap. Each column sits 1.5 um above the one to its
+# left, and the rows stand 32 um apart, so no metal4 run from a plate to the spines passes over a
+# tap of another plate.
+set xc [expr {$x0 + 18.0}]
+set yc [expr {$ymax + 16.0}]
 set i 0
-foreach {inst top bot} {XCBN1 vbn vssa XCBN2 vbn vssa XCBN3 vbn vssa XCBN4 vbn vssa
-                        XCBP1 vdda vbp XCBP2 vdda vbp XCBP3 vdda vbp XCBP4 vdda vbp} {
-    set col [expr {$i / 4}]
-    set r [expr {$i % 4}]
-    rl::cmim $inst 25 25 [expr {$xc + $col * 33.0}] [expr {15.0 + $r * 28.0 + $col * 1.5}] $top $bot
+foreach {inst top bot} {XCBN1 vbn vssa XCBN2 vbn vssa XCBP1 vdda vbp XCBP2 vdda vbp
+                        XCBN3 vbn vssa XCBN4 vbn vssa XCBP3 vdda vbp XCBP4 vdda vbp} {
+    set col [expr {$i % 4}]
+    set r [expr {$i / 4}]
+    rl::cmim $inst 25 25 [expr {$xc + $col * 33.0}] [expr {$yc + $r * 32.0 + $col * 1.5}] $top $bot
     incr i
 }
 
+# local spines: each signal's metal3 spine stands at the mean x of its connections
+rl::local_spines $nets
 rl::finish_tracks
 rl::finish_m4
 rl::finish_spines {up upb dn dnb iref out vdda vssa}

@@ -164,7 +164,33 @@ proc rl::spines {x nets {wide {vdda vssa}} {pitch 0.8}} {
     return $x
 }
 
-# Draw every track from its spine to its rightmost point, with the via2 onto the spine, and the
+# Spines next to their nets' devices: each net given here gets its spine at the mean x of its
+# tracks' far ends, moved along a grid to the nearest x that no other spine holds. A local net
+# then runs on short tracks to a short spine, rather than to the channel and back. Call it after
+# every row is drawn and before finish_tracks.
+proc rl::local_spines {nets {grid 0.8}} {
+    variable tracks; variable spine_x; variable spine_w
+    set taken {}
+    foreach n [array names spine_x] { lappend taken $spine_x($n) }
+    foreach net $nets {
+        set xs {}
+        foreach t $tracks { if {[lindex $t 0] eq $net} { lappend xs [lindex $t 2] } }
+        if {![llength $xs]} { error "net $net has no track" }
+        set mean [expr {([tcl::mathop::+ {*}$xs]) / double([llength $xs])}]
+        set x0 [expr {round($mean / $grid) * $grid}]
+        for {set k 0} {$k < 1000} {incr k} {
+            set x [expr {$x0 + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * $grid}]
+            set free 1
+            foreach u $taken { if {abs($u - $x) < $grid - 0.001} { set free 0; break } }
+            if {$free} break
+        }
+        set spine_x($net) [g $x]
+        set spine_w($net) 0.3
+        lappend taken $x
+    }
+}
+
+# Draw every track from its spine to its farthest points, with the via2 onto the spine, and the
 # spines over the height they are used. Tracks of one net at one height merge.
 proc rl::finish_tracks {} {
     variable tracks; variable spine_x; variable spine_w; variable spine_y
@@ -173,13 +199,18 @@ proc rl::finish_tracks {} {
         lassign $t net y x w
         if {![info exists spine_x($net)]} { error "net $net has no spine" }
         set key "$net $y"
-        if {![info exists reach($key)] || $x > [lindex $reach($key) 0]} { set reach($key) [list $x $w] }
+        if {![info exists reach($key)]} {
+            set reach($key) [list $x $x $w]
+        } else {
+            lassign $reach($key) a b w0
+            set reach($key) [list [expr {min($a, $x)}] [expr {max($b, $x)}] [expr {max($w0, $w)}]]
+        }
     }
     foreach key [array names reach] {
         lassign $key net y
-        lassign $reach($key) x w
+        lassign $reach($key) a b w
         set xs $spine_x($net)
-        rect metal2 [expr {$xs - 0.15}] [expr {$y - $w/2}] [expr {$x + 0.13}] [expr {$y + $w/2}]
+        rect metal2 [expr {min($xs - 0.15, $a - 0.13)}] [expr {$y - $w/2}] [expr {max($xs + 0.15, $b + 0.13)}] [expr {$y + $w/2}]
         via via2 $xs $y 0.30 0.30
         reach_spine $net $y
     }
