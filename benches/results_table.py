@@ -2,8 +2,11 @@
 """Write the README's table of results from the values that `signoff run` left in its build folder.
 
 The table is generated: each row of signoff/rudnel.toml (the locked rows and the project's own),
-its limit, the value at each corner and condition, the bench that printed it, and the netlist it
-was judged on. A row with no value says whether it is pending.
+its limit, the value at each corner and condition, the bench that printed it, the netlist it was
+judged on, and the figure's source: the model, the schematic (saying which drawn cells in it were
+simulated extracted) or the extracted layout. A row with no value says whether it is pending. A
+second table gives each drawn cell's area, wiring capacitance and rows from the drawn blocks'
+configuration (signoff/cp.toml), read from that run's report and values.
 """
 
 import argparse
@@ -45,6 +48,48 @@ def rows_of(config):
         worst = max if "max" in spec else min
         rows.append((spec["name"], spec["figure"], " and ".join(parts), spec.get("unit", ""), worst))
     return rows
+
+
+def drawn_of(config):
+    """Cells that the configuration simulates from their layouts ([[cell]] with a layout key)."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
+def holders_of(config, drawn):
+    """{bench: [drawn cells it simulates]}: a command bench's cell list, or a deck's instances."""
+    with open(config, "rb") as handle:
+        data = tomllib.load(handle)
+    holders = {}
+    for bench in data.get("bench", []):
+        name = bench.get("name")
+        if not name:
+            raise TableError(f"{config}: a bench without a name")
+        if "cell" in bench:
+            cells = bench["cell"] if isinstance(bench["cell"], list) else [bench["cell"]]
+            held = [cell for cell in drawn if cell in cells]
+        elif "deck" in bench:
+            deck = os.path.join(ROOT, bench["deck"])
+            with open(deck) as handle:
+                last = {line.split()[-1] for line in handle
+                        if line.strip() and line.lstrip()[0] in "xX" and not line.lstrip().startswith("*")}
+            held = [cell for cell in drawn if cell in last]
+        else:
+            held = []
+        holders[name] = held
+    return holders
+
+
+def source_of(bench, netlists, held):
+    """Where a figure comes from: the model, the extracted layout or the schematic."""
+    if bench == "model":
+        return "model" + (f" (blocks: {', '.join(held)} extracted)" if held else "")
+    if netlists and set(netlists) == {"extracted"}:
+        return "extracted layout"
+    if held:
+        return f"schematic, {' and '.join(held)} extracted"
+    return "schematic" if netlists else "-"
 
 
 SAMPLE = re.compile(r"^(.*) sample (\d+)$")
@@ -94,13 +139,15 @@ def column_of(where):
     return where.replace(" (worst sample)", "")
 
 
-def table(rows, values, pending, stamp):
+def table(rows, values, pending, stamp, holders=None):
+    holders = holders or {}
     columns = {column_of(where) for measured in values.values() for where in measured} | set(CORNERS)
     columns = sorted(columns, key=order)
-    lines = [f"Generated from `{stamp}`. Every value is from a schematic netlist with estimated wire loads "
-             "unless the last column says otherwise; no block is drawn yet.", "",
-             "| row | limit | " + " | ".join(columns) + " | unit | bench | netlist |",
-             "|---|---|" + "---|" * len(columns) + "---|---|---|"]
+    lines = [f"Generated from `{stamp}`. The source column says whether a figure comes from the model, "
+             "the schematic (with estimated wire loads; drawn cells in it simulated from their extracted "
+             "netlists) or the extracted layout.", "",
+             "| row | limit | " + " | ".join(columns) + " | unit | bench | netlist | source |",
+             "|---|---|" + "---|" * len(columns) + "---|---|---|---|"]
     for name, figure, limit, unit, worst in rows:
         measured = values.get(name, {})
         cells = []
@@ -116,8 +163,45 @@ def table(rows, values, pending, stamp):
         if not measured:
             state = "pending" if f"rudnel:spec:{name}" in pending else "no value"
             cells = [state] + [""] * (len(columns) - 1)
-        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {unit} | {figure.split('.')[0]} | "
-                     + (", ".join(netlists) or "-") + " |")
+        bench = figure.split('.')[0]
+        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {unit} | {bench} | "
+                     + (", ".join(netlists) or "-") + f" | {source_of(bench, netlists, holders.get(bench, []))} |")
+    return "\n".join(lines)
+
+
+def drawn_table(report_path, values_path, rows):
+    """Area and wiring capacitance of each drawn cell, and the drawn blocks' rows (worst sample)."""
+    import json
+    if not os.path.isfile(report_path):
+        raise TableError(f"{report_path}: no such file; run make test first")
+    with open(report_path) as handle:
+        try:
+            figures = json.load(handle)["figures"]
+        except (ValueError, KeyError):
+            raise TableError(f"{report_path}: no figures in the report") from None
+    cells = sorted({key.split(".")[0] for key in figures if key.endswith((".area_um2", ".wiring_fF"))})
+    if not cells:
+        raise TableError(f"{report_path}: no cell's area or wiring capacitance")
+    lines = ["| drawn cell | area (um²) | wiring capacitance (fF) |", "|---|---|---|"]
+    for cell in cells:
+        area = figures.get(f"{cell}.area_um2")
+        wiring = figures.get(f"{cell}.wiring_fF")
+        if area is None or wiring is None:
+            raise TableError(f"{report_path}: {cell} lacks its area or its wiring capacitance")
+        lines.append(f"| {cell} | {area:.0f} | {wiring:.0f} |")
+    values = values_of(values_path)
+    lines += ["", "| row | limit | " + " | ".join(CORNERS) + " | unit | source |",
+              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for name, figure, limit, unit, worst in rows:
+        measured = values.get(name, {})
+        cells = []
+        for corner in CORNERS:
+            points = [p for where, pts in measured.items() if column_of(where) == corner for p in pts]
+            cells.append(f"{worst(v for v, _ in points):.4g} (worst of {len(points)} samples)" if len(points) > 1
+                         else (f"{points[0][0]:.4g}" if points else ""))
+        netlists = {n for pts in measured.values() for _, n in pts}
+        source = "extracted layout" if netlists == {"extracted"} else (", ".join(sorted(netlists)) or "no value")
+        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {unit} | {source} |")
     return "\n".join(lines)
 
 
@@ -135,6 +219,9 @@ def main():
     parser.add_argument("--values", default=os.path.join(ROOT, "build", "signoff", "rudnel", "spec", "values.csv"))
     parser.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
     parser.add_argument("--readme", default=os.path.join(ROOT, "README.md"))
+    parser.add_argument("--drawn-config", default=os.path.join(ROOT, "signoff", "cp.toml"))
+    parser.add_argument("--drawn-report", default=os.path.join(ROOT, "build", "signoff", "cp", "report.json"))
+    parser.add_argument("--drawn-values", default=os.path.join(ROOT, "build", "signoff", "cp", "spec", "values.csv"))
     parser.add_argument("--stamp", help="the run named in the table (default: make test, with the values file's date)")
     args = parser.parse_args()
     try:
@@ -145,7 +232,10 @@ def main():
             raise TableError(f"{args.values}: rows not in the configuration: {', '.join(unknown)}")
         day = datetime.date.fromtimestamp(os.path.getmtime(args.values)).isoformat()
         stamp = args.stamp or f"make test (signoff run signoff/rudnel.toml), {day}"
-        text = table(rows, values, pending_of(args.pending), stamp)
+        holders = holders_of(args.config, drawn_of(args.config))
+        text = table(rows, values, pending_of(args.pending), stamp, holders)
+        text += "\n\nDrawn blocks (signoff/cp.toml, same run):\n\n" + drawn_table(
+            args.drawn_report, args.drawn_values, rows_of(args.drawn_config))
         with open(args.readme) as handle:
             readme = handle.read()
         with open(args.readme, "w") as handle:

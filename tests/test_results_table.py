@@ -13,12 +13,15 @@ CASES = os.path.join(os.path.dirname(__file__), "cases", "results")
 README = f"# x\n\n{results_table.BEGIN}\nold\n{results_table.END}\n\ntail\n"
 
 
-def run(tmp_path, values="values.csv"):
+def run(tmp_path, values="values.csv", report="drawn_report.json"):
     readme = tmp_path / "README.md"
     readme.write_text(README)
     done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "results_table.py"),
                            "--config", os.path.join(CASES, "config.toml"), "--values", os.path.join(CASES, values),
-                           "--pending", os.path.join(CASES, "pending"), "--readme", str(readme), "--stamp", "test"],
+                           "--pending", os.path.join(CASES, "pending"), "--readme", str(readme), "--stamp", "test",
+                           "--drawn-config", os.path.join(CASES, "drawn_config.toml"),
+                           "--drawn-report", os.path.join(CASES, report),
+                           "--drawn-values", os.path.join(CASES, "drawn_values.csv")],
                           capture_output=True, text=True, cwd=ROOT)
     return done, readme.read_text()
 
@@ -66,3 +69,31 @@ def test_missing_markers_fail():
         results_table.splice("# no markers\n", "table")
     with pytest.raises(results_table.TableError):
         results_table.splice(f"{results_table.END}\n{results_table.BEGIN}\n", "table")
+
+
+def test_source_column_names_the_extracted_cells(tmp_path):
+    done, text = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert row(text, "row")[-1] == "source"
+    assert row(text, "spur")[-1] == "schematic, cp extracted"     # the deck instantiates cp
+    assert row(text, "range_low")[-1] == "schematic"              # its bench holds no drawn cell
+    assert results_table.source_of("model", ["schematic"], ["cp", "bias"]) == "model (blocks: cp, bias extracted)"
+    assert results_table.source_of("cp", ["extracted"], ["cp", "bias"]) == "extracted layout"
+
+
+def test_drawn_table_gives_area_wiring_and_worst_samples(tmp_path):
+    done, text = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert row(text, "cp")[1:3] == ["33049", "1410"]
+    assert row(text, "bias")[1:3] == ["12000", "311"]
+    drawn = row(text, "mis_drawn")
+    assert drawn[2:5] == ["2.5 (worst of 2 samples)", "2.7 (worst of 2 samples)", "0.9"]   # worst in both orders
+    assert drawn[-1] == "extracted layout"
+
+
+def test_drawn_report_missing_or_short_fails(tmp_path):
+    done, text = run(tmp_path, report="drawn_report_short.json")
+    assert done.returncode != 0 and "lacks its area or its wiring" in done.stderr
+    assert text == README
+    done, _ = run(tmp_path, report="absent.json")
+    assert done.returncode != 0 and "no such file" in done.stderr
