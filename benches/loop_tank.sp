@@ -21,6 +21,8 @@ xcoil outp outn 0 coil
 * tank wire loads, as in the analog top (spice/rudnel.spice): 2 fF across the tank is 0.15 %
 cwtank_p outp 0 4f
 cwtank_n outn 0 4f
+* the bias line to the oscillator, as in the analog top (spice/rudnel.spice)
+cwvbp vbp_vco 0 10f
 xdiv2 outp outn ib_div2 ck2 vdda 0 div2
 xobuf ck2 clk_out vdda 0 obuf
 cout clk_out 0 200f

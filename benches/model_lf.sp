@@ -32,6 +32,8 @@ rb1 band1 vddl 1k
 rb2 band2 vddl 1k
 rb3 band3 0 1k
 xvco vctrl band0 band1 band2 band3 vbp_vco outp outn vdda 0 vco
+* the bias line to the oscillator, as in the analog top (spice/rudnel.spice)
+cwvbp vbp_vco 0 10f
 xcoil outp outn 0 coil
 
 * a second filter, alone, for its R and C: sources on v1, the inner node vc and vctrl

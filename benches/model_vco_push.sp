@@ -30,6 +30,8 @@ xvco vctrl band0 band1 band2 band3 vbp_vco outp outn vdda 0 vco
 xcoil outp outn 0 coil
 cwtank_p outp 0 4f
 cwtank_n outn 0 4f
+* the bias line to the oscillator, as in the analog top (spice/rudnel.spice)
+cwvbp vbp_vco 0 10f
 xdiv2 outp outn ib_div2 ck2 vdda 0 div2
 cwck2 ck2 0 12f
 xobuf ck2 clk_out vdda 0 obuf

@@ -48,6 +48,8 @@ cloopdivn loopn vssa 10f
 vgainsupply vddgain vssa {vdd*gainon}
 vgainctrl gainctrl vssa {kv}
 xgainvco gainctrl vddgain vddgain vddgain vssa vbp_vco gainp gainn vddgain vssa vco
+* the bias line to the oscillator, as in the analog top (spice/rudnel.spice)
+cwvbp vbp_vco vssa 10f
 xgaincoil gainp gainn vssa coil
 cgaindivp gainp vssa 10f
 cgaindivn gainn vssa 10f

@@ -76,7 +76,9 @@ proc rl::place {inst gen x y params} {
 # ---------------------------------------------------------------------------------------------
 # MOS rows
 #
-# A device spec: {inst type wtot l ng d g s}; type is n or p, wtot the schematic's total width.
+# A device spec: {inst type wtot l ng d g s ?space?}; type is n or p, wtot the schematic's total
+# width; the optional space (um, default 0) widens the gap after this device, e.g. where an n-well
+# ring ends and a substrate ring begins within one row.
 # The generator draws ng fingers of wtot/ng each; stripe k (k = 0..ng) sits at
 # (k - ng/2)(l + 0.38) from the device's origin; even stripes are the drain, odd ones the source.
 # Its diffusion runs from y0 - wf/2 + 0.095 to y0 + wf/2 + 0.095, its contact stripes 0.07 inside
@@ -116,6 +118,7 @@ proc rl::row {x0 ytrack_lo devs {gap 1.4}} {
         lappend placed [list $inst $x $p $ng $wf $dn $gn $sn]
         if {$wf > $wmax} { set wmax $wf }
         set x [expr {$x + $ng * $p + $gap}]
+        if {[llength $d] > 8} { set x [expr {$x + [lindex $d 8]}] }
     }
     set xend [expr {$x - $gap}]
     set ystripe_top [expr {$ydiff + $wmax - 0.07}]
@@ -318,4 +321,130 @@ proc rl::finish_m4 {} {
         via via3 $xs $y 0.5 0.5
         reach_spine $net $y
     }
+}
+
+# ---------------------------------------------------------------------------------------------
+# Resistor strings: rppd bars side by side, like rl::rrow, for strings of bars in series. A spec
+# is {inst w l top_net bottom_net}. Nets in the list spined get tracks to their spines (as in
+# rl::rrow); every other net is a node inside a string and is joined on its own side by a
+# metal2 strap over its heads, which needs no spine. Straps that overlap in x take separate
+# levels, so interleaved strings (ABBA) cross without touching. From the heads outward each side
+# has its strap levels first, then its tracks. Returns a dict: ytop, xend, yhead (the bottom
+# heads' lower edge), and for each spined net on each side its track's y as "bot NET" or "top NET"
+# (other rows' devices may join that track, e.g. rl::pnp's emitter stubs).
+# ---------------------------------------------------------------------------------------------
+proc rl::rchain {x0 ytrack_lo devs spined {gap 1.2}} {
+    set pitch 0.6
+    # bar centres, and the heads of each net on each side in order of x
+    set x $x0
+    set lmax 0
+    set bars {}
+    set nets [dict create bot {} top {}]
+    set heads [dict create]
+    foreach d $devs {
+        lassign $d inst w l tn bn
+        set xo [expr {$x + $w / 2.0}]
+        lappend bars [list $inst $w $l $tn $bn $xo]
+        foreach side {top bot} n [list $tn $bn] {
+            if {[lsearch [dict get $nets $side] $n] < 0} { dict lappend nets $side $n }
+            dict lappend heads "$side $n" $xo
+        }
+        set lmax [expr {max($lmax, $l)}]
+        set x [expr {$x + $w + $gap}]
+    }
+    # per side: the spined nets' track order, and the straps packed into levels
+    foreach side {bot top} {
+        set sp($side) {}
+        set nlev($side) 0
+        set lastx {}
+        foreach n [dict get $nets $side] {
+            if {[lsearch $spined $n] >= 0} { lappend sp($side) $n; continue }
+            set other [expr {$side eq "bot" ? "top" : "bot"}]
+            if {[dict exists $heads "$other $n"]} { error "string node $n has heads on both sides" }
+            set xs [lsort -real [dict get $heads "$side $n"]]
+            if {[llength $xs] < 2} { error "string node $n has one head and no spine" }
+            set a [lindex $xs 0]; set b [lindex $xs end]
+            # first level whose last strap ends 0.6 or more before this one starts
+            set k 0
+            while {$k < [llength $lastx] && [lindex $lastx $k] > $a - 0.6} { incr k }
+            if {$k == [llength $lastx]} { lappend lastx $b } else { lset lastx $k $b }
+            set strap($side,$n) [list $k $a $b]
+        }
+        set nlev($side) [llength $lastx]
+    }
+    # heights: bottom tracks, bottom strap levels (the highest nearest the heads), heads, bars,
+    # top strap levels (the lowest nearest the heads), top tracks
+    set nsb [llength $sp(bot)]
+    set nlb $nlev(bot)
+    set yhead_lo [expr {$ytrack_lo + ($nsb + $nlb - 1) * $pitch + 0.8}]
+    set ytop0 [expr {$yhead_lo + $lmax + 0.77 + 0.8}]
+    set result [dict create yhead $yhead_lo]
+    foreach {key arr} [array get strap] {
+        lassign [split $key ,] side n
+        lassign $arr k a b
+        if {$side eq "bot"} {
+            set y [expr {$ytrack_lo + ($nsb + $nlb - 1 - $k) * $pitch}]
+        } else {
+            set y [expr {$ytop0 + $k * $pitch}]
+        }
+        set ylev($side,$n) $y
+        rect metal2 [expr {$a - 0.13}] [expr {$y - 0.15}] [expr {$b + 0.13}] [expr {$y + 0.15}]
+    }
+    foreach n $sp(bot) {
+        set y [expr {$ytrack_lo + [lsearch $sp(bot) $n] * $pitch}]
+        set ylev(bot,$n) $y
+        dict set result "bot $n" $y
+    }
+    foreach n $sp(top) {
+        set y [expr {$ytop0 + ($nlev(top) + [lsearch $sp(top) $n]) * $pitch}]
+        set ylev(top,$n) $y
+        dict set result "top $n" $y
+    }
+    # the bars, each head with a metal1 stub to its level and a via1 there
+    foreach b $bars {
+        lassign $b inst w l tn bn xo
+        set yo [expr {$yhead_lo + 0.385 + $l / 2.0}]
+        place $inst rppd $xo $yo [list w $w l $l guard 0 bar 0 vias 0]
+        set yb $ylev(bot,$bn)
+        rect metal1 [expr {$xo - 0.13}] [expr {$yb - 0.15}] [expr {$xo + 0.13}] [expr {$yo - $l/2 - 0.2}]
+        via via1 $xo $yb
+        if {[lsearch $spined $bn] >= 0} { track $bn $yb $xo }
+        set yt $ylev(top,$tn)
+        rect metal1 [expr {$xo - 0.13}] [expr {$yo + $l/2 + 0.2}] [expr {$xo + 0.13}] [expr {$yt + 0.15}]
+        via via1 $xo $yt
+        if {[lsearch $spined $tn] >= 0} { track $tn $yt $xo }
+    }
+    set ntop [expr {$nlev(top) + [llength $sp(top)]}]
+    dict set result ytop [expr {$ytop0 + ($ntop - 1) * $pitch + 0.3}]
+    dict set result xend [expr {$x - $gap}]
+    return $result
+}
+
+# ---------------------------------------------------------------------------------------------
+# Vertical PNP (pnpMPA), as sg13g2::pnpMPA draws it about its origin for emitter w x l (w along
+# x; figures probed at w 2, l 1): the emitter's pdiffc with via1 and a metal2 pad at the centre; the base's n-tap ring, whose
+# metal1 runs from w/2 + 0.28 to w/2 + 0.44 (x) and l/2 + 0.28 to l/2 + 0.44 (y); the collector's
+# substrate ring, metal1 from w/2 + 1.59 to w/2 + 1.8 and l/2 + 1.59 to l/2 + 1.8, its diffusion
+# 0.35 wide with its outer edge at w/2 + 1.87, l/2 + 1.87. Placed at a pitch of w + 3.39 by
+# l + 3.39 the collector rings of an array coincide. This procedure is for a pnp whose base is
+# tied to its collector, on the substrate's net: a metal1 bridge at the left and right joins the
+# two rings. The emitter leaves on metal3: a via2 on its pad at x + xoff, a metal3 stub down or
+# up to a metal2 track at ytrack (via2), and the track on to the emitter net's spine. Stubs of
+# one net at one x may overlap; a stub crosses other devices' pads without a via. With ytrack ""
+# the emitter is left to the caller.
+# ---------------------------------------------------------------------------------------------
+proc rl::pnp {inst x y enet ytrack {xoff 0} {w 2} {l 1}} {
+    place $inst pnpMPA $x $y [list w $w l $l]
+    set hw [expr {$w / 2.0}]; set hl [expr {$l / 2.0}]
+    foreach s {-1 1} {
+        set xi [expr {$x + $s * ($hw + 0.28)}]
+        set xo [expr {$x + $s * ($hw + 1.80)}]
+        rect metal1 $xi [expr {$y - 0.2}] $xo [expr {$y + 0.2}]
+    }
+    if {$ytrack eq ""} { return }
+    set xe [expr {$x + $xoff}]
+    via via2 $xe $y 0.30 0.30
+    rect metal3 [expr {$xe - 0.15}] [expr {min($y, $ytrack) - 0.15}] [expr {$xe + 0.15}] [expr {max($y, $ytrack) + 0.15}]
+    via via2 $xe $ytrack 0.30 0.30
+    track $enet $ytrack $xe
 }

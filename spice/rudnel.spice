@@ -36,4 +36,5 @@ cwdn dn vssa 3f
 cwdnb dnb vssa 3f
 cwtank_p outp vssa 4f
 cwtank_n outn vssa 4f
+cwvbp vbp_vco vssa 10f
 .ends rudnel

@@ -148,10 +148,6 @@ C {devices/lab_pin.sym} 20 1410 0 1 {name=l88 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l89 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 20 1440 0 1 {name=l90 sig_type=std_logic lab=vssa}
 T {tail, 25 uA} 60 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 1440 0 0 {name=CC model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1410 0 1 {name=l91 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 420 1470 0 1 {name=l92 sig_type=std_logic lab=vgp}
-T {dominant pole, 2.4 pF} 480 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1440 0 0 {name=MP0 l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1440 0 0 {name=l93 sig_type=std_logic lab=vgp}
 C {devices/lab_pin.sym} 860 1410 0 1 {name=l94 sig_type=std_logic lab=vdda}
@@ -401,7 +397,17 @@ C {devices/lab_pin.sym} 400 3660 0 0 {name=l1088 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 440 3690 0 1 {name=l1089 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 440 3660 0 1 {name=l1090 sig_type=std_logic lab=vssa}
 T {off: amplifier tail off} 460 3700 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 3660 0 0 {name=CWb m=1 value=10f}
-C {devices/lab_pin.sym} 840 3630 0 1 {name=l1091 sig_type=std_logic lab=vbp_vco}
-C {devices/lab_pin.sym} 840 3690 0 1 {name=l1092 sig_type=std_logic lab=vssa}
-T {wire load estimate, line to the oscillator} 900 3700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3900 0 0 {name=CCa model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 3870 0 1 {name=l1093 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 0 3930 0 1 {name=l1094 sig_type=std_logic lab=vgp}
+C {sg13g2_pr/cap_cmim.sym} 420 3900 0 0 {name=CCb model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3870 0 1 {name=l1095 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 420 3930 0 1 {name=l1096 sig_type=std_logic lab=vgp}
+C {sg13g2_pr/cap_cmim.sym} 840 3900 0 0 {name=CCc model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 3870 0 1 {name=l1097 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 840 3930 0 1 {name=l1098 sig_type=std_logic lab=vgp}
+C {sg13g2_pr/cap_cmim.sym} 1260 3900 0 0 {name=CCd model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 3870 0 1 {name=l1099 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1260 3930 0 1 {name=l1100 sig_type=std_logic lab=vgp}
+T {CC: dominant pole, 2.4 pF, as four 20 x 20 um in parallel (the area of one 40 x 40): the kit's cap_cmim generator draws at most 30 x 30} 0 3960 0 0 0.2 0.2 {}
+T {the line from vbp_vco to the oscillator is a wire between blocks: its load estimate stands with the others in spice/rudnel.spice} -400 3760 0 0 0.2 0.2 {}

@@ -620,3 +620,20 @@ A 10 Gohm shunt on every node (`.option rshunt=1e10`, 50 pA at 0.5 V) let dynami
 finish in a hand run of that deck; the decks started from the tank alone now carry it. The CI
 rehearsal of 507f132 (2026-12-22) ran the whole loop bench at ff with it: settled at 790 ns, no
 miscounted division, 0.587 of the step left after ten cycles, late captured 2.48 ns early.
+
+## Layout
+
+**bias: an ideal capacitor in the schematic.** LVS refused bias while xschem/bias.sch held CWb,
+the 10 fF load estimate of the line from vbp_vco to the oscillator ("the schematic holds ideal
+elements, which can't be drawn"). That line runs between blocks, not inside the cell, so the
+estimate moved to the top's between-block wire loads (cwvbp in spice/rudnel.spice) and to the
+benches that join the bias to the oscillator themselves; inside the cell, extraction gives the
+wiring.
+
+**bias: n-well ring cut short in the shared row.** In the row that holds the small PMOS and NMOS
+side by side, the n-well ring's right edge was first placed 3.6 um short of the last PMOS stripe:
+the script summed the PMOS fingers and gaps without the 2.2 um extra space after the last one,
+then subtracted that space and one more gap. The ring and the substrate ring cut through the last
+PMOS devices: KLayout gave NW.c, NW.f, Gat.a4, Gat.c, Cnt.j, pSD.i1, TGO.b and others, and LVS
+found vbp_vco shorted to vdda and vssa through the substrate. Fix: the last stripe's x is the sum
+of fingers and gaps less one gap.
