@@ -30,6 +30,8 @@ Vb2 band2 0 {b2*(vdd+dv)}
 Vb3 band3 0 {b3*(vdd+dv)}
 
 Xvco vctrl band0 band1 band2 band3 vbp outp outn vdda 0 vco
+* the bias line to the oscillator, as in the analog top (spice/rudnel.spice)
+cwvbp vbp 0 10f
 Xcoil outp outn 0 coil
 
 * next stage: the divider, its output into a counter and buffer estimate
