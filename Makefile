@@ -9,7 +9,7 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist layout loop model loop-cost budget crossings plots test unit signoff clean logic reset
+.PHONY: all netlist layout layout-plots loop model loop-cost budget crossings plots test unit signoff clean logic reset
 
 all: netlist
 
@@ -38,6 +38,11 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/gds_post.py
 
 layout: netlist $(GDS)
 	signoff extract signoff/cp.toml $(LAYOUT_CELLS)
+
+# The committed pictures of the drawn cells (doc/*_layout.png), from the GDS just built
+layout-plots: $(GDS)
+	$(PYTHON_KLAYOUT) layout/plot.py build/layout/cp.gds doc/cp_layout.png 700
+	$(PYTHON_KLAYOUT) layout/plot.py build/layout/bias.gds doc/bias_layout.png 900
 
 # FRAC=N runs the fits and the settling run alone at that fraction, printing each cycle's code
 loop: netlist

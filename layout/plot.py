@@ -20,9 +20,10 @@ def plot(gds, png, width=900):
     if os.path.isfile(LYP):
         view.load_layer_props(LYP)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(view.active_cellview_index).cell.dbbox().enlarged(2.0, 2.0)
     height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(png, width, height)
     return width, height
 
