@@ -637,3 +637,38 @@ then subtracted that space and one more gap. The ring and the substrate ring cut
 PMOS devices: KLayout gave NW.c, NW.f, Gat.a4, Gat.c, Cnt.j, pSD.i1, TGO.b and others, and LVS
 found vbp_vco shorted to vdda and vssa through the substrate. Fix: the last stripe's x is the sum
 of fingers and gaps less one gap.
+
+**Layout procedures: gate bar 0.095 um off.** The first test cell drawn with layout/lib.tcl failed
+M1.a and M1.b at every gate: the bar that runs on from the generator's gate contacts to the gate
+stub was drawn 0.125 um below the diffusion, where the generator puts the bar's centre 0.22 um
+below it, so the two metal1 pieces left a 0.095 um notch. Fix: the bar's centre taken from the
+generator's own geometry (read from a scratch run's .mag), 0.22 um below the diffusion.
+
+**Layout procedures: tap contacts with no diffusion round them.** The rings were first painted as
+0.5 um of contact type alone; KLayout gave Cnt.c (Activ round Cont 0.07 um) and Cnt.g2 (pSD round
+Cont 0.09 um) along every ring. Fix: a 0.6 um tap diffusion with a 0.3 um contact strip along its
+middle.
+
+**Layout procedures: TopVia1 enclosure.** The top-plate tap of a cap_cmim had TopMetal1 0.2 um
+round its TopVia1 area; KLayout gave TV1.d (0.42 um). Fix: TopMetal1 1.6 um round the via field
+and 3.2 um high (TM1.a asks for 1.64 um).
+
+**Layout procedures: rppd not a device.** LVS found no resistor: Magic writes rppd without
+EXTBlock (111/0). Fix: layout/gds_post.py puts EXTBlock over each rppd cell's pSD, as the kit's
+own PCell does, in every GDS that make layout writes (tests/test_gds_post.py).
+
+**cp: vdda shorted to vssa through a metal4 run.** With the eight MIM plates moved above the rows
+in two rows 28 um apart and each column 1.5 um higher than the last, the metal4 run from the
+fourth plate's top tap (vdda) crossed the via4 pad of the bottom plate of the plate above the
+first one (vssa): the pads touched. Found by signoff's LVS ("the ports vdda and vssa are shorted").
+Fix: the plate rows 32 um apart, so every run from the lower row passes under the upper row's
+plates clear of their pads.
+
+**cp: switch drivers' inputs loaded by long tracks.** In the first drawing every net ran on
+metal2 to a spine in a channel at the cell's left and back, so up, upb, dn and dnb carried 46-55
+fF of wiring each (extracted) against about 15 fF of driver gates, and the switch gates 70-90 fF.
+On that netlist the pfdcp bench's locked runs saw up reach only 0.63 V and dn 0.71 V in the
+PFD's reset pulses at tt, below the bench's half-supply test, so ref_spur had no value at tt, ss
+and ff. Fix: each signal's spine stands at the mean x of its connections (rl::local_spines);
+the pump's wiring fell from 1783 to 1410 fF, up/upb/dn/dnb to 10-17 fF, and the same bench met
+ref_spur at tt (-81.9 dBc, with the bias still on its schematic).
