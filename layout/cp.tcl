@@ -2,16 +2,18 @@
 # coordinates, wired by the procedures of layout/lib.tcl. Run from build/layout (make layout);
 # writes cp.gds there.
 #
-# Floor plan, bottom to top: nmos switches and drivers; the nmos mirror rows (bottom devices at
-# l = 1.5, cascodes at l = 0.5); the pmos cascode and mirror rows; pmos switches and drivers;
-# the two rppd; the eight 25 x 25 um MIM plates of the bias lines on top.
+# Floor plan, bottom to top: the nmos mirror rows (cascodes at l = 0.5, bottom devices at
+# l = 1.5); nmos switches and drivers; pmos switches and drivers; the pmos mirror rows (bottom
+# devices at l = 0.5, cascodes at l = 0.3); the two rppd; the eight 25 x 25 um MIM plates of the
+# bias lines on top. The switch rows meet in the middle, each beside the bottom devices whose
+# sources it switches.
 #
 # Matching. The up/down ratio rests on four equal stacks against their references: down against
 # copy (nmos) and up against the pmos reference. Each of those devices is drawn as two halves
 # (the schematic's 0/1 instances), and each row puts the halves in common-centroid order
 # A B [ref] B A, so a gradient across a row moves both members of a pair alike. Dummies at the
 # row ends give the end halves the same neighbours as the inner ones. The switches of each stack
-# sit in their row in the same left-to-right order as the stacks they gate, under them.
+# sit in their row in the same left-to-right order as the stacks they gate.
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -24,11 +26,47 @@ set nets {out iref up upb dn dnb vbn vcp vbp
 set xr [rl::spines 0 {vssa vdda}]
 set x0 [expr {$xr + 3.0}]
 
-# ---- nmos switches, parks and drivers (l = 0.13), in their own substrate ring -------------------
-# Order follows the stacks above: copy0, down0, reference, down1, copy1; then the up side's
-# nmos parks and the drivers. MNH* are the parks' nmos, MNS* the switches.
-set y 2.0
+# ---- nmos mirror: cascodes (l = 0.5) under the bottom devices (l = 1.5), one guard ring --------
+# Common centroid copy0 down0 ref down1 copy1 in both rows, dummies (all on vssa) at the ends.
+set yr 1.0
+set y [expr {$yr + 1.0}]
 lassign [rl::row $x0 $y {
+    {XDNC0 n 20 0.5 2 vssa vssa vssa}
+    {XMNCcopy0 n 100 0.5 10 vcp iref nscopy}
+    {XMNCdown0 n 100 0.5 10 out iref nsdown}
+    {XMNCref n 25 0.5 2 vbn iref nsref}
+    {XMNCdown1 n 100 0.5 10 out iref nsdown}
+    {XMNCcopy1 n 100 0.5 10 vcp iref nscopy}
+    {XDNC1 n 20 0.5 2 vssa vssa vssa}
+}] ytop xend
+set xmax $xend
+lassign [rl::row $x0 [expr {$ytop + 0.6}] {
+    {XDNB0 n 18.75 1.5 2 vssa vssa vssa}
+    {XMNBcopy0 n 150 1.5 16 nscopy vbn ntcopy}
+    {XMNBdown0 n 150 1.5 16 nsdown vbn ntdown}
+    {XMNBref n 37.5 1.5 4 nsref vbn ntref}
+    {XMNBdown1 n 150 1.5 16 nsdown vbn ntdown}
+    {XMNBcopy1 n 150 1.5 16 nscopy vbn ntcopy}
+    {XDNB1 n 18.75 1.5 2 vssa vssa vssa}
+}] ytop xend2
+set xmax [expr {max($xmax, $xend2)}]
+rl::ring p [expr {$x0 - 1.6}] $yr [expr {$xmax + 1.0}] [expr {$ytop + 0.6}] vssa
+
+# ---- nmos switches, parks and drivers (l = 0.13), in their own substrate ring -------------------
+# The drivers first, at the row's left end, over the pmos drivers in the next row; then the
+# switches in the order of the stacks below them: copy0, down0, reference, down1, copy1, and the
+# up side's nmos. MNH* are the parks' nmos, MNS* the switches. The nmos and pmos switch rows stand
+# next to each other, so the switch gates (driven from both rows) run tens of um, not the
+# pump's height: the gates' wiring is what the PFD's pulse margin pays for.
+set yr [expr {$ytop + 3.0}]
+set y [expr {$yr + 1.0}]
+lassign [rl::row $x0 $y {
+    {XMDN1 n 4 0.13 1 dngate dnb vssa}
+    {XMDN2 n 2 0.13 1 dnbgate dngate vssa}
+    {XMDN3 n 6 0.13 2 upbgate up vssa}
+    {XMDN4 n 4 0.13 1 upgate upbgate vssa}
+    {XMDN5 n 6 0.13 2 upbdummy upb vssa}
+    {XMDN6 n 3 0.13 1 dndummy dn vssa}
     {XMNScopy0 n 16 0.13 4 ntcopy vdda vssa}
     {XMNHcopy0 n 4 0.13 1 vdda vssa ntcopy}
     {XMNSdown0 n 16 0.13 4 ntdown dngate vssa}
@@ -43,70 +81,20 @@ lassign [rl::row $x0 $y {
     {XMNSup0 n 8 0.13 2 ptup upgate vdda}
     {XMNSup1 n 8 0.13 2 ptup upgate vdda}
     {XMNSref1 n 8 0.13 2 ptref vdda vdda}
-    {XMDN1 n 4 0.13 1 dngate dnb vssa}
-    {XMDN2 n 2 0.13 1 dnbgate dngate vssa}
-    {XMDN3 n 6 0.13 2 upbgate up vssa}
-    {XMDN4 n 4 0.13 1 upgate upbgate vssa}
-    {XMDN5 n 6 0.13 2 upbdummy upb vssa}
-    {XMDN6 n 3 0.13 1 dndummy dn vssa}
-}] ytop xend
-set xmax $xend
-rl::ring p [expr {$x0 - 1.6}] [expr {$y - 1.0}] [expr {$xend + 1.0}] [expr {$ytop + 0.6}] vssa
-
-# ---- nmos mirror: bottom devices (l = 1.5) and cascodes (l = 0.5), one guard ring --------------
-# Common centroid copy0 down0 ref down1 copy1 in both rows, dummies (all on vssa) at the ends.
-set yr [expr {$ytop + 3.0}]
-set y [expr {$yr + 1.0}]
-lassign [rl::row $x0 $y {
-    {XDNB0 n 18.75 1.5 2 vssa vssa vssa}
-    {XMNBcopy0 n 150 1.5 16 nscopy vbn ntcopy}
-    {XMNBdown0 n 150 1.5 16 nsdown vbn ntdown}
-    {XMNBref n 37.5 1.5 4 nsref vbn ntref}
-    {XMNBdown1 n 150 1.5 16 nsdown vbn ntdown}
-    {XMNBcopy1 n 150 1.5 16 nscopy vbn ntcopy}
-    {XDNB1 n 18.75 1.5 2 vssa vssa vssa}
 }] ytop xend
 set xmax [expr {max($xmax, $xend)}]
-lassign [rl::row $x0 [expr {$ytop + 0.6}] {
-    {XDNC0 n 20 0.5 2 vssa vssa vssa}
-    {XMNCcopy0 n 100 0.5 10 vcp iref nscopy}
-    {XMNCdown0 n 100 0.5 10 out iref nsdown}
-    {XMNCref n 25 0.5 2 vbn iref nsref}
-    {XMNCdown1 n 100 0.5 10 out iref nsdown}
-    {XMNCcopy1 n 100 0.5 10 vcp iref nscopy}
-    {XDNC1 n 20 0.5 2 vssa vssa vssa}
-}] ytop xend2
-set xmax [expr {max($xmax, $xend2)}]
-rl::ring p [expr {$x0 - 1.6}] $yr [expr {$xmax + 1.0}] [expr {$ytop + 0.6}] vssa
-
-# ---- pmos mirror: cascodes (l = 0.3) and bottom devices (l = 0.5), one n-well tap ring ----------
-# Common centroid ref0 up0 up1 ref1, dummies (all on vdda) at the ends.
-set yr [expr {$ytop + 3.5}]
-set y [expr {$yr + 1.0}]
-lassign [rl::row $x0 $y {
-    {XDPC0 p 20 0.3 2 vdda vdda vdda}
-    {XMPCref0 p 200 0.3 20 vbp vcp psref}
-    {XMPCup0 p 200 0.3 20 out vcp psup}
-    {XMPCup1 p 200 0.3 20 out vcp psup}
-    {XMPCref1 p 200 0.3 20 vbp vcp psref}
-    {XDPC1 p 20 0.3 2 vdda vdda vdda}
-}] ytop xend
-set xp $xend
-lassign [rl::row $x0 [expr {$ytop + 0.6}] {
-    {XDPB0 p 20 0.5 2 vdda vdda vdda}
-    {XMPBref0 p 200 0.5 20 psref vbp ptref}
-    {XMPBup0 p 200 0.5 20 psup vbp ptup}
-    {XMPBup1 p 200 0.5 20 psup vbp ptup}
-    {XMPBref1 p 200 0.5 20 psref vbp ptref}
-    {XDPB1 p 20 0.5 2 vdda vdda vdda}
-}] ytop xend
-set xp [expr {max($xp, $xend)}]
-rl::ring n [expr {$x0 - 1.6}] $yr [expr {$xp + 1.0}] [expr {$ytop + 0.6}] vdda
+rl::ring p [expr {$x0 - 1.6}] $yr [expr {$xend + 1.0}] [expr {$ytop + 0.6}] vssa
 
 # ---- pmos switches, parks and drivers (l = 0.13), in their own n-well ring -----------------------
 set yr [expr {$ytop + 3.5}]
 set y [expr {$yr + 1.0}]
 lassign [rl::row $x0 $y {
+    {XMDP1 p 8 0.13 2 dngate dnb vdda}
+    {XMDP2 p 4 0.13 1 dnbgate dngate vdda}
+    {XMDP3 p 8 0.13 2 upbgate up vdda}
+    {XMDP4 p 4 0.13 1 upgate upbgate vdda}
+    {XMDP5 p 8 0.13 2 upbdummy upb vdda}
+    {XMDP6 p 6 0.13 2 dndummy dn vdda}
     {XMPScopy0 p 8 0.13 2 ntcopy vssa vssa}
     {XMPSdown0 p 8 0.13 2 ntdown dnbgate vssa}
     {XMPSref p 2 0.13 1 ntref vssa vssa}
@@ -120,15 +108,34 @@ lassign [rl::row $x0 $y {
     {XMPHup1 p 8 0.13 2 vssa upgate ptup}
     {XMPSref1 p 32 0.13 8 ptref vssa vdda}
     {XMPHref1 p 8 0.13 2 vssa vdda ptref}
-    {XMDP1 p 8 0.13 2 dngate dnb vdda}
-    {XMDP2 p 4 0.13 1 dnbgate dngate vdda}
-    {XMDP3 p 8 0.13 2 upbgate up vdda}
-    {XMDP4 p 4 0.13 1 upgate upbgate vdda}
-    {XMDP5 p 8 0.13 2 upbdummy upb vdda}
-    {XMDP6 p 6 0.13 2 dndummy dn vdda}
 }] ytop xend
+set xmax [expr {max($xmax, $xend)}]
 rl::ring n [expr {$x0 - 1.6}] $yr [expr {$xend + 1.0}] [expr {$ytop + 0.6}] vdda
-set xmax [expr {max($xmax, $xp, $xend)}]
+
+# ---- pmos mirror: bottom devices (l = 0.5) under the cascodes (l = 0.3), one n-well tap ring ----
+# Common centroid ref0 up0 up1 ref1, dummies (all on vdda) at the ends.
+set yr [expr {$ytop + 3.5}]
+set y [expr {$yr + 1.0}]
+lassign [rl::row $x0 $y {
+    {XDPB0 p 20 0.5 2 vdda vdda vdda}
+    {XMPBref0 p 200 0.5 20 psref vbp ptref}
+    {XMPBup0 p 200 0.5 20 psup vbp ptup}
+    {XMPBup1 p 200 0.5 20 psup vbp ptup}
+    {XMPBref1 p 200 0.5 20 psref vbp ptref}
+    {XDPB1 p 20 0.5 2 vdda vdda vdda}
+}] ytop xend
+set xp $xend
+lassign [rl::row $x0 [expr {$ytop + 0.6}] {
+    {XDPC0 p 20 0.3 2 vdda vdda vdda}
+    {XMPCref0 p 200 0.3 20 vbp vcp psref}
+    {XMPCup0 p 200 0.3 20 out vcp psup}
+    {XMPCup1 p 200 0.3 20 out vcp psup}
+    {XMPCref1 p 200 0.3 20 vbp vcp psref}
+    {XDPC1 p 20 0.3 2 vdda vdda vdda}
+}] ytop xend
+set xp [expr {max($xp, $xend)}]
+rl::ring n [expr {$x0 - 1.6}] $yr [expr {$xp + 1.0}] [expr {$ytop + 0.6}] vdda
+set xmax [expr {max($xmax, $xp)}]
 
 # ---- the two rppd, in a substrate ring ----------------------------------------------------------
 # RN (29 um, 7.5 kohm) sets the nmos reference's bottom drain; RP (5.5 um, 745 ohm) the pmos one.

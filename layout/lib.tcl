@@ -213,7 +213,11 @@ proc rl::finish_tracks {} {
         lassign $key net y
         lassign $reach($key) a b w
         set xs $spine_x($net)
-        rect metal2 [expr {min($xs - 0.15, $a - 0.13)}] [expr {$y - $w/2}] [expr {max($xs + 0.15, $b + 0.13)}] [expr {$y + $w/2}]
+        set x1 [expr {min($xs - 0.15, $a - 0.13)}]
+        set x2 [expr {max($xs + 0.15, $b + 0.13)}]
+        # a track no longer than its pads still holds 0.144 um2 of metal2 (M2.d)
+        if {$x2 - $x1 < 0.6} { set x2 [expr {$x1 + 0.6}] }
+        rect metal2 $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}]
         via via2 $xs $y 0.30 0.30
         reach_spine $net $y
     }

@@ -112,6 +112,30 @@ The plot (and doc/loop_lock_ss.png) is drawn by `benches/plot_loop.py` from the 
 run folders of the CI rehearsal of 507f132 (schematic; settling and phase-step runs with the
 stand-in oscillator and dividers, the bottom panel with every block on transistors).
 
+## Layout of the pump and its bias
+
+The charge pump and its bias are drawn (`make layout`): layout/cp.tcl and layout/bias.tcl are
+Magic scripts that place the kit's own devices at explicit coordinates and wire them with the
+procedures of layout/lib.tcl (rows of devices with metal2 tracks, metal3 spines, guard rings,
+rppd rows and cap_cmim plates). The xschem schematics stay the source for LVS. signoff/cp.toml
+signs the two off as drawn blocks: DRC in the kit's KLayout deck, LVS, and the pump bench's
+mismatch row (cp_mismatch_drawn) on their extracted netlists. signoff/rudnel.toml simulates the
+same extracted netlists (capacitance only) in every bench that holds the pump or the bias.
+
+The pump's matched devices (the down stack against its copy, the up stack against the pmos
+reference) are each drawn as two halves in common-centroid order in their rows, between dummies,
+each group in its own guard ring, with the switches in the same order in their own rows and the
+bias lines' MIM decoupling over the rows. The bias puts its mirror pmos in one row between
+dummies, its pnp array as a 3 x 3 common centroid round the single device, and its resistor
+strings in one rppd row between dummy bars.
+
+![Pump layout](doc/cp_layout.png)
+
+![Bias layout](doc/bias_layout.png)
+
+The pictures are drawn by `make layout-plots` (layout/plot.py, KLayout) from the GDS that `make
+layout` writes; no GDS or extraction output is committed.
+
 ## The model and the logic
 
 The control logic (`rtl/`, one module a file, top `ctrl`) runs the start-up sequence, the band
@@ -134,11 +158,14 @@ make budget CORNER=tt   # the noise budget by source (estimates); writes doc/pha
 make logic              # lint and synthesis of the logic, then its self-checking bench around the model
 make reset              # the Icarus reset test of the logic
 make crossings          # each block's shortest bench at the crossings of the corners, outside CI
-make test               # unit tests, netlists, then signoff run on each configuration in signoff/
+make layout             # the pump and bias GDS (Magic) and their extracted netlists
+make layout-plots       # doc/cp_layout.png and doc/bias_layout.png from that GDS
+make test               # unit tests, netlists, GDS, then signoff run on each configuration in signoff/
 ```
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine, together with
-ngspice, xschem, Icarus Verilog, Verilator, Yosys and OpenVAF, and the IHP SG13G2 kit under
+ngspice, xschem, Magic, Icarus Verilog, Verilator, Yosys and OpenVAF, Python with the klayout
+module (`$PYTHON_EXE`), and the IHP SG13G2 kit under
 `$PDK_ROOT`. `signoff run` ends with one line, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`, which CI prints;
 those rows are not met.
@@ -148,6 +175,7 @@ those rows are not met.
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells, one schematic and symbol each |
+| layout/ | Magic scripts of the drawn pump and bias, their shared procedures, the GDS post-step and the picture script |
 | spice/ | levels above the leaves, the coil's pi model and the analog top |
 | benches/ | ngspice decks and their measurement scripts |
 | rtl/ | synthesisable SystemVerilog of the control logic |
