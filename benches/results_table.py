@@ -85,12 +85,15 @@ def source_of(bench, netlists, held):
     """Where a figure comes from: the model, the extracted layout or the schematic."""
     if bench == "model":
         return "model" + (f" (blocks: {', '.join(held)} extracted)" if held else "")
-    if netlists and set(netlists) == {"extracted"}:
+    if netlists and set(netlists) <= EXTRACTED:
         return "extracted layout"
     if held:
         return f"schematic, {' and '.join(held)} extracted"
     return "schematic" if netlists else "-"
 
+
+# what signoff's values.csv calls a netlist taken from the drawn layouts
+EXTRACTED = {"layout", "extracted"}
 
 SAMPLE = re.compile(r"^(.*) sample (\d+)$")
 
@@ -200,7 +203,7 @@ def drawn_table(report_path, values_path, rows):
             cells.append(f"{worst(v for v, _ in points):.4g} (worst of {len(points)} samples)" if len(points) > 1
                          else (f"{points[0][0]:.4g}" if points else ""))
         netlists = {n for pts in measured.values() for _, n in pts}
-        source = "extracted layout" if netlists == {"extracted"} else (", ".join(sorted(netlists)) or "no value")
+        source = "extracted layout" if netlists and netlists <= EXTRACTED else (", ".join(sorted(netlists)) or "no value")
         lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {unit} | {source} |")
     return "\n".join(lines)
 

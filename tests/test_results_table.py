@@ -78,7 +78,7 @@ def test_source_column_names_the_extracted_cells(tmp_path):
     assert row(text, "spur")[-1] == "schematic, cp extracted"     # the deck instantiates cp
     assert row(text, "range_low")[-1] == "schematic"              # its bench holds no drawn cell
     assert results_table.source_of("model", ["schematic"], ["cp", "bias"]) == "model (blocks: cp, bias extracted)"
-    assert results_table.source_of("cp", ["extracted"], ["cp", "bias"]) == "extracted layout"
+    assert results_table.source_of("cp", ["layout"], ["cp", "bias"]) == "extracted layout"
 
 
 def test_drawn_table_gives_area_wiring_and_worst_samples(tmp_path):
