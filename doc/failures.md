@@ -672,3 +672,29 @@ PFD's reset pulses at tt, below the bench's half-supply test, so ref_spur had no
 and ff. Fix: each signal's spine stands at the mean x of its connections (rl::local_spines);
 the pump's wiring fell from 1783 to 1410 fF, up/upb/dn/dnb to 10-17 fF, and the same bench met
 ref_spur at tt (-81.9 dBc, with the bias still on its schematic).
+
+**cp: the PFD's pulse margin spent in the switch gates' wiring.** With the first floor plan (nmos
+switch row at the bottom of the cell, pmos switch row at the top, the mirrors between), each
+switch gate net ran the pump's height: 29-37 fF of wiring on upbgate, dngate, dnbgate and upgate.
+The pfd bench, on the extracted pump and bias, read pfd_pulse_margin 2.7 ps at tt against 20 (50.2
+ps on the schematic). Fix: the two switch rows meet in the middle of the cell, each beside the
+bottom devices whose sources it switches, with the drivers at their left ends; the gates' wiring
+fell to 18-24 fF, and the margin read 41.2, 46.7 and 37.1 ps at tt, ss and ff (signoff sim pfd,
+extracted pump and bias, 2026-12-23).
+
+Pump bench, extracted pump and bias against the schematics, 20 mismatch samples at each corner
+(`signoff sim signoff/rudnel.toml cp --corner C`, with and without `--schematic`, on the drawn
+cells of 2026-12-23; worst |Iup - Idn| / mean over 0.35-0.85 V, and the spread of the 20 samples'
+Icp at 0.6 V):
+
+| corner | mismatch, extracted | mismatch, schematic | Icp, extracted | Icp, schematic |
+|---|---|---|---|---|
+| tt | 0.92-1.86 % | 0.94-2.28 % | 200.3-204.9 uA | 196.2-204.8 uA |
+| ss | 1.53-2.28 % | 1.50-2.76 % | 172.0-175.2 uA | 168.8-175.0 uA |
+| ff | 0.84-2.06 % | 0.80-2.42 % | 235.2-241.8 uA | 230.0-241.4 uA |
+
+The extracted netlists hold the same devices under other names, so the 20 samples draw other
+mismatch values than the schematic's; the two columns compare spreads, not sample by sample. The
+figures did not move by more than the sample spread after extraction. The row itself
+(cp_mismatch_drawn in signoff/cp.toml, its own seeds) read 1.97, 2.39 and 2.24 % at tt, ss and ff
+in `signoff run signoff/cp.toml` of the same cells.
