@@ -251,3 +251,71 @@ once more against the specification. The findings and the runs that now cover th
        loop climbs out of the low state; resistors lengthened to keep the current.
      - vco bench start run from the enable (row vco_start, at most 1 us) at every corner, and
        the four crossings in doc/crossings.md.
+
+Review of the drawn pump and bias
+---------------------------------
+
+The pump and its bias were drawn (layout/cp.tcl, layout/bias.tcl) and read against the
+schematic's matching and headroom cases. What each case rests on, and the run that covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or drawing rule
+     - Covered by
+   * - LY-1
+     - A gradient across the mirror rows (oxide, stress, temperature) moves the down stack
+       against its copy, or the up stack against the pmos reference, and unbalances the pump.
+     - serious
+     - Each matched device drawn as two halves in common-centroid order (copy0 down0 ref down1
+       copy1; ref0 up0 up1 ref1) in rows of equal finger width, dummies at both ends, one
+       guard ring a mirror group.
+     - Not simulated: ngspice's mismatch samples are random device mismatch, with no gradient,
+       so the common centroid's benefit is a drawing rule here, not a figure. The random part is
+       the row cp_mismatch_drawn (signoff/cp.toml, pump bench on the extracted pump and bias, 20
+       samples at tt, ss and ff).
+   * - LY-2
+     - Wiring on the switch gates slows them, so the PFD's reset pulse no longer turns the
+       switches fully on (a dead zone).
+     - serious
+     - Found on the first floor plan: pfd_pulse_margin 2.7 ps at tt (doc/failures.md). The two
+       switch rows now meet in the middle of the cell with their drivers at one end.
+     - Row pfd_pulse_margin (pfd bench) at tt, ss and ff on the extracted pump.
+   * - LY-3
+     - Output headroom: the drawn stacks and their wiring narrow the output range over which up
+       and down stay matched.
+     - moderate
+     - Stacks and switches as in the schematic; no series resistance added by the drawing other
+       than wiring.
+     - cp_mismatch and cp_mismatch_drawn are judged over 0.35-0.85 V on the extracted netlists.
+       Not covered: extraction is capacitance only, so the supplies' and sources' wire
+       resistance is not simulated; no IR-drop run was made.
+   * - LY-4
+     - Wiring at the switched source nodes (ntdown, ntcopy, ptup, ptref: 87-104 fF extracted)
+       adds charge sharing at every switch edge and moves the locked offset and the reference
+       spur.
+     - moderate
+     - Switch rows beside the bottom devices whose sources they switch.
+     - Rows ref_spur and preset_hold (pfdcp bench) and the loop bench's lock rows at tt, ss and
+       ff on the extracted pump and bias.
+   * - LY-5
+     - The bias lines' decoupling drawn far from the pump lets the gate kick through.
+     - moderate
+     - 3.75 pF on vbn and on vbp as four 25 x 25 um cap_cmim each over the pump's rows.
+     - Row ref_spur (pfdcp bench) on the extracted pump.
+   * - LY-6
+     - A second substrate tie on another net shorts the grounds, or a well tie is missed.
+     - serious
+     - One substrate net (vssa) for every ring; every n-well tap ring on vdda.
+     - signoff's LVS of both cells (it reports ports shorted through the substrate), run in CI.
+   * - LY-7
+     - The bias's pnp pair and its resistor strings lose their ratio to a gradient.
+     - moderate
+     - pnp array as a 3 x 3 common centroid round the single device; the two long resistors
+       interleaved ABBA in one rppd row between dummy bars.
+     - The vco bench's rows vco_start and pushing, and every bench holding the bias, on the
+       extracted bias; as LY-1, no gradient is simulated.
