@@ -135,11 +135,21 @@ plots:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once, each into its own log, printed whole when it ends; the drawn
+# blocks' short run hides under the long one of the loop
 signoff: netlist $(GDS)
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build && rm -f build/signoff_*.log build/signoff_*.status
+	@pids=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config >build/signoff_$$name.log 2>&1; echo $$? >build/signoff_$$name.status ) & \
+	  pids="$$pids $$!"; \
+	done; wait $$pids; \
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff_$$name.log; \
+	  [ "$$(cat build/signoff_$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 test: unit netlist signoff
