@@ -83,6 +83,10 @@ def holders_of(config, drawn):
 
 def source_of(bench, netlists, held):
     """Where a figure comes from: the model, the extracted layout or the schematic."""
+    if not netlists:
+        return "-"
+    if bench == "logic":
+        return "logic (RTL in Icarus and Verilator)"
     if bench == "model":
         return "model" + (f" (blocks: {', '.join(held)} extracted)" if held else "")
     if netlists and set(netlists) <= EXTRACTED:

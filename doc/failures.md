@@ -698,3 +698,9 @@ mismatch values than the schematic's; the two columns compare spreads, not sampl
 figures did not move by more than the sample spread after extraction. The row itself
 (cp_mismatch_drawn in signoff/cp.toml, its own seeds) read 1.97, 2.39 and 2.24 % at tt, ss and ff
 in `signoff run signoff/cp.toml` of the same cells.
+
+**fault_pump no longer caught once the pump was drawn.** The CI run of 3010e7a (2026-12-23) failed
+its faults check: fault_pump doubled MNBref in xschem/cp.sch alone, and every bench now simulates
+the pump from its layout, so the patched schematic was never simulated and the bandwidth row
+stayed met. Fix: the patch sizes MNBref at twice its width in the schematic and in layout/cp.tcl
+alike (LVS still matches), and its build remakes the pump's GDS as well as the netlists.
