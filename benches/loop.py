@@ -34,7 +34,7 @@ HOLD = 1e-6                  # for at least this long
 SETTLE_OFFSET = 300e-12      # div lags refd by this at the first compared edges
 LOCK_OFFSET = 50e-12         # phase step of the reference before the ten transistor cycles
 LOCKED_CYCLES = 10           # transistor cycles in lock before that step: two of each residue phase
-TURN_ON_CYCLES = 30          # cycles before those, while the pump and its bias settle after the PFD turns on
+TURN_ON_CYCLES = 70          # cycles before those, while the pump and its bias settle after the PFD turns on
 PHASES = 5                   # residue phases of FRAC = 26214 (0.4 of a period a division)
 STEP = 100e-12               # reference step of the phase-step run, later
 PRE_STEP_CYCLES = 100        # locked stand-in cycles before it (the PFD-enable transient fades); the last ten are its baseline
@@ -322,17 +322,27 @@ class Bench:
         if done.returncode != 0:
             raise MeasureError(f"{name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
 
-    def includes(self):
+    def includes(self, top=None):
         lines = [f".include {self.header}", f".include {self.netlist}"]
-        lines += [f".include {os.path.join(ROOT, 'spice', name)}" for name in
-                  ("coil.spice", "dtc.spice", "mmd.spice", "rudnel.spice")]
+        lines += [f".include {os.path.join(ROOT, 'spice', name)}" for name in ("coil.spice", "dtc.spice", "mmd.spice")]
+        lines.append(f".include {top or os.path.join(ROOT, 'spice', 'rudnel.spice')}")
         lines.append(f".include {os.path.join(self.kit, STDCELLS)}")
         return "\n".join(lines)
 
-    def run(self, name, template, values, minutes=40, stops=False):
+    def metered_top(self):
+        """A copy of the top in the run folder with a 0 V meter in each block's vdda pin; its path."""
+        path = os.path.join(self.folder, "rudnel_metered.spice")
+        if not os.path.isfile(path):
+            text, blocks = meter_blocks(open(os.path.join(ROOT, "spice", "rudnel.spice")).read())
+            with open(path, "w") as handle:
+                handle.write(text)
+            self.blocks = blocks
+        return path
+
+    def run(self, name, template, values, minutes=40, stops=False, metered=False):
         """Fill a deck template, run it in the folder, return the log; any failure raises."""
         text = open(os.path.join(BENCHES, template)).read()
-        values = {"INCLUDES": self.includes(), "NAME": name, **values}
+        values = {"INCLUDES": self.includes(self.metered_top() if metered else None), "NAME": name, **values}
         for key, value in values.items():
             text = text.replace(f"@{key}@", str(value))
         left = re.findall(r"@[A-Z_0-9]+@", text)
@@ -373,6 +383,36 @@ class Bench:
 
     def table(self, name):
         return wv.read_table(os.path.join(self.folder, name))
+
+
+BLOCKS = ("rx", "dtc", "pfd", "bbpd", "bias", "cp", "lf", "vco", "div2", "mmd", "obuf", "fcnt")
+METERS = tuple(f"i(v.xtop.vmeter_{block})" for block in BLOCKS)
+METERED = re.compile(r"^(x(\w+))(\s.*\s)vdda(\s+vssa\s+\w+\s*)$")
+
+
+def meter_blocks(text):
+    """The top's text with each block instance's vdda pin on a net of its own behind a 0 V source.
+
+    Returns that text and the blocks metered, in order; the meters are v.xtop.vmeter_BLOCK in a
+    deck whose top instance is xtop. A top without .subckt rudnel, or with no block on vdda, fails.
+    """
+    lines, blocks, inside = [], [], False
+    for line in text.splitlines():
+        if line.lower().startswith(".subckt rudnel "):
+            inside = True
+        elif line.lower().startswith(".ends"):
+            inside = False
+        match = METERED.match(line) if inside else None
+        if match:
+            instance, block = match.group(1), match.group(2)
+            lines.append(f"{instance}{match.group(3)}vdda_{block}{match.group(4)}")
+            lines.append(f"vmeter_{block} vdda vdda_{block} 0")
+            blocks.append(block)
+        else:
+            lines.append(line)
+    if not blocks:
+        raise MeasureError("the top has no .subckt rudnel with blocks on vdda to meter")
+    return "\n".join(lines) + "\n", blocks
 
 
 def reversals(text):
@@ -458,7 +498,7 @@ TANK_ONLY_AT = {"ff": {"loop_chain.sp", "loop_lock.sp"}}
 TANK_ONLY_OPTION = ".option rshunt=1e10"
 
 
-def warm_run_of(bench, name, template, values, state, tank="", core="xvco.", minutes=40):
+def warm_run_of(bench, name, template, values, state, tank="", core="xvco.", minutes=40, metered=False):
     """Run a deck of the whole chain from the warm state.
 
     At ff the operating point of the chain decks failed with the oscillator's slow nodes held at
@@ -468,13 +508,15 @@ def warm_run_of(bench, name, template, values, state, tank="", core="xvco.", min
     """
     if template not in TANK_ONLY | TANK_ONLY_AT.get(getattr(bench, "corner", None), set()):
         try:
-            return bench.run(name, template, {**values, "TANK_IC": tank_ic(state, tank, core)}, minutes=minutes)
+            return bench.run(name, template, {**values, "TANK_IC": tank_ic(state, tank, core)}, minutes=minutes,
+                             metered=metered)
         except MeasureError as error:
             say(f"{error}; {template} runs from here on with only the tank started from its warm state")
             TANK_ONLY.add(template)
     # a 10 Gohm shunt on every node (50 pA at 0.5 V) lets gmin stepping find the ff operating point
     start = tank_ic(None if state is None else {"cm": state["cm"]}, tank, core, slow=False)
-    return bench.run(name, template, {**values, "TANK_IC": TANK_ONLY_OPTION + "\n" + start}, minutes=minutes)
+    return bench.run(name, template, {**values, "TANK_IC": TANK_ONLY_OPTION + "\n" + start}, minutes=minutes,
+                     metered=metered)
 
 
 def warm_state(data, stop, span=WARM_AVERAGE):
@@ -1009,8 +1051,8 @@ def lock_deck(bench, name, what, band, vlock, state, ref_delay, enable, stop, mi
                                               "BANDPINS": static_bits("band", band),
                                               "T_ENABLE": f"{enable:.6g}", "T_ENABLE_END": f"{enable + 0.1e-9:.6g}",
                                               "VLOCK": f"{vlock:.5f}", "VFILTER": f"{vlock + offset:.5f}",
-                                              "TSTOP": f"{stop:.6g}"},
-                state, "xtop.", "xtop.xvco.", minutes=minutes)
+                                              "TSTOP": f"{stop:.6g}", "METERS": " ".join(METERS)},
+                state, "xtop.", "xtop.xvco.", minutes=minutes, metered=True)
     return bench.table(f"{name}.txt")
 
 
@@ -1120,13 +1162,24 @@ def lock_run(bench, band, vlock, state, gain, dtc, coefficients, target):
     # supply power over the locked cycles before the step
     span = (t >= compared[TURN_ON_CYCLES]) & (t <= compared[before])
     grid = t[span]
-    power = -float(trapezoid(data["i(vsupply)"][span], grid) / (grid[-1] - grid[0])) * bench.vdd
+    def supply(vector):
+        return -float(trapezoid(data[vector][span], grid) / (grid[-1] - grid[0])) * bench.vdd
+
+    power = supply("i(vsupply)")
+    # the meters' currents flow from vdda into the blocks, the supply's out of its + node
+    blocks = {block: -supply(meter) * 1e3 for block, meter in zip(BLOCKS, METERS)}
+    if abs(sum(blocks.values()) - power * 1e3) > 0.01 * power * 1e3:
+        raise MeasureError(f"ten cycles: the blocks' meters add up to {sum(blocks.values()):.3f} mW, "
+                           f"the supply gives {power * 1e3:.3f} mW")
+    say("ten cycles: supply power by block over the locked cycles: " +
+        ", ".join(f"{block} {value:.3f}" for block, value in blocks.items()) + " mW")
     say(f"ten cycles: same-phase drift {drift * 1e12:+.3f} ps a cycle over {LOCKED_CYCLES} locked cycles after "
         f"{TURN_ON_CYCLES} from the PFD's turn-on; the "
         f"reference steps {LOCK_OFFSET * 1e12:.0f} ps early, {ratio:.3f} of the step's deviation from the locked "
         f"phase is left ten cycles later; late settles {np.min(margins) * 1e9:.3f} ns before the falling reference "
         f"edge at worst ({len(margins)} changes); {t[-1] * 1e9:.1f} ns simulated in {bench.cpu['lock']:.0f} s of CPU")
-    return {"wrong": wrong, "ratio": ratio, "drift": drift, "power": power * 1e3, "late": float(np.min(margins))}
+    return {"wrong": wrong, "ratio": ratio, "drift": drift, "power": power * 1e3, "blocks": blocks,
+            "late": float(np.min(margins))}
 
 
 # ---- the model's side of the phase step ------------------------------------------------------
@@ -1435,7 +1488,9 @@ def main():
         wv.emit("tr_error_ratio", cycles["ratio"], 4)
         wv.emit("tr_drift_ps", abs(cycles["drift"]) * 1e12, 4)
         wv.emit("late_margin_ns", cycles["late"] * 1e9, 4)
-        # the transistor deck's supplies; the power row's figure adds the logic's power, not known yet
+        # the transistor deck's supplies, block by block
+        for block, value in cycles["blocks"].items():
+            wv.emit(f"power_{block}_mw", value, 4)
         wv.emit("supply_mw", cycles["power"], 4)
         wv.emit("cpu_tr_s", sum(bench.cpu[name] for name in bench.cpu if name.startswith("top") or name == "lock"), 4)
         if failed:

@@ -67,11 +67,11 @@ xcode6 code6 c6a vddl 0 sg13g2_inv_1
 
 .control
 set xtrtol=7
-save v(xtop.outp) v(xtop.outn) v(xtop.refd) v(div) v(mod) v(xtop.vctrl) v(pfd_en) v(ref) v(late) i(vsupply)
+save v(xtop.outp) v(xtop.outn) v(xtop.refd) v(div) v(mod) v(xtop.vctrl) v(pfd_en) v(ref) v(late) i(vsupply) @METERS@
 tran 1p @TSTOP@ 0 5p
 rusage
 set wr_singlescale
 set wr_vecnames
-wrdata @NAME@.txt v(xtop.outp) v(xtop.outn) v(xtop.refd) v(div) v(mod) v(xtop.vctrl) v(pfd_en) v(ref) v(late) i(vsupply)
+wrdata @NAME@.txt v(xtop.outp) v(xtop.outn) v(xtop.refd) v(div) v(mod) v(xtop.vctrl) v(pfd_en) v(ref) v(late) i(vsupply) @METERS@
 .endc
 .end

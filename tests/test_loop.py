@@ -564,7 +564,7 @@ class FakeBench:
         self.fail_held = fail_held
         self.ics = []
 
-    def run(self, name, template, values, minutes=40):
+    def run(self, name, template, values, minutes=40, metered=False):
         self.ics.append(values["TANK_IC"])
         if self.fail_held and "vbpf" in values["TANK_IC"]:
             raise loop.MeasureError(f"{name}: ngspice failed (Error); see {name}.log")
@@ -596,7 +596,7 @@ def test_warm_run_failing_both_ways_raises():
     loop.TANK_ONLY.clear()
 
     class Broken(FakeBench):
-        def run(self, name, template, values, minutes=40):
+        def run(self, name, template, values, minutes=40, metered=False):
             raise loop.MeasureError("ngspice failed")
 
     with pytest.raises(loop.MeasureError):
@@ -642,3 +642,24 @@ def test_window_mean_of_a_ramp_with_ripple():
         loop.window_mean(t, v, 4e-9, 30e-9)
     with pytest.raises(MeasureError):
         loop.window_mean(t, v, 10e-9, 4e-9)
+
+
+def test_meter_blocks_puts_each_block_behind_its_own_meter():
+    top = (".subckt rudnel a b vdda vssa\nxrx a b en vdda vssa rx\nxcoil a b vssa coil\n"
+           "cw a vssa 5f\nxvco b vdda vssa vco\n.ends\nxother a vdda vssa rx\n")
+    text, blocks = loop.meter_blocks(top)
+    assert blocks == ["rx", "vco"]
+    lines = text.splitlines()
+    assert "xrx a b en vdda_rx vssa rx" in lines
+    assert "vmeter_rx vdda vdda_rx 0" in lines
+    assert "xvco b vdda_vco vssa vco" in lines
+    assert "xcoil a b vssa coil" in lines
+    # outside the top nothing moves
+    assert "xother a vdda vssa rx" in lines
+
+
+def test_meter_blocks_without_the_top_fails():
+    with pytest.raises(loop.MeasureError):
+        loop.meter_blocks("xrx a b en vdda vssa rx\n")
+    with pytest.raises(loop.MeasureError):
+        loop.meter_blocks(".subckt rudnel a vssa\nxcoil a vssa coil\n.ends\n")
