@@ -9,7 +9,7 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist layout layout-plots loop model loop-cost budget crossings plots test unit signoff clean logic reset
+.PHONY: all netlist layout layout-plots loop model loop-cost budget crossings plots datasheet test unit signoff clean logic reset
 
 all: netlist
 
@@ -131,6 +131,20 @@ crossings: netlist
 plots:
 	$(PYTHON) benches/plot_vco.py
 	$(PYTHON) benches/plot_loop.py
+
+# doc/datasheet.md and README's results table from one sign-off run's build folder, then whether
+# the two agree. STAMP names the run (for example ".ci/run on a clean clone of 3010e7a, 2026-12-23");
+# without it both say make test with the values file's date. DATASHEET_OPTIONS=--allow-missing-power
+# serves a run older than the loop bench's power figures.
+SIGNOFF_BUILD ?= build/signoff
+STAMP ?=
+DATASHEET_OPTIONS ?=
+RUN_FILES = --values $(SIGNOFF_BUILD)/rudnel/spec/values.csv --drawn-report $(SIGNOFF_BUILD)/cp/report.json \
+  --drawn-values $(SIGNOFF_BUILD)/cp/spec/values.csv $(if $(STAMP),--stamp "$(STAMP)")
+datasheet:
+	$(PYTHON) benches/datasheet.py $(RUN_FILES) $(DATASHEET_OPTIONS)
+	$(PYTHON) benches/results_table.py $(RUN_FILES)
+	$(PYTHON) benches/datasheet.py --check
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -27,15 +27,22 @@ class TableError(Exception):
     pass
 
 
-def rows_of(config):
-    """Rows of a configuration and of the files it includes, in order: (name, figure, limit, unit)."""
+def entries_of(config, key):
+    """Entries under key ([[spec]], [[corner]], ...) of a configuration and of the files it
+    includes, in order, each with the file it came from: [(path, entry), ...]."""
     with open(config, "rb") as handle:
         data = tomllib.load(handle)
-    rows = []
+    entries = []
     include = data.get("include")
     if include:
-        rows += rows_of(os.path.join(ROOT, include) if not os.path.isabs(include) else include)
-    for spec in data.get("spec", []):
+        entries += entries_of(os.path.join(ROOT, include) if not os.path.isabs(include) else include, key)
+    return entries + [(config, entry) for entry in data.get(key, [])]
+
+
+def rows_of(config):
+    """Rows of a configuration and of the files it includes, in order: (name, figure, limit, unit)."""
+    rows = []
+    for config, spec in entries_of(config, "spec"):
         if "name" not in spec or "figure" not in spec:
             raise TableError(f"{config}: a row without name or figure")
         parts = []
@@ -127,13 +134,34 @@ def values_of(path):
     return values
 
 
-def pending_of(path):
-    keys = set()
+def pending_reasons_of(path):
+    """{key: reason} of the pending list."""
+    reasons = {}
     with open(path) as handle:
         for line in handle:
             if line.strip() and not line.startswith("#"):
-                keys.add(line.split()[0])
-    return keys
+                key, *reason = line.split(None, 1)
+                reasons[key] = reason[0].strip() if reason else ""
+    return reasons
+
+
+def pending_of(path):
+    return set(pending_reasons_of(path))
+
+
+def checked_values_of(path, rows):
+    """values_of, refusing a row that the configuration does not have."""
+    values = values_of(path)
+    unknown = sorted(set(values) - {name for name, *_ in rows})
+    if unknown:
+        raise TableError(f"{path}: rows not in the configuration: {', '.join(unknown)}")
+    return values
+
+
+def stamp_of(values_path, stamp=None):
+    """The run that a table names: the given stamp, or make test with the values file's date."""
+    day = datetime.date.fromtimestamp(os.path.getmtime(values_path)).isoformat()
+    return stamp or f"make test (signoff run signoff/rudnel.toml), {day}"
 
 
 def order(where):
@@ -146,10 +174,34 @@ def column_of(where):
     return where.replace(" (worst sample)", "")
 
 
+def columns_of(values):
+    """The corner columns: every corner, and each corner's conditions that a row was judged at."""
+    columns = {column_of(where) for measured in values.values() for where in measured} | set(CORNERS)
+    return sorted(columns, key=order)
+
+
+def cells_of(measured, columns, worst):
+    """A row's text in each column: its worst value there, with the number of samples it is the worst of."""
+    cells = []
+    for column in columns:
+        found = [(where, points) for where, points in measured.items() if column_of(where) == column]
+        if not found:
+            cells.append("")
+            continue
+        where, points = found[0]
+        value = worst(value for value, _ in points)
+        cells.append(f"{value:.4g}" + (f" (worst of {len(points)} samples)" if len(points) > 1 else ""))
+    return cells
+
+
+def state_of(name, pending):
+    """What a row without values says in its first column."""
+    return "pending" if f"rudnel:spec:{name}" in pending else "no value"
+
+
 def table(rows, values, pending, stamp, holders=None):
     holders = holders or {}
-    columns = {column_of(where) for measured in values.values() for where in measured} | set(CORNERS)
-    columns = sorted(columns, key=order)
+    columns = columns_of(values)
     lines = [f"Generated from `{stamp}`. The source column says whether a figure comes from the model, "
              "the schematic (with estimated wire loads; drawn cells in it simulated from their extracted "
              "netlists) or the extracted layout.", "",
@@ -157,27 +209,18 @@ def table(rows, values, pending, stamp, holders=None):
              "|---|---|" + "---|" * len(columns) + "---|---|---|---|"]
     for name, figure, limit, unit, worst in rows:
         measured = values.get(name, {})
-        cells = []
-        for column in columns:
-            found = [(where, points) for where, points in measured.items() if column_of(where) == column]
-            if not found:
-                cells.append("")
-                continue
-            where, points = found[0]
-            value = worst(value for value, _ in points)
-            cells.append(f"{value:.4g}" + (f" (worst of {len(points)} samples)" if len(points) > 1 else ""))
+        cells = cells_of(measured, columns, worst)
         netlists = sorted({netlist for points in measured.values() for _, netlist in points})
         if not measured:
-            state = "pending" if f"rudnel:spec:{name}" in pending else "no value"
-            cells = [state] + [""] * (len(columns) - 1)
+            cells = [state_of(name, pending)] + [""] * (len(columns) - 1)
         bench = figure.split('.')[0]
         lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {unit} | {bench} | "
                      + (", ".join(netlists) or "-") + f" | {source_of(bench, netlists, holders.get(bench, []))} |")
     return "\n".join(lines)
 
 
-def drawn_table(report_path, values_path, rows):
-    """Area and wiring capacitance of each drawn cell, and the drawn blocks' rows (worst sample)."""
+def drawn_figures_of(report_path):
+    """{cell: (area in um², wiring capacitance in fF)} of the drawn blocks' report."""
     import json
     if not os.path.isfile(report_path):
         raise TableError(f"{report_path}: no such file; run make test first")
@@ -189,26 +232,48 @@ def drawn_table(report_path, values_path, rows):
     cells = sorted({key.split(".")[0] for key in figures if key.endswith((".area_um2", ".wiring_fF"))})
     if not cells:
         raise TableError(f"{report_path}: no cell's area or wiring capacitance")
-    lines = ["| drawn cell | area (um²) | wiring capacitance (fF) |", "|---|---|---|"]
+    drawn = {}
     for cell in cells:
         area = figures.get(f"{cell}.area_um2")
         wiring = figures.get(f"{cell}.wiring_fF")
         if area is None or wiring is None:
             raise TableError(f"{report_path}: {cell} lacks its area or its wiring capacitance")
+        drawn[cell] = (area, wiring)
+    return drawn
+
+
+def drawn_cells_table(drawn):
+    lines = ["| drawn cell | area (um²) | wiring capacitance (fF) |", "|---|---|---|"]
+    for cell, (area, wiring) in drawn.items():
         lines.append(f"| {cell} | {area:.0f} | {wiring:.0f} |")
+    return lines
+
+
+def corner_cells_of(measured, worst):
+    """A drawn block's row at each corner, its samples gathered under the corner."""
+    cells = []
+    for corner in CORNERS:
+        points = [p for where, pts in measured.items() if column_of(where) == corner for p in pts]
+        cells.append(f"{worst(v for v, _ in points):.4g} (worst of {len(points)} samples)" if len(points) > 1
+                     else (f"{points[0][0]:.4g}" if points else ""))
+    return cells
+
+
+def drawn_source_of(measured):
+    netlists = {n for pts in measured.values() for _, n in pts}
+    return "extracted layout" if netlists and netlists <= EXTRACTED else (", ".join(sorted(netlists)) or "no value")
+
+
+def drawn_table(report_path, values_path, rows):
+    """Area and wiring capacitance of each drawn cell, and the drawn blocks' rows (worst sample)."""
+    lines = drawn_cells_table(drawn_figures_of(report_path))
     values = values_of(values_path)
     lines += ["", "| row | limit | " + " | ".join(CORNERS) + " | unit | source |",
               "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for name, figure, limit, unit, worst in rows:
         measured = values.get(name, {})
-        cells = []
-        for corner in CORNERS:
-            points = [p for where, pts in measured.items() if column_of(where) == corner for p in pts]
-            cells.append(f"{worst(v for v, _ in points):.4g} (worst of {len(points)} samples)" if len(points) > 1
-                         else (f"{points[0][0]:.4g}" if points else ""))
-        netlists = {n for pts in measured.values() for _, n in pts}
-        source = "extracted layout" if netlists and netlists <= EXTRACTED else (", ".join(sorted(netlists)) or "no value")
-        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {unit} | {source} |")
+        lines.append(f"| {name} | {limit} | " + " | ".join(corner_cells_of(measured, worst))
+                     + f" | {unit} | {drawn_source_of(measured)} |")
     return "\n".join(lines)
 
 
@@ -233,12 +298,8 @@ def main():
     args = parser.parse_args()
     try:
         rows = rows_of(args.config)
-        values = values_of(args.values)
-        unknown = sorted(set(values) - {name for name, *_ in rows})
-        if unknown:
-            raise TableError(f"{args.values}: rows not in the configuration: {', '.join(unknown)}")
-        day = datetime.date.fromtimestamp(os.path.getmtime(args.values)).isoformat()
-        stamp = args.stamp or f"make test (signoff run signoff/rudnel.toml), {day}"
+        values = checked_values_of(args.values, rows)
+        stamp = stamp_of(args.values, args.stamp)
         holders = holders_of(args.config, drawn_of(args.config))
         text = table(rows, values, pending_of(args.pending), stamp, holders)
         text += "\n\nDrawn blocks (signoff/cp.toml, same run):\n\n" + drawn_table(

@@ -173,6 +173,7 @@ make reset              # the Icarus reset test of the logic
 make crossings          # each block's shortest bench at the crossings of the corners, outside CI
 make layout             # the pump and bias GDS (Magic) and their extracted netlists
 make layout-plots       # doc/cp_layout.png and doc/bias_layout.png from that GDS
+make datasheet          # doc/datasheet.md and the results table above from build/signoff, and whether they agree
 make test               # unit tests, netlists, GDS, then signoff run on each configuration in signoff/
 ```
 
