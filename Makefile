@@ -9,7 +9,7 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist layout layout-plots loop model loop-cost budget crossings plots test unit signoff clean logic reset
+.PHONY: all netlist layout layout-plots loop model loop-cost budget crossings plots test unit signoff clean logic reset bringup
 
 all: netlist
 
@@ -79,6 +79,11 @@ logic:
 reset:
 	@rm -rf build/reset && mkdir -p build/reset
 	SIGNOFF_DIR=$(CURDIR)/build/reset $(PYTHON) benches/reset.py
+
+# The C bring-up code (gcc) against the model in Verilator, on the design values and on a DTC too short
+bringup:
+	@rm -rf build/bringup && mkdir -p build/bringup
+	SIGNOFF_DIR=$(CURDIR)/build/bringup $(PYTHON) benches/bringup.py --echo
 
 # Noise budget at one corner: the model's block measurements in a run folder of their own, behind a
 # header written as signoff writes it for that corner, then the budget by source (estimates). The

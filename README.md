@@ -170,6 +170,7 @@ make model CORNER=tt    # block measurements, s-domain loop, noise budget and Ve
 make budget CORNER=tt   # the noise budget by source (estimates); writes doc/phase_noise_tt.png at tt
 make logic              # lint and synthesis of the logic, then its self-checking bench around the model
 make reset              # the Icarus reset test of the logic
+make bringup            # the C bring-up code (gcc) against the model in Verilator: lock, band, DTC gain, DTC_RANGE
 make crossings          # each block's shortest bench at the crossings of the corners, outside CI
 make layout             # the pump and bias GDS (Magic) and their extracted netlists
 make layout-plots       # doc/cp_layout.png and doc/bias_layout.png from that GDS

@@ -149,3 +149,73 @@ claim that such a drift happens.
 The planted fault tests/faults/lms_late_lag.patch (late taken one div cycle late) was applied to
 a copy of this branch and the same command was run. The LMS cases then ran g to 0 or to 128 codes
 and DTC_RANGE failed, so logic.failures was 11.
+
+## Bring-up code
+
+sw/bringup.c is the bring-up in plain C (gcc -O2), with the register map in sw/rudnel_regs.h. It
+sees the chip only through four functions that the platform gives (sw/bringup.h): apb_write and
+apb_read, which return 1 when the access answers PSLVERR, wait_ns and a free-running time_ns. In
+`make bringup` these come from sw/harness.cpp, a Verilator main around rudnel_model built from the
+same sources as the model runs, which drives pclk (50 MHz), both resets and APB from C++ and moves
+time only through the timing scheduler. The harness also stops at 1 ms of simulated time and
+reports the model's assertion count.
+
+The code writes FRAC and reads it back, then checks that five illegal writes (FRAC 2620 and 49808,
+FRAC with bit 16 set, ICP 8 and a write to STATUS) answer PSLVERR and leave the register as it
+was. It writes ICP and LMS with their reset values and reads them back, presets DTC_GAIN to
+92.0 codes and sets CTRL to EN and RELOCK. The DTC_GAIN preset is not read back, because a read
+returns the gain in use, which takes the write only once div runs. Then it polls STATUS through
+three waits, each bounded by a count of polls.
+
+| wait | polls | apart | done when the state is |
+|---|---|---|---|
+| start-up | 100 | 100 ns | SEARCH or later |
+| band search | 200 | 100 ns | RELEASE, WAIT or LOCKED |
+| lock | 600 | 200 ns | LOCKED |
+
+The lock wait outlasts the sequencer's three 20 us lock waits, so a loop that cannot lock ends in
+LOCK_FAIL rather than in our own timeout. Once locked, LMS runs for 64 polls 1 us apart, each of
+which reads STATUS and DTC_GAIN, and the gain reported is the mean of the last 32 reads, in codes
+per output period. Every poll checks the error bits first. Each way out prints a line starting
+"error:" and ends with one "result:" line and its own exit code.
+
+| code | result | cause |
+|---|---|---|
+| 0 | LOCKED | locked through the LMS run; band and DTC gain reported |
+| 2 | BUS_ERROR | a legal access answered PSLVERR |
+| 3 | NOT_REFUSED | an illegal write was taken, or a refused one changed the register |
+| 4 | READBACK | FRAC, ICP or LMS reads other than written |
+| 5 | LOCK_FAIL | STATUS.LOCK_FAIL or state FAIL |
+| 6 | LOSS_OF_LOCK | STATUS.LOL or state LOST |
+| 7 | DTC_RANGE | STATUS.DTC_RANGE |
+| 8 | TIMEOUT_START | still in OFF, BIAS or VCO after its polls |
+| 9 | TIMEOUT_SEARCH | still in SEARCH after its polls |
+| 10 | TIMEOUT_LOCK | not locked after its polls |
+| 11 | UNEXPECTED_STATE | a state that does not belong to the wait, a state code above 9, or lock gone without LOL |
+| 12 | MODEL_ASSERTIONS | the model counted a failed assertion (set by the harness) |
+| 13 | HARNESS_ERROR | the model finished by itself, or the simulated-time limit was reached (set by the harness) |
+
+Exit code 1 is left to crashes. tests/test_bringup.py runs the same C file on a scripted register
+block (tests/bringup_bus.c) and reaches every code from 0 to 11 there.
+
+The bench benches/bringup.py builds once and runs two cases on the design values, written as the
+logic bench writes them. The design case must end in LOCKED with a gain within 10 % of the ideal
+gain of the logic bench. The dtc_short case (the DTC range cut to 450 ps, below the 556 ps output
+period) must end in DTC_RANGE. It prints bringup.failures, the cases that ended otherwise plus the
+model's assertions. Under signoff each case's output stays in its log in the run folder, because
+signoff takes an "error:" line in a command's output for a failed run, and `make bringup` passes
+--echo to print it.
+
+These figures come from `signoff sim signoff/rudnel.toml bringup --corner tt` and `make bringup` on
+this branch, which printed the same lines.
+
+| case | result | details |
+|---|---|---|
+| design | LOCKED, exit 0 | start-up done 1.50 us after EN, band search 5.08 us, locked 13.3 us on band 8 (c_band 924, step 9 counts); DTC gain 89.338 codes against the ideal 89.606 (-0.3 %) |
+| dtc_short | DTC_RANGE, exit 7 | locked 13.3 us after EN on band 8, DTC_RANGE seen 21.2 us after EN with g at 127.996 codes |
+
+Both runs had no model assertion, so bringup.failures = 0. The bench took 67 to 75 CPU seconds in
+its three runs, nearly all of it the Verilator build. With tests/faults/lms_late_lag.patch applied to a copy, the same
+bench gave bringup.failures = 2: the design case ended in DTC_RANGE with g at its limit, and the
+short DTC ran g down to 0 and stayed locked without DTC_RANGE. Only the 450 ps range is run here.
+The 560 and 600 ps ranges of the design review are not.
