@@ -285,18 +285,43 @@ def corners_table(config):
     return lines
 
 
+def printed_of(spec, figure, corner="tt"):
+    """A figure that no row carries, as its bench printed it at the corner: the last "name = number"
+    line of spec/BENCH/CORNER/command.log, or None when the log or the line is missing. A line that
+    names the figure but holds no number fails."""
+    bench, _, name = figure.partition(".")
+    path = os.path.join(spec, bench, corner, "command.log")
+    if not os.path.isfile(path):
+        return None
+    found = None
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            left, equals, right = line.partition("=")
+            if not equals or left.strip() != name:
+                continue
+            try:
+                found = float(right.strip())
+            except ValueError:
+                raise TableError(f"{path}: {name} is printed as '{right.strip()}', not a number") from None
+    return found
+
+
 def figures_of(rows, values, figures, path, allowed, option):
-    """{figure: value at tt, or None where allowed} of figures that rows carry into values.csv."""
+    """{figure: value at tt, or None where allowed}: from values.csv where a row carries the figure,
+    else as its bench printed it in the same run."""
     found = {}
     for figure in figures:
         names = [name for name, carried, *_ in rows if carried == figure]
         points = [value for name in names for where, points in values.get(name, {}).items()
                   if where == "tt" for value, _ in points]
+        if not points and not names:
+            printed = printed_of(os.path.dirname(path), figure)
+            points = [] if printed is None else [printed]
         if points:
             found[figure] = points[0]
             continue
         if not allowed:
-            why = "the run printed none" if names else "no row of the configuration carries it"
+            why = "the run printed none" if names else "no row carries it and its bench's tt log does not print it"
             raise Missing(f"{path}: {figure} has no value at tt ({why}); {option} prints 'not measured'")
         found[figure] = None
     return found

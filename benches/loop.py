@@ -1288,6 +1288,33 @@ def fit_pump(bench):
             "idn_a": [float(value) for value in idn], "unit_a": reset / 8, "leak_a": float(leak.group(1))}
 
 
+def model_measure():
+    """model/measure.py by path (this folder holds a measure.py of its own), for the pump's pulse fit."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_measure", os.path.join(ROOT, "model", "measure.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fit_pulse(bench):
+    """The pump driven by the PFD at the model's pulse offsets: its output current, for pulse_parse."""
+    fits = model_measure()
+    name, template, values = fits.pulse_job(bench.vdd, "pump_pulse")
+    bench.run(name, template, values)
+    return bench.table(f"{name}.txt")
+
+
+def pulse_params(pump, table):
+    """The pump fit with the model's pulse ratios added."""
+    fits = model_measure()
+    try:
+        pulse = fits.pulse_parse(table, pump["vout"], pump["iup_a"], pump["idn_a"])
+    except fits.MeasureError as error:
+        raise MeasureError(f"pump pulse fit: {error}") from None
+    return {**pump, **pulse}
+
+
 def write_params(bench, band, coefficients, dtc, chain, vlock, pump, lf, cvar):
     """params.json for the model's phase step, from this run's fits; returns its path.
 
@@ -1345,12 +1372,14 @@ def model_step(runner, params, band, vlock, gain):
 
 def compare_with_model(runner, deviation, fits, band, vlock, gain):
     """loop.model_dev_pct of the phase step, or None with the reason said, when the model cannot run."""
-    bench, coefficients, dtc, chain, cvar, pump_job, filter_job = fits
+    bench, coefficients, dtc, chain, cvar, pump_job, filter_job, pulse_job = fits
     try:
         pump, error = collect(pump_job, "pump fit")
         lf, other = collect(filter_job, "filter fit")
-        if error or other:
-            raise MeasureError("the pump or filter fit failed")
+        pulse, third = collect(pulse_job, "pump pulse fit")
+        if error or other or third:
+            raise MeasureError("the pump, pulse or filter fit failed")
+        pump = pulse_params(pump, pulse)
         params = write_params(bench, band, coefficients, dtc, chain, vlock, pump, lf, cvar)
         theirs = model_step(runner, params, band, vlock, gain)
     except MeasureError as failure:
@@ -1428,6 +1457,9 @@ def main():
         if runner is not None:
             pump_job = pool.submit(in_worker, fit_pump, bench)
             filter_job = pool.submit(in_worker, fit_filter, bench)
+            # the pulse fit is long and only the model's side of the step needs it: it runs beside the fits
+            side = ThreadPoolExecutor(max_workers=1)
+            pulse_job = side.submit(in_worker, fit_pulse, bench)
         state = warm_run(bench, WARM_BAND, V_PRESET, WARM, name="warm")
         band = fit_band(bench, target, state)
         coefficients, cvar = fit_tuning_run(bench, band, state, pool)
@@ -1453,7 +1485,7 @@ def main():
         # the settling run, the phase-step run and the ten cycles side by side
         settle_job = pool.submit(in_worker, settle_run, bench, frac, common, coefficients, chain, dtc, gain)
         if not explore:
-            fits = (bench, coefficients, dtc, chain, cvar, pump_job if runner else None, filter_job if runner else None)
+            fits = (bench, coefficients, dtc, chain, cvar, *((pump_job, filter_job, pulse_job) if runner else (None,) * 3))
             step_job = pool.submit(in_worker, step_and_model, bench, common, dtc, gain, vlock, runner, fits, band)
             lock_job = pool.submit(in_worker, lock_run, bench, band, vlock, state, gain, dtc, coefficients, target)
         failed = []

@@ -69,6 +69,10 @@ def design_values(dtc_range_ps=None):
             "idn_a": [8 * UNIT * edge_roll(v) * (1 - 0.004 * (v - V_MID)) for v in VOUT_POINTS],
             "unit_a": UNIT,
             "leak_a": LEAK,
+            # the design's pump passes its DC current in every pulse
+            "pulse_s": [25e-12, 100e-12, 300e-12],
+            "pulse_up": [1.0, 1.0, 1.0],
+            "pulse_dn": [1.0, 1.0, 1.0],
         },
         "lf": {"r1": 13e3, "c1": 30e-12, "c2": 1.0e-12, "r3": 8.3e3, "c3": 0.8e-12,
                "preset_v": [0.45, 0.6, 0.75]},

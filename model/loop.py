@@ -103,7 +103,10 @@ def pump_current(params, vlock):
     down = series(params, "cp.idn_a", len(volts))
     if not volts[0] <= vlock <= volts[-1]:
         raise LoopError(f"the lock point {vlock:.3f} V lies outside the pump sweep")
-    current = (np.interp(vlock, volts, up) + np.interp(vlock, volts, down)) / 2
+    # in lock each switch is on alone for a few picoseconds at most: the first span's pulse ratio
+    up_ratio = series(params, "cp.pulse_up")[0]
+    down_ratio = series(params, "cp.pulse_dn")[0]
+    current = (np.interp(vlock, volts, up) * up_ratio + np.interp(vlock, volts, down) * down_ratio) / 2
     if current <= 0:
         raise LoopError(f"pump current {current} A at {vlock:.3f} V")
     return float(current)

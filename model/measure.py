@@ -567,9 +567,106 @@ CP_SWEEP = (0.1, 1.1, 0.01)
 NOISE_WHITE_FROM = 10e6        # spectra above this are read as white where a white level is needed
 
 
+# The pulse deck: div lags refd by each offset in turn (negative: div leads), PULSE_GROUP cycles at
+# each, and the charge of the last PULSE_READ cycles of a group is read. A lone switch's current
+# is lower than its DC level and falls as the lone time grows (the source-switched devices' nodes
+# fill and empty at every edge), so the model gets the charge per picosecond of lone time for
+# each span between these offsets.
+PULSE_OFFSETS = (0.0, 25e-12, -25e-12, 100e-12, -100e-12, 300e-12, -300e-12)
+PULSE_GROUP = 4
+PULSE_READ = 2
+PULSE_FIRST = 2e-9
+PULSE_VOUT = 0.6
+PULSE_EDGE = 50e-12
+PULSE_RATIO = (0.2, 2.0)       # a lone switch's charge rate against its DC current, outside this is garbled
+
+
+def pulse_edges(offsets=PULSE_OFFSETS, group=PULSE_GROUP, first=PULSE_FIRST):
+    """Rising edges of refd and of div for each offset in turn, group cycles each."""
+    refd = [first + cycle * T_REF for cycle in range(len(offsets) * group)]
+    div = [rise + offsets[index // group] for index, rise in enumerate(refd)]
+    return refd, div
+
+
+def clock_pwl(rises, vdd, edge=PULSE_EDGE):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + edge, 0.0)]
+    return pwl(points)
+
+
+def pulse_job(vdd, name="cp_pulse"):
+    refd, div = pulse_edges()
+    return (name, "model_cp_pulse.sp", {"NAME": name, "REFD_PWL": clock_pwl(refd, vdd), "DIV_PWL": clock_pwl(div, vdd),
+                                        "VOUT": PULSE_VOUT, "TSTOP": f"{refd[-1] + T_REF:.6g}"})
+
+
+def pulse_charges(time, current, offsets=PULSE_OFFSETS, group=PULSE_GROUP, read=PULSE_READ, first=PULSE_FIRST):
+    """Mean charge into the output per reference cycle at each offset, over the last cycles of its group.
+
+    A cycle is read from 1 ns before its refd edge to 7 ns after, so that the tail after the
+    switches open falls in the cycle that made it.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    refd, _ = pulse_edges(offsets, group, first)
+    if len(time) < 2 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(current)):
+        raise MeasureError("pulse run: the current is not a waveform")
+    if time[-1] < refd[-1] + T_REF - 1e-9 - 1e-12:
+        raise MeasureError(f"pulse run: ends at {time[-1] * 1e9:.2f} ns, before its last cycle")
+    charges = {}
+    for index, offset in enumerate(offsets):
+        cycles = []
+        for rise in refd[(index + 1) * group - read:(index + 1) * group]:
+            start, stop = rise - 1e-9, rise + T_REF - 1e-9
+            inside = (time > start) & (time < stop)
+            grid = np.concatenate([[start], time[inside], [stop]])
+            cycles.append(float(np.trapezoid(np.interp(grid, time, current), grid)))
+        charges[offset] = float(np.mean(cycles))
+    return charges
+
+
+def pulse_ratios(charges, iup, idn):
+    """Charge per picosecond of lone time of each switch, over each span of offsets, against its DC current.
+
+    Returns the spans' upper ends (s) and the up and down ratios; a ratio outside PULSE_RATIO fails.
+    """
+    if 0.0 not in charges or not (iup > 0 and idn > 0):
+        raise MeasureError(f"pulse ratios need the zero offset and DC currents (up {iup:.3g}, down {idn:.3g} A)")
+    spans = sorted(offset for offset in charges if offset > 0)
+    if not spans or any(-offset not in charges for offset in spans):
+        raise MeasureError(f"pulse offsets {sorted(charges)} are not symmetric about zero")
+    ups, downs, below = [], [], 0.0
+    for span in spans:
+        ups.append((charges[span] - charges[below]) / (span - below) / iup)
+        downs.append((charges[-below if below else 0.0] - charges[-span]) / (span - below) / idn)
+        below = span
+    low, high = PULSE_RATIO
+    if not all(low < ratio < high for ratio in ups + downs):
+        raise MeasureError("pulse ratios " + ", ".join(f"{ratio:.3f}" for ratio in ups + downs)
+                           + f" lie outside {low}-{high} of the DC currents")
+    return spans, ups, downs
+
+
+def pulse_parse(table, vout, iup, idn):
+    """params cp.pulse_* from a pulse run's table and the DC sweeps (vout, iup, idn) at PULSE_VOUT."""
+    time = table["time"] if "time" in table else table[next(iter(table))]
+    if "ipump" not in table:
+        raise MeasureError("pulse run: no ipump column")
+    charges = pulse_charges(time, table["ipump"])
+    up, down = float(np.interp(PULSE_VOUT, vout, iup)), float(np.interp(PULSE_VOUT, vout, idn))
+    spans, ups, downs = pulse_ratios(charges, up, down)
+    print("pump pulses: charge a cycle " + ", ".join(f"{offset * 1e12:+.0f} ps {charge * 1e15:+.2f} fC"
+                                                     for offset, charge in charges.items())
+          + "; lone-switch charge rate against DC, up " + ", ".join(f"{ratio:.3f}" for ratio in ups)
+          + ", down " + ", ".join(f"{ratio:.3f}" for ratio in downs)
+          + " over spans to " + ", ".join(f"{span * 1e12:.0f}" for span in spans) + " ps")
+    return {"pulse_s": spans, "pulse_up": ups, "pulse_dn": downs, "pulse_zero_c": charges[0.0]}
+
+
 def cp_jobs(runner):
     low, high, step = CP_SWEEP
-    return [("cp", "model_cp.sp", {"VLOW": low, "VHIGH": high, "VSTEP": step})]
+    return [("cp", "model_cp.sp", {"VLOW": low, "VHIGH": high, "VSTEP": step}), pulse_job(runner.vdd)]
 
 
 def noise_spectrum(path, column):
@@ -604,8 +701,9 @@ def cp_parse(runner):
     print(f"pump: up {iup[middle] * 1e6:.1f} uA, down {idn[middle] * 1e6:.1f} uA at 0.6 V; unit {unit * 1e6:.3f} uA; "
           f"leakage {points['leak_a'][0] * 1e9:+.2f} nA; noise with both on "
           f"{math.sqrt(np.interp(1e6, noise['freq_hz'], noise['psd'])) * 1e12:.2f} pA/rtHz at 1 MHz")
+    pulse = pulse_parse(runner.table("cp_pulse.txt"), volts, iup, idn)
     return {"cp": {"vout": volts.tolist(), "iup_a": iup.tolist(), "idn_a": idn.tolist(), "unit_a": float(unit),
-                   "leak_a": float(points["leak_a"][0])},
+                   "leak_a": float(points["leak_a"][0]), **pulse},
             "noise": {"cp_on": {**noise, "unit": "A^2/Hz at the pump output, up and down on"}}}
 
 
@@ -791,7 +889,7 @@ def vco_noise_parse(runner, states):
 
 # ---- the whole measurement -------------------------------------------------------------------
 
-STAGES = ("dtc", "tune", "isf", "push", "pfd", "refnoise", "cp", "lf")
+STAGES = ("cp", "dtc", "tune", "isf", "push", "pfd", "refnoise", "lf")
 
 
 def merge(target, source):

@@ -326,3 +326,21 @@ def test_a_moved_field_fails_the_register_check(monkeypatch):
     monkeypatch.setattr(datasheet, "REGISTERS", moved)
     with pytest.raises(AssertionError, match="LMS"):
         test_registers_match_the_rtl()
+
+
+def test_a_figure_no_row_carries_is_read_from_its_bench_log(tmp_path):
+    log = tmp_path / "spec" / "loop" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("loop bench at tt\npower_vco_mw = 2.5\nsupply_mw = 6.4\npower_vco_mw = 2.75\n")
+    spec = str(tmp_path / "spec")
+    assert datasheet.printed_of(spec, "loop.power_vco_mw") == pytest.approx(2.75)
+    assert datasheet.printed_of(spec, "loop.supply_mw") == pytest.approx(6.4)
+    assert datasheet.printed_of(spec, "loop.power_rx_mw") is None
+    assert datasheet.printed_of(spec, "flow.cells") is None
+    found = datasheet.figures_of([], {}, ["loop.power_vco_mw"], os.path.join(spec, "values.csv"), False, "--x")
+    assert found == {"loop.power_vco_mw": pytest.approx(2.75)}
+    with pytest.raises(datasheet.Missing):
+        datasheet.figures_of([], {}, ["loop.power_rx_mw"], os.path.join(spec, "values.csv"), False, "--x")
+    log.write_text("power_vco_mw = two\n")
+    with pytest.raises(datasheet.TableError):
+        datasheet.printed_of(spec, "loop.power_vco_mw")

@@ -67,7 +67,8 @@ def band(number, offset):
 def params():
     volts = list(np.round(np.arange(0.1, 1.11, 0.01), 3))
     return {"vco": {"bands": [band(number, 0.0) for number in range(16)], "cvar_f": 0.3e-12},
-            "cp": {"vout": volts, "iup_a": [200e-6] * len(volts), "idn_a": [200e-6] * len(volts)},
+            "cp": {"vout": volts, "iup_a": [200e-6] * len(volts), "idn_a": [200e-6] * len(volts),
+                   "pulse_s": [25e-12, 100e-12], "pulse_up": [1.0, 0.7], "pulse_dn": [1.0, 0.7]},
             "lf": {"r1": 13e3, "c1": 30e-12, "c2": 1e-12, "r3": 8.3e3, "c3": 0.5e-12},
             "div2": {"delay_s": 100e-12}, "div": {"delay_s": 300e-12}}
 
@@ -84,6 +85,18 @@ def test_analyse_gives_three_points_near_design():
     assert len(summary["points"]) == 3
     assert 1.0e6 < summary["bw_hz"] < 3.0e6
     assert 40 < summary["pm_deg"] < 70
+
+
+def test_pump_gain_in_lock_is_the_first_pulse_span():
+    plain = lp.pump_current(params(), 0.6)
+    slow = params()
+    slow["cp"]["pulse_up"] = [0.8, 0.5]
+    slow["cp"]["pulse_dn"] = [0.6, 0.5]
+    assert plain == pytest.approx(200e-6)
+    assert lp.pump_current(slow, 0.6) == pytest.approx(140e-6)
+    del slow["cp"]["pulse_dn"]
+    with pytest.raises(lp.LoopError):
+        lp.pump_current(slow, 0.6)
 
 
 @pytest.mark.parametrize("damage", ["missing", "string", "short_band", "nan"])

@@ -149,3 +149,69 @@ def test_edge_delays_known_edges():
     assert np.allclose(rows[:, 0], 90e-12, atol=6e-12)
     assert np.allclose(rows[:, 1], 710e-12, atol=6e-12)
     assert np.allclose(rows[:, 2], 800e-12, atol=6e-12)
+
+
+# ---- pump pulses -----------------------------------------------------------------------------
+
+def pulse_waveform(charge_of, tail=0.0):
+    """A current of 1 ns blocks after each refd edge whose charge is charge_of(offset), plus a
+    block of tail charge 1.5 ns later (as the pump's slow tail), on a 5 ps grid."""
+    refd, _ = ms.pulse_edges()
+    time = np.arange(0.0, refd[-1] + ms.T_REF + 5e-12, 5e-12)
+    current = np.zeros_like(time)
+    for index, rise in enumerate(refd):
+        offset = ms.PULSE_OFFSETS[index // ms.PULSE_GROUP]
+        current[(time >= rise) & (time < rise + 1e-9)] += (charge_of(offset) - tail) / 1e-9
+        current[(time >= rise + 1.5e-9) & (time < rise + 2.5e-9)] += tail / 1e-9
+    return time, current
+
+
+def lone_charge(offset, up=(0.9, 0.7, 0.6), down=(0.8, 0.6, 0.5), iup=200e-6, idn=190e-6):
+    """Charge of a lone switch over a given offset, piecewise over the spans 25, 100 and 300 ps."""
+    ratios, current = (up, iup) if offset >= 0 else (down, -idn)
+    edges, below, total = (25e-12, 100e-12, 300e-12), 0.0, 0.0
+    for edge, ratio in zip(edges, ratios):
+        total += ratio * current * max(0.0, min(abs(offset), edge) - below)
+        below = edge
+    return total + 1.8e-15
+
+
+def test_pulse_charges_and_ratios_have_known_answers():
+    time, current = pulse_waveform(lone_charge, tail=3e-15)
+    charges = ms.pulse_charges(time, current)
+    for offset in ms.PULSE_OFFSETS:
+        assert charges[offset] == pytest.approx(lone_charge(offset), rel=5e-3, abs=2e-17)
+    spans, ups, downs = ms.pulse_ratios(charges, 200e-6, 190e-6)
+    assert spans == pytest.approx([25e-12, 100e-12, 300e-12])
+    assert ups == pytest.approx([0.9, 0.7, 0.6], abs=0.02)
+    assert downs == pytest.approx([0.8, 0.6, 0.5], abs=0.02)
+
+
+def test_pulse_ratios_keep_up_and_down_apart():
+    # a pump whose down switch is the weaker one reads so, and the other way round
+    one = ms.pulse_ratios({0.0: 0.0, 50e-12: 10e-15, -50e-12: -5e-15}, 200e-6, 200e-6)
+    other = ms.pulse_ratios({0.0: 0.0, 50e-12: 5e-15, -50e-12: -10e-15}, 200e-6, 200e-6)
+    assert one[1] == pytest.approx([1.0]) and one[2] == pytest.approx([0.5])
+    assert other[1] == pytest.approx([0.5]) and other[2] == pytest.approx([1.0])
+
+
+@pytest.mark.parametrize("charges", [
+    {25e-12: 1e-15, -25e-12: -1e-15},                              # no zero offset
+    {0.0: 0.0, 25e-12: 5e-15, -100e-12: -5e-15},                   # not symmetric
+    {0.0: 0.0, 25e-12: -5e-15, -25e-12: -10e-15},                  # up gives charge of the wrong sign
+    {0.0: 0.0, 25e-12: 50e-15, -25e-12: -5e-15},                   # ten times the DC current
+])
+def test_garbled_pulse_charges_fail(charges):
+    with pytest.raises(ms.MeasureError):
+        ms.pulse_ratios(charges, 200e-6, 200e-6)
+
+
+def test_short_or_broken_pulse_run_fails():
+    time, current = pulse_waveform(lone_charge)
+    with pytest.raises(ms.MeasureError):
+        ms.pulse_charges(time[: len(time) // 2], current[: len(time) // 2])
+    current[100] = np.nan
+    with pytest.raises(ms.MeasureError):
+        ms.pulse_charges(time, current)
+    with pytest.raises(ms.MeasureError):
+        ms.pulse_parse({"time": time, "i": current}, [0.3, 0.9], [2e-4, 2e-4], [2e-4, 2e-4])
