@@ -72,17 +72,19 @@ module cp #(
         if (up || dn) current = pump(v1);
     end
 
-    // the ratio steps at each span's end while one switch stays on alone
+    // the ratio steps at each span's end while one switch stays on alone (the PFD never passes
+    // straight from up alone to down alone)
     initial forever begin
-        real start;
+        real start, due;
         wait (up != dn);
-        start = lone_since;
+        start = rnm::now();
         foreach (spans[k]) begin
-            #((start + spans[k] - rnm::now()) * 1e12);
-            if (up == dn || lone_since != start) break;
+            due = start + spans[k] - rnm::now();
+            if (due > 0.0) #(due * 1e12);
+            if (up == dn) break;
             current = pump(v1);
         end
-        wait (up == dn || lone_since != start);
+        wait (up == dn);
     end
 
 endmodule

@@ -573,6 +573,7 @@ NOISE_WHITE_FROM = 10e6        # spectra above this are read as white where a wh
 # fill and empty at every edge), so the model gets the charge per picosecond of lone time for
 # each span between these offsets.
 PULSE_OFFSETS = (0.0, 25e-12, -25e-12, 100e-12, -100e-12, 300e-12, -300e-12)
+PULSE_WARM = 8                 # cycles at zero offset first, unread: the pump leaves idle over about six
 PULSE_GROUP = 4
 PULSE_READ = 2
 PULSE_FIRST = 2e-9
@@ -581,10 +582,10 @@ PULSE_EDGE = 50e-12
 PULSE_RATIO = (0.2, 2.0)       # a lone switch's charge rate against its DC current, outside this is garbled
 
 
-def pulse_edges(offsets=PULSE_OFFSETS, group=PULSE_GROUP, first=PULSE_FIRST):
-    """Rising edges of refd and of div for each offset in turn, group cycles each."""
-    refd = [first + cycle * T_REF for cycle in range(len(offsets) * group)]
-    div = [rise + offsets[index // group] for index, rise in enumerate(refd)]
+def pulse_edges(offsets=PULSE_OFFSETS, group=PULSE_GROUP, first=PULSE_FIRST, warm=PULSE_WARM):
+    """Rising edges of refd and of div: warm cycles in step, then each offset in turn, group cycles each."""
+    refd = [first + cycle * T_REF for cycle in range(warm + len(offsets) * group)]
+    div = [rise + (offsets[(index - warm) // group] if index >= warm else 0.0) for index, rise in enumerate(refd)]
     return refd, div
 
 
@@ -601,7 +602,8 @@ def pulse_job(vdd, name="cp_pulse"):
                                         "VOUT": PULSE_VOUT, "TSTOP": f"{refd[-1] + T_REF:.6g}"})
 
 
-def pulse_charges(time, current, offsets=PULSE_OFFSETS, group=PULSE_GROUP, read=PULSE_READ, first=PULSE_FIRST):
+def pulse_charges(time, current, offsets=PULSE_OFFSETS, group=PULSE_GROUP, read=PULSE_READ, first=PULSE_FIRST,
+                  warm=PULSE_WARM):
     """Mean charge into the output per reference cycle at each offset, over the last cycles of its group.
 
     A cycle is read from 1 ns before its refd edge to 7 ns after, so that the tail after the
@@ -609,7 +611,8 @@ def pulse_charges(time, current, offsets=PULSE_OFFSETS, group=PULSE_GROUP, read=
     """
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
-    refd, _ = pulse_edges(offsets, group, first)
+    refd, _ = pulse_edges(offsets, group, first, warm)
+    refd = refd[warm:]
     if len(time) < 2 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(current)):
         raise MeasureError("pulse run: the current is not a waveform")
     if time[-1] < refd[-1] + T_REF - 1e-9 - 1e-12:

@@ -160,7 +160,11 @@ def pulse_waveform(charge_of, tail=0.0):
     time = np.arange(0.0, refd[-1] + ms.T_REF + 5e-12, 5e-12)
     current = np.zeros_like(time)
     for index, rise in enumerate(refd):
-        offset = ms.PULSE_OFFSETS[index // ms.PULSE_GROUP]
+        # the warm-up cycles carry twice the zero offset's charge, which must not be read
+        warm = index < ms.PULSE_WARM
+        offset = 0.0 if warm else ms.PULSE_OFFSETS[(index - ms.PULSE_WARM) // ms.PULSE_GROUP]
+        if warm:
+            current[(time >= rise) & (time < rise + 1e-9)] += charge_of(0.0) / 1e-9
         current[(time >= rise) & (time < rise + 1e-9)] += (charge_of(offset) - tail) / 1e-9
         current[(time >= rise + 1.5e-9) & (time < rise + 2.5e-9)] += tail / 1e-9
     return time, current
@@ -174,6 +178,17 @@ def lone_charge(offset, up=(0.9, 0.7, 0.6), down=(0.8, 0.6, 0.5), iup=200e-6, id
         total += ratio * current * max(0.0, min(abs(offset), edge) - below)
         below = edge
     return total + 1.8e-15
+
+
+def test_pulse_edges_lead_with_warm_cycles_in_step():
+    refd, div = ms.pulse_edges()
+    assert len(refd) == ms.PULSE_WARM + len(ms.PULSE_OFFSETS) * ms.PULSE_GROUP
+    assert all(later - rise == pytest.approx(ms.T_REF) for rise, later in zip(refd, refd[1:]))
+    lags = [late - rise for rise, late in zip(refd, div)]
+    assert lags[:ms.PULSE_WARM] == [0.0] * ms.PULSE_WARM
+    # div lags refd by a positive offset: refd leads, so the up switch is on alone
+    group = ms.PULSE_OFFSETS.index(100e-12)
+    assert lags[ms.PULSE_WARM + group * ms.PULSE_GROUP] == pytest.approx(100e-12)
 
 
 def test_pulse_charges_and_ratios_have_known_answers():
