@@ -1288,6 +1288,42 @@ def fit_pump(bench):
             "idn_a": [float(value) for value in idn], "unit_a": reset / 8, "leak_a": float(leak.group(1))}
 
 
+LOGIC_LINE = re.compile(r"^logic_mw\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+LOGIC_CORNER = "tt"          # the power row's corner: the flow and the logic's power run here only
+FLOW_MINUTES = 60
+
+
+def logic_power(bench):
+    """The logic's power (mW): the stock flow on the logic in this run's folder, then flow/power.py on
+    its routed netlist with the logic bench's activity. Its lines are said; any failure raises."""
+    work, run = os.path.join(bench.folder, "flow"), os.path.join(bench.folder, "logic_power")
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    for words, name in (([os.path.join(ROOT, "flow", "flow.sh"), work], "flow"),
+                        ([sys.executable, os.path.join(ROOT, "flow", "power.py"), work, run], "logic power")):
+        try:
+            done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True, env=environment,
+                                  timeout=FLOW_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"{name} ran over {FLOW_MINUTES} minutes") from None
+        for line in done.stdout.splitlines():
+            say(f"{name}: {line}")
+        if done.returncode != 0:
+            raise MeasureError(f"{name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return logic_mw(done.stdout)
+
+
+def logic_mw(text):
+    """The last logic_mw line of flow/power.py's output; none, or a negative power, fails."""
+    found = LOGIC_LINE.findall(text)
+    if not found:
+        raise MeasureError("logic power: no 'logic_mw = number' line")
+    value = float(found[-1])
+    if not value > 0:
+        raise MeasureError(f"logic power: {value} mW")
+    return value
+
+
 def model_measure():
     """model/measure.py by path (this folder holds a measure.py of its own), for the pump's pulse fit."""
     import importlib.util
@@ -1450,6 +1486,12 @@ def main():
         target = target_vco(frac)
         print(f"loop bench at {bench.corner}, vdd {bench.vdd} V, fraction {frac}, target {target / 2e9:.6f} GHz out")
         bench.prepare()
+        # the power row adds the logic's power at its corner: the flow runs beside everything else
+        if bench.corner == LOGIC_CORNER and not explore and not options.cost:
+            logic_side = ThreadPoolExecutor(max_workers=1)
+            logic_job = logic_side.submit(in_worker, logic_power, bench)
+        else:
+            logic_job = None
         pool = ThreadPoolExecutor(max_workers=WORKERS)
         dtc_job = pool.submit(in_worker, fit_dtc, bench)
         # the model's side of the phase step needs the pump and filter at this corner as well
@@ -1524,6 +1566,13 @@ def main():
         for block, value in cycles["blocks"].items():
             wv.emit(f"power_{block}_mw", value, 4)
         wv.emit("supply_mw", cycles["power"], 4)
+        if logic_job is not None:
+            logic, error = collect(logic_job, "logic power")
+            if error is None:
+                wv.emit("logic_mw", logic, 4)
+                wv.emit("power_mw", cycles["power"] + logic, 4)
+            else:
+                failed.append("the logic's power failed, so power_mw is not printed")
         wv.emit("cpu_tr_s", sum(bench.cpu[name] for name in bench.cpu if name.startswith("top") or name == "lock"), 4)
         if failed:
             print("loop bench: " + "; ".join(failed))

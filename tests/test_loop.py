@@ -663,3 +663,15 @@ def test_meter_blocks_without_the_top_fails():
         loop.meter_blocks("xrx a b en vdda vssa rx\n")
     with pytest.raises(loop.MeasureError):
         loop.meter_blocks(".subckt rudnel a vssa\nxcoil a vssa coil\n.ends\n")
+
+
+def test_logic_power_is_read_from_its_last_line():
+    text = "activity: logic bench case lms_high\nlogic_mw = 1.25\nlogic_internal_mw = 0.7\nlogic_mw = 1.5\n"
+    assert loop.logic_mw(text) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("text", ["", "logic_internal_mw = 0.7\n", "logic_mw = -0.3\n", "logic_mw = 0\n",
+                                  "logic_mw = many\n"])
+def test_missing_or_garbled_logic_power_fails(text):
+    with pytest.raises(loop.MeasureError):
+        loop.logic_mw(text)
