@@ -44,10 +44,11 @@ layout-plots: $(GDS)
 	$(PYTHON_KLAYOUT) layout/plot.py build/layout/cp.gds doc/cp_layout.png 700
 	$(PYTHON_KLAYOUT) layout/plot.py build/layout/bias.gds doc/bias_layout.png 900
 
-# FRAC=N runs the fits and the settling run alone at that fraction, printing each cycle's code
+# FRAC=N runs the fits and the settling run alone at that fraction, printing each cycle's code;
+# TURN_ON=N runs N cycles after the PFD's turn-on before the ten judged ones (30 in CI)
 loop: netlist
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
-	$(if $(FRAC),LOOP_FRAC=$(FRAC) )signoff sim signoff/rudnel.toml loop --corner $(CORNER)
+	$(if $(FRAC),LOOP_FRAC=$(FRAC) )$(if $(TURN_ON),LOOP_TURN_ON=$(TURN_ON) )signoff sim signoff/rudnel.toml loop --corner $(CORNER)
 
 model: netlist
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac

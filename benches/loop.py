@@ -34,7 +34,8 @@ HOLD = 1e-6                  # for at least this long
 SETTLE_OFFSET = 300e-12      # div lags refd by this at the first compared edges
 LOCK_OFFSET = 50e-12         # phase step of the reference before the ten transistor cycles
 LOCKED_CYCLES = 10           # transistor cycles in lock before that step: two of each residue phase
-TURN_ON_CYCLES = 70          # cycles before those, while the pump and its bias settle after the PFD turns on
+TURN_ON_CYCLES = 30          # cycles before those, while the pump and its bias settle after the PFD turns on
+TURN_ON_LIMIT = 200          # LOOP_TURN_ON (make loop TURN_ON=N) runs more of them, outside CI
 PHASES = 5                   # residue phases of FRAC = 26214 (0.4 of a period a division)
 STEP = 100e-12               # reference step of the phase-step run, later
 PRE_STEP_CYCLES = 100        # locked stand-in cycles before it (the PFD-enable transient fades); the last ten are its baseline
@@ -1123,7 +1124,20 @@ def cost_run(bench, band, vlock, state, gain, div, dtc, span, offset=0.0):
     return seconds / (span * 1e9)
 
 
+def turn_on_cycles():
+    """Cycles run after the PFD's turn-on before the judged ones: TURN_ON_CYCLES, or LOOP_TURN_ON."""
+    text = os.environ.get("LOOP_TURN_ON", str(TURN_ON_CYCLES))
+    try:
+        cycles = int(text)
+    except ValueError:
+        raise MeasureError(f"LOOP_TURN_ON is '{text}', not a whole number of cycles") from None
+    if not 0 <= cycles <= TURN_ON_LIMIT:
+        raise MeasureError(f"LOOP_TURN_ON {cycles} lies outside 0..{TURN_ON_LIMIT}")
+    return cycles
+
+
 def lock_run(bench, band, vlock, state, gain, dtc, coefficients, target):
+    turn_on = turn_on_cycles()
     vlock, offset, div = top_lock_point(bench, band, vlock, state, coefficients, target)
     ref_delay, enable, first, edge = place_reference(div, FRAC, gain, dtc, 0.0)
     if enable < KICK_WINDOW[1]:
@@ -1132,7 +1146,7 @@ def lock_run(bench, band, vlock, state, gain, dtc, coefficients, target):
     # the PFD's turn-on moves vctrl by 20-36 mV over its first cycles (the pump and its bias go
     # from idle to their running levels), and the loop takes 30 cycles and more to recover: those
     # cycles are run and listed, and the locked cycles that are judged come after them
-    before = TURN_ON_CYCLES + LOCKED_CYCLES
+    before = turn_on + LOCKED_CYCLES
     stop = first + (before + 10) * T_REF + 1.5e-9
     data = lock_deck(bench, "lock", "turn-on and locked cycles, a 50 ps reference step, ten cycles", band, vlock,
                      state, ref_delay, enable, stop, minutes=90, step_at=edge + before, offset=offset)
@@ -1144,12 +1158,12 @@ def lock_run(bench, band, vlock, state, gain, dtc, coefficients, target):
     if len(errors) < before + 11:
         raise MeasureError(f"ten cycles: {len(errors)} compared edges, {before + 11} needed")
     for index, (when, error) in enumerate(zip(times[:before + 11], errors)):
-        mark = "after the PFD's turn-on" if index < TURN_ON_CYCLES else "locked" if index < before else \
+        mark = "after the PFD's turn-on" if index < turn_on else "locked" if index < before else \
             f"cycle {index - before:2d} after the step"
         say(f"transistor compare {index:2d} at {when * 1e9:7.2f} ns ({mark}): "
             f"vctrl {np.interp(when, t, data['v(xtop.vctrl)']):.4f} V, phase error {error * 1e12:+7.2f} ps")
-    drift = same_phase_drift(errors[TURN_ON_CYCLES:before])
-    ratio = same_phase_ratio(errors[TURN_ON_CYCLES:], LOCKED_CYCLES, drift)
+    drift = same_phase_drift(errors[turn_on:before])
+    ratio = same_phase_ratio(errors[turn_on:], LOCKED_CYCLES, drift)
     compared = np.array([divs[np.argmin(np.abs(divs - when))] for when in times[:before + 11]])
     # here the Icarus side drives only mod and the code pins
     judge_reversals(bench.reversals["lock"], None, None, "ten cycles")
@@ -1160,7 +1174,7 @@ def lock_run(bench, band, vlock, state, gain, dtc, coefficients, target):
     changes = np.sort(np.concatenate([wv.crossings(t, data["v(late)"], bench.vdd / 2, edge) for edge in ("rise", "fall")]))
     margins = late_margins(refd[refd > enable], falls, changes)
     # supply power over the locked cycles before the step
-    span = (t >= compared[TURN_ON_CYCLES]) & (t <= compared[before])
+    span = (t >= compared[turn_on]) & (t <= compared[before])
     grid = t[span]
     def supply(vector):
         return -float(trapezoid(data[vector][span], grid) / (grid[-1] - grid[0])) * bench.vdd
@@ -1174,7 +1188,7 @@ def lock_run(bench, band, vlock, state, gain, dtc, coefficients, target):
     say("ten cycles: supply power by block over the locked cycles: " +
         ", ".join(f"{block} {value:.3f}" for block, value in blocks.items()) + " mW")
     say(f"ten cycles: same-phase drift {drift * 1e12:+.3f} ps a cycle over {LOCKED_CYCLES} locked cycles after "
-        f"{TURN_ON_CYCLES} from the PFD's turn-on; the "
+        f"{turn_on} from the PFD's turn-on; the "
         f"reference steps {LOCK_OFFSET * 1e12:.0f} ps early, {ratio:.3f} of the step's deviation from the locked "
         f"phase is left ten cycles later; late settles {np.min(margins) * 1e9:.3f} ns before the falling reference "
         f"edge at worst ({len(margins)} changes); {t[-1] * 1e9:.1f} ns simulated in {bench.cpu['lock']:.0f} s of CPU")

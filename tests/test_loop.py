@@ -675,3 +675,14 @@ def test_logic_power_is_read_from_its_last_line():
 def test_missing_or_garbled_logic_power_fails(text):
     with pytest.raises(loop.MeasureError):
         loop.logic_mw(text)
+
+
+def test_turn_on_cycles_default_and_override(monkeypatch):
+    monkeypatch.delenv("LOOP_TURN_ON", raising=False)
+    assert loop.turn_on_cycles() == loop.TURN_ON_CYCLES == 30
+    monkeypatch.setenv("LOOP_TURN_ON", "70")
+    assert loop.turn_on_cycles() == 70
+    for text in ("seventy", "-1", str(loop.TURN_ON_LIMIT + 1)):
+        monkeypatch.setenv("LOOP_TURN_ON", text)
+        with pytest.raises(loop.MeasureError):
+            loop.turn_on_cycles()
