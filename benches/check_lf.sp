@@ -16,7 +16,7 @@ xlf v1 vctrl pre0 pre1 vdda vssa lf
 xvar vctrl vssa cap_cmim w=14.09u l=14.09u m=1
 * the planned network with ideal parts, for comparison in the impedance run
 iref 0 rv1 dc 0 ac 1
-rr1 rv1 rvc 13k
+rr1 rv1 rvc 11.6k
 cr1 rvc 0 30p
 cr2 rv1 0 1p
 rr3 rv1 rvctrl 8.3k

@@ -74,7 +74,7 @@ def design_values(dtc_range_ps=None):
             "pulse_up": [1.0, 1.0, 1.0],
             "pulse_dn": [1.0, 1.0, 1.0],
         },
-        "lf": {"r1": 13e3, "c1": 30e-12, "c2": 1.0e-12, "r3": 8.3e3, "c3": 0.8e-12,
+        "lf": {"r1": 11.6e3, "c1": 30e-12, "c2": 1.0e-12, "r3": 8.3e3, "c3": 0.8e-12,
                "preset_v": [0.45, 0.6, 0.75]},
         "dtc": {"delay_s": delays, "supply_s_per_v": -1.2e-9},
         "rx": {"supply_s_per_v": -0.3e-9},

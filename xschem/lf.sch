@@ -16,11 +16,11 @@ T {C3 is 0.8 pF on vctrl in all: 0.49 pF drawn, 10 fF of wire and about 0.3 pF o
 T {cap_cmim: 1.5 fF/um2 plus 40 aF/um of edge; one plate stays under the 5625 um2 limit.} -420 140 0 0 0.2 0.2 {}
 T {Preset levels are ladder ratios, 0.375, 0.5 and 0.625 of vdda: 0.45, 0.6 and 0.75 V at 1.2 V, 0.57 V for code 10 at 1.14 V.} -420 170 0 0 0.2 0.2 {}
 T {The ladder is sized for a few hundred ns of preset settling into 31.8 pF; leakage needs far less. The pump is off while preset.} -420 200 0 0 0.2 0.2 {}
-T {Preset also switches the C1 plate (vc): otherwise C1 charges through R1, 390 ns a time constant.} -420 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=1u l=50.03u model=rppd body=vssa spiceprefix=X b=0 m=1}
+T {Preset also switches the C1 plate (vc): otherwise C1 charges through R1, 350 ns a time constant.} -420 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=1u l=45.0u model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -230 0 1 {name=l0 lab=v1}
 C {devices/lab_pin.sym} 0 -170 0 1 {name=l1 lab=vc}
-T {13 kohm; 1 um wide like the bias resistor it tracks} 130 -210 0 0 0.2 0.2 {}
+T {11.6 kohm keeps the crossover near the phase peak at ss, where the pump's pulsed gain is highest; 1 um wide like the bias resistor it tracks} 130 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -60 0 0 {name=C1a model=cap_cmim w=70.66u l=70.66u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -90 0 1 {name=l2 lab=vc}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l3 lab=vssa}
