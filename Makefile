@@ -9,7 +9,7 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist layout layout-plots loop model loop-cost budget crossings plots test unit signoff clean logic reset
+.PHONY: all netlist layout layout-plots loop model loop-cost budget crossings plots test unit signoff clean logic reset flow
 
 all: netlist
 
@@ -79,6 +79,13 @@ logic:
 reset:
 	@rm -rf build/reset && mkdir -p build/reset
 	SIGNOFF_DIR=$(CURDIR)/build/reset $(PYTHON) benches/reset.py
+
+# The logic through the kit's stock OpenROAD flow from scratch (flow/config.mk, flow/ctrl.sdc), then
+# its figures: violations left after routing, worst slack at the slow and fast corners, cells, CPU
+flow:
+	@rm -rf build/flow
+	flow/flow.sh build/flow
+	$(PYTHON) flow/report.py build/flow
 
 # Noise budget at one corner: the model's block measurements in a run folder of their own, behind a
 # header written as signoff writes it for that corner, then the budget by source (estimates). The

@@ -154,10 +154,10 @@ def sources(model_dir):
     return [os.path.join(model_dir, "params.sv"), *blocks, *rtl, os.path.join(ROOT, "model", "logic_tb.sv")]
 
 
-def build(folder, files):
+def build(folder, files, options=()):
     objects = os.path.join(folder, "obj_dir")
     subprocess.run(["verilator", "--binary", "--timing", "-O2", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                    "-Wno-ZERODLY", "--top-module", "logic_tb", "-Mdir", objects, "-o", "logic_tb", *files],
+                    "-Wno-ZERODLY", *options, "--top-module", "logic_tb", "-Mdir", objects, "-o", "logic_tb", *files],
                    check=True, stdout=subprocess.DEVNULL)
     return os.path.join(objects, "logic_tb")
 

@@ -212,6 +212,20 @@ module logic_tb;
         check(locked && lol_rises == 0, "still locked, no loss of lock");
     endtask
 
+    // ---- switching activity of the logic for flow/power.py: +dump=FILE dumps the dut from
+    // +dump_after_us (10 by default) after the first lock to the end of the case
+    initial begin
+        string dump_file;
+        real dump_after_us = 10.0;
+        if ($value$plusargs("dump=%s", dump_file)) begin
+            void'($value$plusargs("dump_after_us=%f", dump_after_us));
+            wait (locked);
+            #(dump_after_us * 1e6);
+            $dumpfile(dump_file);
+            $dumpvars(0, dut);
+        end
+    end
+
     // ---- cases
     initial begin
         real took;

@@ -15,8 +15,8 @@
 // code registered at E(k) therefore reaches the pins through a register on the falling edge
 // of ref, which in lock comes 4 ns - D after ref rises (D the DTC's delay), after E(k) and 4 ns
 // before the reference edge that the code delays. The path from the div register to that one is
-// a timed path with no logic, like the capture of late; the multiply has the whole division
-// from E(k-1) to E(k).
+// a timed path with no logic, like the capture of late. The product behind the code is formed
+// over the two divisions before E(k), its halves registered at E(k-1).
 
 `timescale 1ps / 1fs
 
@@ -38,41 +38,62 @@ module accum #(
     output logic [15:0]       residue
 );
 
-    logic [15:0] frac_q;
-    logic [14:0] gain_q;
+    // the partial products after reset, from the reset gain and the first residue
+    localparam logic [15:0] RESIDUE_RESET = READ_AT_EDGE ? 16'd0 : FRAC_RESET;
+    localparam logic [22:0] HIGH_RESET = GAIN_RESET * RESIDUE_RESET[15:8];
+    localparam logic [22:0] LOW_RESET  = GAIN_RESET * RESIDUE_RESET[7:0];
+
+    logic [15:0] frac_q, frac_next;
+    logic [14:0] gain_q, gain_next;
     logic [15:0] acc_next;
     logic        carry;
-    logic signed [16:0] centre;    // 32768 - acc, in 2^-16 of a period
-    logic signed [32:0] product;   // gain x centre, in 2^-24 of a code
+    logic [15:0]        lead;               // residue + frac_q, kept in step with them
+    logic [15:0]        used_next;          // the residue that the next edge's code uses
+    logic [22:0]        high, high_next;    // gain x residue[15:8]
+    logic [22:0]        low, low_next;      // gain x residue[7:0]
+    logic signed [32:0] product;            // gain x (32768 - residue) + 2^23 + 2^30, in 2^-24 of a code
     logic signed [9:0]  code_raw;
     logic [6:0]         code_next;
     logic               clip_next;
-    logic [6:0]         code_div;  // the code of the next reference edge, in the div domain
+    logic [6:0]         code_div;           // the code of the next reference edge, in the div domain
 
     assign {carry, acc_next} = {1'b0, residue} + {1'b0, frac_q};
-    assign centre = 17'sd32768 - $signed({1'b0, READ_AT_EDGE ? residue : acc_next});
-    assign product = $signed({18'd0, gain_q}) * centre;
 
-    // round half up, then centre on code 64
-    assign code_raw = 10'sd64 + 10'($signed(product + 33'sd8388608) >>> 24) + 10'(code_offset);
+    // The multiply is spread over two divisions at no cost in latency: each edge registers the
+    // partial products of the gain and the residue that the next edge's code will use. That
+    // residue is lead, a register, so the partial products start from registers too.
+    assign frac_next = load ? frac : frac_q;
+    assign gain_next = load ? gain : gain_q;
+    assign used_next = READ_AT_EDGE ? lead : lead + frac_next;
+    assign high_next = gain_next * used_next[15:8];
+    assign low_next  = gain_next * used_next[7:0];
+
+    // 2^23 rounds half up and 2^30 centres the code on 64
+    assign product  = $signed({3'd0, gain_q, 15'd0}) - $signed({2'd0, high, 8'd0}) - $signed({10'd0, low})
+                    + 33'sd1082130432;
+    assign code_raw = 10'(product >>> 24) + 10'(code_offset);
 
     assign clip_next = (code_raw < 0) || (code_raw > 127);
     assign code_next = (code_raw < 0) ? 7'd0 : (code_raw > 127) ? 7'd127 : code_raw[6:0];
 
     always_ff @(posedge div or negedge rst_n) begin
         if (!rst_n) begin
-            frac_q  <= FRAC_RESET;
-            gain_q  <= GAIN_RESET;
-            residue <= 16'd0;
+            frac_q   <= FRAC_RESET;
+            gain_q   <= GAIN_RESET;
+            residue  <= 16'd0;
+            lead     <= FRAC_RESET;
+            high     <= HIGH_RESET;
+            low      <= LOW_RESET;
             mod      <= 1'b0;
             code_div <= 7'd64;
             clip     <= 1'b0;
         end else begin
-            if (load) begin
-                frac_q <= frac;
-                gain_q <= gain;
-            end
+            frac_q   <= frac_next;
+            gain_q   <= gain_next;
             residue  <= acc_next;
+            lead     <= lead + frac_next;
+            high     <= high_next;
+            low      <= low_next;
             mod      <= carry;
             code_div <= code_next;
             clip     <= clip_next;

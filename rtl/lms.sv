@@ -33,9 +33,11 @@ module lms #(
     logic [1:0]  sign_1, sign_2;        // {nonzero, negative} of r - 1/2
     logic        clip_1;
     logic [7:0]  step;
-    logic        raise, lower, limited, clipped;
     logic [8:0]  range_count;
-    logic [15:0] raised;
+    logic [14:0] increased;
+    logic        nonzero, negative, overflow;
+    logic [14:0] gain_next [2];         // for late_ref = 0 and 1
+    logic [8:0]  count_next [2];
 
     // capture mid-window
     always_ff @(negedge ref_clk or negedge ref_rst_n) begin
@@ -46,13 +48,39 @@ module lms #(
     end
 
     assign step    = 8'd128 >> mu;
-    assign raised  = {1'b0, gain} + {8'd0, step};
+    assign {overflow, increased} = {1'b0, gain} + {8'd0, step};
+    assign {nonzero, negative} = sign_2;
 
-    // late with r < 1/2 means too much delay for the residue: lower g
-    assign raise   = sign_2[1] && (late_ref != sign_2[0]);
-    assign lower   = sign_2[1] && (late_ref == sign_2[0]);
-    assign limited = (raise && raised[15]) || (lower && gain < 15'(step));
-    assign clipped = clip_1 || (raise && raised[15]);
+    // The next gain and range count for either value of late. late_ref has half a reference cycle
+    // less than the div registers, so it only selects between the two at the end of the path.
+    always_comb begin
+        for (int value = 0; value < 2; value++) begin
+            logic raise, lower, limited, clipped;
+
+            // late with r < 1/2 means too much delay for the residue: lower g
+            raise   = nonzero && (1'(value) != negative);
+            lower   = nonzero && (1'(value) == negative);
+            limited = (raise && overflow) || (lower && gain < 15'(step));
+            clipped = clip_1 || (raise && overflow);
+
+            gain_next[value] = gain;
+            if (run && !limited) begin
+                if (raise) gain_next[value] = increased;
+                else if (lower) gain_next[value] = gain - 15'(step);
+            end else if (run) begin
+                gain_next[value] = raise ? '1 : '0;
+            end
+
+            // DTC_RANGE: +1 for a clipped update (code or gain at its limit), -1 for one that lowers g
+            count_next[value] = range_count;
+            if (run && !load) begin
+                if (clipped && !lower && range_count != 9'(RANGE_LIMIT))
+                    count_next[value] = range_count + 9'd1;
+                else if (lower && !clipped && range_count != 9'd0)
+                    count_next[value] = range_count - 9'd1;
+            end
+        end
+    end
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
@@ -67,25 +95,14 @@ module lms #(
             sign_2 <= sign_1;
             clip_1 <= clip;
 
-            if (load) begin
-                gain <= preset;
-            end else if (run && !limited) begin
-                if (raise) gain <= raised[14:0];
-                else if (lower) gain <= gain - 15'(step);
-            end else if (run) begin
-                gain <= raise ? '1 : '0;
-            end
+            gain <= load ? preset : gain_next[late_ref];
 
-            // DTC_RANGE: +1 for a clipped update (code or gain at its limit), -1 for one that lowers g
             if (clear) begin
                 range_count <= '0;
                 dtc_range   <= 1'b0;
-            end else if (run && !load) begin
-                if (clipped && !lower && range_count != 9'(RANGE_LIMIT))
-                    range_count <= range_count + 9'd1;
-                else if (lower && !clipped && range_count != 9'd0)
-                    range_count <= range_count - 9'd1;
-                if (range_count == 9'(RANGE_LIMIT))
+            end else begin
+                range_count <= count_next[late_ref];
+                if (run && !load && range_count == 9'(RANGE_LIMIT))
                     dtc_range <= 1'b1;
             end
         end

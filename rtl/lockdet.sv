@@ -33,15 +33,21 @@ module lockdet #(
         end
     end
 
-    // into ref on its falling edge
+    // into ref: sampled on the falling edge, then taken on the rising edge. The second stage
+    // gives the first half a cycle to settle and leaves the decode and the difference a whole
+    // cycle, which they need at the slow corner.
     always_ff @(negedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) begin
+        if (!ref_rst_n)
             gray_meta <= '0;
-            gray_ref  <= '0;
-        end else begin
+        else
             gray_meta <= div_gray;
-            gray_ref  <= gray_meta;
-        end
+    end
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            gray_ref <= '0;
+        else
+            gray_ref <= gray_meta;
     end
 
     always_comb

@@ -1,0 +1,24 @@
+"""Command bench of the logic's flow: the stock OpenROAD flow into the run folder, then its figures."""
+
+import os
+import subprocess
+import sys
+
+FLOW = os.path.dirname(os.path.abspath(__file__))
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("flow bench: SIGNOFF_DIR is not set; run it through signoff, or flow/flow.sh and flow/report.py by hand",
+              file=sys.stderr)
+        return 2
+    work = os.path.join(folder, "flow")
+    if subprocess.run([os.path.join(FLOW, "flow.sh"), work]).returncode != 0:
+        print("flow bench: the flow failed", file=sys.stderr)
+        return 1
+    return subprocess.run([sys.executable, os.path.join(FLOW, "report.py"), work]).returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -170,6 +170,7 @@ make model CORNER=tt    # block measurements, s-domain loop, noise budget and Ve
 make budget CORNER=tt   # the noise budget by source (estimates); writes doc/phase_noise_tt.png at tt
 make logic              # lint and synthesis of the logic, then its self-checking bench around the model
 make reset              # the Icarus reset test of the logic
+make flow               # the logic through the kit's stock OpenROAD flow, then its routing, slack and cell figures
 make crossings          # each block's shortest bench at the crossings of the corners, outside CI
 make layout             # the pump and bias GDS (Magic) and their extracted netlists
 make layout-plots       # doc/cp_layout.png and doc/bias_layout.png from that GDS
@@ -192,6 +193,7 @@ those rows are not met.
 | spice/ | levels above the leaves, the coil's pi model and the analog top |
 | benches/ | ngspice decks and their measurement scripts |
 | rtl/ | synthesisable SystemVerilog of the control logic |
+| flow/ | the logic's OpenROAD flow: configuration, constraints, script, and its timing and power scripts |
 | model/ | real-number block models, their runner, block measurements, loop and noise scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests; tests/cases holds their inputs |
