@@ -29,6 +29,8 @@ BENCH_SCOPE = ("logic_tb", "dut")
 LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 HEADER_KEYWORDS = ("$version", "$date", "$comment", "$timescale", "$scope", "$upscope", "$var")
+TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+CLOCKS = ("ref_clk", "div_clk", "pclk")
 
 
 def logic_scope(vcd_in, vcd_out, scope=BENCH_SCOPE):
@@ -100,10 +102,6 @@ def logic_scope(vcd_in, vcd_out, scope=BENCH_SCOPE):
         if time != written:
             out.write(time + "\n")
     return len(names)
-
-
-TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
-CLOCKS = ("ref_clk", "div_clk", "pclk")
 
 
 def bit_names(name, width, ranges):

@@ -24,11 +24,11 @@ line, or a driver without parasitics other than the clock tree's dummy loads mak
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog, and Yosys has read_slang built in |
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast | the flow repairs against both corners, not the typical library alone |
 | CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | |
-| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | a free site either side of each cell eases pin access on Metal2; detailed routing fell from 28-34 to 7-16 minutes |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | a free site either side of each cell eases pin access on Metal2; detailed routing fell from 28-34 to 6-16 minutes |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty's fanout limit of 8 binds the clock tree too |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | timing is repaired on the built tree with the constraints read again (`::clock_tree_built` set), so port budgets see the tree's latency; ORFS unsets SDC_FILE by then, so the path comes in CTRL_SDC |
 | HOLD_SLACK_MARGIN | 0.05 ns | |
-| MAKE_TRACKS | flow/tracks.tcl | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, the cells' grid |
+| MAKE_TRACKS | flow/tracks.tcl | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, the cells' grid; the LEF's own pitches on TopMetal1 and TopMetal2 |
 | FASTROUTE_TCL | flow/fastroute.tcl | layer adjustment 0.3 |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
 
@@ -82,25 +82,27 @@ logic bench's lms_high, lms_low and dtc_range cases fail 5 checks (g runs to 128
 
 ## Results
 
-From `signoff sim signoff/rudnel.toml flow --corner tt --out build/flowsim2` on this branch, which
-met flow_route, flow_setup and flow_hold:
+From `signoff sim signoff/rudnel.toml flow --corner tt --out build/flowsim3` on this branch, which
+met flow_route, flow_setup and flow_hold. `make flow` run beside it printed the same figures
+(CPU 509.74 s):
 
 | figure | slow | fast | reported |
 |---|---|---|---|
-| setup slack (ns) | 0.6997 | 1.5607 | 0.6997 |
-| hold slack (ns) | 0.2145 | 0.0576 | 0.0576 |
+| setup slack (ns) | 0.6977 | 1.5655 | 0.6977 |
+| hold slack (ns) | 0.2142 | 0.0576 | 0.0576 |
 | violations after detailed routing | | | 0 |
 | cells (without 31681 fill cells, no antenna diodes) | | | 5809 |
 | cell area (um²) | | | 88588, 44 % of a 200183 um² core |
-| flow CPU (s) | | | 570 (wall 569, detailed routing 426) |
+| flow CPU (s) | | | 509 (wall 511, detailed routing 386) |
 
 At the slow corner the worst setup path is the sequencer's timer (0.70 ns), the code pins settle
-1.45 ns after the falling edge (2.45 ns of slack against 4 ns), code_div to code has 1.32 ns left of
-its 1.9 ns, late to its capture flop 1.73 ns, and the Gray count arrives 0.37 ns after its launch
+1.46 ns after the falling edge (2.44 ns of slack against 4 ns), code_div to code has 1.32 ns left of
+its 1.9 ns, late to its capture flop 1.74 ns, and the Gray count arrives 0.37 ns after its launch
 (1.89 ns left of the 2.5 ns bound). The worst hold paths are synchroniser second stages at the fast
 corner. The runs that led here, in order: the first RTL 0.84 ns short in 35 minutes; the lock
 detector changed, 0.08 ns without cell padding in 41 minutes; the first accumulator change with
-padding, 0.04 ns short in 22 minutes; the LMS change, 0.41 ns in 16 minutes.
+padding, 0.04 ns short in 22 minutes; the LMS change, 0.41 ns in 16 minutes; the multiply over two
+divisions, 0.70 ns in 9.5 minutes, then the same with the upper tracks from the LEF (this run).
 
 The timing uses the flow's own SPEF, one extraction from the platform's rules, at both corners;
 no corner-specific extraction was run.
@@ -119,7 +121,7 @@ density adds up through the multiplier's XOR trees to 70 or more transitions a r
 where the dump shows well under one, so a propagated density above one transition a reference
 cycle is cut to that.
 
-On the routed netlist of build/flowsim2 it printed logic_mw = 10.78 (internal 7.917, switching
+`python3 flow/power.py build/flowsim3/spec/flow/tt/flow build/powerrun` printed logic_mw = 10.78 (internal 7.917, switching
 2.863, leakage 0.0012): sequential cells 4.35 mW, combinational 2.60 mW and the clock tree
 3.84 mW, with 682 pins annotated from the dump and 1118 propagated outputs cut. It is an estimate:
 glitches are not counted, and the combinational activity is propagated. The loop bench does not
