@@ -180,9 +180,9 @@ make test               # unit tests, netlists, GDS, then signoff run on each co
 ```
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine, together with
-ngspice, xschem, Magic, Icarus Verilog, Verilator, Yosys and OpenVAF, Python with the klayout
-module (`$PYTHON_EXE`), and the IHP SG13G2 kit under
-`$PDK_ROOT`. `signoff run` ends with one line, and only `SIGNOFF PASS` is signed off.
+ngspice, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenVAF, OpenROAD with OpenSTA, gcc, Python
+with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT` and
+OpenROAD-flow-scripts under `$FLOW_HOME`. `signoff run` ends with one line, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`, which CI prints;
 those rows are not met.
 
@@ -195,6 +195,7 @@ those rows are not met.
 | spice/ | levels above the leaves, the coil's pi model and the analog top |
 | benches/ | ngspice decks and their measurement scripts |
 | rtl/ | synthesisable SystemVerilog of the control logic |
+| sw/ | C bring-up code and its Verilator harness |
 | flow/ | the logic's OpenROAD flow: configuration, constraints, script, and its timing and power scripts |
 | model/ | real-number block models, their runner, block measurements, loop and noise scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

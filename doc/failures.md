@@ -704,3 +704,33 @@ its faults check: fault_pump doubled MNBref in xschem/cp.sch alone, and every be
 the pump from its layout, so the patched schematic was never simulated and the bandwidth row
 stayed met. Fix: the patch sizes MNBref at twice its width in the schematic and in layout/cp.tcl
 alike (LVS still matches), and its build remakes the pump's GDS as well as the netlists.
+
+## Pump gain in pulses, model agreement and lock drift
+
+**The model took the pump's DC current; the pump delivers less in a pulse.** The loop bench's
+phase-step comparison read 20.21 % at tt and 27.25 % at ff against 20 (CI of 3010e7a): the
+transistors answered the 100 ps step more slowly over the first 10-20 cycles. The pump was then
+driven by the PFD at stepped phase offsets (benches/model_cp_pulse.sp, extracted pump and bias)
+and its charge per reference cycle read against the offset. At tt the charge a lone switch
+delivers per picosecond of lead is 0.88-0.90 of its DC current over the first 25 ps and 0.67-0.71
+beyond 100 ps; at ff 0.70-0.72 and 0.58-0.60; at ss 1.14 and 0.75. The switched source nodes fill
+at each turn-on and empty into the output for about 2 ns after the switch opens, so part of each
+pulse's charge arrives late and the rate depends on the pulse width. Attempt 1 on the model:
+model/cp.sv takes that rate against the lone time (cp.pulse_s, cp.pulse_up, cp.pulse_dn), and the
+s-domain loop takes the first span's rate as Icp. The model side of the tt phase step, rerun by
+hand on that run's transistor records with the tt rates, read 8.72 % (20.21 with the DC current);
+the loop bench at ff on 3333c20 (70 turn-on cycles, R1 13 kohm) read 10.69 % at ff. Not yet run
+at ss with this model, nor at any corner after the R1 change below.
+
+**Phase margin at ss with the pulsed gain.** With the pulse rates in the model the phase margin
+at ss read 49.9 deg (`signoff sim signoff/rudnel.toml model --corner ss` on 8ea2d2c, R1 13 kohm): the gain there is 1.14 of the
+DC current and the crossover moved above the phase peak. R1 went from 13 to 11.6 kohm; the model
+bench then read 52.4 deg and 2.26 MHz at ss, 56.0 deg and 1.79 MHz at tt, 55.7 deg and 1.57 MHz
+at ff, and cold start 17.1, 11.4 and 16.0 us (signoff sim model at each corner on b7a2790, 2026-12-23).
+
+**Lock drift, attempt 3.** 70 cycles after the PFD's turn-on before the ten judged ones
+(the loop bench at ff on 3333c20, R1 13 kohm; `make loop TURN_ON=70` repeats it): 0.34 ps a cycle at ff against 1, so the
+turn-on transient does fade within reach of the row. The lock run then took 4335 s of CPU at ff
+against about 2000 s with 30 cycles, which the CI's 120 minutes cannot hold at three corners, so
+CI keeps 30 cycles and the row stays pending at tt and ff. The tt run of the same attempt was
+stopped unfinished when the session's time ran out.
