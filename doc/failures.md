@@ -722,6 +722,17 @@ hand on that run's transistor records with the tt rates, read 8.72 % (20.21 with
 the loop bench at ff on 3333c20 (70 turn-on cycles, R1 13 kohm) read 10.69 % at ff. Not yet run
 at ss with this model, nor at any corner after the R1 change below.
 
+**Pulse fit read the pump's turn-on as its zero offset.** The first pulse deck started at the
+zero offset straight from the operating point, and the pump leaves idle over about six cycles, so
+the zero group read -1.21 fC instead of about +1.8 fC and the first down-span rate at tt came out
+0.28 of the DC current. Eight unread cycles in step now lead the offset groups.
+
+**Model stopped on a missed time slot.** The first model/cp.sv took the start of each lone phase
+from the `always` block that sets it; when the waiting process ran first in the same time step it
+read the previous phase's start, asked for a negative delay, and Verilator stopped the cold-start
+run ("process that should've been resumed at an earlier simulation time"). The process now takes
+the start time itself and skips a delay that is already past.
+
 **Phase margin at ss with the pulsed gain.** With the pulse rates in the model the phase margin
 at ss read 49.9 deg (`signoff sim signoff/rudnel.toml model --corner ss` on 8ea2d2c, R1 13 kohm): the gain there is 1.14 of the
 DC current and the crossover moved above the phase peak. R1 went from 13 to 11.6 kohm; the model
