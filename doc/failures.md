@@ -527,6 +527,13 @@ dtc_range case (model, design values) STATUS still read DTC_RANGE with EN low. T
 cleared from EN until the first lock, which always spans the band search while div runs, and
 STATUS hides it while EN is low.
 
+**Logic short of setup at the slow corner.** The first routed logic missed by 0.84 ns in the lock
+detector (Gray decode and difference in the half cycle after the falling ref edge), 0.29 ns in the
+accumulator (residue to code through the multiply in one div cycle) and 0.04 ns in LMS (late to
+the next gain in 4 ns). Fixes: the second Gray stage on the rising edge, the multiply's partial
+products registered one division ahead, and both outcomes of late formed ahead and selected. The
+runs and figures are in doc/flow.md.
+
 ## Oscillator bias start-up and crossings
 
 **Oscillator bandgap resting in a false state.** Started from its enable rather than from an
