@@ -647,18 +647,20 @@ def secant_step(points, target, coefficients, v0=V_PRESET):
 
 
 def lock_point(bench, band, coefficients, target, state):
-    """The control voltage where the warm tank runs near the target, by secant steps on warm-up runs.
+    """The stand-in's lock point: a warm-up run at the fitted voltage, and secant steps only if it lands far off.
 
     The tuning run's levels come 30 ns apart, before the varactor feeds settle; a warm tank at the
-    fitted voltage runs a few hundred ppm off. The stand-in's curve is shifted onto the last point,
-    so the stand-in runs are consistent whatever is left; the ten cycles find their own point on
-    the top deck.
+    fitted voltage runs a few hundred ppm off. The stand-in's curve is shifted onto the last warm
+    point, so the stand-in runs are consistent whatever is left, and the returned voltage is where
+    that shifted curve meets the target; the ten cycles find their own point on the top deck.
     """
     vlock = solve_tuning(coefficients, target)
     state = warm_run(bench, band, vlock, WARM_AGAIN, start=state, name="warm_lock")
     points = [(vlock, state["freq"])]
     for step in range(LOCK_STEPS):
-        if abs(state["freq"] / target - 1) <= LOCK_PPM * 1e-6:
+        # the warm tank's frequency wanders 50-90 ppm from one span to the next, so closer steps
+        # buy nothing; the shift below makes the stand-in consistent with any point this near
+        if abs(state["freq"] / target - 1) <= LOCK_FAR_PPM * 1e-6:
             break
         vlock = secant_step(points, target, coefficients)
         state = warm_run(bench, band, vlock, WARM_STEP, start=state, name=f"warm_lock{step + 1}")
@@ -667,9 +669,11 @@ def lock_point(bench, band, coefficients, target, state):
     if abs(error) > LOCK_FAR_PPM * 1e-6:
         raise MeasureError(f"the warm tank stays {error * 1e6:+.0f} ppm from the target after {LOCK_STEPS} steps")
     shifted = [coefficients[0] + state["freq"] - tuning_curve(coefficients, vlock), *coefficients[1:]]
-    say(f"lock point: {vlock:.4f} V, warm tank {error * 1e6:+.0f} ppm from the target; the stand-in's curve is "
-        f"shifted {(shifted[0] - coefficients[0]) / 1e6:+.3f} MHz onto it")
-    return vlock, state, shifted
+    # the stand-in's lock point on its shifted curve; the ten cycles find their own on the top deck
+    vstand = solve_tuning(shifted, target)
+    say(f"lock point: warm tank {error * 1e6:+.0f} ppm from the target at {vlock:.4f} V; the stand-in's curve is "
+        f"shifted {(shifted[0] - coefficients[0]) / 1e6:+.3f} MHz onto it and meets the target at {vstand:.4f} V")
+    return vstand, state, shifted
 
 
 def charge(time, current, start, stop):
