@@ -163,13 +163,20 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration at once, each into its own log, printed whole when it ends; the drawn
-# blocks' short run hides under the long one of the loop
+# blocks' short run hides under the long one of the loop. signoff starts the runs in the order of
+# the locked rows, each command bench on one core of its count, and the loop bench's runs come
+# after some 75 others (the pump's mismatch samples among them): with 8, the three loop benches,
+# the longest, wait some 20 minutes for the oscillator and pump benches. 12 starts them once the
+# short DTC runs end, and gives each [[fault]] run 4 cores, so that the pump fault's three model
+# corners run at once. The command benches run up to four one-thread processes each, so the
+# count is no measure of the load in either case.
+SIGNOFF_JOBS ?= 12
 signoff: netlist $(GDS)
 	@mkdir -p build && rm -f build/signoff_*.log build/signoff_*.status
 	@pids=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config >build/signoff_$$name.log 2>&1; echo $$? >build/signoff_$$name.status ) & \
+	  ( signoff run $$config -j $(SIGNOFF_JOBS) >build/signoff_$$name.log 2>&1; echo $$? >build/signoff_$$name.status ) & \
 	  pids="$$pids $$!"; \
 	done; wait $$pids; \
 	status=0; for config in signoff/*.toml; do \

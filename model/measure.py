@@ -574,8 +574,8 @@ NOISE_WHITE_FROM = 10e6        # spectra above this are read as white where a wh
 # each span between these offsets.
 PULSE_OFFSETS = (0.0, 25e-12, -25e-12, 100e-12, -100e-12, 300e-12, -300e-12)
 PULSE_WARM = 8                 # cycles at zero offset first, unread: the pump leaves idle over about six
-PULSE_GROUP = 4
-PULSE_READ = 2
+PULSE_GROUP = 3                # a group's third cycle reads within 0.2 % of its fourth (tt, 2026-12-23)
+PULSE_READ = 1
 PULSE_FIRST = 2e-9
 PULSE_VOUT = 0.6
 PULSE_EDGE = 50e-12

@@ -155,9 +155,10 @@ def test_edge_delays_known_edges():
 
 def pulse_waveform(charge_of, tail=0.0):
     """A current of 1 ns blocks after each refd edge whose charge is charge_of(offset), plus a
-    block of tail charge 1.5 ns later (as the pump's slow tail), on a 5 ps grid."""
+    block of tail charge 1.5 ns later (as the pump's slow tail), on a 1 ps grid (a block's edge
+    falls within one step of the grid, so a single read cycle is within 0.1 %)."""
     refd, _ = ms.pulse_edges()
-    time = np.arange(0.0, refd[-1] + ms.T_REF + 5e-12, 5e-12)
+    time = np.arange(0.0, refd[-1] + ms.T_REF + 1e-12, 1e-12)
     current = np.zeros_like(time)
     for index, rise in enumerate(refd):
         # the warm-up cycles carry twice the zero offset's charge, which must not be read
