@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""CPU seconds of every bench run of a signoff run, and the longest single run."""
+"""CPU seconds of every bench run of a signoff run, the longest single run, and the runs that ended last.
+
+The wall-clock part reads file times: a run folder starts with the first file written in it and
+ends with the last, so on a loaded machine it shows which runs set the whole run's length (the
+critical path), which the CPU seconds alone do not."""
 
 import os
 import re
@@ -37,6 +41,48 @@ def run_times(folder):
     return times
 
 
+def run_walls(folder):
+    """Map each run to (start, end) in epoch seconds: the earliest and latest change of its files.
+
+    A run is a bench at a corner (spec/BENCH/CORNER, its subfolders taken whole) that holds a log;
+    each [[fault]]'s folder under faults/ is one more, keyed ("faults", name, "").
+    """
+    spec = os.path.join(folder, "spec")
+    if not os.path.isdir(spec):
+        raise FileNotFoundError(f"{spec}: no spec folder")
+    walls = {}
+    places = [((bench, corner, ""), os.path.join(spec, bench, corner))
+              for bench in sorted(os.listdir(spec)) if os.path.isdir(os.path.join(spec, bench))
+              for corner in sorted(os.listdir(os.path.join(spec, bench)))]
+    faults = os.path.join(folder, "faults")
+    places += [(("faults", name, ""), os.path.join(faults, name))
+               for name in (sorted(os.listdir(faults)) if os.path.isdir(faults) else [])]
+    for key, place in places:
+        found = [(file, os.path.getmtime(os.path.join(root, file)))
+                 for root, _, files in os.walk(place) for file in files]
+        if any(file.endswith(".log") for file, _ in found):
+            stamps = [when for _, when in found]
+            walls[key] = (min(stamps), max(stamps))
+    return walls
+
+
+def wall_report(walls, shown=6):
+    """Lines naming the runs that ended last, in minutes from the first run's start."""
+    if not walls:
+        return ["run walls: no run folder with a log"]
+    origin = min(start for start, _ in walls.values())
+    last = sorted(walls, key=lambda key: walls[key][1], reverse=True)[:shown]
+    lines = [f"wall clock, minutes from the first run's start (the {len(last)} runs that ended last):"]
+    for key in last:
+        start, end = walls[key]
+        lines.append(f"  {'/'.join(part for part in key if part):32s} {(start - origin) / 60:7.1f} -> "
+                     f"{(end - origin) / 60:7.1f}  ({(end - start) / 60:.1f} min)")
+    end = walls[last[0]][1]
+    lines.append(f"critical path (wall): {'/'.join(part for part in last[0] if part)} ended last, "
+                 f"{(end - origin) / 60:.1f} min after the first run started")
+    return lines
+
+
 def report(times):
     """Lines of the table: bench by corner, then the longest run and the total."""
     if not times:
@@ -69,6 +115,7 @@ def main(argv):
         print(f"bench times: {error}", file=sys.stderr)
         return 1
     print("\n".join(report(times)))
+    print("\n".join(wall_report(run_walls(argv[1]))))
     return 0
 
 

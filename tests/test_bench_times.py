@@ -51,3 +51,37 @@ def test_samples_and_conditions_gather_under_their_corner():
     assert lines[2].split() == ["cp", "5.0", "3.0"]
     assert lines[3].split() == ["fcnt", "10.0", "0.0"]
     assert "fcnt/ss_temp_125" in lines[4]
+
+
+def stamp(path, when):
+    os.utime(path, (when, when))
+
+
+def test_walls_name_the_run_that_ended_last_in_both_orders(tmp_path):
+    for name, start, end in (("spec/loop/ff", 1000, 7000), ("spec/vco/tt", 1060, 2200)):
+        write(str(tmp_path / name / "run.log"), "x\n")
+        write(str(tmp_path / name / "cells.spice"), "x\n")
+        stamp(str(tmp_path / name / "cells.spice"), start)
+        stamp(str(tmp_path / name / "run.log"), end)
+    write(str(tmp_path / "faults/fault_pump/run/spec/model/tt/command.log"), "x\n")
+    write(str(tmp_path / "faults/fault_pump/patch.log"), "x\n")
+    stamp(str(tmp_path / "faults/fault_pump/patch.log"), 7060)
+    stamp(str(tmp_path / "faults/fault_pump/run/spec/model/tt/command.log"), 7600)
+    walls = bench_times.run_walls(str(tmp_path))
+    assert walls[("loop", "ff", "")] == (1000, 7000)
+    assert walls[("faults", "fault_pump", "")] == (7060, 7600)
+    lines = bench_times.wall_report(walls)
+    assert lines[-1] == "critical path (wall): faults/fault_pump ended last, 110.0 min after the first run started"
+    assert lines[1].split()[:4] == ["faults/fault_pump", "101.0", "->", "110.0"]
+    assert lines[2].split()[:4] == ["loop/ff", "0.0", "->", "100.0"]
+    # the other way round: the loop ends after the fault
+    stamp(str(tmp_path / "spec/loop/ff/run.log"), 8200)
+    lines = bench_times.wall_report(bench_times.run_walls(str(tmp_path)))
+    assert lines[-1].startswith("critical path (wall): loop/ff ended last, 120.0 min")
+
+
+def test_walls_of_a_missing_or_empty_run(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench_times.run_walls(str(tmp_path / "nothing"))
+    os.makedirs(str(tmp_path / "spec/vco/tt"))
+    assert bench_times.wall_report(bench_times.run_walls(str(tmp_path))) == ["run walls: no run folder with a log"]

@@ -752,3 +752,33 @@ turn-on transient does fade within reach of the row. The lock run then took 4335
 against about 2000 s with 30 cycles, which the CI's 120 minutes cannot hold at three corners, so
 CI keeps 30 cycles and the row stays pending at tt and ff. The tt run of the same attempt was
 stopped unfinished when the session's time ran out.
+
+## CI time
+
+**CI of a71bd9b ran out of its 120 minutes.** It was stopped while `signoff run` was still going,
+so it printed no figures. A CI rehearsal of 45e8da5 on 2026-12-23 was watched with a `ps` snapshot
+each minute (and stopped after 25 minutes), and it showed three causes:
+- signoff starts the runs in the order of the locked rows. Each command bench counts as one core,
+  and the three loop benches come after some 75 other runs. With `-j 8` the 20 pump-mismatch samples
+  went through at once, but then the three oscillator runs and the three pump-ripple runs held six
+  of the eight slots for 20 minutes. The loop benches, the longest work, started 20-24 minutes in.
+- The [[fault]] entries run after every other check, with 8 // 3 = 2 cores each. So the pump fault
+  runs the model bench at its three corners in two rounds, about 8 minutes each, at the end.
+- Since 3010e7a, the work has grown: the pump's pulse fit (530-775 s of CPU in each of the three
+  loop and six model runs), the flow bench, and the flow run again inside the loop bench at tt for
+  the logic's power.
+
+Fixes:
+- `make signoff` runs each configuration with `-j 12` (SIGNOFF_JOBS). The loop benches start as soon
+  as the three short DTC runs end, and each fault run gets 4 cores, so the pump fault's three model
+  corners run side by side.
+- The bench time-outs in signoff/rudnel.toml were raised for a machine running 18 one-thread
+  processes on 8 cores. They are time-outs of a run, not limits of a row.
+- The loop bench's stand-in lock point now comes from one warm run of the tank. Secant steps run
+  only if that run lands more than 1000 ppm off. The tank's frequency wanders 50-90 ppm from span
+  to span, so the three extra 100 ns runs (about 390 s of CPU at ff, all on the loop's critical
+  path) never met their 30 ppm aim anyway.
+- The pulse fit reads one cycle of three at each offset, not two of four: 29 cycles instead of 36.
+  A group's third cycle read within 0.2 % of its fourth at tt.
+
+The rehearsal that followed is in doc/loop_cost.md.
