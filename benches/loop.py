@@ -341,7 +341,11 @@ class Bench:
         return path
 
     def run(self, name, template, values, minutes=40, stops=False, metered=False):
-        """Fill a deck template, run it in the folder, return the log; any failure raises."""
+        """Fill a deck template, run it in the folder, return the log; any failure raises.
+
+        minutes bounds the run's CPU time, not the clock's: side by side on a loaded machine a run
+        may take three times its CPU time, and signoff's time-out of the bench bounds the whole.
+        """
         text = open(os.path.join(BENCHES, template)).read()
         values = {"INCLUDES": self.includes(self.metered_top() if metered else None), "NAME": name, **values}
         for key, value in values.items():
@@ -357,19 +361,19 @@ class Bench:
         with open(os.path.join(self.folder, f"{name}.log"), "w") as log:
             process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.folder, stdout=log,
                                        stderr=subprocess.STDOUT, env=environment)
-            waited, usage = 0.0, None
+            usage = None
             while usage is None:
                 pid, status, used = os.wait4(process.pid, os.WNOHANG)
                 if pid == process.pid:
                     usage, code = used, os.waitstatus_to_exitcode(status)
                     process.returncode = code
                     break
-                if waited > minutes * 60:
+                spent = wv.process_cpu_seconds(process.pid)
+                if spent is not None and spent > minutes * 60:
                     process.kill()
                     os.wait4(process.pid, 0)
-                    raise MeasureError(f"{name}: ngspice ran over {minutes} minutes")
+                    raise MeasureError(f"{name}: ngspice used over {minutes} minutes of CPU")
                 time.sleep(0.5)
-                waited += 0.5
         self.cpu[name] = usage.ru_utime + usage.ru_stime
         text = open(os.path.join(self.folder, f"{name}.log"), errors="replace").read().replace("\r", "\n")
         self.reversals[name] = reversals(text)
@@ -1308,7 +1312,7 @@ def fit_pump(bench):
 
 LOGIC_LINE = re.compile(r"^logic_mw\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 LOGIC_CORNER = "tt"          # the power row's corner: the flow and the logic's power run here only
-FLOW_MINUTES = 60
+FLOW_MINUTES = 90            # on the clock: the flow took 19 minutes beside the CI's other runs
 
 
 def logic_power(bench):

@@ -137,6 +137,32 @@ def cpu_seconds(log_path):
     return float(found[-1])
 
 
+CLOCK_TICKS = os.sysconf("SC_CLK_TCK")
+
+
+def stat_cpu_seconds(text):
+    """User plus system CPU seconds from the text of /proc/PID/stat (fields 14 and 15)."""
+    try:
+        fields = text[text.rindex(")") + 2:].split()
+        return (int(fields[11]) + int(fields[12])) / CLOCK_TICKS
+    except (ValueError, IndexError):
+        raise MeasureError(f"/proc stat line not understood: {text[:80]!r}") from None
+
+
+def process_cpu_seconds(pid):
+    """CPU seconds that a running process has used so far; None once it has ended.
+
+    The benches bound their simulator runs by this rather than by the clock, so that a loaded
+    machine, where a run gets a third of a core, does not stop a run that is only slow.
+    """
+    try:
+        with open(f"/proc/{pid}/stat") as handle:
+            text = handle.read()
+    except OSError:
+        return None
+    return stat_cpu_seconds(text)
+
+
 def post(script, figures):
     """Print figures(run folder) and ngspice's CPU seconds from its run.log, all or none.
 

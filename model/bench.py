@@ -19,7 +19,7 @@ SEEDS = (1, 2)
 COLD_STOP = 32e-6            # the 20 us row, its 64-cycle window and the hold after it
 SPUR_STOP = 48e-6
 PARALLEL = 2
-MEASURE_MINUTES = 40
+MEASURE_MINUTES = 80         # the clock's guard on all block runs; each run's own bound is on its CPU time
 
 
 def emit(name, value, digits=5):

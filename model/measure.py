@@ -84,7 +84,11 @@ class Runner:
         return wv.write_deck(template, {"INCLUDES": self.includes(), **values}, os.path.join(self.folder, f"{name}.sp"))
 
     def run(self, jobs, minutes=20):
-        """Run (name, template, values) decks, PARALLEL at a time; any failure raises after all end."""
+        """Run (name, template, values) decks, PARALLEL at a time; any failure raises after all end.
+
+        minutes bounds each run's CPU time, not the clock's (a loaded machine slows a run, it does
+        not break it); signoff's time-out of the bench bounds the whole.
+        """
         environment = dict(os.environ, SPICE_USERINIT_DIR=self.folder, PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1",
                            OMP_NUM_THREADS="1")
         waiting = [(name, self.deck(name, template, values)) for name, template, values in jobs]
@@ -100,10 +104,11 @@ class Runner:
             for name in list(running):
                 process, log, start = running[name]
                 if process.poll() is None:
-                    if time.monotonic() - start > minutes * 60:
+                    spent = wv.process_cpu_seconds(process.pid)
+                    if spent is not None and spent > minutes * 60:
                         process.kill()
                         process.wait()
-                        failures.append(f"{name}: ngspice ran over {minutes} minutes")
+                        failures.append(f"{name}: ngspice used over {minutes} minutes of CPU")
                         log.close()
                         del running[name]
                     continue

@@ -24,8 +24,11 @@ RESET_RELEASE = 100e-9       # model_tb releases reset here
 SPUR_FRAC = 32768 + 1024     # ratio 14.5 + 1/64
 SPUR_PERIODS = 16            # accumulator periods (64 reference cycles each) in the spur window
 STEP_ALIGN = 6               # step_tb: reference cycles before its one alignment move
-BUILD_MINUTES = 20
-RUN_MINUTES = 10
+# guards against a hung build or run, on the clock: the CI machine runs some 20 one-thread
+# processes on 8 cores, where a run takes three times its CPU time; signoff's bench time-out
+# bounds the whole
+BUILD_MINUTES = 60
+RUN_MINUTES = 40
 
 
 class ModelError(Exception):

@@ -1,6 +1,8 @@
 import math
 import os
+import subprocess
 import sys
+import time
 
 import numpy as np
 import pytest
@@ -119,3 +121,33 @@ def test_write_deck_fills_every_placeholder(tmp_path):
     del values["VSTEP"]
     with pytest.raises(wv.MeasureError, match="unfilled @VSTEP@"):
         wv.write_deck("model_cp.sp", values, str(tmp_path / "cp.sp"))
+
+
+def test_process_cpu_seconds_reads_this_process():
+    # spin for about 0.3 s of CPU, then the /proc figure and Python's own agree within a tick or two
+    start = time.process_time()
+    while time.process_time() - start < 0.3:
+        pass
+    mine = time.process_time()
+    read = wv.process_cpu_seconds(os.getpid())
+    assert read == pytest.approx(mine, abs=0.05)
+    assert read >= 0.3
+
+
+def test_process_cpu_seconds_of_an_ended_process_is_none():
+    child = subprocess.Popen([sys.executable, "-c", "pass"])
+    child.wait()
+    assert wv.process_cpu_seconds(child.pid) is None
+
+
+def test_stat_cpu_seconds_fields_and_garble():
+    ticks = wv.CLOCK_TICKS
+    # a command name with spaces and a bracket: the fields count from the last ')'
+    line = f"42 (ng spice) x) R 1 42 42 0 -1 4194304 100 0 0 0 {3 * ticks} {ticks} 0 0 20 0 1 0 5 6 7"
+    assert wv.stat_cpu_seconds(line) == pytest.approx(4.0)
+    # user and system are not swapped into other fields: user alone
+    line = f"42 (ngspice) R 1 42 42 0 -1 4194304 100 0 0 0 {2 * ticks} 0 0 0 20 0 1 0 5 6 7"
+    assert wv.stat_cpu_seconds(line) == pytest.approx(2.0)
+    for garbled in ("", "42 ngspice R 1", "42 (ngspice) R 1 2 3"):
+        with pytest.raises(wv.MeasureError):
+            wv.stat_cpu_seconds(garbled)
