@@ -166,11 +166,12 @@ unit:
 # blocks' short run hides under the long one of the loop. signoff starts the runs in the order of
 # the locked rows, each command bench on one core of its count, and the loop bench's runs come
 # after some 75 others (the pump's mismatch samples among them): with 8, the three loop benches,
-# the longest, wait some 20 minutes for the oscillator and pump benches. 12 starts them once the
-# short DTC runs end, and gives each [[fault]] run 4 cores, so that the pump fault's three model
-# corners run at once. The command benches run up to four one-thread processes each, so the
-# count is no measure of the load in either case.
-SIGNOFF_JOBS ?= 12
+# the longest, wait some 20 minutes for the oscillator and pump benches; with 12 they waited 5
+# minutes for the short DTC runs. 16 starts them with the first runs, and gives each [[fault]]
+# run 5 cores, so that the pump fault's three model corners run at once. The command benches run
+# up to four one-thread processes each, so the count is no measure of the load in either case;
+# the loop bench's critical chain keeps the CPU through priority (benches/loop.py, SIDE_NICE).
+SIGNOFF_JOBS ?= 16
 signoff: netlist $(GDS)
 	@mkdir -p build && rm -f build/signoff_*.log build/signoff_*.status
 	@pids=""; for config in signoff/*.toml; do \

@@ -46,6 +46,11 @@ TOP_STEPS = 5                # Newton steps of the lock point on the top deck (v
 TOP_SPAN = 20e-9             # each such run, PFD off
 TOP_MEASURED = 10e-9         # its last part, measured
 WORKERS = 3                  # one-thread ngspice runs side by side
+# Runs off the bench's critical path (fits, lock point, settling run, top-deck lock point, ten
+# cycles) go at a lower priority, so that on a loaded machine the CPU goes first to the chain that
+# sets the bench's length; a run's figures do not depend on its priority
+SIDE_RUNS = ("dtc", "pump", "filter", "pump_pulse", "step_start", "step")
+SIDE_NICE = 5
 PRE_ROLL = 10e-9             # PFD off while the tank and dividers start
 KICK_WINDOW = (4e-9, 10e-9)  # all-transistor decks: vctrl's mean here, after the tank's start, before the PFD turns on
 KICK_TOLERANCE = 2e-3        # the filter's start level and vctrl's mean after the tank's start agree within this
@@ -359,8 +364,8 @@ class Bench:
         environment = dict(os.environ, SPICE_USERINIT_DIR=self.folder, PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1")
         # runs go side by side, so each one's CPU comes from its own wait4, not from the children's total
         with open(os.path.join(self.folder, f"{name}.log"), "w") as log:
-            process = subprocess.Popen(["ngspice", "-b", deck], cwd=self.folder, stdout=log,
-                                       stderr=subprocess.STDOUT, env=environment)
+            process = subprocess.Popen([*side_priority(name in SIDE_RUNS), "ngspice", "-b", deck], cwd=self.folder,
+                                       stdout=log, stderr=subprocess.STDOUT, env=environment)
             usage = None
             while usage is None:
                 pid, status, used = os.wait4(process.pid, os.WNOHANG)
@@ -1312,7 +1317,14 @@ def fit_pump(bench):
 
 LOGIC_LINE = re.compile(r"^logic_mw\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 LOGIC_CORNER = "tt"          # the power row's corner: the flow and the logic's power run here only
-FLOW_MINUTES = 90            # on the clock: the flow took 19 minutes beside the CI's other runs
+FLOW_MINUTES = 120           # on the clock: the flow took 19 minutes beside the CI's other runs, at
+                             # full priority; it runs at SIDE_NICE
+
+
+def side_priority(side=True):
+    """The command words that start a side run SIDE_NICE steps below the bench's priority (nice execs
+    the program in its own process, so the process id and its CPU reading stay the program's)."""
+    return ["nice", "-n", str(SIDE_NICE)] if side else []
 
 
 def logic_power(bench):
@@ -1324,8 +1336,8 @@ def logic_power(bench):
     for words, name in (([os.path.join(ROOT, "flow", "flow.sh"), work], "flow"),
                         ([sys.executable, os.path.join(ROOT, "flow", "power.py"), work, run], "logic power")):
         try:
-            done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True, env=environment,
-                                  timeout=FLOW_MINUTES * 60)
+            done = subprocess.run([*side_priority(), *words], cwd=ROOT, capture_output=True, text=True,
+                                  env=environment, timeout=FLOW_MINUTES * 60)
         except subprocess.TimeoutExpired:
             raise MeasureError(f"{name} ran over {FLOW_MINUTES} minutes") from None
         for line in done.stdout.splitlines():

@@ -8,6 +8,9 @@ FLOW = os.path.dirname(os.path.abspath(__file__))
 
 
 def main():
+    # one OpenROAD thread beside the loop bench, which sets the sign-off's length: it yields
+    # (the flow's results do not depend on its priority)
+    os.nice(5)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("flow bench: SIGNOFF_DIR is not set; run it through signoff, or flow/flow.sh and flow/report.py by hand",

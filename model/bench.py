@@ -19,7 +19,8 @@ SEEDS = (1, 2)
 COLD_STOP = 32e-6            # the 20 us row, its 64-cycle window and the hold after it
 SPUR_STOP = 48e-6
 PARALLEL = 2
-MEASURE_MINUTES = 80         # the clock's guard on all block runs; each run's own bound is on its CPU time
+SIDE_NICE = 5
+MEASURE_MINUTES = 150        # the clock's guard on all block runs; each run's own bound is on its CPU time
 
 
 def emit(name, value, digits=5):
@@ -85,6 +86,9 @@ def measure_blocks(folder):
 
 
 def main():
+    # the model bench is short beside the loop bench, which sets the sign-off's length: on a loaded
+    # machine it yields (its figures do not depend on its priority)
+    os.nice(SIDE_NICE)
     start = time.process_time()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

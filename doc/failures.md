@@ -781,4 +781,13 @@ Fixes:
 - The pulse fit reads one cycle of three at each offset, not two of four: 29 cycles instead of 36.
   A group's third cycle read within 0.2 % of its fourth at tt.
 
+**Model bench stopped by the clock under load.** The rehearsal of 34ab266, run with `-j 12`, was
+stopped after 47 minutes, because the model bench had already failed at every corner:
+`measure: cp_pulse: ngspice ran over 20 minutes`. About 20 one-thread processes shared the 8 cores,
+so each run got about 37 % of a core, and the pulse run (530-775 s of CPU) passed the 20 minutes
+on the clock that model/measure.py allowed each run. The loop bench's runs had clock bounds of
+the same kind (10-110 minutes). The loop, model and block runs are now bounded by their own CPU
+time, read from /proc. The clock guards that remain (the model's builds and runs, the loop's flow
+call, signoff's bench time-outs) were raised to about three times the loaded times seen.
+
 The rehearsal that followed is in doc/loop_cost.md.
