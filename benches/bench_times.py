@@ -90,7 +90,8 @@ def report(times):
     benches = sorted({bench for bench, _, _ in times})
     # signoff names a sample's or a condition's run folder after its corner: tt_sample_3, ss_temp_125
     corners = sorted({corner.split("_")[0] for _, corner, _ in times})
-    lines = ["bench times (CPU s, summed over the samples and conditions of each corner):",
+    lines = ["bench times (s, summed over the samples and conditions of each corner; the command benches read"
+             " their processes' CPU, the deck benches ngspice's elapsed time, which a loaded machine stretches):",
              "  " + "bench".ljust(10) + "".join(corner.rjust(10) for corner in corners)]
     for bench in benches:
         cells = []

@@ -127,7 +127,8 @@ def write_deck(template, values, path):
 
 
 def cpu_seconds(log_path):
-    """ngspice's own run time from `rusage everything` (one thread, so CPU seconds)."""
+    """ngspice's own run time from `rusage everything`: its elapsed time, which equals its CPU time
+    only when the run has a core to itself (on a loaded machine it is longer)."""
     if not os.path.isfile(log_path):
         raise MeasureError(f"{log_path}: no such file")
     with open(log_path) as handle:

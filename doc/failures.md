@@ -791,3 +791,25 @@ time, read from /proc. The clock guards that remain (the model's builds and runs
 call, signoff's bench time-outs) were raised to about three times the loaded times seen.
 
 The rehearsal that followed is in doc/loop_cost.md.
+
+**The CI rehearsal of c13c10c ran about 135 minutes.** The clock bounds were gone, and the model
+bench passed at every corner. But the loop bench at tt ended about 122 minutes into the run, and
+the faults then took 12 more. The loop's chain at tt is about 5,300 CPU seconds: 1,324 s of fits,
+then about 800 s for the top-deck lock point, then about 3,400 s for the ten cycles (412 ns of the
+all-transistor deck, 30 of its 50 cycles being turn-on). That is 88 minutes on a core of its own,
+and the whole run is about 50,000 CPU seconds, or 104 minutes of the 8 cores. Priorities
+(6da0a22) cannot make room for that under 120 minutes with a margin; the chain itself must be
+cut (doc/loop_cost.md). Not fixed yet.
+
+**fault_pump not caught in the rehearsal of c13c10c.** The planted fault doubles the pump's
+reference leg, so the pump runs at half its current. At tt and ff, the pump's pulse fit then read
+first-span charge rates of 1.90 (up) and -0.36 (down) of the DC current at tt, and 1.58 and -0.42
+at ff. The fit's plausibility window is 0.2-2.0, so the model bench stopped without a figure. At ss
+the model bench ran and gave bandwidth 1.18 MHz, which fails the row. signoff counts a fault as
+caught only when its row gives values and fails; a bench that stops does not count. The rates at
+the other spans (0.55-0.69) look sane. At half current, the net charge at zero offset moves
+against both first spans: the mean of the two first-span rates, 0.77 at tt, is near the good
+pump's 0.88. Not fixed yet. The ways open are: take the first span from the ±25 ps charges
+together, so that the zero-offset charge drops out (this changes the model for the good pump
+too, so the model and loop benches must run again); or plant a slip whose charge curve the fit
+accepts.

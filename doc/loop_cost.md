@@ -70,3 +70,35 @@ five-cycle means of both responses. A hand trial on 2026-12-22 fed the model the
 phase-step run above, which had only 40 cycles before the step: the five-cycle means differed by
 16 ps at most, 16 % of the step, the largest in the second group. It checks the plumbing and is
 not a figure of the row.
+
+## The loop bench in CI
+
+Run: a CI rehearsal of c13c10c on 2026-12-23 (`.ci/run` on a clean clone, `make signoff` with
+`-j 12`, this machine with 8 cores and no other work). `signoff run` started 2 minutes after
+`.ci/run` did; times below are minutes from then, from the run folders' file times
+(`benches/bench_times.py`) and a `ps` snapshot each minute.
+
+| corner | fits, CPU s | settling run, CPU s | phase-step run, CPU s | top-deck lock point and ten cycles, CPU s |
+|---|---|---|---|---|
+| tt | 1324 | 2987 | 2583 | 4173 |
+| ss | 1293 | 2595 | 2600 | 3921 |
+| ff | 1347 | 2911 | 2573 | 3731 |
+
+- The loop benches started at 5 minutes. The fits ended at 31-33, and the top-deck lock point took
+  26 minutes (4-5 runs of 20 ns, 4-7 minutes each beside some 18 other processes). The ten cycles
+  ran from 58 to about 122 minutes at tt. The settling and phase-step runs ended at 92-99.
+- The other benches ended by 57 minutes. The oscillator bench took 51-57 minutes of the clock at
+  each corner, and the pump-ripple bench 24-26.
+- The work came to about 50,000 CPU seconds. The loop's three corners took 32,000 of them. That is
+  104 minutes of the 8 cores with no idle core, before the faults.
+- The [[fault]] runs followed the main checks. That run ended after the 120 minutes that CI allows.
+
+So the CI time is set by the loop bench's chain at tt: fits, then the lock point on the top deck,
+then the ten cycles. That chain is about 5,300 CPU seconds (88 minutes on a core of its own), and
+the total is more than the 8 cores can do in 120 minutes with the faults after it. Priorities
+(6da0a22: the side runs, the model and the flow at nice 5; `-j 16`) do not change the figures,
+but they cannot bring the whole under about 105 minutes. To leave a margin, the chain itself must
+shorten. Two ways are open:
+- start the pump and bias of the ten cycles at their running levels, which would also remove the
+  turn-on transient that keeps lock_drift pending, so that fewer turn-on cycles are needed;
+- make the top-deck lock point converge in fewer runs (it needs 4-5 runs to reach 30 ppm).
