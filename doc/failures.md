@@ -809,7 +809,12 @@ the model bench ran and gave bandwidth 1.18 MHz, which fails the row. signoff co
 caught only when its row gives values and fails; a bench that stops does not count. The rates at
 the other spans (0.55-0.69) look sane. At half current, the net charge at zero offset moves
 against both first spans: the mean of the two first-span rates, 0.77 at tt, is near the good
-pump's 0.88. Not fixed yet. The ways open are: take the first span from the ±25 ps charges
-together, so that the zero-offset charge drops out (this changes the model for the good pump
-too, so the model and loop benches must run again); or plant a slip whose charge curve the fit
-accepts.
+pump's 0.88. Fix: the planted slip is now the reference leg at 1.5 times its width (56.25u in 6
+fingers), so the pump runs at two thirds of its current. Its patched schematic and layout pass
+LVS (`signoff run signoff/cp.toml --only lvs` on a patched copy). `signoff sim
+signoff/rudnel.toml model` on that copy at each corner gave bandwidth 1.247 MHz at tt and 1.097
+at ff (both fail the row) and 1.520 at ss, with first-span rates of 0.97/0.72 (tt), 0.80/0.53
+(ff) and 1.11/1.09 (ss), all inside the window. The fault check itself has not run in a full
+sign-off run with this patch. Still open: the pulse fit cannot take a pump at half its current,
+which a lower icp code would also give. Taking the first span from the ±25 ps charges together
+would let the zero-offset charge drop out; that changes the model for the good pump too.
