@@ -82,11 +82,14 @@ seconds. A step that fails prints no figure of its own and says why.
 ## Planted fault
 
 `fault_pump` (tests/faults/pump_reference_leg.patch) draws the bottom device of the pump's
-reference leg, MNBref, at twice its width. Every stack mirrored from it then carries half its
-current, up and down alike, so the pump's own unit check still reads 8 units at the reset code
-while the pump delivers 109 uA instead of 202 uA. On a patched copy at tt (`signoff sim
-signoff/rudnel.toml model --corner tt`, run by hand) the model bench printed bw_mhz = 1.236
-(1.167-1.338 MHz over the cold-start targets), and the bandwidth row missed its 1.4 MHz floor.
+reference leg, MNBref, at 1.5 times its width. Every stack mirrored from it then carries two
+thirds of its current, up and down alike, so the pump's own unit check still reads 8 units at the
+reset code while the pump delivers about two thirds of its 202 uA. On a patched copy (`signoff sim
+signoff/rudnel.toml model` at each corner, run by hand on 2026-12-23) the model bench printed
+bw_mhz = 1.247 at tt, 1.097 at ff and 1.520 at ss, so the bandwidth row missed its 1.4 MHz floor
+at tt and ff. The slip drawn at twice the width, used before, halved the current; with the pump's
+pulse fit in the model (doc/failures.md) the fit's first-span rates then left their 0.2-2.0
+window at tt and ff, and the model bench stopped without a figure.
 A first attempt that drew the pump bias resistor Rb at twice its length stopped the block
 measurements in the oscillator's pushing deck instead, so the row would have failed without a
 figure. It was replaced.
