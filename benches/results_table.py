@@ -94,6 +94,10 @@ def source_of(bench, netlists, held):
         return "-"
     if bench == "logic":
         return "logic (RTL in Icarus and Verilator)"
+    if bench == "flow":
+        return "routed logic (the kit's OpenROAD flow on the RTL)"
+    if bench == "bringup":
+        return "model (sw/bringup.c against the Verilator model)"
     if bench == "model":
         return "model" + (f" (blocks: {', '.join(held)} extracted)" if held else "")
     if netlists and set(netlists) <= EXTRACTED:

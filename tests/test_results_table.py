@@ -79,6 +79,9 @@ def test_source_column_names_the_extracted_cells(tmp_path):
     assert row(text, "range_low")[-1] == "schematic"              # its bench holds no drawn cell
     assert results_table.source_of("model", ["schematic"], ["cp", "bias"]) == "model (blocks: cp, bias extracted)"
     assert results_table.source_of("cp", ["layout"], ["cp", "bias"]) == "extracted layout"
+    # the flow and bring-up benches simulate no netlist of the kit: neither is called schematic
+    assert results_table.source_of("flow", ["configured"], []).startswith("routed logic")
+    assert results_table.source_of("bringup", ["configured"], []).startswith("model")
 
 
 def test_drawn_table_gives_area_wiring_and_worst_samples(tmp_path):

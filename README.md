@@ -46,10 +46,10 @@ Generated from `a CI rehearsal of c13c10c on 2026-12-23 (.ci/run on a clean clon
 | power | ≤ 32 | 17.19 |  |  |  |  |  | mW | loop | schematic | schematic, cp and bias extracted |
 | logic_bench | ≤ 0 | 0 |  |  |  |  |  |  | logic | configured | logic (RTL in Icarus and Verilator) |
 | logic_reset | ≤ 0 | 0 |  |  |  |  |  |  | logic | configured | logic (RTL in Icarus and Verilator) |
-| bringup | ≤ 0 | 0 |  |  |  |  |  |  | bringup | configured | schematic |
-| flow_route | ≤ 0 | 0 |  |  |  |  |  |  | flow | configured | schematic |
-| flow_setup | ≥ 0 | 0.6977 |  |  |  |  |  | ns | flow | configured | schematic |
-| flow_hold | ≥ 0 | 0.0576 |  |  |  |  |  | ns | flow | configured | schematic |
+| bringup | ≤ 0 | 0 |  |  |  |  |  |  | bringup | configured | model (sw/bringup.c against the Verilator model) |
+| flow_route | ≤ 0 | 0 |  |  |  |  |  |  | flow | configured | routed logic (the kit's OpenROAD flow on the RTL) |
+| flow_setup | ≥ 0 | 0.6977 |  |  |  |  |  | ns | flow | configured | routed logic (the kit's OpenROAD flow on the RTL) |
+| flow_hold | ≥ 0 | 0.0576 |  |  |  |  |  | ns | flow | configured | routed logic (the kit's OpenROAD flow on the RTL) |
 | preset_hold | ≤ 10 | 0.0003216 |  | 0.0002729 |  | 0.000218 |  | mV | pfdcp | schematic | schematic, cp and bias extracted |
 | mmd_count | ≤ 0 | 0 |  | 0 |  | 0 |  |  | mmd | schematic | schematic, cp and bias extracted |
 | fcnt_count | ≤ 0 | 0 |  | 0 |  | 0 |  |  | fcnt | schematic | schematic |

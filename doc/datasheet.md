@@ -51,10 +51,10 @@ Each row gives its limit, its figure at every corner it was judged at, and its m
 | power | ≤ 32 | 17.19 |  |  |  |  |  | mW | +14.81 | tt | schematic, cp and bias extracted | met |
 | logic_bench | ≤ 0 | 0 |  |  |  |  |  |  | +0 | tt | logic (RTL in Icarus and Verilator) | met |
 | logic_reset | ≤ 0 | 0 |  |  |  |  |  |  | +0 | tt | logic (RTL in Icarus and Verilator) | met |
-| bringup | ≤ 0 | 0 |  |  |  |  |  |  | +0 | tt | schematic | met |
-| flow_route | ≤ 0 | 0 |  |  |  |  |  |  | +0 | tt | schematic | met |
-| flow_setup | ≥ 0 | 0.6977 |  |  |  |  |  | ns | +0.6977 | tt | schematic | met |
-| flow_hold | ≥ 0 | 0.0576 |  |  |  |  |  | ns | +0.0576 | tt | schematic | met |
+| bringup | ≤ 0 | 0 |  |  |  |  |  |  | +0 | tt | model (sw/bringup.c against the Verilator model) | met |
+| flow_route | ≤ 0 | 0 |  |  |  |  |  |  | +0 | tt | routed logic (the kit's OpenROAD flow on the RTL) | met |
+| flow_setup | ≥ 0 | 0.6977 |  |  |  |  |  | ns | +0.6977 | tt | routed logic (the kit's OpenROAD flow on the RTL) | met |
+| flow_hold | ≥ 0 | 0.0576 |  |  |  |  |  | ns | +0.0576 | tt | routed logic (the kit's OpenROAD flow on the RTL) | met |
 | preset_hold | ≤ 10 | 0.0003216 |  | 0.0002729 |  | 0.000218 |  | mV | +10 | tt | schematic, cp and bias extracted | met |
 | mmd_count | ≤ 0 | 0 |  | 0 |  | 0 |  |  | +0 | tt | schematic, cp and bias extracted | met |
 | fcnt_count | ≤ 0 | 0 |  | 0 |  | 0 |  |  | +0 | tt | schematic | met |
@@ -63,7 +63,7 @@ Each row gives its limit, its figure at every corner it was judged at, and its m
 | vco_start | ≤ 1000 | 414.2 |  | 511.7 |  | 338.1 |  | ns | +488.3 | ss | schematic, bias extracted | met |
 | dtc_history | ≤ 1 | 0.2585 |  | 0.7014 |  | 0.4046 |  | ps | +0.2986 | ss | schematic | met |
 | pfd_pulse_margin | ≥ 20 | 41.17 |  | 46.74 |  | 37.09 |  | ps | +17.09 | ff | schematic, cp and bias extracted | met |
-| lock_drift | ≤ 1 | 1.42 |  | 0.6658 |  | 1.8 |  | ps | -0.8 | ff | schematic, cp and bias extracted | missed, pending: missed at tt and ff with the 30 turn-on cycles that CI can afford |
+| lock_drift | ≤ 1 | 1.42 |  | 0.6658 |  | 1.8 |  | ps | -0.8 | ff | schematic, cp and bias extracted | missed, pending: missed at tt and ff with the 30 turn-on cycles before the judged ten |
 | late_capture | ≥ 0.5 | 2.25 |  | 1.584 |  | 2.481 |  | ns | +1.084 | ss | schematic, cp and bias extracted | met |
 
 Random jitter and supply-induced jitter come from the model's linear noise budget (model/noise.py),
