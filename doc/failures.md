@@ -769,7 +769,7 @@ each minute (and stopped after 25 minutes), and it showed three causes:
   the logic's power.
 
 Fixes:
-- `make signoff` runs each configuration with `-j 12` (SIGNOFF_JOBS). The loop benches start as soon
+- `make signoff` runs each configuration with `-j 12` (SIGNOFF_JOBS; 16 since 6da0a22, when the loop benches were seen to wait 5 minutes for the DTC runs). The loop benches start as soon
   as the three short DTC runs end, and each fault run gets 4 cores, so the pump fault's three model
   corners run side by side.
 - The bench time-outs in signoff/rudnel.toml were raised for a machine running 18 one-thread
