@@ -170,14 +170,16 @@ unit:
 # minutes for the short DTC runs. 16 starts them with the first runs, and gives each [[fault]]
 # run 5 cores, so that the pump fault's three model corners run at once. The command benches run
 # up to four one-thread processes each, so the count is no measure of the load in either case;
-# the loop bench's critical chain keeps the CPU through priority (benches/loop.py, SIDE_NICE).
+# the loop bench's chains keep the CPU through priority: signoff runs SIGNOFF_NICE steps down, and
+# the loop bench moves itself back up where the system allows (benches/loop.py, BENCH_NICE).
 SIGNOFF_JOBS ?= 16
+SIGNOFF_NICE ?= 5
 signoff: netlist $(GDS)
 	@mkdir -p build && rm -f build/signoff_*.log build/signoff_*.status
 	@pids=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config -j $(SIGNOFF_JOBS) >build/signoff_$$name.log 2>&1; echo $$? >build/signoff_$$name.status ) & \
+	  ( nice -n $(SIGNOFF_NICE) signoff run $$config -j $(SIGNOFF_JOBS) >build/signoff_$$name.log 2>&1; echo $$? >build/signoff_$$name.status ) & \
 	  pids="$$pids $$!"; \
 	done; wait $$pids; \
 	status=0; for config in signoff/*.toml; do \

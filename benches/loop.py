@@ -10,7 +10,7 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
 
@@ -37,8 +37,8 @@ LOCKED_CYCLES = 10           # transistor cycles in lock before that step: two o
 TURN_ON_CYCLES = 30          # cycles before those, while the pump and its bias settle after the PFD turns on
 TURN_ON_LIMIT = 200          # LOOP_TURN_ON (make loop TURN_ON=N) runs more of them, outside CI
 PHASES = 5                   # residue phases of FRAC = 26214 (0.4 of a period a division)
-STEP = 100e-12               # reference step of the phase-step run, later
-PRE_STEP_CYCLES = 100        # locked stand-in cycles before it (the PFD-enable transient fades); the last ten are its baseline
+STEP = 100e-12               # reference step of the settling run after its hold, later
+PRE_STEP_CYCLES = 100        # the model's locked cycles before the same step; the last ten are its baseline
 STEP_COMPARED = 125          # cycles compared with the model after it, the first microsecond
 STEP_CYCLES = STEP_COMPARED + 5
 SLIP_JUMP = 250e-12          # a cycle-to-cycle change of the phase error above this is a divider slip
@@ -49,8 +49,13 @@ WORKERS = 3                  # one-thread ngspice runs side by side
 # Runs off the bench's critical path (fits, lock point, settling run, top-deck lock point, ten
 # cycles) go at a lower priority, so that on a loaded machine the CPU goes first to the chain that
 # sets the bench's length; a run's figures do not depend on its priority
-SIDE_RUNS = ("dtc", "pump", "filter", "pump_pulse", "step_start", "step")
+SIDE_RUNS = ("dtc", "pump", "filter", "pump_pulse")
 SIDE_NICE = 5
+# make signoff starts signoff SIGNOFF_NICE steps down (the Makefile); the loop bench, whose two
+# chains (fits, top-deck lock point, ten cycles; fits, settling run) set the sign-off's length,
+# takes back the normal priority where the system lets it (as root), and its side runs go SIDE_NICE
+# below that
+BENCH_NICE = 0
 PRE_ROLL = 10e-9             # PFD off while the tank and dividers start
 KICK_WINDOW = (4e-9, 10e-9)  # all-transistor decks: vctrl's mean here, after the tank's start, before the PFD turns on
 KICK_TOLERANCE = 2e-3        # the filter's start level and vctrl's mean after the tank's start agree within this
@@ -809,8 +814,10 @@ def reference_pwl(ref_delay, stop, step_at=None, step=LOCK_OFFSET, high=1.2, edg
     return pwl(points)
 
 
-def standin_deck(bench, name, what, common, reference, preset, ic, enable, stop, logic, minutes):
-    values = {**common, "WHAT": what, "NAME": name, "REF_PWL": reference, "PRESET": preset, "IC": ic,
+def standin_deck(bench, name, what, common, reference, preset, ic, enable, stop, logic, minutes, stepped=None):
+    """A stand-in run; stepped is the reference the logic may move the source to (none: held low)."""
+    values = {**common, "WHAT": what, "NAME": name, "REF_PWL": reference, "STEPPED_PWL": stepped or "0 0 1 0",
+              "PRESET": preset, "IC": ic,
               "T_ENABLE": f"{enable:.6g}", "T_ENABLE_END": f"{enable + 0.1e-9:.6g}", "TSTOP": f"{stop:.6g}",
               "LOGIC": logic}
     return bench.run(name, "loop_settle.sp", values, minutes=minutes, stops=True)
@@ -873,7 +880,46 @@ def standin_prediction(frac, gain, f0, chain):
     return next(time for time in times if time > PRE_ROLL)
 
 
-def settle_run(bench, frac, common, coefficients, chain, dtc, gain):
+STEP_LINE = re.compile(r"^settle_logic: reference step at ([-+0-9.eE]+) ps$", re.M)
+
+
+def step_time(text):
+    """Time (s) at which the logic moved the reference source to its stepped pulses, or None."""
+    found = STEP_LINE.findall(text)
+    if len(found) > 1:
+        raise MeasureError(f"the logic stepped the reference {len(found)} times")
+    return float(found[0]) * 1e-12 if found else None
+
+
+def step_index(times, errors, stepped_at, step=STEP):
+    """Index of the first compared cycle after the reference moved, checked against the errors.
+
+    The reference moves STEP later, so div - refd falls by STEP at that cycle; the errors must show
+    the step there, and STEP_CYCLES compared cycles must follow it.
+    """
+    times = np.asarray(times, dtype=float)
+    index = int(np.searchsorted(times, stepped_at))
+    lead = PHASES * 2
+    if index < lead:
+        raise MeasureError(f"the reference stepped after {index} compared cycles, {lead} needed before it")
+    if len(errors) < index + STEP_CYCLES:
+        raise MeasureError(f"phase step: {len(errors) - index} compared cycles after it, {STEP_CYCLES} needed")
+    found = find_step(errors[index - lead:index + STEP_CYCLES], step) + index - lead
+    if found != index:
+        raise MeasureError(f"the reference stepped before cycle {index}, but the errors jump at cycle {found}")
+    if errors[index] - errors[index - PHASES] > 0:
+        raise MeasureError(f"the error rose at the step (cycle {index}); a step of the reference later must lower it")
+    return index
+
+
+def settle_run(bench, frac, common, coefficients, chain, dtc, gain, stepped=True):
+    """The stand-in loop from the preset: the settle, then (stepped) the reference STEP later.
+
+    Once the error has held within WINDOW for HOLD, the logic moves the reference source to pulses
+    STEP later and the run goes on for STEP_CYCLES compared cycles: the settle is judged up to the
+    step, and the response after it is the one compared with the model. Returns the settle time
+    (None for a miss) and the step's deviation from each phase's locked error (None unstepped).
+    """
     preset = "* preset to 0.6 V before the PFD turns on\nvpre1 pre1_src 0 pwl(0 1.2 @RELEASE@ 1.2 @RELEASE_END@ 0)\n" \
              "rpre1 pre1_src pre1 1k"
     dry = standin_div_edges(bench, "settle_start", common, frac, gain,
@@ -884,77 +930,62 @@ def settle_run(bench, frac, common, coefficients, chain, dtc, gain):
         f"count predicts {predicted * 1e9:.3f} ns ({(predicted - first) * 1e12:+.0f} ps)")
     release = enable - 1.5e-9
     preset = preset.replace("@RELEASE_END@", f"{release + 0.1e-9:.6g}").replace("@RELEASE@", f"{release:.6g}")
-    stop = LATEST + 0.2e-6
+    after = STEP_CYCLES + 2 if stepped else 0
+    stop = LATEST + 0.2e-6 + after * T_REF
     bench.verilog("settle_logic", [("FRAC", frac), ("GAIN", gain), ("HOLD", f"{(HOLD + 50e-9) * 1e12:.1f}"),
-                                   ("LATEST", f"{LATEST * 1e12:.1f}"), ("START", f"{enable * 1e12:.1f}")],
+                                   ("LATEST", f"{LATEST * 1e12:.1f}"), ("START", f"{enable * 1e12:.1f}"),
+                                   ("STEP_AFTER", after)],
                   ["settle_logic.sv"], output="settle_logic")
-    text = standin_deck(bench, "settle", "settling run from the preset", common, reference_pwl(ref_delay, stop),
-                        preset, "", enable, stop, "settle_logic", minutes=110)
+    what = f"settling run from the preset, then a {STEP * 1e12:.0f} ps reference step" if stepped else \
+        "settling run from the preset"
+    text = standin_deck(bench, "settle", what, common, reference_pwl(ref_delay, stop), preset, "", enable, stop,
+                        "settle_logic", minutes=110, stepped=reference_pwl(ref_delay + STEP, stop) if stepped else None)
     data = bench.table("settle.txt")
     t = data["time"]
     refd = wv.crossings(t, data["v(refd)"], bench.vdd / 2, "rise")
     div = wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
     times, errors = pair_errors(refd, div, enable)
     codes = logged_codes(text)
+    stepped_at = step_time(text)
+    if stepped_at is not None and not stepped:
+        raise MeasureError("the settling run stepped its reference unasked")
+    at = len(times) if stepped_at is None else step_index(times, errors, stepped_at)
     x = np.interp(times, t, data["v(vctrl)"]) - V_PRESET
     fvco = coefficients[0] + x * (coefficients[1] + x * (coefficients[2] + x * coefficients[3]))
+    deviation = step_deviation(errors, at) if stepped_at is not None else None
     for index, (when, error, freq) in enumerate(zip(times, errors, fvco)):
         code = code_before(codes, when)
+        mark = f", {deviation[index - at] * 1e12:+8.2f} ps from its phase before the step" if index >= at else ""
         say(f"cycle {index:4d} at {when * 1e9:8.2f} ns: vctrl {np.interp(when, t, data['v(vctrl)']):.4f} V, "
             f"stand-in {freq / 1e9:.5f} GHz ({(freq / target_vco(frac) - 1) * 1e6:+8.1f} ppm), code "
-            f"{code if code is not None else '-':>3}, phase error {error * 1e12:+8.2f} ps")
+            f"{code if code is not None else '-':>3}, phase error {error * 1e12:+8.2f} ps{mark}")
     say(f"settling run: the first compared edge reads {errors[0] * 1e12:+.1f} ps (aimed at {SETTLE_OFFSET * 1e12:.0f} ps)")
+    # a slip of the stand-in divide-by-2 moves div by an oscillator period (0.28 ns at 3.6 GHz),
+    # which the analog edges show; the watch in the cosimulation is printed beside them
     for when, count in divider_slips(text):
-        say(f"settling run: the stand-in divide-by-2 saw {count} oscillator edges in the ck2 period "
+        say(f"settling run: the cosimulated divider watch counted {count} oscillator edges in the ck2 period "
             f"ending at {when * 1e9:.3f} ns")
-    settle = settle_time(times, errors, t[-1])
-    # the Icarus side drives mod, the code and the stop flag here, all read nanoseconds later (the
-    # dividers are XSPICE's), so only a reversal's size is judged
+    settle = settle_time(times, errors, t[-1] if stepped_at is None else stepped_at)
+    # the Icarus side drives mod, the code, the stop flag and the step here, all read nanoseconds
+    # later (the dividers are XSPICE's), so only a reversal's size is judged
     judge_reversals(bench.reversals["settle"], None, None, "settling run")
     say(f"settling run: {t[-1] * 1e6:.3f} us simulated in {bench.cpu['settle']:.0f} s of CPU, "
         f"{bench.cpu['settle'] / (t[-1] * 1e6):.0f} s a microsecond; "
         + (f"settled at {settle * 1e9:.0f} ns" if settle is not None else
-           f"the phase error never stayed within {WINDOW * 1e12:.0f} ps for {HOLD * 1e6:.0f} us (a miss)"))
-    return settle
-
-
-def step_run(bench, frac, common, dtc, gain, vlock):
-    """Stand-in loop started in lock; the reference source steps STEP later; per-cycle errors."""
-    preset = "rpre1 pre1 0 1k"
-    ic = f"v(vctrl)={vlock:.5f} v(v1)={vlock:.5f}"
-    dry = standin_div_edges(bench, "step_start", common, frac, gain, preset, ic)
-    ref_delay, enable, first, edge = place_reference(dry, frac, gain, dtc, 0.0)
-    stop = first + (PRE_STEP_CYCLES + STEP_CYCLES) * T_REF + 1e-9
-    bench.verilog("settle_logic", [("FRAC", frac), ("GAIN", gain), ("HOLD", "1e12"), ("LATEST", "1e12"),
-                                   ("START", f"{enable * 1e12:.1f}")], ["settle_logic.sv"], output="step_logic")
-    text = standin_deck(bench, "step", f"a {STEP * 1e12:.0f} ps reference step from lock", common,
-                        reference_pwl(ref_delay, stop, step_at=edge + PRE_STEP_CYCLES, step=-STEP),
-                        preset, ic, enable, stop, "step_logic", minutes=80)
-    data = bench.table("step.txt")
-    t = data["time"]
-    refd = wv.crossings(t, data["v(refd)"], bench.vdd / 2, "rise")
-    div = wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
-    times, errors = pair_errors(refd, div, enable)
-    if len(errors) < PRE_STEP_CYCLES + STEP_CYCLES:
-        raise MeasureError(f"phase-step run: {len(errors)} compared edges, {PRE_STEP_CYCLES + STEP_CYCLES} needed")
-    # a slip of the stand-in divide-by-2 moves div by an oscillator period (0.28 ns at 3.6 GHz),
-    # which the analog edges show; the watch in the cosimulation is printed beside them
-    for when, count in divider_slips(text):
-        say(f"phase-step run: the cosimulated divider watch counted {count} oscillator edges in the ck2 period "
-            f"ending at {when * 1e9:.3f} ns")
-    jumps = error_jumps(errors, SLIP_JUMP)
-    if jumps:
-        raise MeasureError("phase-step run: the phase error jumps by " + ", ".join(
-            f"{jump * 1e12:+.0f} ps at {times[index] * 1e9:.3f} ns" for index, jump in jumps)
-            + f", more than {SLIP_JUMP * 1e12:.0f} ps from one cycle to the next: a divider slip")
-    judge_reversals(bench.reversals["step"], None, None, "phase-step run")
-    deviation = step_deviation(errors, PRE_STEP_CYCLES)
-    for index, (when, error) in enumerate(zip(times, errors)):
-        mark = f", {deviation[index - PRE_STEP_CYCLES] * 1e12:+8.2f} ps from its phase before the step" \
-            if index >= PRE_STEP_CYCLES else ""
-        say(f"step cycle {index:4d} at {when * 1e9:8.2f} ns: phase error {error * 1e12:+8.2f} ps{mark}")
-    say(f"phase-step run: {t[-1] * 1e6:.3f} us simulated in {bench.cpu['step']:.0f} s of CPU")
-    return errors
+           f"the phase error never stayed within {WINDOW * 1e12:.0f} ps for {HOLD * 1e6:.0f} us (a miss)")
+        + (f"; the reference stepped at {stepped_at * 1e9:.2f} ns, before compared cycle {at}"
+           if stepped_at is not None else ""))
+    if stepped and settle is not None and stepped_at is None:
+        raise MeasureError("the settling run settled but the logic never stepped the reference")
+    if deviation is not None:
+        # from the settle on, a cycle-to-cycle jump is a slip of the stand-in dividers
+        first_settled = int(np.searchsorted(times, settle))
+        jumps = error_jumps(errors[first_settled:], SLIP_JUMP)
+        if jumps:
+            raise MeasureError("settling run: the phase error jumps by " + ", ".join(
+                f"{jump * 1e12:+.0f} ps at {times[first_settled + index] * 1e9:.3f} ns" for index, jump in jumps)
+                + f", more than {SLIP_JUMP * 1e12:.0f} ps from one cycle to the next: a divider slip")
+    return settle, deviation
 
 
 # ---- comparisons by residue phase ------------------------------------------------------------
@@ -1149,9 +1180,12 @@ def turn_on_cycles():
     return cycles
 
 
-def lock_run(bench, band, vlock, state, gain, dtc, coefficients, target):
+def lock_run(bench, band, vlock, state, ready, coefficients, target):
+    """The top-deck lock point, then the ten cycles; ready gives (gain, dtc) once the DTC fit is in
+    and the lock logic is built, so the lock point's runs start straight after the stand-in's."""
     turn_on = turn_on_cycles()
     vlock, offset, div = top_lock_point(bench, band, vlock, state, coefficients, target)
+    gain, dtc = ready.result()
     ref_delay, enable, first, edge = place_reference(div, FRAC, gain, dtc, 0.0)
     if enable < KICK_WINDOW[1]:
         say(f"ten cycles: the PFD turns on at {enable * 1e9:.2f} ns, inside the window that reads vctrl's mean "
@@ -1321,6 +1355,18 @@ FLOW_MINUTES = 120           # on the clock: the flow took 19 minutes beside the
                              # full priority; it runs at SIDE_NICE
 
 
+def take_priority():
+    """Move this bench up to BENCH_NICE if it runs below it and the system allows; says what it did."""
+    now = os.getpriority(os.PRIO_PROCESS, 0)
+    if now <= BENCH_NICE:
+        return f"the bench runs at nice {now}"
+    try:
+        os.setpriority(os.PRIO_PROCESS, 0, BENCH_NICE)
+    except PermissionError:
+        return f"the bench stays at nice {now}: this user may not raise a priority"
+    return f"the bench moved from nice {now} to {BENCH_NICE}"
+
+
 def side_priority(side=True):
     """The command words that start a side run SIDE_NICE steps below the bench's priority (nice execs
     the program in its own process, so the process id and its CPU reading stay the program's)."""
@@ -1328,12 +1374,13 @@ def side_priority(side=True):
 
 
 def logic_power(bench):
-    """The logic's power (mW): the stock flow on the logic in this run's folder, then flow/power.py on
-    its routed netlist with the logic bench's activity. Its lines are said; any failure raises."""
+    """The logic's power (mW): the stock flow on the logic (flow/shared.sh, which runs it once for
+    this bench and the flow bench, linked into this run's folder), then flow/power.py on its routed
+    netlist with the logic bench's activity. Its lines are said; any failure raises."""
     work, run = os.path.join(bench.folder, "flow"), os.path.join(bench.folder, "logic_power")
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
-    for words, name in (([os.path.join(ROOT, "flow", "flow.sh"), work], "flow"),
+    for words, name in (([os.path.join(ROOT, "flow", "shared.sh"), work], "flow"),
                         ([sys.executable, os.path.join(ROOT, "flow", "power.py"), work, run], "logic power")):
         try:
             done = subprocess.run([*side_priority(), *words], cwd=ROOT, capture_output=True, text=True,
@@ -1461,15 +1508,19 @@ def compare_with_model(runner, deviation, fits, band, vlock, gain):
     return model_deviation(deviation, theirs, STEP)
 
 
-def step_and_model(bench, common, dtc, gain, vlock, runner, fits, band):
-    """The phase-step run, then the model on the same step when the model is in the tree."""
-    errors = step_run(bench, FRAC, common, dtc, gain, vlock)
-    deviation = step_deviation(errors, PRE_STEP_CYCLES)
+def settle_and_model(bench, frac, common, coefficients, chain, dtc, gain, vlock, runner, fits, band):
+    """The settling run with its phase step, then the model on the same step when the model is in the tree.
+
+    Returns the settle time and the model's deviation (None with the reason said)."""
+    settle, deviation = settle_run(bench, frac, common, coefficients, chain, dtc, gain)
+    if deviation is None:
+        say("model comparison: the settling run never settled, so it took no step and model_dev_pct is not printed")
+        return settle, None
     if runner is None:
         say("model comparison: the real-number model (model/runner.py) is not in this tree, "
             "so model_dev_pct is not printed")
-        return None
-    return compare_with_model(runner, deviation, fits, band, vlock, gain)
+        return settle, None
+    return settle, compare_with_model(runner, deviation, fits, band, vlock, gain)
 
 
 # ---- workers ---------------------------------------------------------------------------------
@@ -1518,7 +1569,8 @@ def main():
             raise MeasureError(f"fraction {frac} lies outside 1..65535")
         bench = Bench()
         target = target_vco(frac)
-        print(f"loop bench at {bench.corner}, vdd {bench.vdd} V, fraction {frac}, target {target / 2e9:.6f} GHz out")
+        print(f"loop bench at {bench.corner}, vdd {bench.vdd} V, fraction {frac}, target {target / 2e9:.6f} GHz out; "
+              f"{take_priority()}, side runs {SIDE_NICE} below")
         bench.prepare()
         # the power row adds the logic's power at its corner: the flow runs beside everything else
         if bench.corner == LOGIC_CORNER and not explore and not options.cost:
@@ -1540,15 +1592,27 @@ def main():
         band = fit_band(bench, target, state)
         coefficients, cvar = fit_tuning_run(bench, band, state, pool)
         vlock, state, coefficients = lock_point(bench, band, coefficients, target, state)
-        dtc, error = collect(dtc_job, "DTC fit")
-        if error is not None:
-            raise error
-        gain_codes = (1 / (target / 2)) / dtc["slope"]
-        gain = int(round(gain_codes * 256))
-        if not 0 < gain < 1 << 15:
-            raise MeasureError(f"DTC gain {gain_codes:.2f} codes a period does not fit 7.8 bits")
-        print(f"locked vctrl {vlock:.4f} V from the fit; DTC gain {gain_codes:.3f} codes a period (word {gain})")
-        bench.verilog("lock_logic", [("FRAC", FRAC), ("GAIN", gain)], ["lock_logic.sv"])
+        # the ten cycles' chain (top-deck lock point, then the cycles) starts here; it waits for the
+        # DTC's gain only at the cycles themselves
+        ready = Future()
+        if not explore and not options.cost:
+            chain_side = ThreadPoolExecutor(max_workers=1)
+            lock_job = chain_side.submit(in_worker, lock_run, bench, band, vlock, state, ready, coefficients, target)
+        try:
+            dtc, error = collect(dtc_job, "DTC fit")
+            if error is not None:
+                raise error
+            gain_codes = (1 / (target / 2)) / dtc["slope"]
+            gain = int(round(gain_codes * 256))
+            if not 0 < gain < 1 << 15:
+                raise MeasureError(f"DTC gain {gain_codes:.2f} codes a period does not fit 7.8 bits")
+            print(f"locked vctrl {vlock:.4f} V from the fit; DTC gain {gain_codes:.3f} codes a period (word {gain})")
+            bench.verilog("lock_logic", [("FRAC", FRAC), ("GAIN", gain)], ["lock_logic.sv"])
+            ready.set_result((gain, dtc))
+        except BaseException:
+            # the chain's worker must not wait for ever
+            ready.set_exception(MeasureError("no DTC gain or lock logic for the ten cycles"))
+            raise
         chain = predict_run(bench, band, vlock, state)
         common = standin_values(bench, band, coefficients, cvar, chain, dtc)
         wv.emit("cpu_fit_s", sum(bench.cpu.values()), 4)
@@ -1558,14 +1622,16 @@ def main():
             wv.emit("cpu_cost_s", bench.cpu["cost"], 4)
             return
 
-        # the settling run, the phase-step run and the ten cycles side by side
-        settle_job = pool.submit(in_worker, settle_run, bench, frac, common, coefficients, chain, dtc, gain)
-        if not explore:
+        # the settling run with its phase step beside the ten cycles
+        if explore:
+            settle_job = pool.submit(in_worker, settle_run, bench, frac, common, coefficients, chain, dtc, gain, False)
+        else:
             fits = (bench, coefficients, dtc, chain, cvar, *((pump_job, filter_job, pulse_job) if runner else (None,) * 3))
-            step_job = pool.submit(in_worker, step_and_model, bench, common, dtc, gain, vlock, runner, fits, band)
-            lock_job = pool.submit(in_worker, lock_run, bench, band, vlock, state, gain, dtc, coefficients, target)
+            settle_job = pool.submit(in_worker, settle_and_model, bench, frac, common, coefficients, chain, dtc, gain,
+                                     vlock, runner, fits, band)
         failed = []
-        settle, error = collect(settle_job, "settling run")
+        result, error = collect(settle_job, "settling run")
+        settle, deviation_pct = result if result is not None else (None, None)
         if error is None and settle is None:
             failed.append("the settling run never stayed within 20 ps for 1 us")
         elif error is not None:
@@ -1580,13 +1646,8 @@ def main():
             pool.shutdown()
             return
 
-        deviation_pct, error = collect(step_job, "phase-step run")
-        if error is None:
-            wv.emit("cpu_step_s", bench.cpu["step"], 4)
-            if deviation_pct is not None:
-                wv.emit("model_dev_pct", deviation_pct, 4)
-        else:
-            failed.append("the phase-step run failed")
+        if deviation_pct is not None:
+            wv.emit("model_dev_pct", deviation_pct, 4)
 
         cycles, error = collect(lock_job, "ten cycles")
         pool.shutdown()

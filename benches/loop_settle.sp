@@ -4,8 +4,11 @@ Rudnel loop, @WHAT@: oscillator and dividers stood in, fitted at the corner
 vsupply vdda 0 {vdd}
 vlogic vddl 0 {vdd}
 
-* 125 MHz reference, 1.2 V, 200 ps edges behind 50 ohm and the pad
-vref ref_src 0 pwl(@REF_PWL@)
+* 125 MHz reference, 1.2 V, 200 ps edges behind 50 ohm and the pad; for a phase step the logic
+* moves the source from these pulses to the stepped ones (the same, shifted) while both are low
+vplain ref_plain 0 pwl(@REF_PWL@)
+vstepped ref_stepped 0 pwl(@STEPPED_PWL@)
+bref ref_src 0 v = v(step_a) > 0.5 ? v(ref_stepped) : v(ref_plain)
 rsource ref_src ref_in 50
 cpad ref_in 0 1p
 
@@ -77,13 +80,14 @@ azero zero low
 * accumulator and step trigger in Icarus, on the sensed div and refd edges
 asense [div ref refd] [div_d ref_d refd_d] sense
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
-alogic [div_d ref_d refd_d ck2_d osc_d] [mod c6 c5 c4 c3 c2 c1 c0 done] logic
+alogic [div_d ref_d refd_d ck2_d osc_d] [mod c6 c5 c4 c3 c2 c1 c0 done step] logic
 .model logic d_cosim simulation="ivlng" sim_args=["./@LOGIC@.vvp"] delay=1e-12
 adrive [div_n c6 c5 c4 c3 c2 c1 c0] [div_a c6a c5a c4a c3a c2a c1a c0a] drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-aflags [done] [done_a] flag
+aflags [done step] [done_a step_a] flag
 .model flag dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
 rdone done_a 0 1meg
+rstep step_a 0 1meg
 
 * the logic's reference clock pin
 xrefin ref_n ref vddl 0 sg13g2_inv_1
@@ -104,12 +108,12 @@ xcode6 code6 c6a vddl 0 sg13g2_inv_1
 
 .control
 set xtrtol=7
-save v(refd) v(div) v(vctrl) v(pfd_en) v(done_a)
+save v(refd) v(div) v(vctrl) v(pfd_en) v(done_a) v(step_a)
 stop when v(done_a) > 0.5
 tran 1p @TSTOP@ 0 200p
 rusage
 set wr_singlescale
 set wr_vecnames
-wrdata @NAME@.txt v(refd) v(div) v(vctrl) v(pfd_en) v(done_a)
+wrdata @NAME@.txt v(refd) v(div) v(vctrl) v(pfd_en) v(done_a) v(step_a)
 .endc
 .end

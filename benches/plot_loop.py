@@ -33,11 +33,15 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     settle = wv.read_table(os.path.join(args.run, "settle.txt"))
-    step = wv.read_table(os.path.join(args.run, "step.txt"))
     lock = wv.read_table(os.path.join(args.run, "lock.txt"))
     times, errors = pairs(settle, "v(refd)", "v(div)", "v(pfd_en)")
-    _, step_errors = pairs(step, "v(refd)", "v(div)", "v(pfd_en)")
     lock_times, lock_errors = pairs(lock, "v(xtop.refd)", "v(div)", "v(pfd_en)")
+    # the settling run steps its reference once it has held: the logic's line in its log says when
+    with open(os.path.join(args.run, "settle.log"), errors="replace") as handle:
+        stepped_at = loop.step_time(handle.read())
+    if stepped_at is None:
+        raise wv.MeasureError("the settling run took no phase step")
+    stepped = loop.step_index(times, errors, stepped_at)
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 7.8), dpi=100,
                                                  gridspec_kw={"height_ratios": [3, 2, 2]})
@@ -45,18 +49,19 @@ def main():
     top.axhspan(-20, 20, color="0.85", zorder=0, label="within 20 ps")
     top.set_ylabel("div - refd (ps)")
     top.set_xlabel("time (us)")
+    top.axvline(stepped_at * 1e6, color="0.4", linestyle="--", linewidth=0.8, label="reference step")
     top.set_title(f"Settling run, {args.corner}: oscillator and dividers stood in", fontsize=10)
     top.legend(loc="upper right", fontsize=8)
-    stepped = loop.find_step(step_errors, loop.STEP)
-    deviation = loop.step_deviation(step_errors, stepped)[:loop.STEP_COMPARED]
-    cycles = np.arange(len(step_errors)) - stepped
-    middle.plot(cycles, step_errors * 1e12, linewidth=0.6, color="0.6", label="per cycle")
+    deviation = loop.step_deviation(errors, stepped)[:loop.STEP_COMPARED]
+    shown = slice(stepped - 2 * loop.PHASES, None)
+    cycles = np.arange(len(errors))[shown] - stepped
+    middle.plot(cycles, errors[shown] * 1e12, linewidth=0.6, color="0.6", label="per cycle")
     means = loop.group_means(deviation)
     middle.plot(np.arange(len(means)) * loop.PHASES + (loop.PHASES - 1) / 2, means * 1e12, marker="o", markersize=3,
                 label="five-cycle mean, less the phase's error before the step")
     middle.set_xlabel("reference cycle after the step")
     middle.set_ylabel("div - refd (ps)")
-    middle.set_title(f"Phase-step run, {args.corner}: reference {loop.STEP * 1e12:.0f} ps later, from lock", fontsize=10)
+    middle.set_title(f"Settling run, {args.corner}: reference {loop.STEP * 1e12:.0f} ps later, after the hold", fontsize=10)
     middle.legend(loc="lower right", fontsize=8)
     before = loop.TURN_ON_CYCLES + loop.LOCKED_CYCLES
     shown = lock_errors[:before + 11]

@@ -1,4 +1,4 @@
-"""Command bench of the logic's flow: the stock OpenROAD flow into the run folder, then its figures."""
+"""Command bench of the logic's flow: the stock OpenROAD flow (run once, linked into the run folder), then its figures."""
 
 import os
 import subprocess
@@ -8,16 +8,16 @@ FLOW = os.path.dirname(os.path.abspath(__file__))
 
 
 def main():
-    # one OpenROAD thread beside the loop bench, which sets the sign-off's length: it yields
-    # (the flow's results do not depend on its priority)
-    os.nice(5)
+    # one OpenROAD thread, at signoff's priority; the loop bench, which sets the sign-off's length,
+    # runs above it (benches/loop.py, BENCH_NICE)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("flow bench: SIGNOFF_DIR is not set; run it through signoff, or flow/flow.sh and flow/report.py by hand",
               file=sys.stderr)
         return 2
+    # the loop bench's power figure reads the same routed logic: flow/shared.sh runs the flow once
     work = os.path.join(folder, "flow")
-    if subprocess.run([os.path.join(FLOW, "flow.sh"), work]).returncode != 0:
+    if subprocess.run([os.path.join(FLOW, "shared.sh"), work]).returncode != 0:
         print("flow bench: the flow failed", file=sys.stderr)
         return 1
     return subprocess.run([sys.executable, os.path.join(FLOW, "report.py"), work]).returncode

@@ -19,7 +19,6 @@ SEEDS = (1, 2)
 COLD_STOP = 32e-6            # the 20 us row, its 64-cycle window and the hold after it
 SPUR_STOP = 48e-6
 PARALLEL = 2
-SIDE_NICE = 5
 MEASURE_MINUTES = 150        # the clock's guard on all block runs; each run's own bound is on its CPU time
 
 
@@ -86,14 +85,16 @@ def measure_blocks(folder):
 
 
 def main():
-    # the model bench is short beside the loop bench, which sets the sign-off's length: on a loaded
-    # machine it yields (its figures do not depend on its priority)
-    os.nice(SIDE_NICE)
+    # the model bench runs at signoff's priority; the loop bench, which sets the sign-off's length,
+    # runs above it (benches/loop.py, BENCH_NICE)
     start = time.process_time()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("model bench: SIGNOFF_DIR is not set: run through signoff", file=sys.stderr)
         return 1
+    # the model's build needs no block figure: it compiles beside the block measurements
+    builder = ThreadPoolExecutor(1)
+    build_job = builder.submit(runner.build, os.path.join(folder, "verilator"))
     try:
         params_path = measure_blocks(folder)
         params = lp.load(params_path)
@@ -124,7 +125,7 @@ def main():
 
     # Verilator runs
     try:
-        binary = runner.build(os.path.join(folder, "verilator"))
+        binary = build_job.result()
         words = targets(params)
         jobs = [(word, seed) for word in words for seed in SEEDS]
         with ThreadPoolExecutor(PARALLEL) as pool:

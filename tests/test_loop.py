@@ -686,3 +686,55 @@ def test_turn_on_cycles_default_and_override(monkeypatch):
         monkeypatch.setenv("LOOP_TURN_ON", text)
         with pytest.raises(loop.MeasureError):
             loop.turn_on_cycles()
+
+
+# ---- the settling run's own phase step ------------------------------------------------------------
+
+def test_step_time_reads_the_logic_line():
+    text = "settle_logic: code 12 at 5000.0 ps\nsettle_logic: reference step at 2012345.5 ps\n"
+    assert loop.step_time(text) == pytest.approx(2012.3455e-9, abs=1e-15)
+    assert loop.step_time("settle_logic: code 12 at 5000.0 ps\n") is None
+
+
+def test_step_time_twice_fails():
+    text = "settle_logic: reference step at 2000.0 ps\nsettle_logic: reference step at 3000.0 ps\n"
+    with pytest.raises(MeasureError):
+        loop.step_time(text)
+
+
+def stepped_errors(count, at, step=loop.STEP):
+    """Locked errors of five residue phases, the reference STEP later from cycle at, then decaying."""
+    phases = np.array([3e-12, -4e-12, 6e-12, -2e-12, 1e-12])
+    errors = phases[np.arange(count) % loop.PHASES].copy()
+    after = np.arange(count - at)
+    errors[at:] -= step * np.exp(-after / 20)
+    times = (np.arange(count) + 1) * T
+    return times, errors
+
+
+def test_step_index_known_answer():
+    times, errors = stepped_errors(200, 60)
+    # the source moved between the refd edges of cycles 59 and 60
+    assert loop.step_index(times, errors, times[59] + 2e-9) == 60
+
+
+def test_step_index_wrong_sign_fails():
+    times, errors = stepped_errors(200, 60, step=-loop.STEP)
+    with pytest.raises(MeasureError, match="rose"):
+        loop.step_index(times, errors, times[59] + 2e-9)
+
+
+def test_step_index_jump_elsewhere_fails():
+    times, errors = stepped_errors(200, 60)
+    # the logic says the source moved a cycle later than the errors show
+    with pytest.raises(MeasureError, match="jump at cycle"):
+        loop.step_index(times, errors, times[60] + 2e-9)
+
+
+def test_step_index_too_few_cycles_fails():
+    times, errors = stepped_errors(100, 60)
+    with pytest.raises(MeasureError, match="needed"):
+        loop.step_index(times, errors, times[59] + 2e-9)
+    times, errors = stepped_errors(200, 5)
+    with pytest.raises(MeasureError, match="needed before"):
+        loop.step_index(times, errors, times[4] + 2e-9)

@@ -1,5 +1,6 @@
-// Logic of the stand-in runs: the accumulator, the settled test that ends the run, and a watch
-// on the stand-in dividers
+// Logic of the stand-in runs: the accumulator, the settled test that ends the run (or moves the
+// reference to its stepped pulses and ends the run STEP_AFTER div edges later), and a watch on
+// the stand-in dividers
 //
 // The stand-in dividers run in XSPICE (d_tff and a d_state machine), whose events roll back with
 // ngspice's time steps; this model sees the 125 MHz edges of div and refd and, for the watch
@@ -12,7 +13,8 @@ module settle_logic #(
     parameter real WINDOW = 18.0,         // ps, inside the 20 ps of the figure
     parameter real HOLD = 1050.0e3,       // ps, a little over the 1 us of the figure
     parameter real LATEST = 5000.0e3,     // ps; the run ends here whatever the error
-    parameter real START = 0.0            // ps, no pair counts before the loop closes
+    parameter real START = 0.0,           // ps, no pair counts before the loop closes
+    parameter int  STEP_AFTER = 0         // div edges run after the reference step; 0: no step
 ) (
     input  logic       div_in,
     input  logic       ref_in,
@@ -21,7 +23,8 @@ module settle_logic #(
     input  logic       osc_in,
     output logic       mod,
     output logic [6:0] code_n,
-    output logic       done
+    output logic       done,
+    output logic       step
 );
 
     logic       rst_n = 1'b1;
@@ -77,12 +80,35 @@ module settle_logic #(
 
     initial begin
         done = 1'b0;
+        step = 1'b0;
         #(START) last_bad = $realtime;
     end
 
-    always @(posedge div_in)
-        if ($realtime > START && ($realtime - last_bad > HOLD || $realtime > LATEST))
+    // held: the error has stayed within WINDOW for HOLD; with a step, the source moves to the stepped
+    // pulses 2 ns after a falling edge of ref, while the pad's plain and stepped pulses are both low
+    // (the low time is 3.8 ns, the step 0.1 ns), and the run ends STEP_AFTER div edges later
+    logic held = 1'b0, step_asked = 1'b0;
+    int after_step = 0;
+    always @(posedge div_in) begin
+        if ($realtime > START && !held && $realtime - last_bad > HOLD)
+            held = 1'b1;
+        if ($realtime > START && !held && $realtime > LATEST)
             done <= 1'b1;
+        else if (held && STEP_AFTER == 0)
+            done <= 1'b1;
+        if (step) begin
+            after_step = after_step + 1;
+            if (after_step >= STEP_AFTER)
+                done <= 1'b1;
+        end
+    end
+
+    always @(negedge ref_in)
+        if (held && STEP_AFTER > 0 && !step_asked) begin
+            step_asked = 1'b1;
+            #2000.0 step = 1'b1;
+            $display("settle_logic: reference step at %0.1f ps", $realtime);
+        end
 
     // divide-by-2 watch: two oscillator edges to each ck2 edge, or a line in the log
     int osc_edges = 0;

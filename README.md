@@ -108,11 +108,13 @@ three at a time:
   behind refd and prints frequency, phase error and DTC code every reference cycle. A probe that
   draws no current holds the time step to 10 ps while a reference edge crosses the receiver and
   DTC, because longer steps there put tens of picoseconds of error on some codes.
-- **Phase-step run**: the same stand-ins, started in lock; after 100 locked cycles the reference
-  source steps by 100 ps. A divider slip is judged from the analog div edges (a jump of more than
-  250 ps from one cycle to the next). The real-number model runs the same step with the fitted Kvco, Icp,
-  filter and delays, each residue phase's pre-step error is subtracted, and five-cycle means over
-  the first microsecond give loop.model_dev_pct.
+- **Phase step** in the same run: once the error has held within 18 ps for 1.05 us, the Icarus
+  side moves the reference source (two PWL pulse trains and a select, switched while both are low)
+  to pulses 100 ps later and the run goes on for 130 compared cycles; the settle is judged up to
+  the step. A divider slip is judged from the analog div edges (a jump of more than 250 ps from
+  one cycle to the next, from the settle on). The real-number model runs the same step with the
+  fitted Kvco, Icp, filter and delays, each residue phase's pre-step error is subtracted, and
+  five-cycle means over the first microsecond give loop.model_dev_pct.
 - **Ten cycles** with every block on transistors (the analog top `spice/rudnel.spice`), started
   from a lock point fitted on the same deck (the filter's v1 started where vctrl's mean sits once
   the tank has started): 30 cycles while the pump and its bias leave idle after the PFD turns on,
@@ -120,8 +122,9 @@ three at a time:
   correction compare cycles of the same residue phase (loop.tr_drift_ps), and the BBPD's capture
   margin on the falling reference edge is printed (loop.late_margin_ns).
 
-The settling, phase-step and ten-cycle runs go side by side after the fits. `make loop CORNER=tt
-FRAC=39630` runs the fits and the settling run alone at another fraction, outside CI.
+The settling run and the ten cycles go side by side after the fits; the ten cycles' lock point on
+the top deck starts as soon as the stand-in's lock point is known. `make loop CORNER=tt
+FRAC=39630` runs the fits and the settling run (with no step) alone at another fraction, outside CI.
 
 ![Lock transient at tt](doc/loop_lock_tt.png)
 
