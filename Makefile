@@ -173,7 +173,7 @@ unit:
 # the loop bench's chains keep the CPU through priority: signoff runs SIGNOFF_NICE steps down, and
 # the loop bench moves itself back up where the system allows (benches/loop.py, BENCH_NICE).
 SIGNOFF_JOBS ?= 16
-SIGNOFF_NICE ?= 5
+SIGNOFF_NICE ?= 10
 signoff: netlist $(GDS)
 	@mkdir -p build && rm -f build/signoff_*.log build/signoff_*.status
 	@pids=""; for config in signoff/*.toml; do \

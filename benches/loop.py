@@ -660,6 +660,27 @@ def secant_step(points, target, coefficients, v0=V_PRESET):
     return volts - (measured - target) / slope
 
 
+def filter_offset(history, tolerance=KICK_TOLERANCE):
+    """v1's start offset from vctrl's start for the next lock-point run on the top deck.
+
+    history holds (offset, kick) of the runs so far: v1's start less vctrl's, and vctrl's mean after
+    the tank's start less vctrl's start. The kick moves with the offset (kick = a + b offset, b about
+    0.45-0.55), so once two runs with offsets apart by more than half the tolerance give a and b,
+    the next run takes the offset at which kick and offset agree, a / (1 - b), with b kept within
+    0 to 0.9; before that it takes the last kick, as a run's own offset.
+    """
+    if not history:
+        raise MeasureError("no lock-point run to take the filter's offset from")
+    last, kick_last = history[-1]
+    if len(history) < 2:
+        return kick_last
+    first, kick_first = history[-2]
+    if abs(last - first) <= tolerance / 2:
+        return kick_last
+    slope = min(max((kick_last - kick_first) / (last - first), 0.0), 0.9)
+    return (kick_last - slope * last) / (1 - slope)
+
+
 def lock_point(bench, band, coefficients, target, state):
     """The stand-in's lock point: a warm-up run at the fitted voltage, and secant steps only if it lands far off.
 
@@ -1122,7 +1143,7 @@ def top_lock_point(bench, band, vlock, state, coefficients, target):
     cycles and move the lock point under them. Returns the control voltage, that offset and the
     div edges of the accepted run, which the run of the ten cycles repeats up to the PFD's enable.
     """
-    points, offset, offsets = [], 0.0, True
+    points, offset, offsets, history = [], 0.0, True, []
     for step in range(TOP_STEPS + 1):
         name = f"top{step}"
         try:
@@ -1150,10 +1171,14 @@ def top_lock_point(bench, band, vlock, state, coefficients, target):
                     f"cycles may drift while R1 evens them out")
             return vlock, offset, wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
         points.append((vlock + kicked, freq))
+        history.append((offset, kicked))
         apart = kicked - offset
-        # the next run: vctrl's mean where the frequency is wanted, the filter already there
-        vlock = secant_step(points, target, coefficients) - kicked
-        offset = kicked if offsets else 0.0
+        # the next run: vctrl's mean where the frequency is wanted, the filter already there, and
+        # vctrl started that far below it by the kick expected at that offset
+        following = filter_offset(history) if offsets else 0.0
+        expected = following if offsets else kicked
+        vlock = secant_step(points, target, coefficients) - expected
+        offset = following
     raise MeasureError(f"the top deck stays {error * 1e6:+.0f} ppm from the target, vctrl's mean "
                        f"{apart * 1e3:+.2f} mV from v1's start, after {TOP_STEPS} steps")
 

@@ -738,3 +738,38 @@ def test_step_index_too_few_cycles_fails():
     times, errors = stepped_errors(200, 5)
     with pytest.raises(MeasureError, match="needed before"):
         loop.step_index(times, errors, times[4] + 2e-9)
+
+
+# ---- the top deck's lock point: v1's start offset -------------------------------------------------
+
+def test_filter_offset_first_run_takes_its_kick():
+    assert loop.filter_offset([(0.0, -3.25e-3)]) == pytest.approx(-3.25e-3)
+
+
+def test_filter_offset_fixed_point_known_answer():
+    # kick = a + b offset with a = -3 mV, b = 0.5: the offset where both agree is -6 mV
+    history = [(0.0, -3e-3), (-3e-3, -4.5e-3)]
+    assert loop.filter_offset(history) == pytest.approx(-6e-3, abs=1e-9)
+    # the same line read from the other side
+    history = [(-8e-3, -7e-3), (-2e-3, -4e-3)]
+    assert loop.filter_offset(history) == pytest.approx(-6e-3, abs=1e-9)
+
+
+def test_filter_offset_positive_kick():
+    history = [(0.0, 2e-3), (2e-3, 3e-3)]
+    assert loop.filter_offset(history) == pytest.approx(4e-3, abs=1e-9)
+
+
+def test_filter_offset_close_offsets_take_the_last_kick():
+    assert loop.filter_offset([(-3e-3, -4e-3), (-3.5e-3, -4.2e-3)]) == pytest.approx(-4.2e-3)
+
+
+def test_filter_offset_slope_kept_below_one():
+    # a kick that follows the offset one for one has no fixed point: b is held at 0.9
+    history = [(0.0, -1e-3), (-2e-3, -3e-3)]
+    assert loop.filter_offset(history) == pytest.approx((-3e-3 + 0.9 * 2e-3) / 0.1, abs=1e-9)
+
+
+def test_filter_offset_without_runs_fails():
+    with pytest.raises(MeasureError):
+        loop.filter_offset([])

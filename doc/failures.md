@@ -801,6 +801,22 @@ and the whole run is about 50,000 CPU seconds, or 104 minutes of the 8 cores. Pr
 (6da0a22) cannot make room for that under 120 minutes with a margin; the chain itself must be
 cut (doc/loop_cost.md). Not fixed yet.
 
+**The rehearsal of 98d75e9 starved the short benches.** 98d75e9 cut the loop's work: the
+settling run takes the phase step itself once it has held (one stand-in run of about 3 us instead
+of a 2 us settle and a separate 1.85 us step run with 100 turn-on cycles), the top-deck lock point
+starts as soon as the stand-in's lock point is known, the flow runs once for the flow bench and the
+loop's power (flow/shared.sh), and signoff runs at nice 5 with the loop bench moved back to 0
+(as root). A CI rehearsal of 98d75e9 (2026-12-23, with a loop bench at tt of the same change
+running beside it for its first 55 minutes) was stopped after 55 minutes: the three mmd runs had
+been stopped by signoff's default bench time-out about 19 minutes after they started, having had
+about a fifth of a core (200 of their 600 s of CPU), so mmd_count would have failed. The loop's
+chain runs had about 0.6 of a core each (load 28 on 8 cores), so the settling runs, 0.8 us into
+their 3 us at 55 minutes, would have ended near 115 minutes. Fixes: every bench now has its own
+time-out for a machine where the loop's six chain runs come first (signoff/rudnel.toml and
+signoff/cp.toml), signoff runs at nice 10 so that those six runs have nearly a core each, and the
+top-deck lock point takes v1's start offset at the fixed point of the kick's line once two runs
+give it (filter_offset), which should save one or two of its four or five 150 s runs.
+
 **fault_pump not caught in the rehearsal of c13c10c.** The planted fault doubles the pump's
 reference leg, so the pump runs at half its current. At tt and ff, the pump's pulse fit then read
 first-span charge rates of 1.90 (up) and -0.36 (down) of the DC current at tt, and 1.58 and -0.42

@@ -27,13 +27,13 @@ took 4.5 to 6 s a simulated ns.
 The bench runs its ngspice decks as one-thread processes, up to three side by side, and reads
 each run's CPU from its own process. The fits come first: the oscillator's warm-up, band sweep and
 lock-point runs in series, the tuning levels in three runs side by side, the DTC fit beside them.
-Then three runs go side by side, and the slowest of them sets the wall time:
+Then two runs go side by side, and the slower of them sets the wall time (until 98d75e9 the phase
+step was a third run, described under "Figures by run"):
 
 | run | what it is | simulated |
 |---|---|---|
-| settling run | stand-in oscillator and dividers, the rest on transistors, from the 0.6 V preset with div 300 ps behind refd; stops once the error has held within 18 ps for 1.05 us, or at 5.1 us (a miss) | 1.6 to 5.3 us |
-| phase-step run | the same deck started in lock at the stand-in's lock point; the reference source steps 100 ps later after 100 cycles, and 130 cycles follow | 1.85 us |
-| ten cycles | lock point on the top deck (PFD off, 20 ns a secant step), then every block on transistors: 10 locked cycles, the reference 50 ps early, 10 more | 0.2 us |
+| settling run | stand-in oscillator and dividers, the rest on transistors, from the 0.6 V preset with div 300 ps behind refd; once the error has held within 18 ps for 1.05 us the Icarus side moves the reference source to pulses 100 ps later, and 130 compared cycles follow; a run that never holds stops at 5.1 us (a miss) | 2.6 to 6.3 us |
+| ten cycles | lock point on the top deck (PFD off, 20 ns a secant step; it starts as soon as the stand-in's lock point is known), then every block on transistors: 30 turn-on cycles, 10 locked cycles, the reference 50 ps early, 10 more | 0.41 us |
 
 Two step-size probes keep the stand-in runs accurate with a 200 ps maximum step: 5 ps while the
 pump switches (it was 2 ps) and 10 ps from the pad's rise to refd's. Each stand-in run is placed
