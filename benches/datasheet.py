@@ -111,9 +111,9 @@ PLOTS = [
      "from the vco bench's tt run (`signoff sim signoff/rudnel.toml vco --corner tt`)",
      ["xschem/vco.sch", "benches/vco.sp", "benches/vco_post.py", "benches/plot_vco.py"]),
     ("loop_lock_tt.png", "Lock transient at tt",
-     "Phase error each reference cycle of the settling run and of the 100 ps phase-step run (stand-in "
-     "oscillator and dividers), and of the cycles with every block on transistors, drawn by "
-     "benches/plot_loop.py from the loop bench's run folders of the CI rehearsal of 507f132 (schematic)",
+     "Phase error each reference cycle of the settling run with its 100 ps reference step after the hold "
+     "(stand-in oscillator and dividers), and of the cycles with every block on transistors, drawn by "
+     "benches/plot_loop.py from the loop bench's tt run folder of the CI rehearsal of 7991620 (schematic)",
      ["benches/loop.py", "benches/plot_loop.py"]),
     ("phase_noise_tt.png", "Phase noise by source at tt (model, estimate)",
      "Output phase noise at 1.845 GHz of each simulated source of the model's linear budget at tt, an "

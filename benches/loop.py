@@ -912,14 +912,25 @@ def step_time(text):
     return float(found[0]) * 1e-12 if found else None
 
 
+STEP_AT_EDGE = 20e-12        # the logic moves the reference at a refd edge: its time lies this close to it
+
+
 def step_index(times, errors, stepped_at, step=STEP):
     """Index of the first compared cycle after the reference moved, checked against the errors.
 
-    The reference moves STEP later, so div - refd falls by STEP at that cycle; the errors must show
-    the step there, and STEP_CYCLES compared cycles must follow it.
+    The logic moves the source at a rising refd edge (times are those edges), so the cycle after
+    that edge is the first on the stepped pulses. The reference moves STEP later, so div - refd
+    falls by STEP at that cycle; the errors must show the step there, and STEP_CYCLES compared
+    cycles must follow it.
     """
     times = np.asarray(times, dtype=float)
-    index = int(np.searchsorted(times, stepped_at))
+    if len(times) == 0:
+        raise MeasureError("no compared cycles around the phase step")
+    nearest = int(np.argmin(np.abs(times - stepped_at)))
+    if abs(times[nearest] - stepped_at) > STEP_AT_EDGE:
+        raise MeasureError(f"the reference moved at {stepped_at * 1e9:.3f} ns, "
+                           f"{abs(times[nearest] - stepped_at) * 1e12:.0f} ps from the nearest refd edge")
+    index = nearest + 1
     lead = PHASES * 2
     if index < lead:
         raise MeasureError(f"the reference stepped after {index} compared cycles, {lead} needed before it")
@@ -951,7 +962,7 @@ def settle_run(bench, frac, common, coefficients, chain, dtc, gain, stepped=True
         f"count predicts {predicted * 1e9:.3f} ns ({(predicted - first) * 1e12:+.0f} ps)")
     release = enable - 1.5e-9
     preset = preset.replace("@RELEASE_END@", f"{release + 0.1e-9:.6g}").replace("@RELEASE@", f"{release:.6g}")
-    after = STEP_CYCLES + 2 if stepped else 0
+    after = STEP_CYCLES + 4 if stepped else 0
     stop = LATEST + 0.2e-6 + after * T_REF
     bench.verilog("settle_logic", [("FRAC", frac), ("GAIN", gain), ("HOLD", f"{(HOLD + 50e-9) * 1e12:.1f}"),
                                    ("LATEST", f"{LATEST * 1e12:.1f}"), ("START", f"{enable * 1e12:.1f}"),

@@ -5,7 +5,8 @@ vsupply vdda 0 {vdd}
 vlogic vddl 0 {vdd}
 
 * 125 MHz reference, 1.2 V, 200 ps edges behind 50 ohm and the pad; for a phase step the logic
-* moves the source from these pulses to the stepped ones (the same, shifted) while both are low
+* moves the source from these pulses to the stepped ones (the same, 100 ps later) at a rising edge
+* of refd, while both are high (benches/standin/settle_logic.sv)
 vplain ref_plain 0 pwl(@REF_PWL@)
 vstepped ref_stepped 0 pwl(@STEPPED_PWL@)
 bref ref_src 0 v = v(step_a) > 0.5 ? v(ref_stepped) : v(ref_plain)

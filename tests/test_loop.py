@@ -714,30 +714,37 @@ def stepped_errors(count, at, step=loop.STEP):
 
 def test_step_index_known_answer():
     times, errors = stepped_errors(200, 60)
-    # the source moved between the refd edges of cycles 59 and 60
-    assert loop.step_index(times, errors, times[59] + 2e-9) == 60
+    # the source moved at the refd edge of cycle 59, the logic's event a picosecond either side of it
+    assert loop.step_index(times, errors, times[59] + 1e-12) == 60
+    assert loop.step_index(times, errors, times[59] - 1e-12) == 60
+
+
+def test_step_index_away_from_an_edge_fails():
+    times, errors = stepped_errors(200, 60)
+    with pytest.raises(MeasureError, match="nearest refd edge"):
+        loop.step_index(times, errors, times[59] + 2e-9)
 
 
 def test_step_index_wrong_sign_fails():
     times, errors = stepped_errors(200, 60, step=-loop.STEP)
     with pytest.raises(MeasureError, match="rose"):
-        loop.step_index(times, errors, times[59] + 2e-9)
+        loop.step_index(times, errors, times[59] + 1e-12)
 
 
 def test_step_index_jump_elsewhere_fails():
     times, errors = stepped_errors(200, 60)
     # the logic says the source moved a cycle later than the errors show
     with pytest.raises(MeasureError, match="jump at cycle"):
-        loop.step_index(times, errors, times[60] + 2e-9)
+        loop.step_index(times, errors, times[60] + 1e-12)
 
 
 def test_step_index_too_few_cycles_fails():
     times, errors = stepped_errors(100, 60)
     with pytest.raises(MeasureError, match="needed"):
-        loop.step_index(times, errors, times[59] + 2e-9)
+        loop.step_index(times, errors, times[59] + 1e-12)
     times, errors = stepped_errors(200, 5)
     with pytest.raises(MeasureError, match="needed before"):
-        loop.step_index(times, errors, times[4] + 2e-9)
+        loop.step_index(times, errors, times[4] + 1e-12)
 
 
 # ---- the top deck's lock point: v1's start offset -------------------------------------------------

@@ -85,9 +85,15 @@ module settle_logic #(
     end
 
     // held: the error has stayed within WINDOW for HOLD; with a step, the source moves to the stepped
-    // pulses 2 ns after a falling edge of ref, while the pad's plain and stepped pulses are both low
-    // (the low time is 3.8 ns, the step 0.1 ns), and the run ends STEP_AFTER div edges later
-    logic held = 1'b0, step_asked = 1'b0;
+    // pulses at the next rising edge of refd and the run ends STEP_AFTER div edges later. The step
+    // changes at an input's event where ngspice already takes picosecond steps (the pump's and
+    // the edges' probes): an output changed where ngspice takes long steps (2 ns after a falling
+    // ref edge, timed here or at a ck2 edge) made it back up 42-50 ps under the Verilog side at
+    // ss. At refd's rise the plain pulse has been high for at least 0.17 ns and the stepped one,
+    // 0.1 ns later, is at 1.05 V or more (the pad's 200 ps edges, the receiver's 90 ps and the
+    // DTC's 85 ps at the least), so the pad dips by at most 0.15 V on its high level for the one
+    // cycle; that cycle's falling edge and every edge after it are the stepped ones
+    logic held = 1'b0;
     int after_step = 0;
     always @(posedge div_in) begin
         if ($realtime > START && !held && $realtime - last_bad > HOLD)
@@ -103,10 +109,9 @@ module settle_logic #(
         end
     end
 
-    always @(negedge ref_in)
-        if (held && STEP_AFTER > 0 && !step_asked) begin
-            step_asked = 1'b1;
-            #2000.0 step = 1'b1;
+    always @(posedge refd_in)
+        if (held && STEP_AFTER > 0 && !step) begin
+            step = 1'b1;
             $display("settle_logic: reference step at %0.1f ps", $realtime);
         end
 

@@ -799,7 +799,8 @@ then about 800 s for the top-deck lock point, then about 3,400 s for the ten cyc
 all-transistor deck, 30 of its 50 cycles being turn-on). That is 88 minutes on a core of its own,
 and the whole run is about 50,000 CPU seconds, or 104 minutes of the 8 cores. Priorities
 (6da0a22) cannot make room for that under 120 minutes with a margin; the chain itself must be
-cut (doc/loop_cost.md). Not fixed yet.
+cut (doc/loop_cost.md). Cut in 98d75e9 and 7991620 (the next entry): the CI rehearsal
+of 7991620 took 96 minutes.
 
 **The rehearsal of 98d75e9 starved the short benches.** 98d75e9 cut the loop's work: the
 settling run takes the phase step itself once it has held (one stand-in run of about 3 us instead
@@ -815,7 +816,28 @@ their 3 us at 55 minutes, would have ended near 115 minutes. Fixes: every bench 
 time-out for a machine where the loop's six chain runs come first (signoff/rudnel.toml and
 signoff/cp.toml), signoff runs at nice 10 so that those six runs have nearly a core each, and the
 top-deck lock point takes v1's start offset at the fixed point of the kick's line once two runs
-give it (filter_offset), which should save one or two of its four or five 150 s runs.
+give it (filter_offset), which should save one or two of its four or five 150 s runs. In the CI
+rehearsal of 7991620 it took three runs at tt and ss and four at ff (four, four and five before),
+the chain runs had nearly a core each, and the whole took 96 minutes (doc/loop_cost.md).
+
+**Phase step timed by the Icarus side.** In the CI rehearsal of 7991620 (96 minutes, faults
+caught, 32 of 35 spec items met) the settling run at ss stopped with no figure: "the Verilog side
+ran 41.9 ps ahead at 1730.75 ns", the moment of its phase step. The logic raised the step output
+2 ns after a falling edge of ref with a delay of its own, in the quiet part of the cycle where
+ngspice takes steps of up to 200 ps; ngspice rejected the time point that carried the event and
+went back under the Icarus side (the bench allows 10 ps; the logic's other outputs change at div
+and ref edges, where the pump's and the edges' probes hold the step to 5-10 ps, and reverse by
+1 ps at most). At tt and ff no time point was rejected there. A first fix, the step at the fourth
+ck2 edge after the falling ref edge (an input's event, but still in the quiet part), was tried on
+a shortened settling run at ss (the rehearsal's own deck, the hold cut to 60 ns and 20 cycles
+after the step): ngspice went back 50.2 ps at the step. Fix: the step now changes at the next
+rising edge of refd, where the steps are picoseconds long. At that moment the plain pulse is high
+and the stepped one (100 ps later) is at 1.05 V or more, so the pad dips by at most 0.15 V on its
+high level once. The same shortened run at ss with this fix (2026-12-24, ngspice by hand on the
+rehearsal's deck with the rebuilt Icarus side): six reversals, the largest 0.84 ps; the step came
+at 742.23 ns, 0.06 ps from a refd edge, and the error went from +11.4 ps to -84.8 ps at the next
+cycle, where step_index (now: the cycle after the refd edge nearest the logic's step) puts it.
+The whole CI was not run again with this fix.
 
 **fault_pump not caught in the rehearsal of c13c10c.** The planted fault doubles the pump's
 reference leg, so the pump runs at half its current. At tt and ff, the pump's pulse fit then read

@@ -102,3 +102,30 @@ shorten. Two ways are open:
 - start the pump and bias of the ten cycles at their running levels, which would also remove the
   turn-on transient that keeps lock_drift pending, so that fewer turn-on cycles are needed;
 - make the top-deck lock point converge in fewer runs (it needs 4-5 runs to reach 30 ppm).
+
+## The loop bench in CI after the cut (7991620)
+
+Run: the CI rehearsal of 7991620 on 2026-12-23 (`.ci/run` on a clean clone, this machine with 8
+cores and no other work; `make signoff` with `-j 16`, signoff at nice 10 and the loop bench moved
+back to nice 0). `.ci/run` took 96 minutes; the last fault ended 95.4 minutes after signoff's first
+run started (`benches/bench_times.py`).
+
+| corner | fits, CPU s | settling run with its step, CPU s (simulated) | top-deck lock point and ten cycles, CPU s | top-deck runs |
+|---|---|---|---|---|
+| tt | 892 | 3505 (3.014 us) | 3120 | 3 |
+| ss | 864 | 3294 (stopped, see doc/failures.md) | 2927 | 3 |
+| ff | 894 | 3562 (2.886 us) | 2717 | 4 |
+
+- The loop's three corners came to about 22,000 CPU seconds, against 32,000 in the rehearsal of
+  c13c10c: one stand-in run instead of two (the phase step's own run had 100 turn-on cycles), and
+  three or four top-deck runs instead of four or five (filter_offset).
+- The loop's chain runs (nice 0) had nearly a core each from the start: the fits ended 17 minutes
+  in, the ten cycles about 71 minutes in and the settling runs about 83 minutes in.
+- The other benches shared what was left (about 0.15 of a core each while the six chain runs ran),
+  and the oscillator bench's three runs ended last, 84-87 minutes in. The faults then took 8
+  minutes (the pump fault's three model corners side by side).
+- The flow ran once (flow/shared.sh), inside the loop bench at tt; the flow bench found it done.
+- The merged run gives the figures of the two runs it replaced: `signoff sim signoff/rudnel.toml
+  loop --corner tt` on 98d75e9 read settle_ns 885.8 and model_dev_pct 6.97, against 885.8 and
+  6.96 with the separate phase-step run in the rehearsal of c13c10c; the same run in the CI
+  rehearsal of 7991620 read 885.8 and 6.97 again, and ff 773.4 and 10.46 (773.4 and 10.1 before).
