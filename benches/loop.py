@@ -981,13 +981,25 @@ def settle_run(bench, frac, common, coefficients, chain, dtc, gain, stepped=True
     stepped_at = step_time(text)
     if stepped_at is not None and not stepped:
         raise MeasureError("the settling run stepped its reference unasked")
-    at = len(times) if stepped_at is None else step_index(times, errors, stepped_at)
+    settle = settle_time(times, errors, t[-1] if stepped_at is None else stepped_at)
+    # before the step the run is a settling run alone, so a failure of the step's checks leaves the
+    # settle standing; the Icarus side drives mod, the code, the stop flag and the step, all read
+    # nanoseconds later (the dividers are XSPICE's), so only a reversal's size is judged
+    found = bench.reversals["settle"]
+    early = [entry for entry in found if stepped_at is None or entry[0] < stepped_at - T_REF / 2]
+    judge_reversals(early, None, None, "settling run" if stepped_at is None else "settling run before its step")
+    at, deviation, failure = len(times), None, None
+    if stepped_at is not None:
+        try:
+            at, deviation = judge_step(times, errors, stepped_at, settle, found)
+        except MeasureError as error:
+            failure = error
     x = np.interp(times, t, data["v(vctrl)"]) - V_PRESET
     fvco = coefficients[0] + x * (coefficients[1] + x * (coefficients[2] + x * coefficients[3]))
-    deviation = step_deviation(errors, at) if stepped_at is not None else None
     for index, (when, error, freq) in enumerate(zip(times, errors, fvco)):
         code = code_before(codes, when)
-        mark = f", {deviation[index - at] * 1e12:+8.2f} ps from its phase before the step" if index >= at else ""
+        mark = f", {deviation[index - at] * 1e12:+8.2f} ps from its phase before the step" \
+            if deviation is not None and index >= at else ""
         say(f"cycle {index:4d} at {when * 1e9:8.2f} ns: vctrl {np.interp(when, t, data['v(vctrl)']):.4f} V, "
             f"stand-in {freq / 1e9:.5f} GHz ({(freq / target_vco(frac) - 1) * 1e6:+8.1f} ppm), code "
             f"{code if code is not None else '-':>3}, phase error {error * 1e12:+8.2f} ps{mark}")
@@ -997,27 +1009,37 @@ def settle_run(bench, frac, common, coefficients, chain, dtc, gain, stepped=True
     for when, count in divider_slips(text):
         say(f"settling run: the cosimulated divider watch counted {count} oscillator edges in the ck2 period "
             f"ending at {when * 1e9:.3f} ns")
-    settle = settle_time(times, errors, t[-1] if stepped_at is None else stepped_at)
-    # the Icarus side drives mod, the code, the stop flag and the step here, all read nanoseconds
-    # later (the dividers are XSPICE's), so only a reversal's size is judged
-    judge_reversals(bench.reversals["settle"], None, None, "settling run")
     say(f"settling run: {t[-1] * 1e6:.3f} us simulated in {bench.cpu['settle']:.0f} s of CPU, "
         f"{bench.cpu['settle'] / (t[-1] * 1e6):.0f} s a microsecond; "
         + (f"settled at {settle * 1e9:.0f} ns" if settle is not None else
            f"the phase error never stayed within {WINDOW * 1e12:.0f} ps for {HOLD * 1e6:.0f} us (a miss)")
-        + (f"; the reference stepped at {stepped_at * 1e9:.2f} ns, before compared cycle {at}"
-           if stepped_at is not None else ""))
+        + (f"; the reference stepped at {stepped_at * 1e9:.2f} ns" if stepped_at is not None else ""))
     if stepped and settle is not None and stepped_at is None:
-        raise MeasureError("the settling run settled but the logic never stepped the reference")
-    if deviation is not None:
-        # from the settle on, a cycle-to-cycle jump is a slip of the stand-in dividers
-        first_settled = int(np.searchsorted(times, settle))
-        jumps = error_jumps(errors[first_settled:], SLIP_JUMP)
-        if jumps:
-            raise MeasureError("settling run: the phase error jumps by " + ", ".join(
-                f"{jump * 1e12:+.0f} ps at {times[first_settled + index] * 1e9:.3f} ns" for index, jump in jumps)
-                + f", more than {SLIP_JUMP * 1e12:.0f} ps from one cycle to the next: a divider slip")
+        failure = MeasureError("the settling run settled but the logic never stepped the reference")
+    if failure is not None:
+        say(f"phase step failed: {failure}")
     return settle, deviation
+
+
+def judge_step(times, errors, stepped_at, settle, found):
+    """(index of the first stepped cycle, deviation from each phase's locked error) of a settling run.
+
+    Raises on a step the errors do not show where the logic says (step_index), on a time reversal
+    of the Icarus side from half a period before the step on, or on a cycle-to-cycle jump of the
+    error from the settle on (a slip of the stand-in dividers).
+    """
+    if settle is None:
+        raise MeasureError("the reference stepped, but the error had not settled before it")
+    at = step_index(times, errors, stepped_at)
+    judge_reversals([entry for entry in found if entry[0] >= stepped_at - T_REF / 2], None, None,
+                    "settling run from its step on")
+    first_settled = int(np.searchsorted(times, settle))
+    jumps = error_jumps(errors[first_settled:], SLIP_JUMP)
+    if jumps:
+        raise MeasureError("settling run: the phase error jumps by " + ", ".join(
+            f"{jump * 1e12:+.0f} ps at {times[first_settled + index] * 1e9:.3f} ns" for index, jump in jumps)
+            + f", more than {SLIP_JUMP * 1e12:.0f} ps from one cycle to the next: a divider slip")
+    return at, step_deviation(errors, at)
 
 
 # ---- comparisons by residue phase ------------------------------------------------------------
@@ -1550,7 +1572,8 @@ def settle_and_model(bench, frac, common, coefficients, chain, dtc, gain, vlock,
     Returns the settle time and the model's deviation (None with the reason said)."""
     settle, deviation = settle_run(bench, frac, common, coefficients, chain, dtc, gain)
     if deviation is None:
-        say("model comparison: the settling run never settled, so it took no step and model_dev_pct is not printed")
+        say("model comparison: the settling run gave no phase step to compare (said above), so model_dev_pct is "
+            "not printed")
         return settle, None
     if runner is None:
         say("model comparison: the real-number model (model/runner.py) is not in this tree, "

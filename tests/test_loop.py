@@ -780,3 +780,35 @@ def test_filter_offset_slope_kept_below_one():
 def test_filter_offset_without_runs_fails():
     with pytest.raises(MeasureError):
         loop.filter_offset([])
+
+
+def test_judge_step_known_answer():
+    times, errors = stepped_errors(200, 60)
+    at, deviation = loop.judge_step(times, errors, times[59] + 1e-12, times[5], [(times[10], 0.5e-12)])
+    assert at == 60
+    assert deviation[0] == pytest.approx(-loop.STEP, abs=1e-15)
+
+
+def test_judge_step_reversal_after_the_step_fails():
+    times, errors = stepped_errors(200, 60)
+    with pytest.raises(MeasureError, match="ahead"):
+        loop.judge_step(times, errors, times[59] + 1e-12, times[5], [(times[59] - 1e-12, 40e-12)])
+
+
+def test_judge_step_reversal_before_the_step_is_not_its_own():
+    # a reversal well before the step belongs to the settle, which settle_run judges itself
+    times, errors = stepped_errors(200, 60)
+    assert loop.judge_step(times, errors, times[59] + 1e-12, times[5], [(times[30], 40e-12)])[0] == 60
+
+
+def test_judge_step_slip_fails():
+    times, errors = stepped_errors(200, 60)
+    errors[100:] += 278e-12
+    with pytest.raises(MeasureError, match="slip"):
+        loop.judge_step(times, errors, times[59] + 1e-12, times[5], [])
+
+
+def test_judge_step_unsettled_fails():
+    times, errors = stepped_errors(200, 60)
+    with pytest.raises(MeasureError, match="settled"):
+        loop.judge_step(times, errors, times[59] + 1e-12, None, [])
