@@ -839,6 +839,19 @@ at 742.23 ns, 0.06 ps from a refd edge, and the error went from +11.4 ps to -84.
 cycle, where step_index (now: the cycle after the refd edge nearest the logic's step) puts it.
 The whole CI was not run again with this fix.
 
+**Settle lost with its step.** In that rehearsal the reversal at the step also took settle_ns at
+ss with it, though the settle (before the step) was measured: the merged run raised one error for
+both. Fix: judge_step holds the step's own checks (the step where the logic says, reversals from
+half a period before it on, divider slips from the settle on); a failure there is printed and
+leaves model_dev_pct out, while the settle stands with the reversals before the step judged
+alone. Read by hand against the rehearsal's ss run (its old step timing): settle 598 ns, the step
+refused as 3.2 ns from any refd edge.
+
+**A longer time step on the top deck, tried and dropped.** A 10 ps maximum step on the
+all-transistor deck (5 ps now) cut a 20 ns lock-point run from 165 to 118 s of CPU at tt, but the
+tank came out 3100 ppm slower (trapezoidal integration at 28 points a period), which would move
+the lock point by some 60 mV of vctrl from where the 5 ps fits put it. The deck keeps 5 ps.
+
 **fault_pump not caught in the rehearsal of c13c10c.** The planted fault doubles the pump's
 reference leg, so the pump runs at half its current. At tt and ff, the pump's pulse fit then read
 first-span charge rates of 1.90 (up) and -0.36 (down) of the DC current at tt, and 1.58 and -0.42
