@@ -11,7 +11,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import loop  # noqa: E402
+import loop_cycles  # noqa: E402
+import loop_run  # noqa: E402
+import loop_standin  # noqa: E402
 import measure as wv  # noqa: E402
 
 RUN = "build/signoff/rudnel.sim.loop/spec/loop/tt"
@@ -22,7 +24,7 @@ def pairs(table, refd, div, enable, vdd=1.2):
     start = wv.crossings(t, table[enable], vdd / 2, "rise")
     if len(start) == 0:
         raise wv.MeasureError("the PFD never turned on")
-    return loop.pair_errors(wv.crossings(t, table[refd], vdd / 2, "rise"),
+    return loop_run.pair_errors(wv.crossings(t, table[refd], vdd / 2, "rise"),
                             wv.crossings(t, table[div], vdd / 2, "rise"), start[0])
 
 
@@ -38,10 +40,10 @@ def main():
     lock_times, lock_errors = pairs(lock, "v(xtop.refd)", "v(div)", "v(pfd_en)")
     # the settling run steps its reference once it has held: the logic's line in its log says when
     with open(os.path.join(args.run, "settle.log"), errors="replace") as handle:
-        stepped_at = loop.step_time(handle.read())
+        stepped_at = loop_standin.step_time(handle.read())
     if stepped_at is None:
         raise wv.MeasureError("the settling run took no phase step")
-    stepped = loop.step_index(times, errors, stepped_at)
+    stepped = loop_standin.step_index(times, errors, stepped_at)
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 7.8), dpi=100,
                                                  gridspec_kw={"height_ratios": [3, 2, 2]})
@@ -52,28 +54,28 @@ def main():
     top.axvline(stepped_at * 1e6, color="0.4", linestyle="--", linewidth=0.8, label="reference step")
     top.set_title(f"Settling run, {args.corner}: oscillator and dividers stood in", fontsize=10)
     top.legend(loc="upper right", fontsize=8)
-    deviation = loop.step_deviation(errors, stepped)[:loop.STEP_COMPARED]
-    shown = slice(stepped - 2 * loop.PHASES, None)
+    deviation = loop_standin.step_deviation(errors, stepped)[:loop_standin.STEP_COMPARED]
+    shown = slice(stepped - 2 * loop_run.PHASES, None)
     cycles = np.arange(len(errors))[shown] - stepped
     middle.plot(cycles, errors[shown] * 1e12, linewidth=0.6, color="0.6", label="per cycle")
-    means = loop.group_means(deviation)
-    middle.plot(np.arange(len(means)) * loop.PHASES + (loop.PHASES - 1) / 2, means * 1e12, marker="o", markersize=3,
+    means = loop_standin.group_means(deviation)
+    middle.plot(np.arange(len(means)) * loop_run.PHASES + (loop_run.PHASES - 1) / 2, means * 1e12, marker="o", markersize=3,
                 label="five-cycle mean, less the phase's error before the step")
     middle.set_xlabel("reference cycle after the step")
     middle.set_ylabel("div - refd (ps)")
-    middle.set_title(f"Settling run, {args.corner}: reference {loop.STEP * 1e12:.0f} ps later, after the hold", fontsize=10)
+    middle.set_title(f"Settling run, {args.corner}: reference {loop_standin.STEP * 1e12:.0f} ps later, after the hold", fontsize=10)
     middle.legend(loc="lower right", fontsize=8)
-    before = loop.TURN_ON_CYCLES + loop.LOCKED_CYCLES
+    before = loop_cycles.TURN_ON_CYCLES + loop_cycles.LOCKED_CYCLES
     shown = lock_errors[:before + 11]
-    bottom.axvspan(-0.5, loop.TURN_ON_CYCLES - 0.5, color="0.9", zorder=0, label="after the PFD's turn-on")
-    bottom.axvspan(loop.TURN_ON_CYCLES - 0.5, before - 0.5, color="0.8", zorder=0, label="judged locked cycles")
+    bottom.axvspan(-0.5, loop_cycles.TURN_ON_CYCLES - 0.5, color="0.9", zorder=0, label="after the PFD's turn-on")
+    bottom.axvspan(loop_cycles.TURN_ON_CYCLES - 0.5, before - 0.5, color="0.8", zorder=0, label="judged locked cycles")
     bottom.plot(np.arange(len(shown)), shown * 1e12, marker="o", markersize=3)
     bottom.axhline(0, color="0.6", linewidth=0.6)
     bottom.axvline(before - 0.5, color="0.4", linestyle="--", linewidth=0.8)
     bottom.set_xlabel("reference cycle after the PFD turns on")
     bottom.set_ylabel("phase error (ps)")
-    bottom.set_title(f"All on transistors: {loop.TURN_ON_CYCLES} turn-on, {loop.LOCKED_CYCLES} locked cycles, "
-                     f"then the reference {loop.LOCK_OFFSET * 1e12:.0f} ps early", fontsize=10)
+    bottom.set_title(f"All on transistors: {loop_cycles.TURN_ON_CYCLES} turn-on, {loop_cycles.LOCKED_CYCLES} locked cycles, "
+                     f"then the reference {loop_run.LOCK_OFFSET * 1e12:.0f} ps early", fontsize=10)
     bottom.legend(loc="lower right", fontsize=8)
     for axes in (top, middle, bottom):
         axes.grid(True, linewidth=0.3)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-import loop  # noqa: E402
+import loop_run  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 
@@ -42,7 +42,7 @@ def test_half_alternates(tmp_path):
 @pytest.mark.parametrize("frac, gain", [(26214, 21779), (2621, 32767), (49807, 12800), (13107, 1)])
 def test_matches_the_model(tmp_path, frac, gain):
     rows = run(tmp_path, frac, gain, 200)
-    model = loop.accumulator(frac, gain, 200)
+    model = loop_run.accumulator(frac, gain, 200)
     assert list(rows[:, 0]) == [mod for mod, _ in model]
     assert list(rows[:, 1]) == [code for _, code in model]
     # carries average to F / 65536
@@ -68,7 +68,7 @@ def test_code_moves_on_the_falling_reference_edge(tmp_path):
 
 def test_offset_and_clip(tmp_path):
     rows = run(tmp_path, 26214, 32767, 100, offset=10)
-    model = loop.accumulator(26214, 32767, 100, offset=10)
+    model = loop_run.accumulator(26214, 32767, 100, offset=10)
     assert list(rows[:, 1]) == [code for _, code in model]
     assert rows[:, 1].max() == 127
     clipped = [64 + ((32767 * (32768 - residue) + (1 << 23)) >> 24) + 10 > 127 for residue in

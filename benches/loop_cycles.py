@@ -1,0 +1,297 @@
+"""Loop bench on transistors alone: the top deck's lock point, the ten cycles, and the supplies' and logic's power."""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+import measure as wv
+from measure import MeasureError
+from loop_run import (BLOCKS, FRAC, LOCK_OFFSET, METERS, PHASES, ROOT, T_REF, count_errors, judge_reversals,
+                      levels_before, oscillator_edges, pair_errors, place_reference, reference_pwl, say,
+                      side_priority, static_bits, trapezoid, warm_run_of, window_frequency, window_mean)
+from loop_fits import secant_step
+
+LOCKED_CYCLES = 10           # transistor cycles in lock before that step: two of each residue phase
+TURN_ON_CYCLES = 30          # cycles before those, while the pump and its bias settle after the PFD turns on
+TURN_ON_LIMIT = 200          # LOOP_TURN_ON (make loop TURN_ON=N) runs more of them, outside CI
+TOP_STEPS = 5                # Newton steps of the lock point on the top deck (v1's start level moves vctrl's mean too)
+TOP_SPAN = 20e-9             # each such run, PFD off
+TOP_MEASURED = 10e-9         # its last part, measured
+KICK_WINDOW = (4e-9, 10e-9)  # all-transistor decks: vctrl's mean here, after the tank's start, before the PFD turns on
+KICK_TOLERANCE = 2e-3        # the filter's start level and vctrl's mean after the tank's start agree within this
+LOCK_PPM = 30                # the ten cycles start with the tank this close to the target
+
+
+def error_ratio(errors, cycles=10):
+    """|phase error| after the given number of cycles over |phase error| at the start."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < cycles + 1:
+        raise MeasureError(f"{len(errors)} compared edges, {cycles + 1} needed")
+    if errors[0] == 0:
+        raise MeasureError("the start error is zero, so no ratio")
+    return abs(errors[cycles]) / abs(errors[0])
+
+
+
+def filter_offset(history, tolerance=KICK_TOLERANCE):
+    """v1's start offset from vctrl's start for the next lock-point run on the top deck.
+
+    history holds (offset, kick) of the runs so far: v1's start less vctrl's, and vctrl's mean after
+    the tank's start less vctrl's start. The kick moves with the offset (kick = a + b offset, b about
+    0.45-0.55), so once two runs with offsets apart by more than half the tolerance give a and b,
+    the next run takes the offset at which kick and offset agree, a / (1 - b), with b kept within
+    0 to 0.9; before that it takes the last kick, as a run's own offset.
+    """
+    if not history:
+        raise MeasureError("no lock-point run to take the filter's offset from")
+    last, kick_last = history[-1]
+    if len(history) < 2:
+        return kick_last
+    first, kick_first = history[-2]
+    if abs(last - first) <= tolerance / 2:
+        return kick_last
+    slope = min(max((kick_last - kick_first) / (last - first), 0.0), 0.9)
+    return (kick_last - slope * last) / (1 - slope)
+
+
+
+def same_phase_drift(errors, phases=PHASES):
+    """Mean change a cycle between cycles of the same residue phase, phases apart."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < phases + 1:
+        raise MeasureError(f"{len(errors)} locked cycles, at least {phases + 1} needed")
+    return float(np.mean(errors[phases:] - errors[:-phases]) / phases)
+
+
+
+def same_phase_ratio(errors, locked, drift, cycles=10, phases=PHASES):
+    """Correction after a step at cycle locked, judged against the same residue phase before it.
+
+    Each judged cycle's reference is the last locked cycle of its phase, carried forward by the
+    drift. Returns |deviation ten cycles after the step| over |deviation at the step|.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if locked < phases or len(errors) < locked + cycles + 1:
+        raise MeasureError(f"{len(errors)} cycles with {locked} locked, {locked + cycles + 1} and {phases} needed")
+
+    def deviation(index):
+        reference = locked - phases + (index - locked) % phases
+        return errors[index] - (errors[reference] + drift * (index - reference))
+    start = deviation(locked)
+    if start == 0:
+        raise MeasureError("the step moved no error, so no ratio")
+    return abs(deviation(locked + cycles)) / abs(start)
+
+
+
+def late_margins(refd_edges, ref_falls, late_changes):
+    """Time from the last change of late to the falling reference edge that captures it.
+
+    For each refd edge, the capture is the first falling ref edge after it; the margin is taken
+    in cycles where late changes between the two. Returns the margins (s).
+    """
+    refd = np.asarray(refd_edges, dtype=float)
+    falls = np.asarray(ref_falls, dtype=float)
+    changes = np.asarray(late_changes, dtype=float)
+    margins = []
+    for edge in refd:
+        later = falls[falls > edge]
+        if len(later) == 0:
+            break
+        inside = changes[(changes > edge) & (changes < later[0])]
+        if len(inside):
+            margins.append(later[0] - inside[-1])
+    if not margins:
+        raise MeasureError("late never changed between a refd edge and the falling reference edge")
+    return np.array(margins)
+
+
+
+def lock_deck(bench, name, what, band, vlock, state, ref_delay, enable, stop, minutes, step_at=None, offset=0.0):
+    """The all-transistor deck; vctrl starts at vlock, the filter's v1 and big capacitor at vlock + offset."""
+    warm_run_of(bench, name, "loop_lock.sp", {"WHAT": what, "NAME": name,
+                                              "REF_PWL": reference_pwl(ref_delay, stop, step_at),
+                                              "BANDPINS": static_bits("band", band),
+                                              "T_ENABLE": f"{enable:.6g}", "T_ENABLE_END": f"{enable + 0.1e-9:.6g}",
+                                              "VLOCK": f"{vlock:.5f}", "VFILTER": f"{vlock + offset:.5f}",
+                                              "TSTOP": f"{stop:.6g}", "METERS": " ".join(METERS)},
+                state, "xtop.", "xtop.xvco.", minutes=minutes, metered=True)
+    return bench.table(f"{name}.txt")
+
+
+
+def top_lock_point(bench, band, vlock, state, coefficients, target):
+    """Lock point on the deck of the ten cycles itself, with the PFD held off: Newton steps on vctrl.
+
+    The tank's start couples charge into vctrl through the varactors, so vctrl's mean soon sits a
+    few mV off its start level; the filter's v1 and big capacitor then start at that mean (from
+    the run before), or R1 would carry the difference into the big capacitor during the locked
+    cycles and move the lock point under them. Returns the control voltage, that offset and the
+    div edges of the accepted run, which the run of the ten cycles repeats up to the PFD's enable.
+    """
+    points, offset, offsets, history = [], 0.0, True, []
+    for step in range(TOP_STEPS + 1):
+        name = f"top{step}"
+        try:
+            data = lock_deck(bench, name, f"lock-point fit at {vlock:.5f} V, PFD off", band, vlock, state,
+                             1e-9, TOP_SPAN + 1e-9, TOP_SPAN, minutes=20, offset=offset)
+        except MeasureError as error:
+            if offset == 0.0:
+                raise
+            # the operating point with v1 apart from vctrl failed: v1 starts at vctrl from here on
+            say(f"{error}; the lock-point runs start v1 at vctrl's start level from here on")
+            offset, offsets = 0.0, False
+            data = lock_deck(bench, name, f"lock-point fit at {vlock:.5f} V, PFD off", band, vlock, state,
+                             1e-9, TOP_SPAN + 1e-9, TOP_SPAN, minutes=20, offset=offset)
+        t = data["time"]
+        osc = oscillator_edges(t, data["v(xtop.outp)"], data["v(xtop.outn)"])
+        freq = window_frequency(osc, TOP_SPAN - TOP_MEASURED, TOP_SPAN)
+        error = freq / target - 1
+        kicked = window_mean(t, data["v(xtop.vctrl)"], *KICK_WINDOW) - vlock
+        say(f"top deck at {vlock:.5f} V, filter at {vlock + offset:.5f} V: {freq / 1e9:.6f} GHz over its last "
+            f"{TOP_MEASURED * 1e9:.0f} ns, {error * 1e6:+.0f} ppm from the target; vctrl's mean "
+            f"{kicked * 1e3:+.2f} mV from its start after the tank's start ({bench.cpu[name]:.0f} s of CPU)")
+        if abs(error) <= LOCK_PPM * 1e-6 and (abs(kicked - offset) <= KICK_TOLERANCE or not offsets):
+            if not offsets:
+                say(f"lock point: v1 starts {(kicked - offset) * 1e3:+.2f} mV from vctrl's mean, so the locked "
+                    f"cycles may drift while R1 evens them out")
+            return vlock, offset, wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
+        points.append((vlock + kicked, freq))
+        history.append((offset, kicked))
+        apart = kicked - offset
+        # the next run: vctrl's mean where the frequency is wanted, the filter already there, and
+        # vctrl started that far below it by the kick expected at that offset
+        following = filter_offset(history) if offsets else 0.0
+        expected = following if offsets else kicked
+        vlock = secant_step(points, target, coefficients) - expected
+        offset = following
+    raise MeasureError(f"the top deck stays {error * 1e6:+.0f} ppm from the target, vctrl's mean "
+                       f"{apart * 1e3:+.2f} mV from v1's start, after {TOP_STEPS} steps")
+
+
+
+def cost_run(bench, band, vlock, state, gain, div, dtc, span, offset=0.0):
+    """The all-transistor deck of the ten cycles run for a longer span: CPU seconds a simulated ns."""
+    ref_delay, enable, _, _ = place_reference(div, FRAC, gain, dtc, 0.0)
+    lock_deck(bench, "cost", "cost run", band, vlock, state, ref_delay, enable, span, minutes=110, offset=offset)
+    seconds = bench.cpu["cost"]
+    say(f"all-transistor loop: {span * 1e9:.0f} ns simulated in {seconds:.0f} s of CPU, "
+        f"{seconds / (span * 1e9):.2f} s a ns; a 4 us settle would take {seconds / span * 4e-6 / 60:.0f} minutes")
+    return seconds / (span * 1e9)
+
+
+
+def turn_on_cycles():
+    """Cycles run after the PFD's turn-on before the judged ones: TURN_ON_CYCLES, or LOOP_TURN_ON."""
+    text = os.environ.get("LOOP_TURN_ON", str(TURN_ON_CYCLES))
+    try:
+        cycles = int(text)
+    except ValueError:
+        raise MeasureError(f"LOOP_TURN_ON is '{text}', not a whole number of cycles") from None
+    if not 0 <= cycles <= TURN_ON_LIMIT:
+        raise MeasureError(f"LOOP_TURN_ON {cycles} lies outside 0..{TURN_ON_LIMIT}")
+    return cycles
+
+
+
+def lock_run(bench, band, vlock, state, ready, coefficients, target):
+    """The top-deck lock point, then the ten cycles; ready gives (gain, dtc) once the DTC fit is in
+    and the lock logic is built, so the lock point's runs start straight after the stand-in's."""
+    turn_on = turn_on_cycles()
+    vlock, offset, div = top_lock_point(bench, band, vlock, state, coefficients, target)
+    gain, dtc = ready.result()
+    ref_delay, enable, first, edge = place_reference(div, FRAC, gain, dtc, 0.0)
+    if enable < KICK_WINDOW[1]:
+        say(f"ten cycles: the PFD turns on at {enable * 1e9:.2f} ns, inside the window that reads vctrl's mean "
+            f"in the lock-point runs (up to {KICK_WINDOW[1] * 1e9:.0f} ns), which ran with the PFD off")
+    # the PFD's turn-on moves vctrl by 20-36 mV over its first cycles (the pump and its bias go
+    # from idle to their running levels), and the loop takes 30 cycles and more to recover: those
+    # cycles are run and listed, and the locked cycles that are judged come after them
+    before = turn_on + LOCKED_CYCLES
+    stop = first + (before + 10) * T_REF + 1.5e-9
+    data = lock_deck(bench, "lock", "turn-on and locked cycles, a 50 ps reference step, ten cycles", band, vlock,
+                     state, ref_delay, enable, stop, minutes=90, step_at=edge + before, offset=offset)
+    t = data["time"]
+    osc = oscillator_edges(t, data["v(xtop.outp)"], data["v(xtop.outn)"])
+    refd = wv.crossings(t, data["v(xtop.refd)"], bench.vdd / 2, "rise")
+    divs = wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
+    times, errors = pair_errors(refd, divs, enable)
+    if len(errors) < before + 11:
+        raise MeasureError(f"ten cycles: {len(errors)} compared edges, {before + 11} needed")
+    for index, (when, error) in enumerate(zip(times[:before + 11], errors)):
+        mark = "after the PFD's turn-on" if index < turn_on else "locked" if index < before else \
+            f"cycle {index - before:2d} after the step"
+        say(f"transistor compare {index:2d} at {when * 1e9:7.2f} ns ({mark}): "
+            f"vctrl {np.interp(when, t, data['v(xtop.vctrl)']):.4f} V, phase error {error * 1e12:+7.2f} ps")
+    drift = same_phase_drift(errors[turn_on:before])
+    ratio = same_phase_ratio(errors[turn_on:], LOCKED_CYCLES, drift)
+    compared = np.array([divs[np.argmin(np.abs(divs - when))] for when in times[:before + 11]])
+    # here the Icarus side drives only mod and the code pins
+    judge_reversals(bench.reversals["lock"], None, None, "ten cycles")
+    mods = levels_before(compared, t, data["v(mod)"], bench.vdd / 2)
+    wrong = count_errors(osc, compared, mods)
+    # late, captured on the falling edge of the logic's reference pin
+    falls = wv.crossings(t, data["v(ref)"], bench.vdd / 2, "fall")
+    changes = np.sort(np.concatenate([wv.crossings(t, data["v(late)"], bench.vdd / 2, edge) for edge in ("rise", "fall")]))
+    margins = late_margins(refd[refd > enable], falls, changes)
+    # supply power over the locked cycles before the step
+    span = (t >= compared[turn_on]) & (t <= compared[before])
+    grid = t[span]
+    def supply(vector):
+        return -float(trapezoid(data[vector][span], grid) / (grid[-1] - grid[0])) * bench.vdd
+
+    power = supply("i(vsupply)")
+    # the meters' currents flow from vdda into the blocks, the supply's out of its + node
+    blocks = {block: -supply(meter) * 1e3 for block, meter in zip(BLOCKS, METERS)}
+    if abs(sum(blocks.values()) - power * 1e3) > 0.01 * power * 1e3:
+        raise MeasureError(f"ten cycles: the blocks' meters add up to {sum(blocks.values()):.3f} mW, "
+                           f"the supply gives {power * 1e3:.3f} mW")
+    say("ten cycles: supply power by block over the locked cycles: " +
+        ", ".join(f"{block} {value:.3f}" for block, value in blocks.items()) + " mW")
+    say(f"ten cycles: same-phase drift {drift * 1e12:+.3f} ps a cycle over {LOCKED_CYCLES} locked cycles after "
+        f"{turn_on} from the PFD's turn-on; the "
+        f"reference steps {LOCK_OFFSET * 1e12:.0f} ps early, {ratio:.3f} of the step's deviation from the locked "
+        f"phase is left ten cycles later; late settles {np.min(margins) * 1e9:.3f} ns before the falling reference "
+        f"edge at worst ({len(margins)} changes); {t[-1] * 1e9:.1f} ns simulated in {bench.cpu['lock']:.0f} s of CPU")
+    return {"wrong": wrong, "ratio": ratio, "drift": drift, "power": power * 1e3, "blocks": blocks,
+            "late": float(np.min(margins))}
+
+LOGIC_LINE = re.compile(r"^logic_mw\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+LOGIC_CORNER = "tt"          # the power row's corner: the flow and the logic's power run here only
+FLOW_MINUTES = 120           # on the clock: the flow took 19 minutes beside the CI's other runs, at
+
+
+def logic_power(bench):
+    """The logic's power (mW): the stock flow on the logic (flow/shared.sh, which runs it once for
+    this bench and the flow bench, linked into this run's folder), then flow/power.py on its routed
+    netlist with the logic bench's activity. Its lines are said; any failure raises."""
+    work, run = os.path.join(bench.folder, "flow"), os.path.join(bench.folder, "logic_power")
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    for words, name in (([os.path.join(ROOT, "flow", "shared.sh"), work], "flow"),
+                        ([sys.executable, os.path.join(ROOT, "flow", "power.py"), work, run], "logic power")):
+        try:
+            done = subprocess.run([*side_priority(), *words], cwd=ROOT, capture_output=True, text=True,
+                                  env=environment, timeout=FLOW_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"{name} ran over {FLOW_MINUTES} minutes") from None
+        for line in done.stdout.splitlines():
+            say(f"{name}: {line}")
+        if done.returncode != 0:
+            raise MeasureError(f"{name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return logic_mw(done.stdout)
+
+
+
+def logic_mw(text):
+    """The last logic_mw line of flow/power.py's output; none, or a negative power, fails."""
+    found = LOGIC_LINE.findall(text)
+    if not found:
+        raise MeasureError("logic power: no 'logic_mw = number' line")
+    value = float(found[-1])
+    if not value > 0:
+        raise MeasureError(f"logic power: {value} mW")
+    return value
