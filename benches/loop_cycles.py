@@ -14,6 +14,7 @@ from loop_run import (BLOCKS, FRAC, LOCK_OFFSET, METERS, PHASES, ROOT, T_REF, co
                       side_priority, static_bits, trapezoid, warm_run_of, window_frequency, window_mean)
 from loop_fits import secant_step
 
+
 LOCKED_CYCLES = 10           # transistor cycles in lock before that step: two of each residue phase
 TURN_ON_CYCLES = 30          # cycles before those, while the pump and its bias settle after the PFD turns on
 TURN_ON_LIMIT = 200          # LOOP_TURN_ON (make loop TURN_ON=N) runs more of them, outside CI

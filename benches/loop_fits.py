@@ -12,6 +12,7 @@ from loop_run import (DRIVER_RISE, PRE_ROLL, ROOT, SLOW_NODES, T_REF, V_PRESET, 
                       count_errors, delay_after, in_worker, levels_before, oscillator_edges, say,
                       static_bits, stepped_bits, tank_ic, vctrl_drive, warm_run_of, window_frequency)
 
+
 TUNING_PARTS = [[0.40, 0.50], [0.60, 0.70], [0.80]]   # levels of each parallel tuning run
 SLOT = 6e-9                  # band sweep, per band; the last half is measured
 FIRST_SLOT = 12e-9           # first band, from the warm state of a neighbour
@@ -330,6 +331,7 @@ def probe_lines(elements):
             parts.append(f"v{probe} {probe} 0 dc 0 ac 1")
             capacitors.append(f"let value = -imag(i(v{probe}))/(2*pi*1e6)\necho \"capacitor {name.lower()} $&value\"")
     return "\n".join(parts), "\n".join(resistors), "\n".join(capacitors)
+
 
 FILTER_LINE = re.compile(r"^(resistor|capacitor) (\S+) ([-+0-9.eE]+)\s*$", re.M)
 

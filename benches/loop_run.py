@@ -262,6 +262,7 @@ class Bench:
     def table(self, name):
         return wv.read_table(os.path.join(self.folder, name))
 
+
 BLOCKS = ("rx", "dtc", "pfd", "bbpd", "bias", "cp", "lf", "vco", "div2", "mmd", "obuf", "fcnt")
 METERS = tuple(f"i(v.xtop.vmeter_{block})" for block in BLOCKS)
 METERED = re.compile(r"^(x(\w+))(\s.*\s)vdda(\s+vssa\s+\w+\s*)$")
@@ -371,6 +372,7 @@ def tank_ic(state, tank="", core="xvco.", slow=True):
         kick = KICK if node in ("gvhp", "gvlp") else -KICK if node in ("gvhn", "gvln") else 0.0
         values[f"{core}{node}"] = state[node] + kick
     return ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in values.items())
+
 
 TANK_ONLY = set()            # deck templates whose operating point failed with the slow nodes held
 # At ff the chain deck's operating point with the slow nodes held took 28 minutes to fail in the

@@ -133,6 +133,7 @@ def standin_div_edges(bench, name, common, frac, gain, preset, ic):
     data = bench.table(f"{name}.txt")
     return wv.crossings(data["time"], data["v(div)"], bench.vdd / 2, "rise")
 
+
 CODE_LINE = re.compile(r"^settle_logic: code (\d+) at ([-+0-9.eE]+) ps$", re.M)
 WATCH_LINE = re.compile(r"^settle_logic: divider watch: (\d+) oscillator edges in the ck2 period ending at ([-+0-9.eE]+) ps$",
                         re.M)
@@ -175,6 +176,7 @@ def standin_prediction(frac, gain, f0, chain):
     chain_delay = chain["osc_ck2"] + chain["ck2_div"]
     times = [cycle / f0 + chain_delay + STANDIN_LEAD for cycle in standin_div_cycles(frac, gain, 12)]
     return next(time for time in times if time > PRE_ROLL)
+
 
 STEP_LINE = re.compile(r"^settle_logic: reference step at ([-+0-9.eE]+) ps$", re.M)
 

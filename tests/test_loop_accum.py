@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import loop_run  # noqa: E402
 
+
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 
 

@@ -9,6 +9,7 @@ import loop_cycles  # noqa: E402
 import loop_run  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+
 T = loop_run.T_REF
 
 

@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import loop_fits  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+
 def test_fit_and_solve_tuning():
     volts = np.array([0.40, 0.50, 0.60, 0.70, 0.80])
     freqs = 3.58e9 + 150e6 * (volts - 0.6) - 20e6 * (volts - 0.6) ** 2

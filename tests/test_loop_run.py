@@ -10,6 +10,7 @@ import loop_run  # noqa: E402
 import measure as wv  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 

@@ -10,6 +10,7 @@ import loop_run  # noqa: E402
 import loop_standin  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+
 T = loop_run.T_REF
 
 
