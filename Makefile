@@ -44,26 +44,62 @@ layout-plots: $(GDS)
 	$(PYTHON_KLAYOUT) layout/plot.py build/layout/cp.gds doc/cp_layout.png 700
 	$(PYTHON_KLAYOUT) layout/plot.py build/layout/bias.gds doc/bias_layout.png 900
 
-# FRAC=N runs the fits and the settling run alone at that fraction, printing each cycle's code;
-# TURN_ON=N runs N cycles after the PFD's turn-on before the ten judged ones (30 in CI)
-loop: netlist
-	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
-	$(if $(FRAC),LOOP_FRAC=$(FRAC) )$(if $(TURN_ON),LOOP_TURN_ON=$(TURN_ON) )signoff sim signoff/rudnel.toml loop --corner $(CORNER)
+# Corners as signoff writes them into a run's header, for the runs made outside signoff
+MOS_tt := tt
+MOS_ss := ss
+MOS_ff := ff
+RES_tt := typ
+RES_ss := wcs
+RES_ff := bcs
+TEMP_tt := 27
+TEMP_ss := 125
+TEMP_ff := -40
+VDD_tt := 1.2
+VDD_ss := 1.14
+VDD_ff := 1.26
+KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+define corner_header
+@printf '%s\n' '* $(CORNER)' '.lib $(KIT_MODELS)/cornerMOSlv.lib mos_$(MOS_$(CORNER))' \
+  '.lib $(KIT_MODELS)/cornerMOShv.lib mos_$(MOS_$(CORNER))' '.lib $(KIT_MODELS)/cornerRES.lib res_$(RES_$(CORNER))' \
+  '.lib $(KIT_MODELS)/cornerCAP.lib cap_$(RES_$(CORNER))' '.lib $(KIT_MODELS)/cornerHBT.lib hbt_$(RES_$(CORNER))' \
+  '.lib $(KIT_MODELS)/cornerDIO.lib dio_$(MOS_$(CORNER))' '.include $(KIT_MODELS)/sg13g2_bondpad.lib' \
+  '.option seed=1 method=trap' '.temp $(TEMP_$(CORNER))' '.param vdd=$(VDD_$(CORNER))' >$(1)
+endef
+# the leaf netlists with the drawn cells extracted (capacitance only), as signoff simulates them
+DIRECT_NETLISTS = $(filter-out $(addprefix build/netlist/,$(addsuffix .spice,$(LAYOUT_CELLS))),$(NETLISTS)) \
+  $(addprefix build/extracted/,$(addsuffix .spice,$(LAYOUT_CELLS)))
 
-model: netlist
+# FRAC=N runs the fits and the settling run alone at that fraction outside signoff, in
+# build/loop/CORNER-FRAC, and ends with the settle time or the reason there is none; TURN_ON=N runs
+# N cycles after the PFD's turn-on before the ten judged ones
+loop: netlist $(GDS)
+	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
+ifeq ($(FRAC),)
+	$(if $(TURN_ON),LOOP_TURN_ON=$(TURN_ON) )signoff sim signoff/rudnel.toml loop --corner $(CORNER)
+else
+	signoff extract signoff/cp.toml $(LAYOUT_CELLS)
+	@rm -rf build/loop/$(CORNER)-$(FRAC) && mkdir -p build/loop/$(CORNER)-$(FRAC)
+	$(call corner_header,build/loop/$(CORNER)-$(FRAC)/header.spice)
+	cat $(DIRECT_NETLISTS) >build/loop/$(CORNER)-$(FRAC)/cells.spice
+	set -o pipefail; SIGNOFF_DIR=$(CURDIR)/build/loop/$(CORNER)-$(FRAC) LOOP_FRAC=$(FRAC) \
+	  SIGNOFF_HEADER=$(CURDIR)/build/loop/$(CORNER)-$(FRAC)/header.spice \
+	  SIGNOFF_NETLIST=$(CURDIR)/build/loop/$(CORNER)-$(FRAC)/cells.spice SIGNOFF_CORNER=$(CORNER) \
+	  SIGNOFF_VDD=$(VDD_$(CORNER)) SIGNOFF_TEMP=$(TEMP_$(CORNER)) \
+	  $(PYTHON) benches/loop.py | tee build/loop/$(CORNER)-$(FRAC)/loop.log
+endif
+
+model: netlist $(GDS)
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
 	signoff sim signoff/rudnel.toml model --corner $(CORNER)
 
 # Cost of the whole loop on transistors at tt: the fits, then the all-transistor deck for 200 ns.
 # It is a measurement for doc/loop_cost.md, run by hand; the models are the kit's typical corner.
-KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-loop-cost: netlist
+loop-cost: CORNER = tt
+loop-cost: netlist $(GDS)
+	signoff extract signoff/cp.toml $(LAYOUT_CELLS)
 	@rm -rf build/loop_cost && mkdir -p build/loop_cost
-	@printf '%s\n' '* tt' '.lib $(KIT_MODELS)/cornerMOSlv.lib mos_tt' '.lib $(KIT_MODELS)/cornerMOShv.lib mos_tt' \
-	  '.lib $(KIT_MODELS)/cornerRES.lib res_typ' '.lib $(KIT_MODELS)/cornerCAP.lib cap_typ' \
-	  '.lib $(KIT_MODELS)/cornerHBT.lib hbt_typ' '.lib $(KIT_MODELS)/cornerDIO.lib dio_tt' \
-	  '.option seed=1 method=trap' '.temp 27' '.param vdd=1.2' >build/loop_cost/header.spice
-	cat $(NETLISTS) >build/loop_cost/cells.spice
+	$(call corner_header,build/loop_cost/header.spice)
+	cat $(DIRECT_NETLISTS) >build/loop_cost/cells.spice
 	SIGNOFF_DIR=$(CURDIR)/build/loop_cost SIGNOFF_HEADER=$(CURDIR)/build/loop_cost/header.spice \
 	  SIGNOFF_NETLIST=$(CURDIR)/build/loop_cost/cells.spice SIGNOFF_CORNER=tt SIGNOFF_VDD=1.2 \
 	  $(PYTHON) benches/loop.py --cost 200 | tee build/loop_cost/loop_cost.log
@@ -96,28 +132,13 @@ flow:
 # Noise budget at one corner: the model's block measurements in a run folder of their own, behind a
 # header written as signoff writes it for that corner, then the budget by source (estimates). The
 # tt plot goes to doc/.
-MOS_tt := tt
-MOS_ss := ss
-MOS_ff := ff
-RES_tt := typ
-RES_ss := wcs
-RES_ff := bcs
-TEMP_tt := 27
-TEMP_ss := 125
-TEMP_ff := -40
-VDD_tt := 1.2
-VDD_ss := 1.14
-VDD_ff := 1.26
 BUDGET := build/budget/$(CORNER)
-budget: netlist
+budget: netlist $(GDS)
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
+	signoff extract signoff/cp.toml $(LAYOUT_CELLS)
 	@rm -rf $(BUDGET) && mkdir -p $(BUDGET)
-	@printf '%s\n' '* $(CORNER)' '.lib $(KIT_MODELS)/cornerMOSlv.lib mos_$(MOS_$(CORNER))' \
-	  '.lib $(KIT_MODELS)/cornerMOShv.lib mos_$(MOS_$(CORNER))' '.lib $(KIT_MODELS)/cornerRES.lib res_$(RES_$(CORNER))' \
-	  '.lib $(KIT_MODELS)/cornerCAP.lib cap_$(RES_$(CORNER))' '.lib $(KIT_MODELS)/cornerHBT.lib hbt_$(RES_$(CORNER))' \
-	  '.lib $(KIT_MODELS)/cornerDIO.lib dio_$(MOS_$(CORNER))' '.include $(KIT_MODELS)/sg13g2_bondpad.lib' \
-	  '.option seed=1 method=trap' '.temp $(TEMP_$(CORNER))' '.param vdd=$(VDD_$(CORNER))' >$(BUDGET)/header.spice
-	cat $(NETLISTS) >$(BUDGET)/cells.spice
+	$(call corner_header,$(BUDGET)/header.spice)
+	cat $(DIRECT_NETLISTS) >$(BUDGET)/cells.spice
 	set -o pipefail; SIGNOFF_DIR=$(CURDIR)/$(BUDGET) SIGNOFF_HEADER=$(CURDIR)/$(BUDGET)/header.spice \
 	  SIGNOFF_NETLIST=$(CURDIR)/$(BUDGET)/cells.spice SIGNOFF_CORNER=$(CORNER) SIGNOFF_VDD=$(VDD_$(CORNER)) \
 	  $(PYTHON) model/measure.py | tee $(BUDGET)/measure.log
@@ -130,7 +151,7 @@ budget: netlist
 CROSSINGS ?= ss_cold ff_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES ?= vco pfdcp fcnt dtc cp mmd pfd
 CROSSING_JOBS ?= 3
-crossings: netlist
+crossings: netlist $(GDS)
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo "$$bench $$corner"; done; done | \
 	  xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim -j 1 crossings/rudnel.toml $$0 --corner $$1 \

@@ -12,7 +12,7 @@ from loop_run import (Bench, FRAC, SIDE_NICE, V_PRESET, WORKERS, collect, in_wor
                       target_vco)
 from loop_fits import (WARM, WARM_BAND, fit_band, fit_dtc, fit_filter, fit_pulse, fit_pump, fit_tuning_run,
                        lock_point, predict_run, warm_run)
-from loop_standin import model_runner, settle_and_model, settle_run, standin_values
+from loop_standin import build_step_bench, model_runner, settle_and_model, settle_run, standin_values
 from loop_cycles import LOGIC_CORNER, cost_run, lock_run, logic_power, top_lock_point
 
 
@@ -48,6 +48,9 @@ def main():
             # the pulse fit is long and only the model's side of the step needs it: it runs beside the fits
             side = ThreadPoolExecutor(max_workers=1)
             pulse_job = side.submit(in_worker, fit_pulse, bench)
+            # the model's step bench builds in Verilator beside the fits, on one thread
+            builder = ThreadPoolExecutor(max_workers=1)
+            bench.step_build = builder.submit(in_worker, build_step_bench, runner, bench)
         state = warm_run(bench, WARM_BAND, V_PRESET, WARM, name="warm")
         band = fit_band(bench, target, state)
         coefficients, cvar = fit_tuning_run(bench, band, state, pool)
@@ -96,15 +99,18 @@ def main():
             failed.append("the settling run never stayed within 20 ps for 1 us")
         elif error is not None:
             failed.append("the settling run failed")
-        if explore:
-            print(f"fraction {frac} run outside CI: settle_ns is not printed as a figure")
-        elif settle is not None:
-            wv.emit("settle_ns", settle * 1e9, 5)
         if "settle" in bench.cpu:
             wv.emit("cpu_settle_s", bench.cpu["settle"], 4)
         if explore:
             pool.shutdown()
+            if settle is None:
+                print(f"fraction {frac} at {bench.corner}: no settle, because {failed[0]}", file=sys.stderr)
+                sys.exit(1)
+            print(f"fraction {frac} at {bench.corner}: settled at {settle * 1e9:.1f} ns (settling run outside CI, "
+                  f"stand-in oscillator and dividers, the rest schematic with the drawn cells extracted)")
             return
+        if settle is not None:
+            wv.emit("settle_ns", settle * 1e9, 5)
 
         if deviation_pct is not None:
             wv.emit("model_dev_pct", deviation_pct, 4)

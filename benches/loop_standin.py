@@ -385,6 +385,14 @@ def model_runner():
 
 
 
+def build_step_bench(runner, bench):
+    """The model's step bench built in Verilator in the run folder, where model_step's run finds it."""
+    try:
+        return runner.build(os.path.join(bench.folder, "model_step"), "step_tb")
+    except runner.ModelError as error:
+        raise MeasureError(f"model step bench: {error}") from None
+
+
 def write_params(bench, band, coefficients, dtc, chain, vlock, pump, lf, cvar):
     """params.json for the model's phase step, from this run's fits; returns its path.
 
@@ -452,6 +460,11 @@ def compare_with_model(runner, deviation, fits, band, vlock, gain):
         if error or other or third:
             raise MeasureError("the pump, pulse or filter fit failed")
         pump = pulse_params(pump, pulse)
+        build = getattr(bench, "step_build", None)
+        if build is not None:
+            _, failure = collect(build, "model step bench build")
+            if failure is not None:
+                raise failure
         params = write_params(bench, band, coefficients, dtc, chain, vlock, pump, lf, cvar)
         theirs = model_step(runner, params, band, vlock, gain)
     except MeasureError as failure:
