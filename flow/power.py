@@ -6,6 +6,7 @@ while the loop is locked and LMS trims the gain. The dump is cut down to the log
 each bit's toggle density and duty go to the driver of the routed net of that name (registers, ports
 and the combinational nets that keep their RTL names). OpenSTA propagates the rest, with a propagated
 density cut to one transition a reference cycle, and the clocks run at their dumped periods.
+flow/synthesis_power.py uses the same activity and analysis on the synthesised netlist.
 """
 
 import argparse
@@ -277,20 +278,41 @@ def simulate(run):
     return vcd, count
 
 
-def analyse(work, run, activity):
-    """report_power of the routed netlist at the typical Liberty with the given activity file."""
-    platform = os.environ.get("FLOW_HOME")
-    if not platform:
+def platform():
+    """The kit's platform folder of the flow."""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
         raise MeasureError("FLOW_HOME is not set: the Liberty comes from the flow's platform")
+    return os.path.join(home, "platforms", PLATFORM)
+
+
+def routed_netlist(work):
+    """The routed netlist and its parasitics in a flow work folder."""
     results = os.path.join(work, "results", PLATFORM, DESIGN, "base")
-    files = {"POWER_LIBERTY": os.path.join(platform, "platforms", PLATFORM, "lib", LIBERTY),
-             "POWER_ODB": os.path.join(results, "6_final.odb"), "POWER_SPEF": os.path.join(results, "6_final.spef"),
-             "POWER_SDC": os.path.join(FLOW, "ctrl.sdc"), "POWER_ACTIVITY": activity}
-    for path in files.values():
+    return {"POWER_ODB": os.path.join(results, "6_final.odb"), "POWER_SPEF": os.path.join(results, "6_final.spef")}
+
+
+def synthesised_netlist(work):
+    """The synthesised netlist in a flow work folder (the flow's synth target), with the LEFs that
+    OpenROAD links it with."""
+    lefs = os.path.join(platform(), "lef")
+    return {"POWER_VERILOG": os.path.join(work, "results", PLATFORM, DESIGN, "base", "1_2_yosys.v"),
+            "POWER_TOP": DESIGN,
+            "POWER_LEFS": " ".join(os.path.join(lefs, name) for name in ("sg13g2_tech.lef", "sg13g2_stdcell.lef"))}
+
+
+def analyse(netlist, run, activity, sdc=os.path.join(FLOW, "ctrl.sdc")):
+    """report_power of a netlist (routed_netlist or synthesised_netlist) at the typical Liberty with
+    the given activity file."""
+    files = {"POWER_LIBERTY": os.path.join(platform(), "lib", LIBERTY), "POWER_SDC": sdc,
+             "POWER_ACTIVITY": activity, **netlist}
+    paths = [value for key, value in files.items() if key not in ("POWER_TOP", "POWER_LEFS")]
+    for path in paths + files.get("POWER_LEFS", "").split():
         if not os.path.isfile(path):
             raise MeasureError(f"{path}: no such file")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("POWER_")}
     done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", os.path.join(FLOW, "power.tcl")],
-                          env={**os.environ, **files}, capture_output=True, text=True)
+                          env={**environment, **files}, capture_output=True, text=True)
     text = done.stdout + done.stderr
     with open(os.path.join(run, "power.log"), "w") as handle:
         handle.write(text)
@@ -302,6 +324,29 @@ def analyse(work, run, activity):
     return power_figures(text), annotation(text)
 
 
+def measure(netlist, run, what):
+    """The logic bench's activity on a netlist, and its power; prints the figures as logic_mw and
+    its parts."""
+    vcd, signals = simulate(run)
+    result, periods, span = activities(vcd)
+    activity = os.path.join(run, "activity.tcl")
+    write_activity(activity, result, periods)
+    power, counts = analyse(netlist, run, activity)
+    print(f"activity: logic bench case {CASE}, {span / 1e3:.2f} us from {DUMP_AFTER_US:g} us after lock, "
+          f"{signals} logic signals dumped; clocks at their dumped periods "
+          + ", ".join(f"{clock} {periods[clock]:.3f} ns" for clock in CLOCKS))
+    print(f"annotated from the dump: {counts['annotated_pins']} driver pins and input ports (nets that keep "
+          f"their RTL names); {counts['missing_names']} dumped names are not nets of the netlist")
+    print(f"propagated by OpenSTA: the other pins, {counts['limited_pins']} of whose outputs were cut to one "
+          f"transition a reference cycle; {counts['unannotated']} pins hold propagated activity")
+    print(f"typical Liberty ({LIBERTY}), {what}")
+    emit("logic_mw", power["total"] * 1e3, 4)
+    emit("logic_internal_mw", power["internal"] * 1e3, 4)
+    emit("logic_switching_mw", power["switching"] * 1e3, 4)
+    emit("logic_leakage_mw", power["leakage"] * 1e3, 4)
+    return power
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("work", help="a flow work folder (flow/flow.sh WORK_DIR)")
@@ -310,23 +355,8 @@ def main():
     run = os.path.abspath(options.run)
     try:
         os.makedirs(run, exist_ok=True)
-        vcd, signals = simulate(run)
-        result, periods, span = activities(vcd)
-        activity = os.path.join(run, "activity.tcl")
-        write_activity(activity, result, periods)
-        power, counts = analyse(os.path.abspath(options.work), run, activity)
-        print(f"activity: logic bench case {CASE}, {span / 1e3:.2f} us from {DUMP_AFTER_US:g} us after lock, "
-              f"{signals} logic signals dumped; clocks at their dumped periods "
-              + ", ".join(f"{clock} {periods[clock]:.3f} ns" for clock in CLOCKS))
-        print(f"annotated from the dump: {counts['annotated_pins']} driver pins and input ports (nets that keep "
-              f"their RTL names); {counts['missing_names']} dumped names are not nets of the routed netlist")
-        print(f"propagated by OpenSTA: the other pins, {counts['limited_pins']} of whose outputs were cut to one "
-              f"transition a reference cycle; {counts['unannotated']} pins hold propagated activity")
-        print(f"typical Liberty ({LIBERTY}), routed netlist and SPEF of {options.work}")
-        emit("logic_mw", power["total"] * 1e3, 4)
-        emit("logic_internal_mw", power["internal"] * 1e3, 4)
-        emit("logic_switching_mw", power["switching"] * 1e3, 4)
-        emit("logic_leakage_mw", power["leakage"] * 1e3, 4)
+        measure(routed_netlist(os.path.abspath(options.work)), run,
+                f"routed netlist and SPEF of {options.work}")
     except (MeasureError, subprocess.CalledProcessError, OSError, ValueError, KeyError) as error:
         print(f"logic power: {error}", file=sys.stderr)
         return 1

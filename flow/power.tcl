@@ -1,7 +1,20 @@
-# Power of the routed logic at the typical corner, with the logic bench's switching activity
+# Power of the logic at the typical corner, with the logic bench's switching activity: the routed
+# netlist (POWER_ODB, POWER_SPEF) or the synthesised one (POWER_VERILOG, POWER_TOP, and the LEFs
+# that OpenROAD links it with, POWER_LEFS)
 read_liberty $::env(POWER_LIBERTY)
-read_db $::env(POWER_ODB)
-read_spef $::env(POWER_SPEF)
+if {[info exists ::env(POWER_ODB)] == [info exists ::env(POWER_VERILOG)]} {
+    error "power.tcl: set POWER_ODB or POWER_VERILOG, not both or neither"
+}
+if {[info exists ::env(POWER_ODB)]} {
+    read_db $::env(POWER_ODB)
+    read_spef $::env(POWER_SPEF)
+} else {
+    foreach lef $::env(POWER_LEFS) {
+        read_lef $lef
+    }
+    read_verilog $::env(POWER_VERILOG)
+    link_design $::env(POWER_TOP)
+}
 set ::clock_tree_built 1
 read_sdc $::env(POWER_SDC)
 
