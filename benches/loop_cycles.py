@@ -261,34 +261,32 @@ def lock_run(bench, band, vlock, state, ready, coefficients, target):
             "late": float(np.min(margins))}
 
 LOGIC_LINE = re.compile(r"^logic_mw\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-LOGIC_CORNER = "tt"          # the power row's corner: the flow and the logic's power run here only
-FLOW_MINUTES = 120           # on the clock: the flow took 19 minutes beside the CI's other runs, at
+LOGIC_CORNER = "tt"          # the power row's corner: the logic's power runs here only
+LOGIC_MINUTES = 60           # on the clock; about 3 minutes of CPU, but a side run may get a tenth of a core
 
 
 def logic_power(bench):
-    """The logic's power (mW): the stock flow on the logic (flow/shared.sh, which runs it once for
-    this bench and the flow bench, linked into this run's folder), then flow/power.py on its routed
-    netlist with the logic bench's activity. Its lines are said; any failure raises."""
-    work, run = os.path.join(bench.folder, "flow"), os.path.join(bench.folder, "logic_power")
+    """The logic's power (mW): flow/synthesis_power.py, the flow's synthesis of the logic in this
+    run's folder and its power with the logic bench's activity. Its lines are said; any failure raises."""
+    run = os.path.join(bench.folder, "logic_power")
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
-    for words, name in (([os.path.join(ROOT, "flow", "shared.sh"), work], "flow"),
-                        ([sys.executable, os.path.join(ROOT, "flow", "power.py"), work, run], "logic power")):
-        try:
-            done = subprocess.run([*side_priority(), *words], cwd=ROOT, capture_output=True, text=True,
-                                  env=environment, timeout=FLOW_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{name} ran over {FLOW_MINUTES} minutes") from None
-        for line in done.stdout.splitlines():
-            say(f"{name}: {line}")
-        if done.returncode != 0:
-            raise MeasureError(f"{name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    words = [sys.executable, os.path.join(ROOT, "flow", "synthesis_power.py"), run]
+    try:
+        done = subprocess.run([*side_priority(), *words], cwd=ROOT, capture_output=True, text=True,
+                              env=environment, timeout=LOGIC_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"logic power ran over {LOGIC_MINUTES} minutes") from None
+    for line in done.stdout.splitlines():
+        say(f"logic power: {line}")
+    if done.returncode != 0:
+        raise MeasureError(f"logic power failed: {(done.stdout + done.stderr).strip()[-400:]}")
     return logic_mw(done.stdout)
 
 
 
 def logic_mw(text):
-    """The last logic_mw line of flow/power.py's output; none, or a negative power, fails."""
+    """The last logic_mw line of flow/synthesis_power.py's output; none, or a negative power, fails."""
     found = LOGIC_LINE.findall(text)
     if not found:
         raise MeasureError("logic power: no 'logic_mw = number' line")

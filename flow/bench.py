@@ -1,6 +1,7 @@
-"""Command bench of the logic's flow: the stock OpenROAD flow (run once, linked into the run folder), then its figures."""
+"""Command bench of the logic's flow: the stock OpenROAD flow in the run folder, then its figures."""
 
 import os
+import shutil
 import subprocess
 import sys
 
@@ -15,9 +16,13 @@ def main():
         print("flow bench: SIGNOFF_DIR is not set; run it through signoff, or flow/flow.sh and flow/report.py by hand",
               file=sys.stderr)
         return 2
-    # the loop bench's power figure reads the same routed logic: flow/shared.sh runs the flow once
+    # from scratch in this run's folder, as make flow does
     work = os.path.join(folder, "flow")
-    if subprocess.run([os.path.join(FLOW, "shared.sh"), work]).returncode != 0:
+    if os.path.islink(work) or os.path.isfile(work):
+        os.remove(work)
+    elif os.path.isdir(work):
+        shutil.rmtree(work)
+    if subprocess.run([os.path.join(FLOW, "flow.sh"), work]).returncode != 0:
         print("flow bench: the flow failed", file=sys.stderr)
         return 1
     return subprocess.run([sys.executable, os.path.join(FLOW, "report.py"), work]).returncode

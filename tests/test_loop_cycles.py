@@ -1,5 +1,6 @@
 import os
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -88,6 +89,34 @@ def test_logic_power_is_read_from_its_last_line():
 def test_missing_or_garbled_logic_power_fails(text):
     with pytest.raises(MeasureError):
         loop_cycles.logic_mw(text)
+
+
+
+def fake_power_script(tmp_path, monkeypatch, body):
+    """A flow/synthesis_power.py in place of the project's, with the bench's folder beside it."""
+    root = tmp_path / "root"
+    (root / "flow").mkdir(parents=True)
+    (root / "flow" / "synthesis_power.py").write_text("import os, sys\n" + body)
+    monkeypatch.setattr(loop_cycles, "ROOT", str(root))
+    monkeypatch.setattr(loop_cycles, "side_priority", lambda: [])
+    return types.SimpleNamespace(folder=str(tmp_path / "bench"))
+
+
+def test_logic_power_runs_the_synthesis_script(tmp_path, monkeypatch):
+    bench = fake_power_script(tmp_path, monkeypatch,
+                              "assert sys.argv[1].endswith(os.path.join('bench', 'logic_power'))\n"
+                              "assert 'SIGNOFF_DIR' not in os.environ\n"
+                              "print('synthesis: 18 s of CPU')\nprint('logic_mw = 6.653')\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert loop_cycles.logic_power(bench) == pytest.approx(6.653)
+
+
+@pytest.mark.parametrize("body", ["print('logic_mw = 6.653')\nsys.exit(1)\n", "print('logic_mw = six')\n",
+                                  "sys.exit(0)\n"])
+def test_failed_or_garbled_logic_power_run_fails(tmp_path, monkeypatch, body):
+    bench = fake_power_script(tmp_path, monkeypatch, body)
+    with pytest.raises(MeasureError):
+        loop_cycles.logic_power(bench)
 
 
 
