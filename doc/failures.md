@@ -869,3 +869,17 @@ at ff (both fail the row) and 1.520 at ss, with first-span rates of 0.97/0.72 (t
 sign-off run with this patch. Still open: the pulse fit cannot take a pump at half its current,
 which a lower icp code would also give. Taking the first span from the ±25 ps charges together
 would let the zero-offset charge drop out; that changes the model for the good pump too.
+
+## Logic flow shared between benches
+
+**The flow ran once for two benches.** flow/shared.sh ran the logic's flow into
+build/flow_shared/KEY, KEY a hash of the flow's sources, behind a lock, and linked that folder into
+the run folders of both the flow bench and the loop bench's power figure; the second bench found
+the route done. That is a result shared between benches and a cache keyed by the sources, which
+the sign-off does not allow: each bench measures what it needs at its corner. It also took the
+logic's power from the routed netlist, where the power row's text names the synthesised one.
+Fix: the flow bench runs flow/flow.sh in its own run folder, as `make flow` does, and the loop bench
+runs flow/synthesis_power.py, which runs the flow's synthesis alone (about 18 s of CPU, against
+585 s for a route) and measures that netlist with the same activity. The synthesised figure is
+6.653 mW, 4.13 mW below the routed netlist's 10.78 mW, almost all of it the clock tree
+(doc/flow.md, Power).

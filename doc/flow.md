@@ -82,9 +82,10 @@ logic bench's lms_high, lms_low and dtc_range cases fail 5 checks (g runs to 128
 
 ## Results
 
-From `signoff sim signoff/rudnel.toml flow --corner tt --out build/flowsim3` on this branch, which
-met flow_route, flow_setup and flow_hold. `make flow` run beside it printed the same figures
-(CPU 509.74 s):
+From `signoff sim signoff/rudnel.toml flow --corner tt --out build/work/flowbench` on 2026-12-24,
+which ran the flow from scratch in its run folder and met flow_route, flow_setup and flow_hold.
+Figures of the routed layout; an earlier run of the same sources (build/flowsim3, CPU 509 s) printed
+the same ones:
 
 | figure | slow | fast | reported |
 |---|---|---|---|
@@ -93,7 +94,7 @@ met flow_route, flow_setup and flow_hold. `make flow` run beside it printed the 
 | violations after detailed routing | | | 0 |
 | cells (without 31681 fill cells, no antenna diodes) | | | 5809 |
 | cell area (um²) | | | 88588, 44 % of a 200183 um² core |
-| flow CPU (s) | | | 509 (wall 511, detailed routing 386) |
+| flow CPU (s) | | | 585 (wall 589, detailed routing 431) |
 
 At the slow corner the worst setup path is the sequencer's timer (0.70 ns), the code pins settle
 1.46 ns after the falling edge (2.44 ns of slack against 4 ns), code_div to code has 1.32 ns left of
@@ -109,20 +110,52 @@ no corner-specific extraction was run.
 
 ## Power
 
-`python3 flow/power.py FLOW_WORK_DIR RUN_DIR` estimates the logic's power at the typical Liberty
-(sg13g2_stdcell_typ_1p20V_25C) on the routed netlist and SPEF. The activity comes from the logic
-bench: model/logic_tb.sv, built as benches/logic.py builds it with Verilator's tracing, runs its
-lms_high case with `+dump=FILE`, which dumps the logic from 10 us after lock to the end of the case
-(15 us, locked, LMS trimming). The dump is cut to the logic's own signals, each named by its
-flattened path as the netlist names its nets, and the clocks take their dumped periods (div runs
-at 8 ns in lock, not at the SDC's 7.5 ns). Nets that keep their RTL names (registers, ports, some
-combinational nets) are annotated from the dump; OpenSTA propagates the rest. Its transition
-density adds up through the multiplier's XOR trees to 70 or more transitions a reference cycle
-where the dump shows well under one, so a propagated density above one transition a reference
-cycle is cut to that.
+The loop bench's power row adds the logic's power from its synthesised netlist, as the row's text
+says. `python3 flow/synthesis_power.py RUN_DIR` runs the flow's own synthesis in RUN_DIR/synthesis
+(`flow/flow.sh RUN_DIR/synthesis synth`, flow/config.mk unchanged, so the netlist is the one the
+flow goes on to place and route), then estimates that netlist's power at the typical Liberty
+(sg13g2_stdcell_typ_1p20V_25C), and prints logic_mw. benches/loop_cycles.py's logic_power() runs it
+in the loop bench's run folder at tt. The loop bench and the flow bench share no results: each
+synthesises the logic itself. The synthesis takes about 18 s of CPU, where a second route beside the
+loop bench took 585 s.
 
-`python3 flow/power.py build/flowsim3/spec/flow/tt/flow build/powerrun` printed logic_mw = 10.78 (internal 7.917, switching
-2.863, leakage 0.0012): sequential cells 4.35 mW, combinational 2.60 mW and the clock tree
-3.84 mW, with 682 pins annotated from the dump and 1118 propagated outputs cut. It is an estimate:
-glitches are not counted, and the combinational activity is propagated. The loop bench does not
-call it yet.
+`python3 flow/power.py FLOW_WORK_DIR RUN_DIR` does the same on a routed flow's netlist and SPEF. Both
+read the activity from the logic bench: model/logic_tb.sv, built as benches/logic.py builds it with
+Verilator's tracing, runs its lms_high case with `+dump=FILE`, which dumps the logic from 10 us after
+lock to the end of the case (15 us, locked, LMS trimming). The dump is cut to the logic's own
+signals, each named by its flattened path as the netlist names its nets, and the clocks take their
+dumped periods (div runs at 8 ns in lock, not at the SDC's 7.5 ns). Nets that keep their RTL names
+(registers, ports, some combinational nets) are annotated from the dump; OpenSTA propagates the
+rest. Its transition density adds up through the multiplier's XOR trees to 70 or more transitions a
+reference cycle where the dump shows well under one, so a propagated density above one transition a
+reference cycle is cut to that. flow/power.tcl reads either netlist; the synthesised one is linked
+in OpenROAD with the platform's LEFs and has no parasitics.
+
+Runs of 2026-12-24 on the same sources (both netlists from the same synthesis, byte for byte):
+
+| figure (mW) | synthesised | routed |
+|---|---|---|
+| sequential cells | 4.404 | 4.345 |
+| combinational cells | 2.240 | 2.598 |
+| clock tree | 0.010 | 3.840 |
+| internal | 5.442 | 7.918 |
+| switching | 1.210 | 2.864 |
+| leakage | 0.001 | 0.001 |
+| logic_mw | 6.653 | 10.78 |
+| cells | 5587 (80717 um²) | 5809 (88588 um²) |
+| pins annotated from the dump, outputs cut | 682, 1147 | 682, 1119 |
+| CPU (s) | 85.7: synthesis 18.4, the rest the logic bench and OpenSTA | 658: the flow 585, flow/power.py 73 |
+
+The synthesised figure comes from `python3 flow/synthesis_power.py build/work/synthesis_power`,
+the routed one from `python3 flow/power.py build/work/flowbench/spec/flow/tt/flow build/work/routed_power`
+on the flow bench's run above.
+
+The synthesised netlist reads 4.13 mW, 38 %, below the routed one. Almost all of it, 3.83 mW, is the
+clock tree: the synthesised netlist has none, and its clock nets are driven by the ports, whose
+switching OpenSTA does not count, so the flops' clock pins are charged for free. The combinational
+cells read 0.36 mW more when routed, from the wire capacitance and the buffers and resizing of the
+flow's timing repair (222 cells more), and the flops 0.06 mW less. The row's figure is therefore
+about 4 mW below the routed logic's; with the transistor deck's supplies at 6.41 mW
+(loop.supply_mw in doc/datasheet.md) the power row stays well inside its 32 mW with either figure.
+
+Both are estimates: glitches are not counted, and the combinational activity is propagated.
