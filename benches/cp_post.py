@@ -1,24 +1,14 @@
-"""Charge pump bench: up/down mismatch over the output range, Icp at 0.6 V, CPU seconds."""
+"""Charge pump bench: up/down mismatch over the output range, Icp at 0.6 V, ngspice's run time."""
 
 import os
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, emit, read_table, run_dir  # noqa: E402
+from measure import MeasureError, emit, read_table, run_dir, run_seconds  # noqa: E402
 
 LOW, HIGH, MIDDLE = 0.35, 0.85, 0.6
-ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.MULTILINE)
-
-
-def cpu_seconds(log_text):
-    """ngspice's own run time from `rusage everything` (one thread, so CPU seconds)."""
-    found = ELAPSED.findall(log_text)
-    if not found:
-        raise MeasureError("run.log: no 'Total elapsed time' line (rusage missing?)")
-    return float(found[-1])
 
 
 def sweep(path, column):
@@ -58,12 +48,11 @@ def main():
         raise MeasureError("up and down sweeps are on different voltages")
     worst, _ = mismatch(volts_up, up, down)
     up_mid, down_mid = at(volts_up, up, MIDDLE), at(volts_up, down, MIDDLE)
-    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
-        seconds = cpu_seconds(handle.read())
+    seconds = run_seconds(os.path.join(folder, "run.log"))
     emit("mismatch_pct", worst, 4)
     emit("mismatch_mid_pct", 100.0 * abs(up_mid - down_mid) / (0.5 * (up_mid + down_mid)), 4)
     emit("icp_ua", 0.5 * (up_mid + down_mid) * 1e6, 5)
-    emit("cpu_s", seconds, 4)
+    emit(*seconds, 4)
 
 
 if __name__ == "__main__":

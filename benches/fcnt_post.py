@@ -17,7 +17,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, cpu_seconds, crossings, emit, read_table, run_dir  # noqa: E402
+from measure import MeasureError, crossings, emit, read_table, run_dir, run_seconds  # noqa: E402
 
 BITS = 10
 READ_AFTER = 20e-9      # first read after en falls
@@ -118,6 +118,7 @@ def main():
     if not np.isfinite(vdd):
         raise MeasureError("SIGNOFF_VDD not set")
     result = analyse(read_table(os.path.join(folder, "fcnt.txt")), vdd)
+    seconds = run_seconds(os.path.join(folder, "run.log"))
     emit("count_errors", result["count_errors"])
     emit("hold_errors", result["hold_errors"])
     emit("count", result["count"])
@@ -129,7 +130,7 @@ def main():
     if "power_on_w" in result:
         emit("power_on_uw", result["power_on_w"] * 1e6, 4)
         emit("power_off_uw", result["power_off_w"] * 1e6, 4)
-    emit("cpu_s", cpu_seconds(os.path.join(folder, "run.log")), 4)
+    emit(*seconds, 4)
 
 
 if __name__ == "__main__":

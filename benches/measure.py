@@ -10,7 +10,9 @@ import numpy as np
 
 
 BENCHES = os.path.dirname(os.path.abspath(__file__))
-ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.MULTILINE)
+# ngspice's `rusage`: "Total CPU time" where it is built with getrusage, "Total elapsed time" where it
+# falls back to the clock (ngspice-45 as installed here prints only the latter)
+RUN_TIME = re.compile(r"^\s*Total (CPU|elapsed) time \(seconds\)\s*=(.*)$", re.MULTILINE)
 # what signoff hands a bench script, in the order it is read: field, variable, type
 SIGNOFF_VARIABLES = (("folder", "SIGNOFF_DIR", str), ("header", "SIGNOFF_HEADER", str),
                      ("netlist", "SIGNOFF_NETLIST", str), ("corner", "SIGNOFF_CORNER", str),
@@ -126,16 +128,49 @@ def write_deck(template, values, path):
     return path
 
 
-def cpu_seconds(log_path):
-    """ngspice's own run time from `rusage everything`: its elapsed time, which equals its CPU time
-    only when the run has a core to itself (on a loaded machine it is longer)."""
+def log_times(log_path):
+    """The last 'Total CPU time' and 'Total elapsed time' of an ngspice log, as {"CPU": s, "elapsed": s}.
+
+    Either may be missing; a line that names one with no number after it is an error.
+    """
     if not os.path.isfile(log_path):
         raise MeasureError(f"{log_path}: no such file")
-    with open(log_path) as handle:
-        found = ELAPSED.findall(handle.read())
-    if not found:
-        raise MeasureError(f"{log_path}: no 'Total elapsed time' line (rusage missing?)")
-    return float(found[-1])
+    with open(log_path, errors="replace") as handle:
+        text = handle.read().replace("\r", "\n")
+    found = {}
+    for kind, value in RUN_TIME.findall(text):
+        try:
+            found[kind] = float(value.split()[0])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{log_path}: garbled 'Total {kind} time' line: {value.strip()!r}") from None
+        if not math.isfinite(found[kind]) or found[kind] < 0:
+            raise MeasureError(f"{log_path}: 'Total {kind} time' of {value.strip()}")
+    return found
+
+
+def cpu_seconds(log_path):
+    """ngspice's CPU seconds from `rusage`; its elapsed time is no CPU figure, so a log without
+    the CPU line fails."""
+    found = log_times(log_path)
+    if "CPU" not in found:
+        raise MeasureError(f"{log_path}: no 'Total CPU time' line (rusage missing, or an ngspice that "
+                           "prints only its elapsed time)")
+    return found["CPU"]
+
+
+def run_seconds(log_path):
+    """A deck run's time as a figure: ("cpu_s", CPU seconds) where ngspice's log gives its CPU, else
+    ("elapsed_s", its elapsed seconds), which a loaded machine stretches; a log with neither fails.
+
+    A deck bench's post script reads ngspice's log after the run has ended, so the process itself
+    is gone and the log is all there is.
+    """
+    found = log_times(log_path)
+    if "CPU" in found:
+        return "cpu_s", found["CPU"]
+    if "elapsed" in found:
+        return "elapsed_s", found["elapsed"]
+    raise MeasureError(f"{log_path}: no 'Total CPU time' or 'Total elapsed time' line (rusage missing?)")
 
 
 CLOCK_TICKS = os.sysconf("SC_CLK_TCK")
@@ -165,17 +200,17 @@ def process_cpu_seconds(pid):
 
 
 def post(script, figures):
-    """Print figures(run folder) and ngspice's CPU seconds from its run.log, all or none.
+    """Print figures(run folder) and ngspice's run time from its run.log (run_seconds), all or none.
 
     A MeasureError goes to stderr under the script's name; returns the exit status.
     """
     folder = run_dir()
     try:
         result = figures(folder)
-        cpu = cpu_seconds(os.path.join(folder, "run.log"))
+        seconds = run_seconds(os.path.join(folder, "run.log"))
         for name, value in result.items():
             emit(name, value)
-        emit("cpu_s", cpu)
+        emit(*seconds)
     except MeasureError as error:
         print(f"{script}: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, cpu_seconds, crossings, emit, read_table, run_dir  # noqa: E402
+from measure import MeasureError, crossings, emit, read_table, run_dir, run_seconds  # noqa: E402
 
 SETTLE = 10e-9          # div2 converter bias and first mmd cycles
 MEAN_RATIO = 14.4       # 14, 15, 14, 14, 15
@@ -103,6 +103,7 @@ def main():
         raise MeasureError("SIGNOFF_VDD not set")
     nominal = analyse(read_table(os.path.join(folder, "mmd_3g6.txt")), vdd)
     fast = analyse(read_table(os.path.join(folder, "mmd_4g2.txt")), vdd)
+    seconds = run_seconds(os.path.join(folder, "run.log"))
     emit("count_errors", nominal["count_errors"])
     emit("periods", nominal["periods"])
     emit("count_errors_2g1", fast["count_errors"])
@@ -114,7 +115,7 @@ def main():
     for name, value in zip(("div2", "mmd", "obuf"), blocks):
         emit(f"power_{name}_mw", value * 1e3, 4)
     emit("power_mw", sum(blocks) * 1e3, 4)
-    emit("cpu_s", cpu_seconds(os.path.join(folder, "run.log")), 4)
+    emit(*seconds, 4)
 
 
 if __name__ == "__main__":

@@ -7,8 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cp_post import cpu_seconds  # noqa: E402
-from measure import MeasureError, crossings, emit, frequency, read_table, run_dir  # noqa: E402
+from measure import MeasureError, crossings, emit, frequency, read_table, run_dir, run_seconds  # noqa: E402
 
 REFERENCE = 125e6
 SKEWS = ("zero", "offset")
@@ -122,14 +121,13 @@ def main():
     gain_out, _ = oscillator_gain(folder)
     drift = preset_drift(folder)
     offset = static_offset(folder)
-    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
-        seconds = cpu_seconds(handle.read())
+    seconds = run_seconds(os.path.join(folder, "run.log"))
     emit("ripple_uv", ripple * 1e6, 4)
     emit("kvco_out_mhz_v", gain_out / 1e6, 4)
     emit("ref_spur_dbc", spur_dbc(gain_out, ripple), 4)
     emit("static_offset_ps", offset * 1e12, 4)
     emit("preset_drift_mv", drift * 1e3, 4)
-    emit("cpu_s", seconds, 4)
+    emit(*seconds, 4)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, cpu_seconds, crossings, emit, frequency, read_table, run_dir  # noqa: E402
+from measure import MeasureError, crossings, emit, frequency, read_table, run_dir, run_seconds  # noqa: E402
 
 BANDS = 16
 BAND_BITS = ("v(band0)", "v(band1)", "v(band2)", "v(band3)")
@@ -263,7 +263,7 @@ def main():
         ("start_fine_ns", start_fine * 1e9, 4),
         ("drift_mhz", drift(cold, hot), 4),
         ("i_ma", middle["current"] * 1e3, 4),
-        ("cpu_s", cpu_seconds(os.path.join(folder, "run.log")), 4),
+        (*run_seconds(os.path.join(folder, "run.log")), 4),
     ]
     write_curves(os.path.join(folder, "vco_tuning.txt"), curves)
     for name, value, digits in figures:

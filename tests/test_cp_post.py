@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 
@@ -8,14 +9,14 @@ import pytest
 BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
 sys.path.insert(0, BENCHES)
 import cp_post  # noqa: E402
-from measure import MeasureError  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+SCRIPT = os.path.join(BENCHES, "cp_post.py")
 
 
 def run(case):
     env = dict(os.environ, SIGNOFF_DIR=os.path.join(CASES, case))
-    return subprocess.run([sys.executable, os.path.join(BENCHES, "cp_post.py")],
+    return subprocess.run([sys.executable, SCRIPT],
                           capture_output=True, text=True, env=env)
 
 
@@ -32,7 +33,8 @@ def test_worst_at_high_end_down_larger():
     assert got["mismatch_pct"] == pytest.approx(600 / 202, rel=1e-3)
     assert got["mismatch_mid_pct"] == pytest.approx(1.0, rel=1e-3)
     assert got["icp_ua"] == pytest.approx(200.0, rel=1e-4)
-    assert got["cpu_s"] == pytest.approx(3.25)
+    assert got["elapsed_s"] == pytest.approx(3.25)
+    assert "cpu_s" not in got
 
 
 def test_worst_at_low_end_up_smaller():
@@ -67,7 +69,13 @@ def test_bad_inputs_fail(case):
     assert "=" not in result.stdout
 
 
-def test_cpu_seconds_needs_rusage():
-    assert cp_post.cpu_seconds("x\nTotal elapsed time (seconds) = 12.5 \n") == 12.5
-    with pytest.raises(MeasureError):
-        cp_post.cpu_seconds("Total analysis time (seconds) = 1\n")
+def test_cpu_line_gives_cpu_seconds(tmp_path):
+    for name in ("cp_up.txt", "cp_dn.txt"):
+        shutil.copy(os.path.join(CASES, "cp_tilt_high", name), tmp_path / name)
+    (tmp_path / "run.log").write_text("Total CPU time (seconds) = 2.5 \nTotal elapsed time (seconds) = 7.5 \n")
+    result = subprocess.run([sys.executable, SCRIPT], env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    assert got["cpu_s"] == pytest.approx(2.5)
+    assert "elapsed_s" not in got

@@ -185,7 +185,9 @@ def test_script_prints_each_figure_once(tmp_path):
     values = dict(line.split(" = ") for line in lines)
     assert float(values["range_ps"]) == pytest.approx(762.0, rel=1e-5)
     assert float(values["history_ps"]) == pytest.approx(0.0, abs=1e-6)
-    assert float(values["cpu_s"]) == pytest.approx(95.25)
+    # this ngspice prints its elapsed time only, which is named as such
+    assert float(values["elapsed_s"]) == pytest.approx(95.25)
+    assert "cpu_s" not in values
 
 
 def test_script_without_log_fails(tmp_path):

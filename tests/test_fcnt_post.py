@@ -204,7 +204,8 @@ def test_main_prints_the_figures(tmp_path):
     assert float(figures["count"]) == edges_in_window()
     assert float(figures["count_after_hold"]) == edges_in_window() - 128
     assert float(figures["hold_n1_peak_mv"]) == pytest.approx(400, rel=1e-2)
-    assert float(figures["cpu_s"]) == 321.5
+    assert float(figures["elapsed_s"]) == 321.5
+    assert "cpu_s" not in figures
 
 
 def test_garbled_input_exits_non_zero():

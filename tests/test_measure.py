@@ -68,15 +68,64 @@ def test_emit_refuses_nan(capsys):
         wv.emit("x", float("nan"))
 
 
-def test_cpu_seconds_takes_the_last_run(tmp_path):
+CPU_LOG = ("Total CPU time (seconds) = 3.5 \nTotal elapsed time (seconds) = 9.0 \n"
+           "Total CPU time (seconds) = 12.25 \nTotal elapsed time (seconds) = 31.5 \n")
+
+
+def test_cpu_seconds_reads_the_cpu_line_not_the_elapsed_one(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(CPU_LOG)
+    assert wv.cpu_seconds(str(log)) == 12.25
+    assert wv.log_times(str(log)) == {"CPU": 12.25, "elapsed": 31.5}
+    assert wv.run_seconds(str(log)) == ("cpu_s", 12.25)
+    # the lines in the other order
+    log.write_text("Total elapsed time (seconds) = 31.5 \nTotal CPU time (seconds) = 12.25 \n")
+    assert wv.cpu_seconds(str(log)) == 12.25
+
+
+def test_elapsed_time_is_no_cpu_figure(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Total elapsed time (seconds) = 3.5 \nTotal elapsed time (seconds) = 12.25 \n")
-    assert wv.cpu_seconds(str(log)) == 12.25
-    log.write_text("Total analysis time (seconds) = 1\n")
-    with pytest.raises(wv.MeasureError, match="rusage"):
+    with pytest.raises(wv.MeasureError, match="no 'Total CPU time' line"):
         wv.cpu_seconds(str(log))
-    with pytest.raises(wv.MeasureError, match="no such file"):
-        wv.cpu_seconds(str(tmp_path / "none.log"))
+    assert wv.run_seconds(str(log)) == ("elapsed_s", 12.25)
+
+
+@pytest.mark.parametrize("text", [
+    "Total analysis time (seconds) = 1\n",
+    "Total CPU time (seconds) = \n",
+    "Total CPU time (seconds) = 1.2.3 \n",
+    "Total CPU time (seconds) = -4 \n",
+    "Total CPU time (seconds) = nan \n",
+    "Total elapsed time (seconds) = twelve\nTotal CPU time (seconds) = 1.5 \n",
+])
+def test_missing_or_garbled_time_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(wv.MeasureError):
+        wv.cpu_seconds(str(log))
+    with pytest.raises(wv.MeasureError):
+        wv.run_seconds(str(log))
+
+
+def test_missing_log_fails(tmp_path):
+    for read in (wv.cpu_seconds, wv.run_seconds, wv.log_times):
+        with pytest.raises(wv.MeasureError, match="no such file"):
+            read(str(tmp_path / "none.log"))
+
+
+def test_post_prints_the_time_by_its_kind(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(CPU_LOG)
+    assert wv.post("x_post", lambda folder: {"a": 1.5}) == 0
+    assert capsys.readouterr().out == "a = 1.5\ncpu_s = 12.25\n"
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 31.5 \n")
+    assert wv.post("x_post", lambda folder: {"a": 1.5}) == 0
+    assert capsys.readouterr().out == "a = 1.5\nelapsed_s = 31.5\n"
+    # no time line: no figure at all
+    (tmp_path / "run.log").write_text("done\n")
+    assert wv.post("x_post", lambda folder: {"a": 1.5}) == 1
+    assert capsys.readouterr().out == ""
 
 
 def signoff_environment(monkeypatch, tmp_path, **changes):

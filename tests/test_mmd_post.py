@@ -142,6 +142,6 @@ def test_missing_input_exits_non_zero():
     assert done.returncode != 0
 
 
-def test_cpu_seconds_from_rusage():
+def test_run_time_from_rusage_is_named_elapsed():
     path = os.path.join(ROOT, "tests", "cases", "mmd_garbled", "run.log")
-    assert mmd_post.cpu_seconds(path) == pytest.approx(123.5)
+    assert mmd_post.run_seconds(path) == ("elapsed_s", pytest.approx(123.5))

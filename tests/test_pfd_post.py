@@ -130,7 +130,8 @@ def test_script_prints_each_figure_once(known):
     assert len(names) == len(set(names))
     values = dict(line.split(" = ") for line in lines)
     assert float(values["pulse_margin_ps"]) == pytest.approx(45.5, abs=0.1)
-    assert float(values["cpu_s"]) == pytest.approx(41.5)
+    assert float(values["elapsed_s"]) == pytest.approx(41.5)
+    assert "cpu_s" not in values
 
 
 def test_missing_supply_fails(known):

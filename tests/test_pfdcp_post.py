@@ -56,7 +56,8 @@ def test_known_case():
     assert got["preset_drift_mv"] == pytest.approx(3.0, rel=0.01)
     # C1 rises 2 mV over the last 6 cycles: 10 fC of up charge a cycle, cancelled with div 50 ps early
     assert got["static_offset_ps"] == pytest.approx(-50.0, rel=0.01)
-    assert got["cpu_s"] == pytest.approx(42.5)
+    assert got["elapsed_s"] == pytest.approx(42.5)
+    assert "cpu_s" not in got
 
 
 def test_worst_run_picked_in_either_order(copy):

@@ -151,7 +151,8 @@ def test_known_figures(tmp_path):
     assert values["start_ns"] == pytest.approx(10 * math.log(20), abs=0.35)
     assert values["start_fine_ns"] == pytest.approx(10 * math.log(200), abs=0.35)
     assert values["i_ma"] == pytest.approx(1.9)
-    assert values["cpu_s"] == pytest.approx(171.5)
+    assert values["elapsed_s"] == pytest.approx(171.5)
+    assert "cpu_s" not in values
     table = np.loadtxt(os.path.join(tmp_path, "vco_tuning.txt"), skiprows=1)
     assert table.shape == (16 * 3 + 3 * 4, 3)
 
