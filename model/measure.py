@@ -36,7 +36,6 @@ PARALLEL = 3
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|unable to open|"
                     r"no such vector|could not find|unknown subckt|cannot open|doAnalyses:|simulation interrupted|"
                     r"no convergence", re.I | re.M)
-ELAPSED = wv.ELAPSED
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -66,6 +65,7 @@ class Runner:
         os.makedirs(self.folder, exist_ok=True)
         self.temp = header_temperature(open(self.header).read())
         self.cpu = {}
+        self.elapsed = {}
 
     def prepare(self):
         lines = [line.replace("$PDK_ROOT", self.kit).replace("$PDK", "ihp-sg13g2").rstrip()
@@ -87,7 +87,8 @@ class Runner:
         """Run (name, template, values) decks, PARALLEL at a time; any failure raises after all end.
 
         minutes bounds each run's CPU time, not the clock's (a loaded machine slows a run, it does
-        not break it); signoff's time-out of the bench bounds the whole.
+        not break it); signoff's time-out of the bench bounds the whole. Each run's CPU comes from
+        its own wait4, since the runs go side by side.
         """
         environment = dict(os.environ, SPICE_USERINIT_DIR=self.folder, PDK="ihp-sg13g2", OPENBLAS_NUM_THREADS="1",
                            OMP_NUM_THREADS="1")
@@ -103,20 +104,25 @@ class Runner:
             time.sleep(0.2)
             for name in list(running):
                 process, log, start = running[name]
-                if process.poll() is None:
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid != process.pid:
                     spent = wv.process_cpu_seconds(process.pid)
                     if spent is not None and spent > minutes * 60:
                         process.kill()
-                        process.wait()
+                        os.wait4(process.pid, 0)
+                        process.returncode = -9
                         failures.append(f"{name}: ngspice used over {minutes} minutes of CPU")
                         log.close()
                         del running[name]
                     continue
+                process.returncode = os.waitstatus_to_exitcode(status)
                 log.close()
                 del running[name]
                 problem = self.judge(name, process.returncode)
                 if problem:
                     failures.append(problem)
+                else:
+                    self.cpu[name] = usage.ru_utime + usage.ru_stime
         if failures:
             raise MeasureError("; ".join(failures))
 
@@ -125,10 +131,15 @@ class Runner:
         found = ERRORS.search(text)
         if code != 0 or found:
             return f"{name}: ngspice failed ({found.group(0).strip() if found else f'exit code {code}'}); see {name}.log"
-        seconds = ELAPSED.findall(text)
-        if not seconds:
-            return f"{name}: no 'Total elapsed time' line in {name}.log"
-        self.cpu[name] = float(seconds[-1])
+        # rusage's line is the sign that the deck reached its end
+        try:
+            found = wv.log_times(os.path.join(self.folder, f"{name}.log"))
+        except MeasureError as error:
+            return f"{name}: {error}"
+        if not found:
+            return f"{name}: no 'Total CPU time' or 'Total elapsed time' line in {name}.log (rusage missing?)"
+        if "elapsed" in found:
+            self.elapsed[name] = found["elapsed"]
         return None
 
     def path(self, name):
@@ -927,6 +938,7 @@ def measure(runner, stages=STAGES, reuse=()):
     merge(params, div_parse(runner))
     merge(params, vco_noise_parse(runner, states))
     params["cpu_s"] = {name: runner.cpu[name] for name in sorted(runner.cpu)}
+    params["elapsed_s"] = {name: runner.elapsed[name] for name in sorted(runner.elapsed)}
     return params
 
 
@@ -957,9 +969,9 @@ def main():
         out = options.out or os.path.join(runner.base, "params.json")
         with open(out, "w") as handle:
             json.dump(params, handle, indent=1)
-        total = sum(params["cpu_s"].values())
-        print(f"block measurements: {total:.0f} s of ngspice CPU ("
-              + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items()) + f"); wrote {out}")
+        print(f"block measurements: {sum(params['cpu_s'].values()):.0f} s of ngspice CPU ("
+              + ", ".join(f"{name} {seconds:.0f}" for name, seconds in params["cpu_s"].items())
+              + f"), {sum(params['elapsed_s'].values()):.0f} s of ngspice's elapsed time; wrote {out}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,7 @@
 
+import os
+import sys
+
 import numpy as np
 import pytest
 
@@ -231,3 +234,55 @@ def test_short_or_broken_pulse_run_fails():
         ms.pulse_charges(time, current)
     with pytest.raises(ms.MeasureError):
         ms.pulse_parse({"time": time, "i": current}, [0.3, 0.9], [2e-4, 2e-4], [2e-4, 2e-4])
+
+
+# A stand-in for ngspice: burns some CPU, sleeps, then prints the CPU it used and an elapsed time
+# far above it, as an ngspice that reads the clock would on a loaded machine
+FAKE_NGSPICE = """#!{python}
+import os, sys, time
+mode = {mode!r}
+total = 0
+while sum(os.times()[:2]) < 0.3:
+    total += 1
+time.sleep(0.4)
+if mode == "good":
+    print("Total elapsed time (seconds) = 500.0 ")
+    print("Total CPU time (seconds) = %.3f " % sum(os.times()[:2]))
+elif mode == "silent":
+    print("done")
+"""
+
+
+def fake_runner(monkeypatch, tmp_path, mode):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake = bin_folder / "ngspice"
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable, mode=mode))
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    (tmp_path / "header.spice").write_text(".temp 27\n")
+    (tmp_path / "netlist.spice").write_text("* cells\n")
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", str(tmp_path / "header.spice")),
+                        ("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice")), ("SIGNOFF_CORNER", "tt"),
+                        ("SIGNOFF_VDD", "1.2"), ("PDK_ROOT", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    return ms.Runner()
+
+
+def test_runner_reads_each_run_cpu_not_its_elapsed_time(monkeypatch, tmp_path):
+    runner = fake_runner(monkeypatch, tmp_path, "good")
+    runner.run([("one", str(tmp_path / "deck.sp"), {}), ("two", str(tmp_path / "deck.sp"), {})])
+    for name in ("one", "two"):
+        printed = float(open(runner.path(f"{name}.log")).read().split("CPU time (seconds) =")[1])
+        # the process's CPU (>= 0.3 s, the wait4 figure a little above what it printed), not the 500 s
+        # of its elapsed line nor the 0.7 s of the clock
+        assert printed <= runner.cpu[name] < printed + 0.15
+        assert runner.elapsed[name] == 500.0
+
+
+def test_runner_fails_a_run_without_its_time_line(monkeypatch, tmp_path):
+    runner = fake_runner(monkeypatch, tmp_path, "silent")
+    with pytest.raises(ms.MeasureError, match="no 'Total CPU time' or 'Total elapsed time' line"):
+        runner.run([("one", str(tmp_path / "deck.sp"), {})])
+    assert "one" not in runner.cpu
