@@ -1,44 +1,73 @@
 #!/usr/bin/env python3
-"""CPU seconds of every bench run of a signoff run, the longest single run, and the runs that ended last.
+"""Seconds of every bench run of a signoff run: CPU where the run measured it, ngspice's elapsed
+time where only that is known; the longest single run; and the runs that ended last.
 
-The wall-clock part reads file times: a run folder starts with the first file written in it and
-ends with the last, so on a loaded machine it shows which runs set the whole run's length (the
-critical path), which the CPU seconds alone do not."""
+The command benches print CPU seconds read from the system (cpu_*_s). The deck benches print what
+ngspice's log gives: its CPU time (cpu_s) where ngspice reads it, or else its elapsed time
+(elapsed_s), which the ngspice installed here prints and which a loaded machine stretches, so the
+two are kept apart and never added. The wall-clock part reads file times: a run folder starts with
+the first file written in it and ends with the last, so on a loaded machine it shows which runs set
+the whole run's length (the critical path), which the seconds alone do not."""
 
+import math
 import os
 import re
 import sys
 
-FIGURE = re.compile(r"^\s*(cpu\w*_s)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^\s*((cpu|elapsed)\w*_s)\s*=(.*)$")
+KINDS = ("cpu", "elapsed")
 
 
 def run_times(folder):
-    """Map (bench, corner, run) to CPU seconds from the cpu_*_s lines of each run's logs.
+    """Map (bench, corner, run) to {"cpu": s, "elapsed": s} from the cpu_*_s and elapsed_*_s lines
+    of each run's logs; a kind that a run does not print is left out, and so is a run with neither.
+    Such a line whose value is no finite number of seconds raises ValueError.
 
-    A run folder is one that holds a log; its path below spec/ names the bench and corner.
+    A run folder is one that holds a log; its path below spec/ names the bench and corner. Each
+    [[fault]]'s runs (faults/NAME/run/spec/BENCH/CORNER) count as bench faults/NAME. A rate (a name
+    with _per_, such as cpu_per_ns_s) is no run time and is not counted.
     """
     spec = os.path.join(folder, "spec")
     if not os.path.isdir(spec):
         raise FileNotFoundError(f"{spec}: no spec folder")
+    places = [(None, spec)]
+    faults = os.path.join(folder, "faults")
+    places += [(f"faults/{name}", os.path.join(faults, name, "run", "spec"))
+               for name in (sorted(os.listdir(faults)) if os.path.isdir(faults) else [])]
     times = {}
-    for root, _, files in os.walk(spec):
-        logs = sorted(name for name in files if name.endswith(".log"))
-        if not logs:
-            continue
-        parts = os.path.relpath(root, spec).split(os.sep)
-        if len(parts) < 2:
-            continue
-        key = (parts[0], parts[1], "/".join(parts[2:]))
-        seconds = {}
-        for name in logs:
-            with open(os.path.join(root, name), errors="replace") as handle:
-                for line in handle:
-                    match = FIGURE.match(line)
-                    if match:
-                        seconds[match.group(1)] = float(match.group(2))
-        if seconds:
-            times[key] = sum(seconds.values())
+    for fault, place in places:
+        for root, _, files in os.walk(place):
+            logs = sorted(name for name in files if name.endswith(".log"))
+            parts = os.path.relpath(root, place).split(os.sep)
+            if not logs or len(parts) < 2:
+                continue
+            if fault:
+                key = (fault, parts[1], "/".join([parts[0], *parts[2:]]))
+            else:
+                key = (parts[0], parts[1], "/".join(parts[2:]))
+            seconds = {}
+            for name in logs:
+                with open(os.path.join(root, name), errors="replace") as handle:
+                    for line in handle:
+                        match = FIGURE.match(line)
+                        if match and "_per_" not in match.group(1):
+                            seconds[match.group(1)] = (match.group(2), number(match.group(3), root, name))
+            kinds = {kind: sum(value for k, value in seconds.values() if k == kind)
+                     for kind in KINDS if any(k == kind for k, _ in seconds.values())}
+            if kinds:
+                times[key] = kinds
     return times
+
+
+def number(text, root, log):
+    """A figure's seconds from the text after its '='; anything else is an error naming the log."""
+    try:
+        value = float(text.strip())
+    except ValueError:
+        value = float("nan")
+    if not math.isfinite(value) or value < 0:
+        raise ValueError(f"{os.path.join(root, log)}: time figure garbled: {text.strip()!r}")
+    return value
 
 
 def run_walls(folder):
@@ -84,25 +113,37 @@ def wall_report(walls, shown=6):
 
 
 def report(times):
-    """Lines of the table: bench by corner, then the longest run and the total."""
+    """Lines of the tables, CPU and elapsed apart: bench by corner, then the longest run and the totals."""
     if not times:
-        return ["bench times: no run printed cpu seconds"]
-    benches = sorted({bench for bench, _, _ in times})
+        return ["bench times: no run printed cpu or elapsed seconds"]
     # signoff names a sample's or a condition's run folder after its corner: tt_sample_3, ss_temp_125
     corners = sorted({corner.split("_")[0] for _, corner, _ in times})
-    lines = ["bench times (s, summed over the samples and conditions of each corner; the command benches read"
-             " their processes' CPU, the deck benches ngspice's elapsed time, which a loaded machine stretches):",
-             "  " + "bench".ljust(10) + "".join(corner.rjust(10) for corner in corners)]
-    for bench in benches:
-        cells = []
-        for corner in corners:
-            total = sum(value for (b, c, _), value in times.items() if b == bench and c.split("_")[0] == corner)
-            cells.append(f"{total:10.1f}")
-        lines.append("  " + bench.ljust(10) + "".join(cells))
-    longest = max(times, key=times.get)
-    name = "/".join(part for part in longest if part)
-    lines.append(f"critical path: {name} at {times[longest]:.1f} s (the longest single run)")
-    lines.append(f"total CPU: {sum(times.values()):.1f} s")
+    headings = {"cpu": "CPU seconds (read from the system; summed over the samples and conditions of each corner):",
+                "elapsed": "elapsed seconds of the deck runs whose ngspice gives no CPU time (its clock, which a "
+                           "loaded machine stretches; not CPU):"}
+    lines = []
+    for kind in KINDS:
+        benches = sorted({bench for (bench, _, _), kinds in times.items() if kind in kinds})
+        if not benches:
+            continue
+        width = max(10, *(len(bench) + 2 for bench in benches))
+        lines += [headings[kind], "  " + "bench".ljust(width) + "".join(corner.rjust(10) for corner in corners)]
+        for bench in benches:
+            cells = []
+            for corner in corners:
+                total = sum(kinds.get(kind, 0.0) for (b, c, _), kinds in times.items()
+                            if b == bench and c.split("_")[0] == corner)
+                cells.append(f"{total:10.1f}")
+            lines.append("  " + bench.ljust(width) + "".join(cells))
+    for kind in KINDS:
+        runs = {key: kinds[kind] for key, kinds in times.items() if kind in kinds}
+        if not runs:
+            continue
+        longest = max(runs, key=runs.get)
+        name = "/".join(part for part in longest if part)
+        label = "CPU" if kind == "cpu" else "elapsed"
+        lines.append(f"longest single run by {label} seconds: {name} at {runs[longest]:.1f} s")
+        lines.append(f"total {label}: {sum(runs.values()):.1f} s over {len(runs)} runs")
     return lines
 
 
@@ -112,7 +153,7 @@ def main(argv):
         return 2
     try:
         times = run_times(argv[1])
-    except FileNotFoundError as error:
+    except (FileNotFoundError, ValueError) as error:
         print(f"bench times: {error}", file=sys.stderr)
         return 1
     print("\n".join(report(times)))

@@ -19,15 +19,51 @@ def test_times_and_longest_in_both_orders(tmp_path):
     write(str(tmp_path / "spec/cp/ss/3/run.log"), "cpu_s = 2\n")
     write(str(tmp_path / "spec/cp/ss/4/run.log"), "cpu_s = 3\n")
     times = bench_times.run_times(str(tmp_path))
-    assert times[("loop", "tt", "")] == 310
-    assert times[("vco", "tt", "")] == 12.5
+    assert times[("loop", "tt", "")] == {"cpu": 310}
+    assert times[("vco", "tt", "")] == {"cpu": 12.5}
     lines = bench_times.report(times)
-    assert "critical path: loop/tt at 310.0 s" in "\n".join(lines)
+    assert "longest single run by CPU seconds: loop/tt at 310.0 s" in lines
+    assert "total CPU: 327.5 s over 4 runs" in lines
     assert any(line.split()[:1] == ["cp"] and "5.0" in line for line in lines)
     # the longest run wins whichever comes first
     write(str(tmp_path / "spec/vco/tt/run.log"), "cpu_s = 400\n")
     lines = bench_times.report(bench_times.run_times(str(tmp_path)))
-    assert "critical path: vco/tt at 400.0 s" in "\n".join(lines)
+    assert "longest single run by CPU seconds: vco/tt at 400.0 s" in lines
+
+
+def test_elapsed_is_kept_apart_from_cpu(tmp_path):
+    write(str(tmp_path / "spec/vco/tt/run.log"), "x = 1\nelapsed_s = 700\n")
+    write(str(tmp_path / "spec/vco/ss/run.log"), "elapsed_s = 20\n")
+    write(str(tmp_path / "spec/model/tt/command.log"), "cpu_s = 90\n")
+    # a rate is no run time
+    write(str(tmp_path / "spec/loop/tt/command.log"), "cpu_fit_s = 10\ncpu_per_ns_s = 6.5\n")
+    times = bench_times.run_times(str(tmp_path))
+    assert times[("vco", "tt", "")] == {"elapsed": 700}
+    assert times[("loop", "tt", "")] == {"cpu": 10}
+    lines = bench_times.report(times)
+    cpu_at, elapsed_at = lines.index(lines[0]), next(n for n, line in enumerate(lines) if line.startswith("elapsed"))
+    assert lines[cpu_at].startswith("CPU seconds")
+    assert lines[cpu_at + 1].split() == ["bench", "ss", "tt"]
+    assert lines[cpu_at + 2].split() == ["loop", "0.0", "10.0"]
+    assert lines[cpu_at + 3].split() == ["model", "0.0", "90.0"]
+    assert lines[elapsed_at + 2].split() == ["vco", "20.0", "700.0"]
+    # the elapsed run is the longer, but the CPU figures neither include nor name it
+    assert "longest single run by CPU seconds: model/tt at 90.0 s" in lines
+    assert "total CPU: 100.0 s over 2 runs" in lines
+    assert "longest single run by elapsed seconds: vco/tt at 700.0 s" in lines
+    assert "total elapsed: 720.0 s over 2 runs" in lines
+
+
+def test_fault_runs_count_under_their_fault(tmp_path):
+    write(str(tmp_path / "spec/pfd/tt/run.log"), "elapsed_s = 3\n")
+    write(str(tmp_path / "faults/fault_pump/run/spec/model/ss/command.log"), "cpu_s = 50\n")
+    write(str(tmp_path / "faults/fault_pump/run/spec/model/tt/command.log"), "cpu_s = 40\n")
+    write(str(tmp_path / "faults/fault_pump/patch.log"), "cpu_s = 1000\n")
+    times = bench_times.run_times(str(tmp_path))
+    assert times[("faults/fault_pump", "ss", "model")] == {"cpu": 50}
+    assert len(times) == 3
+    lines = bench_times.report(times)
+    assert any(line.split() == ["faults/fault_pump", "50.0", "40.0"] for line in lines)
 
 
 def test_missing_folder_fails(tmp_path):
@@ -37,14 +73,23 @@ def test_missing_folder_fails(tmp_path):
 
 
 def test_no_times_is_said(tmp_path):
-    write(str(tmp_path / "spec/vco/tt/run.log"), "garbled\n")
+    write(str(tmp_path / "spec/vco/tt/run.log"), "garbled\ncpu time 12\n")
     assert bench_times.report(bench_times.run_times(str(tmp_path))) == [
-        "bench times: no run printed cpu seconds"]
+        "bench times: no run printed cpu or elapsed seconds"]
+
+
+@pytest.mark.parametrize("line", ["cpu_s = twelve", "elapsed_s = ", "cpu_fit_s = 1.5 s", "cpu_s = -3", "cpu_s = nan"])
+def test_garbled_time_fails(tmp_path, line):
+    write(str(tmp_path / "spec/vco/tt/run.log"), f"x = 1\n{line}\n")
+    with pytest.raises(ValueError, match="time figure garbled"):
+        bench_times.run_times(str(tmp_path))
+    assert bench_times.main(["x", str(tmp_path)]) == 1
 
 
 def test_samples_and_conditions_gather_under_their_corner():
-    times = {("cp", "tt_sample_1", ""): 1.0, ("cp", "tt_sample_2", ""): 2.0, ("cp", "ss", ""): 5.0,
-             ("fcnt", "ss_temp_125", ""): 7.0, ("fcnt", "ss", ""): 3.0}
+    times = {("cp", "tt_sample_1", ""): {"cpu": 1.0}, ("cp", "tt_sample_2", ""): {"cpu": 2.0},
+             ("cp", "ss", ""): {"cpu": 5.0}, ("fcnt", "ss_temp_125", ""): {"cpu": 7.0},
+             ("fcnt", "ss", ""): {"cpu": 3.0}}
     lines = bench_times.report(times)
     header = lines[1].split()
     assert header == ["bench", "ss", "tt"]
