@@ -69,8 +69,9 @@ covers the finding, or says plainly that none does yet.
      - Model and loop are separate benches; the phase step folds into the settling run's last
        microsecond; runs are cut at settle plus 1 us; every run prints its CPU seconds.
      - Changed again after the first loop (RL-6). The loop bench prints the CPU seconds of its
-       fits, settling, phase-step and ten-cycle runs, every other bench prints cpu_s, and CI
-       prints every bench's time and the critical path. doc/loop_cost.md records the
+       fits, settling, phase-step and ten-cycle runs, the other command benches print cpu_s, the
+       deck benches ngspice's elapsed time as elapsed_s (the installed ngspice gives no CPU time),
+       and CI prints every bench's time, the critical path and its own CPU. doc/loop_cost.md records the
        all-transistor cost (2.53 CPU s a simulated ns at tt), which rules out a full settle on
        transistors. The model bench takes 664-741 CPU s a corner, most of it in its block decks.
    * - DR-7

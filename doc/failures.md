@@ -869,3 +869,12 @@ at ff (both fail the row) and 1.520 at ss, with first-span rates of 0.97/0.72 (t
 sign-off run with this patch. Still open: the pulse fit cannot take a pump at half its current,
 which a lower icp code would also give. Taking the first span from the ±25 ps charges together
 would let the zero-offset charge drop out; that changes the model for the good pump too.
+
+**CPU figures that were elapsed time.** The deck benches' cpu_s and the model's "s of ngspice CPU"
+were ngspice's "Total elapsed time" from `rusage`. The ngspice installed here prints no CPU time
+there (it reads the clock), so on a loaded machine every figure grew with the load: the model
+bench's block runs read 13,491-13,707 "CPU" seconds a corner. A run of one deck with a busy loop
+beside it on the same core read 7.2 s elapsed against 3.6 s of CPU by `/usr/bin/time`. Fix: the
+model's block runs read each ngspice's CPU from its own wait4; a deck bench's post script, which
+has only the log, prints cpu_s where the log gives CPU time and otherwise elapsed_s, named as
+such; bench_times keeps the two apart, and .ci/run prints its own CPU, children included.

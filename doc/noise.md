@@ -39,7 +39,8 @@ the later input's edge to the end of the earlier output's pulse (propagation plu
 The divider delays are folded into one input period each, since the edge that caused a given output
 edge is not counted. `vco.isf` holds the impulse sensitivity as rad/C (`h_*`) and as Gamma, with
 q_max the single-ended tank capacitance (from the coil's 1.5 nH and the measured period) times the
-swing. `cpu_s` lists each deck's CPU seconds.
+swing. `cpu_s` lists each deck's CPU seconds (its process's, from wait4), and `elapsed_s` the
+elapsed time that ngspice's own log gives, which a loaded machine stretches.
 
 The tuning points come from 2.6 ns runs, so they read the tank a few hundred ppm away from its
 settled frequency (its bias filters settle over 100-300 ns). That moves the lock voltage by a few
