@@ -131,7 +131,8 @@ take most of that wait out; both are the logic's choice.
 
 ![cold start at tt](model_coldstart_tt.png)
 
-The block measurements take most of the bench's CPU (three decks at a time; their own log reads
-between 592 and 1030 s of ngspice by their own log, elapsed per deck); the Verilator build takes
-about 80 s and each of the 21 runs about 1-2 s. The whole bench reads 709 s at tt, 741 s at ss
-and 664 s at ff, above the 10 CPU minutes it aims at.
+The block measurements take most of the bench's CPU (three decks at a time): 869 s of ngspice
+CPU at tt, 310 s of it in the pump's pulse deck, in `signoff sim signoff/rudnel.toml model
+--corner tt` on 2026-12-24 (doc/bench_cpu.md); the Verilator build takes about 80 s and each of
+the 21 runs about 1-2 s. The whole bench read 924 s at tt in that run (709 s at tt, 741 s at ss
+and 664 s at ff in earlier runs), above the 10 CPU minutes it aims at.

@@ -1,0 +1,53 @@
+# CPU of the benches
+
+## Measured at tt
+
+Each bench ran alone or beside one other bench, on 2026-12-24 between 07:23 and 08:55, on this
+machine with 8 cores shared with other work (load 2 to 9). Command: `/usr/bin/time -v signoff sim
+signoff/rudnel.toml BENCH --corner tt --out build/work/NAME`, with `-j 1` for the benches of
+several runs, on branch cpu between 0c5fc0a and afa2018 (decks and circuits the same in both),
+with the drawn pump and bias extracted and the other cells from their schematics. CPU is the
+process tree's user plus system seconds, read by `time`. The model bench ran under `taskset -c
+6,7`, its three block decks on two cores. The loop and flow benches were not measured here.
+
+| bench | run | corner | CPU s | wall s | costliest part |
+|---|---|---|---|---|---|
+| vco | `vco` | tt | 1354 | 1406 | one deck; the 1.26 us start and supply-step run is 1260 of its 1597 simulated ns at a 5 ps step (about 79 % by simulated time, an estimate) |
+| cp | `cp` (the 20 mismatch samples of cp_mismatch) | tt | 161 | 188 | 20 runs of 5.6 to 13.0 s elapsed each |
+| cp | `cp --samples 0` (nominal) | tt | 10 | 11 | one run |
+| pfdcp | `pfdcp` | tt | 445 | 445 | one deck: a 2 us preset-hold run, two 225 ns locked runs, two 5 ns gain runs |
+| dtc | `dtc` | tt | 82 | 84 | one deck |
+| pfd | `pfd` | tt | 119 | 119 | one deck, 24 ns at a 2 ps step |
+| mmd | `mmd` | tt | 386 | 402 | one deck: 62 ns at 1.8 GHz and 54 ns at 4.2 GHz, 5 ps step |
+| fcnt | `fcnt` (27 C and the 125 C condition of fcnt_hold_hot) | tt | 784 | 786 | two runs of 1537 ns: 408 s and 374 s elapsed |
+| fcnt | `fcnt --at temp=125` | tt | 382 | 390 | the 125 C run alone |
+| model | `model` | tt | 928 | 490 | block decks 869 s (cp_pulse 310, dtc 120, tune0 113, tune1 112, isf 61); Verilator build and runs the rest |
+| logic | `logic` | tt | 74 | 64 | two workers |
+| bringup | `bringup` | tt | 81 | 80 | two workers |
+| cp (drawn) | `signoff run signoff/cp.toml -j 1`, whole | tt, ss, ff | 417 | 446 | 60 mismatch runs (440 s wall); extraction, LVS, DRC and the fault 50 s |
+
+`make model CORNER=tt` on a fresh clone (netlists and GDS built first) took 1071 s of CPU and
+573 s of the clock; its block decks read 999 s of ngspice CPU against 869 s in the run above, so
+the same bench varies by about 15 % with the machine's load.
+
+## What the sum predicts for CI
+
+signoff runs each bench at tt, ss and ff except logic, bringup and flow. The tt figures stand in
+for all three corners here, which is an estimate: ss and ff were not measured.
+
+| part | CPU s |
+|---|---|
+| vco, cp samples, pfdcp, dtc, pfd, mmd, fcnt, model: 4259 a corner, three corners | 12,777 |
+| logic, bringup | 155 |
+| faults: pfd_reset_resistor (pfd at three corners), lms_late_lag (logic), fault_pump (model at three corners) | 3,216 |
+| `signoff run signoff/cp.toml` | 417 |
+| sum of the above | 16,565 |
+| loop, three corners (doc/loop_cost.md, CI rehearsal of 7991620, not measured here) | 21,775 |
+| flow, once (doc/flow.md, not measured here) | 509 |
+| all | about 38,850 |
+
+The sum is about 3,900 s above the 35,000 s aim before the unit tests, the builds and signoff's
+own work. The benches other than the loop take 16,565 s, more than a 2-core machine has in 120
+minutes (14,400 s). The model bench runs six times (three corners and fault_pump's three), 5,570 s
+in all. The whole `.ci/run` measured 49,600 s in the review's clean-clone run; this sum does not
+account for the 10,700 s between the two.
