@@ -883,3 +883,12 @@ runs flow/synthesis_power.py, which runs the flow's synthesis alone (about 18 s 
 585 s for a route) and measures that netlist with the same activity. The synthesised figure is
 6.653 mW, 4.13 mW below the routed netlist's 10.78 mW, almost all of it the clock tree
 (doc/flow.md, Power).
+
+**CPU figures that were elapsed time.** The deck benches' cpu_s and the model's "s of ngspice CPU"
+were ngspice's "Total elapsed time" from `rusage`. The ngspice installed here prints no CPU time
+there (it reads the clock), so on a loaded machine every figure grew with the load: the model
+bench's block runs read 13,491-13,707 "CPU" seconds a corner. A run of one deck with a busy loop
+beside it on the same core read 7.2 s elapsed against 3.6 s of CPU by `/usr/bin/time`. Fix: the
+model's block runs read each ngspice's CPU from its own wait4; a deck bench's post script, which
+has only the log, prints cpu_s where the log gives CPU time and otherwise elapsed_s, named as
+such; bench_times keeps the two apart, and .ci/run prints its own CPU, children included.
