@@ -1,0 +1,2 @@
+.subckt top a b
+r1 a b 1k

@@ -1,0 +1,3 @@
+.subckt top a b
+x1 a b nowhere
+.ends top
