@@ -129,3 +129,40 @@ run started (`benches/bench_times.py`).
   loop --corner tt` on 98d75e9 read settle_ns 885.8 and model_dev_pct 6.97, against 885.8 and
   6.96 with the separate phase-step run in the rehearsal of c13c10c; the same run in the CI
   rehearsal of 7991620 read 885.8 and 6.97 again, and ff 773.4 and 10.46 (773.4 and 10.1 before).
+
+## KLU against the sparse solver
+
+Runs: 2026-12-24, tt (1.2 V, 27 °C), FRAC 26214, one ngspice thread a run, two runs at a time on
+the shared machine. A driver under build/ (not committed) ran the bench's own fit functions
+(`loop_fits.py`: warm-up, band, tuning, lock point, DTC) and filled the bench's templates with
+their values. The top deck (`benches/loop_lock.sp`) was filled as the first lock-point run fills it
+(PFD off). The settling deck (`benches/loop_settle.sp`, stand-in oscillator and dividers) was
+filled as the settling run fills it (the PFD turns on at 8.79 ns). Both ran for 20 ns, each once as
+filled and once with `.options klu` added. The only other change to both copies was saving ref_in
+(and the stand-in's outp and outn). The pump and bias are the extracted netlists. The other blocks
+are on their schematics. CPU seconds are the ngspice process's own (wait4). The frequency is the
+tank's over the last 10 ns. The delays run from the pad's rising edge (0.6 V) to refd's (vdd/2).
+
+| deck | netlist and options | sparse, CPU s | KLU, CPU s | frequency, sparse | KLU against sparse | pad to refd, sparse | largest KLU difference |
+|---|---|---|---|---|---|---|---|
+| top | as extracted | 138.0 | 48.8, then stopped: the operating point failed (gmin and source stepping, then the transient operating point), NaN at every node | 3601.4539 MHz | none | 1213.92, 1485.43, 1268.79 ps | none |
+| top | rppd bodies' capacitance split onto the bars' ends (a copy in build/) | 123.3 | 39.1, stopped as above | 3601.4564 MHz | none | as above | none |
+| top | as extracted, `.option rshunt=1e10` | 121.4 | 87.8 | 3601.4596 MHz | -0.012 ppm | 1213.92, 1485.43, 1268.79 ps | 0.03 fs |
+| settling | as extracted | 24.1 | 19.3 | 3619.9459 MHz | 0.000 ppm | 1191.81, 1468.88 ps | under 0.01 fs |
+| settling | bodies split | 24.0 | 19.4 | 3619.9459 MHz | 0.000 ppm | as above | under 0.01 fs |
+| settling | as extracted, `.option rshunt=1e10` | 17.5 | 16.2 | 3619.9459 MHz | -0.026 ppm | as above | 2.2 fs |
+
+Each CPU figure includes the operating point. In op-only runs of the same top deck (20 ps of
+transient), the sparse solver took 34 s of CPU at tt.
+
+- Settling deck: KLU gives the same figures (within 0.03 ppm and 0.01 ps, against the 100 ppm and
+  0.2 ps asked) for 20 % less CPU. It is worth adopting there. Its operating point printed
+  singular-matrix warnings (xlf.on, an rppd's inner node) and still converged by dynamic gmin
+  stepping. A longer run was not made, so the saving on a full settling run (2.6 to 6.3 us) has
+  not been measured.
+- Top deck: as it stands, KLU cannot be adopted. Its operating point fails with the netlist as
+  extracted and also with the rppd bodies mended, since the cause is the mmd's undriven TSPC nodes
+  (doc/failures.md, "Operating point of the transistor decks"). With a 10 Gohm shunt on every node
+  it runs with the same figures in 28 % less CPU. That shunt changes the deck (50 pA at 0.5 V on
+  every node). Even with it, the sparse solver's operating point still needed source stepping at
+  tt.
