@@ -319,3 +319,33 @@ schematic's matching and headroom cases. What each case rests on, and the run th
        interleaved ABBA in one rppd row between dummy bars.
      - The vco bench's rows vco_start and pushing, and every bench holding the bias, on the
        extracted bias; as LY-1, no gradient is simulated.
+
+Review of the transistor decks
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RB-19
+     - The chain, lock-point and ten-cycle decks find their operating point only by source
+       stepping, with singular-matrix warnings named at the extracted bias's nodes; near the low
+       end of the range at ff an operating point fails outright, and KLU ends in NaN.
+     - serious
+     - Open. The extracted pump and bias hold 43 nodes with no DC path, one body of each rppd
+       bar. Magic makes each body a node of its own, and signoff ties it by 1e15 ohm, below
+       ngspice's gmin. The drawing holds no floating piece, so the fix lies in the extraction:
+       share each body's capacitance between the bar's ends. Source stepping comes from the
+       mmd's TSPC nodes, undriven while ck2 stands still, not from the bias. KLU fails on the top
+       deck for the same reason (doc/failures.md, "Operating point of the transistor decks").
+     - ``python3 benches/floating_nodes.py build/extracted/cp.spice build/extracted/bias.spice``
+       lists the bodies (tests/test_floating_nodes.py). The operating points of the chain and
+       top decks at tt, ss and ff, and at FRAC 2621 and 49807 at ss and ff, were run through
+       the bench's fit functions (2026-12-24, table in doc/failures.md). Each needed source
+       stepping, also with the bodies mended in a copy of the netlists; one of those, at ff and
+       FRAC 2621, failed outright. No bench or row checks the operating point.

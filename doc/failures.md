@@ -869,3 +869,59 @@ at ff (both fail the row) and 1.520 at ss, with first-span rates of 0.97/0.72 (t
 sign-off run with this patch. Still open: the pulse fit cannot take a pump at half its current,
 which a lower icp code would also give. Taking the first span from the ±25 ps charges together
 would let the zero-offset charge drop out; that changes the model for the good pump too.
+
+## Operating point of the transistor decks
+
+**Floating rppd bodies in the extracted pump and bias.** `python3 benches/floating_nodes.py
+build/extracted/cp.spice build/extracted/bias.spice` (2026-12-24, cells as drawn at 0c5fc0a) lists
+43 nodes with no DC path: 2 in cp and 41 in bias. There is one for every rppd bar, the two dummy
+bars included. Each is a bar's body. Magic makes the body of an rsubcircuit device a node of its own
+(its lower-left corner names it, for example net_31_2_5_785), and gives it the body's area and
+fringe capacitance: 3.8 fF to vssa for a 25 um bar, and up to 0.25 fF to each neighbouring body. It
+then writes the device without that node. signoff ties each such node to ground by 1e15 ohm, which
+lies below ngspice's gmin (1e-12 S) and pivot tolerance (1e-13 S). The drawing itself has no
+floating piece: the check finds nothing else in either cell, and nothing in the schematic netlists
+of the other blocks or the top (spice/*.spice). Magic's own tracker has the same case
+(RTimothyEdwards/magic issues 250 and 559; `ext2spice resistor tee on` moves the capacitance to the
+bar). The layout therefore gives nothing to mend: tying a body would short its resistor, and a label
+joining it to an end would hide the node, not connect it. The fix belongs in the extraction, which
+signoff makes: share each body's capacitance between its bar's ends. A copy of the two netlists in
+build/ did that (half of each body's capacitance to each end), and floating_nodes then found no
+node.
+
+Effect: a singular-matrix warning at the first factorisation of an operating point. ngspice names a
+node of the bias's resistor strings where its elimination stopped, not the body. The ff tank deck of
+the lock point (loop_tank.sp, FRAC 26214, cut to 20 ps) printed "singular matrix: check node
+xbias.net_31_2_5_355" as extracted and nothing with the bodies split; both converged by dynamic gmin
+stepping. No schematic or layout file was changed.
+
+**Source stepping comes from the mmd, not the bias.** The chain deck and the top deck found their
+operating point only by source stepping in every case run below. This held with the bodies split as
+well. The decks came from the bench's own fit functions through a driver under build/ (2026-12-24,
+one ngspice thread, two runs at a time) and were cut to 20 ps of transient. The entries give how
+each operating point was found and the run's CPU seconds:
+
+| corner, FRAC | as extracted: chain, top | bodies split: chain, top | as extracted with rshunt=1e10: chain, top |
+|---|---|---|---|
+| tt 26214 | source 17, source 34 | source 18, source 36 | dynamic gmin 9, source 26 |
+| ss 26214 | source 22, source 55 | source 17, source 32 | source 15, source 26 |
+| ss 2621 | source 26, source 42 | source 19, source 43 | source 21, source 29 |
+| ss 49807 | source 16, source 44 | source 18, source 34 | source 26, source 29 |
+| ff 26214 | source 26, source 55 | source 26, source 44 | source 14, source 28 |
+| ff 2621 | source 17, source 57 | source 26, failed 61 | dynamic gmin 10, dynamic gmin 19 |
+| ff 49807 | source 16, source 46 | source 25, source 48 | dynamic gmin 10, dynamic gmin 19 |
+
+"source" means that dynamic and true gmin stepping failed and source stepping converged. "failed"
+means that source stepping and the transient operating point failed too ("timestep too small"), as
+in the review's run near the low end at ff. None of these operating points printed a singular-matrix
+warning. Op-only decks cut down from the tt chain deck located the cause (bodies split, vctrl from a
+stiff source, no .ic, no XSPICE parts). The bias alone, the bias with oscillator, filter and coil,
+that with div2 and obuf added, and that with fcnt added all converge by dynamic gmin stepping.
+Adding the mmd makes both gmin methods fail, and the mmd alone, with ck2 held low or high, fails
+them as well. Its three 2/3 cells are TSPC. With the clock static, each third-stage node (xa, xb,
+xm) has its pull-up and its pull-down both off, so it rests on leakage alone (0.67 to 0.91 V at tt,
+clock low). A 10 Gohm shunt on every node lets the mmd alone and the cut-down chain deck converge by
+dynamic gmin stepping (ngspice's analysis time 4.4 s against 25 s), but the filled decks still need
+source stepping at most corners (table). Open: neither the mmd nor the decks were changed. A start
+state for the mmd's stored nodes in the decks (.nodeset) or a keeper on them (as fcnt has, R2-2)
+could remove the cause; neither was tried. The rppd bodies need the extraction's fix above.
