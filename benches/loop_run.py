@@ -341,7 +341,8 @@ def vctrl_drive(points, through_filter):
 
 
 def pwl(points):
-    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    """PWL pairs; times keep a femtosecond at 5 us (six digits put every edge past 1 us on a 10 ps grid)."""
+    return " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
 
 
 

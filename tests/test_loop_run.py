@@ -369,3 +369,9 @@ def test_meter_blocks_without_the_top_fails():
         loop_run.meter_blocks("xrx a b en vdda vssa rx\n")
     with pytest.raises(MeasureError):
         loop_run.meter_blocks(".subckt rudnel a vssa\nxcoil a vssa coil\n.ends\n")
+
+
+def test_pwl_keeps_femtoseconds_late_in_a_run():
+    words = loop_run.pwl([(0.0, 0.0), (4.123456789012e-6, 1.2)]).split()
+    assert float(words[2]) == pytest.approx(4.123456789012e-6, abs=1e-16)
+    assert float(words[3]) == 1.2
