@@ -43,11 +43,12 @@ cwupb upb 0 3f
 cwdn dn 0 3f
 cwdnb dnb 0 3f
 
-* oscillator stand-in, fitted to the transistor oscillator in band @BAND@
+* oscillator and div2 stood in by one phase integrator at ck2's rate, fitted to the transistor
+* oscillator in band @BAND@; its time step lands just past the ck2 edge that ends a division
 .model oscillator_fit oscillator f0=@F0@ v0=0.6 k1=@K1@ k2=@K2@ k3=@K3@
 + amplitude=@AMPLITUDE@ vcm=@VCM@ cvar=@CVAR@
 vrun run 0 pwl(0 0 1f 1)
-nosc vctrl outp outn run 0 oscillator_fit
+nosc vctrl ck2p ck2n last_a run 0 oscillator_fit
 
 * 5 ps steps while the pump switches, so its charge a cycle is right with a 200 ps maximum step
 nwatch up dn 0 pump_watch
@@ -61,27 +62,28 @@ nlandrefd refd 0 landing_edge
 nlanddiv div 0 landing_edge
 .model landing_edge landing vth={vdd/2}
 
-* dividers stood in by XSPICE models, whose events roll back with the analog time steps:
-* div2 as a toggle flop, the 14/15 divider as a state machine that reads mod at the ck2 edge
-* that raises div (as the transistor mmd does); delays fitted to the transistor chain
-* the stand-in's samples land 1 ps past each crossing (18 mV), but a breakpoint of another source
-* can cut a step to land a few fs past one: the bridge switches 1 uV below zero, so any sample past a
-* falling crossing reads low (at -0.5 mV one such sample at 0.02 ps was read high and an edge pair lost)
-aosc [%vd(outp outn)] [osc_d] crossing
+* the 14/15 divider stood in by an XSPICE state machine, whose events roll back with the analog
+* time steps; it reads mod at the ck2 edge that raises div (as the transistor mmd does), and its
+* second output (last) marks the last state of each division for the landing above
+* the bridge switches 1 uV below zero, so any sample past a falling crossing reads low, even one
+* that a breakpoint of another source puts a few fs past it
+ack2 [%vd(ck2p ck2n)] [ck2_d] crossing
 .model crossing adc_bridge in_low=-1u in_high=-1u rise_delay=1e-12 fall_delay=1e-12
-adiv2 one osc_d zero zero ck2_d ck2n_d halve
-.model halve d_tff clk_delay=@CK2_DELAY@ set_delay=1e-12 reset_delay=1e-12
-ammd [mod] ck2_d zero [div_n] swallow
-.model swallow d_state clk_delay=@DIV_DELAY@ reset_delay=1e-12 state_file="mmd.state" reset_state=@MMD_START@
-aone one high
-.model high d_pullup
+ammd [mod] ck2_d zero [div_m last] swallow
+.model swallow d_state clk_delay=1e-12 reset_delay=1e-12 state_file="mmd.state" reset_state=@MMD_START@
+* the transistor chain's oscillator to div delay, less the landing lead, the bridge, the state
+* machine and the output driver (benches/loop_standin.py, standin_delay)
+achain div_m div_n chain
+.model chain d_buffer rise_delay=@MMD_DELAY@ fall_delay=@MMD_DELAY@
+alast [last] [last_a] flag
+rlast last_a 0 1meg
 azero zero low
 .model low d_pulldown
 
 * accumulator and step trigger in Icarus, on the sensed div and refd edges
 asense [div ref refd] [div_d ref_d refd_d] sense
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
-alogic [div_d ref_d refd_d ck2_d osc_d] [mod c6 c5 c4 c3 c2 c1 c0 done step] logic
+alogic [div_d ref_d refd_d] [mod c6 c5 c4 c3 c2 c1 c0 done step] logic
 .model logic d_cosim simulation="ivlng" sim_args=["./@LOGIC@.vvp"] delay=1e-12
 adrive [div_n c6 c5 c4 c3 c2 c1 c0] [div_a c6a c5a c4a c3a c2a c1a c0a] drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
@@ -112,7 +114,7 @@ set xtrtol=7
 save v(refd) v(div) v(vctrl) v(pfd_en) v(done_a) v(step_a)
 stop when v(done_a) > 0.5
 tran 1p @TSTOP@ 0 200p
-rusage
+rusage tranpoints accept rejected traniter trantime
 set wr_singlescale
 set wr_vecnames
 wrdata @NAME@.txt v(refd) v(div) v(vctrl) v(pfd_en) v(done_a) v(step_a)

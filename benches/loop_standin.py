@@ -22,9 +22,12 @@ PRE_STEP_CYCLES = 100        # the model's locked cycles before the same step; t
 STEP_COMPARED = 125          # cycles compared with the model after it, the first microsecond
 STEP_CYCLES = STEP_COMPARED + 5
 SLIP_JUMP = 250e-12          # a cycle-to-cycle change of the phase error above this is a divider slip
+                             # (a lost ck2 edge of the stand-in moves div by 0.55 ns)
 LATEST = 5.1e-6              # the settling run ends here, settled or not (a 4 us settle and its hold)
-STANDIN_LEAD = 2e-12         # the stand-in oscillator's landing lead past a crossing (1 ps) and its bridge's delay
+STANDIN_LEAD = 2e-12         # the stand-in's landing lead past a ck2 crossing (1 ps) and its bridge's delay
+MMD_CLOCK = 1e-12            # the stand-in divider's clock to output delay
 MMD_START = 4                # start state of the stand-in divider: div low, ten ck2 edges to go
+START_MISS = 50e-12          # the start run's first div edge lies this close to the state machine's count
 
 
 def settle_time(times, errors, end, window=WINDOW, hold=HOLD):
@@ -52,10 +55,11 @@ def settle_time(times, errors, end, window=WINDOW, hold=HOLD):
 def mmd_states(length_low=14):
     """Rows of the XSPICE d_state file of the stand-in 14/15 divider, and its start state.
 
-    States 0..13 count a division of 14 ck2 periods and 14..28 one of 15; div (output div_n
-    low) is high in the first four states of each. On the ck2 edge that ends a division the
-    machine reads mod and enters the first state of a 14 or a 15. The machine starts in state
-    MMD_START of a 14, with div low, so the first div edge comes at the tenth ck2 edge.
+    States 0..13 count a division of 14 ck2 periods and 14..28 one of 15; div (first output,
+    div_n, low) is high in the first four states of each, and the second output (last) is high
+    in the last state of each, while the ck2 edge that ends the division is due. On that edge
+    the machine reads mod and enters the first state of a 14 or a 15. The machine starts in
+    state MMD_START of a 14, with div low, so the first div edge comes at the tenth ck2 edge.
     """
     def state(length, count):
         return count if length == length_low else length_low + count
@@ -63,10 +67,11 @@ def mmd_states(length_low=14):
     for length in (length_low, length_low + 1):
         for count in range(length):
             level = "0s" if count < 4 else "1s"
+            last = "1s" if count == length - 1 else "0s"
             for mod in (0, 1):
                 following = (state(length, count + 1) if count + 1 < length
                              else state(length_low + mod, 0))
-                rows.append(f"{state(length, count)} {level} {mod} -> {following}")
+                rows.append(f"{state(length, count)} {level} {last} {mod} -> {following}")
     return rows, MMD_START
 
 
@@ -93,17 +98,30 @@ def standin_div_cycles(frac, gain, edges):
 
 
 
+def standin_delay(chain, dtc):
+    """Delay of the buffer behind the stand-in divider, and the time from a ck2 crossing of the
+    stand-in to the div edge it raises.
+
+    The stand-in's ck2 rises where the oscillator's rising crossing does, so div follows it by
+    the transistor chain's oscillator to ck2 and ck2 to div delays. The landing lead and the
+    bridge (STANDIN_LEAD), the divider's clock delay and the output driver take their share;
+    a buffer delay that would not be positive is a ck2 period longer.
+    """
+    delay = chain["osc_ck2"] + chain["ck2_div"] - STANDIN_LEAD - MMD_CLOCK - dtc["driver"]
+    while delay <= 1e-12:
+        delay += chain["period_ck2"]
+    return delay, STANDIN_LEAD + MMD_CLOCK + delay + dtc["driver"]
+
+
+
 def standin_values(bench, band, coefficients, cvar, chain, dtc):
     """Template values of the stand-in deck that every stand-in run shares."""
-    ck2_delay = chain["osc_ck2"] - STANDIN_LEAD
-    div_delay = chain["ck2_div"] - 1e-12 - dtc["driver"]
-    while div_delay <= 1e-12:
-        div_delay += chain["period_ck2"]
+    delay, _ = standin_delay(chain, dtc)
     start = write_mmd_states(os.path.join(bench.folder, "mmd.state"))
     return {"BAND": band, "F0": f"{coefficients[0]:.8g}", "K1": f"{coefficients[1]:.8g}",
             "K2": f"{coefficients[2]:.8g}", "K3": f"{coefficients[3]:.8g}",
             "AMPLITUDE": f"{chain['amplitude']:.4g}", "VCM": f"{chain['vcm']:.4g}", "CVAR": f"{cvar:.4g}",
-            "CK2_DELAY": f"{ck2_delay:.6g}", "DIV_DELAY": f"{div_delay:.6g}", "MMD_START": start}
+            "MMD_DELAY": f"{delay:.6g}", "MMD_START": start}
 
 
 
@@ -135,8 +153,6 @@ def standin_div_edges(bench, name, common, frac, gain, preset, ic):
 
 
 CODE_LINE = re.compile(r"^settle_logic: code (\d+) at ([-+0-9.eE]+) ps$", re.M)
-WATCH_LINE = re.compile(r"^settle_logic: divider watch: (\d+) oscillator edges in the ck2 period ending at ([-+0-9.eE]+) ps$",
-                        re.M)
 
 
 def logged_codes(text):
@@ -165,17 +181,48 @@ def error_jumps(errors, limit):
 
 
 
-def divider_slips(text):
-    """(time, oscillator edges) of each ck2 period of the stand-in divide-by-2 that was not two edges."""
-    return [(float(time) * 1e-12, int(count)) for count, time in WATCH_LINE.findall(text)]
+def check_start(first, predicted):
+    """The start run's first compared div edge against the state machine's count; an edge a ck2 period
+    or more away is a divider that did not start in its start state."""
+    if abs(first - predicted) > START_MISS:
+        raise MeasureError(f"the stand-in's first div edge after the pre-roll came at {first * 1e9:.3f} ns, "
+                           f"{(first - predicted) * 1e12:+.0f} ps from the {predicted * 1e9:.3f} ns that its start "
+                           f"state gives")
 
 
 
-def standin_prediction(frac, gain, f0, chain):
-    """The first div edge after the pre-roll as the stand-in's state machine is meant to give it."""
-    chain_delay = chain["osc_ck2"] + chain["ck2_div"]
-    times = [cycle / f0 + chain_delay + STANDIN_LEAD for cycle in standin_div_cycles(frac, gain, 12)]
+def standin_prediction(frac, gain, f0, chain, dtc):
+    """The first div edge after the pre-roll as the stand-in's state machine is meant to give it.
+
+    Before the PFD turns on the stand-in runs at f0 (the preset's 0.6 V), so oscillator edge n
+    comes at n / f0 and div follows its ck2 edge by the stand-in's delays (standin_delay).
+    """
+    _, chain_delay = standin_delay(chain, dtc)
+    times = [cycle / f0 + chain_delay for cycle in standin_div_cycles(frac, gain, 12)]
     return next(time for time in times if time > PRE_ROLL)
+
+
+# the totals of ngspice's rusage; the attempted time points are the accepted and rejected ones and
+# those taken back for an XSPICE breakpoint, which rusage does not count as rejected
+TIME_POINTS = (("attempted", "Transient timepoints"), ("accepted", "Accepted timepoints"),
+               ("rejected", "Rejected timepoints"))
+
+
+def time_points(text):
+    """(accepted, rejected) time points of a run's transient, from the rusage totals in its log."""
+    counts = {}
+    for key, label in TIME_POINTS:
+        lines = re.findall(rf"^{label}\b.*$", text, re.M)
+        if len(lines) != 1:
+            raise MeasureError(f"the run's log has {len(lines)} '{label}' lines, one expected")
+        value = re.fullmatch(rf"{label} = (\d+)\s*", lines[0])
+        if value is None:
+            raise MeasureError(f"garbled rusage line: {lines[0]!r}")
+        counts[key] = int(value.group(1))
+    if counts["attempted"] < counts["accepted"] + counts["rejected"]:
+        raise MeasureError(f"rusage: {counts['attempted']} time points tried, but {counts['accepted']} accepted "
+                           f"and {counts['rejected']} rejected")
+    return counts["accepted"], counts["rejected"]
 
 
 STEP_LINE = re.compile(r"^settle_logic: reference step at ([-+0-9.eE]+) ps$", re.M)
@@ -234,9 +281,10 @@ def settle_run(bench, frac, common, coefficients, chain, dtc, gain, stepped=True
     dry = standin_div_edges(bench, "settle_start", common, frac, gain,
                             preset.replace("@RELEASE@", "1").replace("@RELEASE_END@", "1.1"), "")
     ref_delay, enable, first, _ = place_reference(dry, frac, gain, dtc, SETTLE_OFFSET)
-    predicted = standin_prediction(frac, gain, coefficients[0], chain)
+    predicted = standin_prediction(frac, gain, coefficients[0], chain, dtc)
     say(f"settling run: first compared div edge at {first * 1e9:.3f} ns from the start run; the state machine's "
         f"count predicts {predicted * 1e9:.3f} ns ({(predicted - first) * 1e12:+.0f} ps)")
+    check_start(first, predicted)
     release = enable - 1.5e-9
     preset = preset.replace("@RELEASE_END@", f"{release + 0.1e-9:.6g}").replace("@RELEASE@", f"{release:.6g}")
     after = STEP_CYCLES + 4 if stepped else 0
@@ -281,11 +329,10 @@ def settle_run(bench, frac, common, coefficients, chain, dtc, gain, stepped=True
             f"stand-in {freq / 1e9:.5f} GHz ({(freq / target_vco(frac) - 1) * 1e6:+8.1f} ppm), code "
             f"{code if code is not None else '-':>3}, phase error {error * 1e12:+8.2f} ps{mark}")
     say(f"settling run: the first compared edge reads {errors[0] * 1e12:+.1f} ps (aimed at {SETTLE_OFFSET * 1e12:.0f} ps)")
-    # a slip of the stand-in divide-by-2 moves div by an oscillator period (0.28 ns at 3.6 GHz),
-    # which the analog edges show; the watch in the cosimulation is printed beside them
-    for when, count in divider_slips(text):
-        say(f"settling run: the cosimulated divider watch counted {count} oscillator edges in the ck2 period "
-            f"ending at {when * 1e9:.3f} ns")
+    accepted, rejected = time_points(text)
+    cycles = t[-1] / T_REF
+    say(f"settling run: {accepted} accepted and {rejected} rejected time points, {accepted / cycles:.0f} and "
+        f"{rejected / cycles:.0f} a reference cycle")
     say(f"settling run: {t[-1] * 1e6:.3f} us simulated in {bench.cpu['settle']:.0f} s of CPU, "
         f"{bench.cpu['settle'] / (t[-1] * 1e6):.0f} s a microsecond; "
         + (f"settled at {settle * 1e9:.0f} ns" if settle is not None else

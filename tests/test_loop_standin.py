@@ -78,24 +78,35 @@ def test_standin_div_cycles_follow_the_carry():
 
 
 
-def run_states(rows, start, mods):
-    """Walk the d_state rows: ck2 edges between div rises, for each mod read at the div-raising edge."""
-    table = {}
+def state_table(rows):
+    """The d_state rows as {(state, mod): next state} and {state: (div_n level, last level)}."""
+    table, levels = {}, {}
     for row in rows:
         left, following = row.split("->")
-        state, level, mod = left.split()
-        table[(int(state), int(mod))] = (int(following), level)
-    state, lengths, count, mods = start, [], 0, list(mods)
-    levels = {int(row.split()[0]): row.split()[1] for row in rows}
+        state, level, last, mod = left.split()
+        table[(int(state), int(mod))] = int(following)
+        levels[int(state)] = (level, last)
+    return table, levels
+
+
+
+def run_states(rows, start, mods):
+    """Walk the d_state rows: ck2 edges between div rises, for each mod read at the div-raising edge,
+    and whether last was high at each edge that raised div and at no other."""
+    table, levels = state_table(rows)
+    state, lengths, count, mods, landed = start, [], 0, list(mods), True
     while mods:
-        raised = levels[state] == "1s"
-        mod = mods[0]
-        state, _ = table[(state, mod)]
+        raised = levels[state][0] == "1s"
+        last = levels[state][1] == "1s"
+        state = table[(state, mods[0])]
         count += 1
-        if raised and levels[state] == "0s":
+        ends = raised and levels[state][0] == "0s"
+        landed = landed and last == ends
+        if ends:
             lengths.append(count)
             count = 0
             mods.pop(0)
+    assert landed, "last is not high at exactly the ck2 edges that raise div"
     return lengths
 
 
@@ -112,27 +123,78 @@ def test_mmd_states_follow_mod():
 
 def test_mmd_states_div_high_four_periods():
     rows, _ = loop_standin.mmd_states()
-    high = sorted(int(row.split()[0]) for row in rows if row.split()[1] == "0s" and row.split()[2] == "0")
-    assert high == [0, 1, 2, 3, 14, 15, 16, 17]
+    _, levels = state_table(rows)
+    assert sorted(state for state, (level, _) in levels.items() if level == "0s") == [0, 1, 2, 3, 14, 15, 16, 17]
+
+
+
+def test_mmd_states_last_in_the_last_state():
+    rows, start = loop_standin.mmd_states()
+    _, levels = state_table(rows)
+    assert sorted(state for state, (_, last) in levels.items() if last == "1s") == [13, 28]
+    assert levels[start] == ("1s", "0s")
+
+
+
+def test_mmd_state_rows_fit_the_reader():
+    # d_state reads lines of at most 80 characters, each state's rows together
+    rows, _ = loop_standin.mmd_states()
+    assert all(len(row) <= 80 for row in rows)
+    states = [int(row.split()[0]) for row in rows]
+    assert states == sorted(states) and len(set(states)) == 29
+
+
+
+CHAIN = {"osc_ck2": 95e-12, "ck2_div": 310e-12, "period_ck2": 555e-12}
+DTC = {"driver": 60e-12}
+
+
+def test_standin_delay_known_answer():
+    delay, total = loop_standin.standin_delay(CHAIN, DTC)
+    # 95 + 310 ps, less the 2 ps lead and bridge, the divider's 1 ps and the 60 ps driver
+    assert delay == pytest.approx(342e-12, abs=1e-16)
+    assert total == pytest.approx(405e-12, abs=1e-16)
+    # a driver longer than the chain: the buffer takes a ck2 period more, and so does div
+    delay, total = loop_standin.standin_delay({**CHAIN, "osc_ck2": 10e-12, "ck2_div": 40e-12}, {"driver": 60e-12})
+    assert delay == pytest.approx(542e-12, abs=1e-16)
+    assert total == pytest.approx(605e-12, abs=1e-16)
+
+
+
+def test_standin_prediction_known_answer():
+    f0 = 3.6e9
+    predicted = loop_standin.standin_prediction(32768, 0, f0, CHAIN, DTC)
+    # div edges at oscillator edges 19, 47, 75, ... plus 405 ps; 47 / 3.6 GHz + 405 ps is the first past 10 ns
+    assert predicted == pytest.approx(47 / f0 + 405e-12, abs=1e-15)
+    # a later chain moves it by as much
+    later = loop_standin.standin_prediction(32768, 0, f0, {**CHAIN, "ck2_div": 320e-12}, DTC)
+    assert later - predicted == pytest.approx(10e-12, abs=1e-16)
+
+
+
+def test_check_start():
+    predicted = 13.427e-9
+    loop_standin.check_start(13.429e-9, predicted)
+    loop_standin.check_start(13.400e-9, predicted)
+    # one ck2 period late or early: the divider counted an edge more or less at its start
+    for first in (predicted + 555e-12, predicted - 555e-12, predicted + 60e-12):
+        with pytest.raises(MeasureError, match="start state"):
+            loop_standin.check_start(first, predicted)
 
 
 LOG = """settle_logic: code 73 at 17344.7 ps
 Error: time reversal (1.0e-9->0.9e-9) in Icarus Shim VPI!
 settle_logic: code 36 at 25332.3 ps
-settle_logic: divider watch: 3 oscillator edges in the ck2 period ending at 2750000.5 ps
 settle_logic: code 92 at 33328.7 ps
 """
 
 
-def test_logged_codes_and_divider_watch():
+def test_logged_codes():
     codes = loop_standin.logged_codes(LOG)
     assert codes == [(pytest.approx(17.3447e-9), 73), (pytest.approx(25.3323e-9), 36), (pytest.approx(33.3287e-9), 92)]
     assert loop_standin.code_before(codes, 26e-9) == 36
     assert loop_standin.code_before(codes, 40e-9) == 92
     assert loop_standin.code_before(codes, 10e-9) is None
-    slips = loop_standin.divider_slips(LOG)
-    assert slips == [(pytest.approx(2.7500005e-6), 3)]
-    assert loop_standin.divider_slips("settle_logic: code 1 at 5.0 ps\n") == []
     with pytest.raises(MeasureError):
         loop_standin.logged_codes("settle_logic: code 130 at 5.0 ps\n")
 
@@ -342,3 +404,48 @@ def test_judge_step_unsettled_fails():
     times, errors = stepped_errors(200, 60)
     with pytest.raises(MeasureError, match="settled"):
         loop_standin.judge_step(times, errors, times[59] + 1e-12, None, [])
+
+
+
+# ---- time points of a run -------------------------------------------------------------------------
+
+RUSAGE = """No. of Data Rows : 81234
+Transient timepoints = 91840
+
+Accepted timepoints = 81234
+
+Rejected timepoints = 10606
+
+Transient iterations = 301112
+"""
+
+
+def test_time_points_known_answer():
+    assert loop_standin.time_points(RUSAGE) == (81234, 10606)
+    # accepted and rejected are not swapped
+    swapped = RUSAGE.replace("Accepted timepoints = 81234", "Accepted timepoints = 10606").replace(
+        "Rejected timepoints = 10606", "Rejected timepoints = 81234")
+    assert loop_standin.time_points(swapped) == (10606, 81234)
+
+
+
+def test_time_points_missing_line_fails():
+    with pytest.raises(MeasureError, match="Rejected"):
+        loop_standin.time_points(RUSAGE.replace("Rejected timepoints = 10606\n", ""))
+    with pytest.raises(MeasureError):
+        loop_standin.time_points("")
+
+
+
+def test_time_points_garbled_fails():
+    with pytest.raises(MeasureError, match="garbled"):
+        loop_standin.time_points(RUSAGE.replace("= 81234\n", "= 81x34\n"))
+    with pytest.raises(MeasureError, match="garbled"):
+        loop_standin.time_points(RUSAGE.replace("Rejected timepoints = 10606", "Rejected timepoints ="))
+    # more accepted and rejected than tried (points taken back for a breakpoint may make it fewer)
+    assert loop_standin.time_points(RUSAGE.replace("timepoints = 91840", "timepoints = 92025")) == (81234, 10606)
+    with pytest.raises(MeasureError, match="tried"):
+        loop_standin.time_points(RUSAGE.replace("Transient timepoints = 91840", "Transient timepoints = 91839"))
+    # two runs' totals in one log
+    with pytest.raises(MeasureError, match="2"):
+        loop_standin.time_points(RUSAGE + RUSAGE)

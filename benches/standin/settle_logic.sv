@@ -1,10 +1,8 @@
-// Logic of the stand-in runs: the accumulator, the settled test that ends the run (or moves the
-// reference to its stepped pulses and ends the run STEP_AFTER div edges later), and a watch on
-// the stand-in dividers
+// Logic of the stand-in runs: the accumulator, and the settled test that ends the run (or moves the
+// reference to its stepped pulses and ends the run STEP_AFTER div edges later)
 //
-// The stand-in dividers run in XSPICE (d_tff and a d_state machine), whose events roll back with
-// ngspice's time steps; this model sees the 125 MHz edges of div and refd and, for the watch
-// alone, the oscillator and ck2 events.
+// The stand-in 14/15 divider runs in XSPICE (a d_state machine), whose events roll back with
+// ngspice's time steps; this model sees only the 125 MHz edges of div, ref and refd.
 `timescale 1ps / 1fs
 
 module settle_logic #(
@@ -19,8 +17,6 @@ module settle_logic #(
     input  logic       div_in,
     input  logic       ref_in,
     input  logic       refd_in,
-    input  logic       ck2_in,
-    input  logic       osc_in,
     output logic       mod,
     output logic [6:0] code_n,
     output logic       done,
@@ -114,16 +110,5 @@ module settle_logic #(
             step = 1'b1;
             $display("settle_logic: reference step at %0.1f ps", $realtime);
         end
-
-    // divide-by-2 watch: two oscillator edges to each ck2 edge, or a line in the log
-    int osc_edges = 0;
-    always @(posedge osc_in)
-        osc_edges = osc_edges + 1;
-    always @(posedge ck2_in) begin
-        if ($realtime > 2000.0 && osc_edges != 2)
-            $display("settle_logic: divider watch: %0d oscillator edges in the ck2 period ending at %0.1f ps",
-                     osc_edges, $realtime);
-        osc_edges = 0;
-    end
 
 endmodule
