@@ -869,3 +869,33 @@ at ff (both fail the row) and 1.520 at ss, with first-span rates of 0.97/0.72 (t
 sign-off run with this patch. Still open: the pulse fit cannot take a pump at half its current,
 which a lower icp code would also give. Taking the first span from the ±25 ps charges together
 would let the zero-offset charge drop out; that changes the model for the good pump too.
+
+## Settling run's stand-in and its cost
+
+**Stand-in landing every oscillator crossing.** The settling run's oscillator stand-in bounded its
+step to land just past each of its 57.6 zero crossings a reference cycle, for the bridge into the
+XSPICE divide-by-2, and the run cost 1050-1355 CPU s a simulated microsecond at tt. The stand-in
+now runs at ck2's rate with div2 folded in and lands only the ck2 edge that ends a division, which
+the state machine marks with a second output (doc/loop_cost.md). The run takes 0.82 of the CPU it
+took, with 393 accepted points a cycle against 443; the probes on the pump and on the reference
+path keep most of the rest, and coarser settings of them moved the DTC's delays by 2 ps and the
+pump's charge by 0.12-0.28 fC, so they stay. The run does not come down to half its cost
+(650 s a microsecond).
+
+**Stand-in dividers started a ck2 period and more late.** With the d_tff divide-by-2, the first
+div edge after the pre-roll came 996 ps after the state machine's count (tt, 2026-12-24), which
+the bench had placed around with a start run. With the d_tff gone it comes 2 ps from the count, and
+the settling run now stops if the two are more than 50 ps apart. The old deck also took the
+bridge's 1 ps off the ck2 to div delay as well as off the oscillator to ck2 one, so div came 1 ps
+early; the delay is now computed once (`standin_delay`), for the deck and the count alike.
+
+**Time-point totals that do not add up.** The first check of ngspice's rusage totals required the
+attempted points to equal the accepted and rejected ones; under XSPICE ngspice also takes back
+points for event breakpoints (165,841 tried, 148,765 accepted, 16,489 rejected), and the check
+stopped a finished run. It now requires only that no more are accepted and rejected than tried.
+
+**Open: the reference's corners rounded at 1 us.** `loop_run.pwl` writes PWL times with six
+significant digits, so from 1 us on the reference's corners fall on a 10 ps grid and every stand-in
+run takes a reference step of up to 5 ps there (-3.05 ps and +2.68 ps in the two tt runs of
+2026-12-24, which put 6.4 ps between them at 1.0-1.1 us). Writing the times to 0.1 fs removed it in
+a rerun of both; the bench has not been changed.

@@ -129,3 +129,137 @@ run started (`benches/bench_times.py`).
   loop --corner tt` on 98d75e9 read settle_ns 885.8 and model_dev_pct 6.97, against 885.8 and
   6.96 with the separate phase-step run in the rehearsal of c13c10c; the same run in the CI
   rehearsal of 7991620 read 885.8 and 6.97 again, and ff 773.4 and 10.46 (773.4 and 10.1 before).
+
+## A settling run that lands only the ck2 edge that ends a division
+
+Until c16f32a the settling run's oscillator stand-in bounded its time step to land just past each of
+its 57.6 zero crossings a reference cycle, because an adc_bridge fed every crossing to the XSPICE
+divide-by-2. Now one Verilog-A phase integrator stands for the oscillator and div2: its output runs
+at ck2's rate and rises at odd turns of the oscillator's phase, as ck2 does. The 14/15 state machine
+has a second output, high in the last state of each division; through a dac_bridge it tells the
+stand-in to land just past the next rising crossing, which is the one that ends the division and
+times div. Every other crossing is counted at the first time point past it, since the 200 ps maximum
+step is shorter than half a ck2 period (271 ps at 1.845 GHz, 285 ps at 1.755 GHz); the stand-in also
+bounds its step to 0.9 of an oscillator period, so this holds at any frequency. A hand deck of the
+stand-in and state machine alone (mod held at 0 or 1, vctrl ramped to move the stand-in from 3.6 to
+5.46 GHz) gave divisions of exactly 28 and 30 oscillator periods at every frequency, and div within
+2 ps of the designed delay. The chain's delay from the oscillator to div sits in an XSPICE buffer
+behind the state machine (`standin_delay`); the divide-by-2 watch of the Icarus side went with div2.
+
+The start run's first div edge after the pre-roll now lies 2 ps from the state machine's count; with
+the stand-in of 0c5fc0a it lay 996 ps after it (the "Settling run started 1.3 ns from its aim" note
+in doc/failures.md). The run now stops if the two are more than 50 ps apart.
+
+### Both stand-ins from one set of fits
+
+Run on 2026-12-24 at tt (1.2 V, 27 °C; schematic netlists with the pump and bias extracted,
+capacitance only; one ngspice thread a run, on the shared machine) by a driver script outside the
+repository that imports the bench modules: the fits once (warm-up, band, tuning curve, lock point,
+DTC, chain; 812 s of CPU, as `benches/loop.py` runs them without the pump, filter and pulse fits),
+then `settle_run` with its phase step for the stand-in of 0c5fc0a and for that of c16f32a, side by
+side from the same fits (band 9, lock point 0.4824 V, DTC 6.390 ps a code, oscillator to ck2 121.0
+ps, ck2 to div 321.8 ps). The pair was run twice: first as the bench writes its reference, then with
+the reference's corners written to 0.1 fs (below). The time points are ngspice's rusage totals; the
+deck of 0c5fc0a printed none, so its count is the rows of its table, which are its accepted points.
+
+| stand-in | reference corners | settle_ns | CPU s (simulated) | CPU s a us | accepted, rejected points a cycle |
+|---|---|---|---|---|---|
+| 0c5fc0a | six digits | 885.8 | 3180 (3.030 us) | 1050 | 443, not printed |
+| c16f32a | six digits | 908.7 | 2649 (3.029 us), ngspice's transient time | 875 | 393, 44 |
+| 0c5fc0a | 0.1 fs | 885.8 | 4104 (3.030 us) | 1355 | 442, not printed |
+| c16f32a | 0.1 fs | 908.7 | 3349 (3.029 us) | 1106 | 393, 44 |
+
+The CPU of one deck moved by 30 % from one pair to the next with the machine's load, but within each
+pair, run side by side, the new stand-in took 0.82 to 0.83 of the CPU that the stand-in of 0c5fc0a
+took. The script of the first new run stopped on a check of the time-point totals after ngspice had
+ended (the check is corrected in c16f32a), so for that run ngspice's own transient time stands in
+for the process's CPU.
+
+Comparison of the second pair (the first differs only in the reference; see below):
+
+| figure | 0c5fc0a | c16f32a | difference |
+|---|---|---|---|
+| settle | 885.8 ns | 908.7 ns | +2.6 % |
+| phase error, 266 cycles from the later settle on | | | mean -0.10 ps, rms 0.34 ps, largest 1.30 ps |
+| cycles more than 1 ps apart | | | 8: at 926-998 ns (1.1-1.3 ps), at the step's 12th and 32nd cycles (1.2 ps), two later (1.0 ps) |
+| step response, five-cycle means | | | largest 0.52 ps (per cycle 1.22 ps) |
+| first compared edge | +316.7 ps | +308.9 ps | -7.8 ps |
+
+The settle is within 5 %; the per-cycle errors miss the 1 ps mark in 8 of 266 cycles, by 0.3 ps at
+most. The two runs did not start alike: the dividers of 0c5fc0a start 996 ps later than their states
+say, so its reference is placed 1 ns later from the start, against the receiver's and the preset's
+own start-up, and its first compared edge read 7.8 ps more. The cycles over 1 ps lie in the tail of
+the settle and of the step, where that different start still shows.
+
+To take the start out, a third run (2026-12-24, the same fits, corners to 0.1 fs) gave the new
+stand-in's buffer 995.7 ps more, so that its div edges start where those of 0c5fc0a do (the start
+run's first edge 3 ps from theirs):
+
+| figure | 0c5fc0a | c16f32a, started as 0c5fc0a | difference |
+|---|---|---|---|
+| settle | 885.79 ns | 885.80 ns | 0.00 % |
+| phase error, 268 cycles from the settle on | | | mean -0.12 ps, rms 0.20 ps, largest 0.77 ps |
+| step response, five-cycle means | | | largest 0.39 ps (per cycle 0.67 ps) |
+| first compared edge | +316.7 ps | +310.4 ps | -6.3 ps |
+| CPU s (simulated), accepted and rejected points a cycle | 4104 (3.030 us), 442 | 3172 (3.030 us), 399 and 46 | |
+
+Started alike, the new stand-in gives the settle of 0c5fc0a and every cycle from the settle on
+within 0.77 ps. This run had the machine to a larger share than the pair, so its CPU is not
+comparable with theirs.
+
+In the first pair the largest difference after the settle was 6.4 ps, at 1.0-1.1 us. The bench
+writes the reference's PWL corners with six significant digits (`loop_run.pwl`), so from 1 us on
+they fall on a 10 ps grid: the reference moved 3.05 ps earlier at 1 us in the run of 0c5fc0a and
+2.68 ps later in the new one, and the loop answered both steps. With the corners written to 0.1 fs
+the difference went away.
+
+### Where the time points go
+
+Runs of the new deck for its first microsecond from the preset (2026-12-24, tt, the same fits;
+ngspice by hand on the settling run's deck, one probe or source left out at a time):
+
+| deck | accepted points a cycle | rejected points a cycle | CPU s |
+|---|---|---|---|
+| as run | 415 | 46 | 1185 |
+| without the edge probe (ref_in to refd) | 334 | 50 | 756 |
+| without the pump probe | 295 | 50 | 750 |
+| without the landings on refd and div | 387 | 24 | 898, 1101 |
+| without the landing on the division's last edge | 407 | 46 | 1065 |
+| stepped reference held at 0 V | 406 | 52 | 988 |
+| none of the four probes, stepped reference at 0 V | 155 | 36 | 638, 576 |
+
+The CPU column moved by 10-20 % between repeats of one deck, so the points are the better guide.
+Left out together, the probes and the stepped reference's corners take 260 of the 415 points a
+cycle; left out one at a time, the edge probe takes 81, the pump probe 120, the landings on refd and
+div 28, the landing on the division's last edge 8 and the stepped reference's corners 9. In lock
+(1.2-1.9 us of the new run, 373 points a cycle) the points lie in three spans of each reference
+cycle: 138 in the 1.5 ns before refd rises (the edge probe's 10 ps steps), 120 in the 1 ns after it
+(the pump's pulses at 5 ps and the landings), and 71 at 2.0-3.5 ns after it, where the reference
+falls, the code moves and div falls (breakpoints of the PWL sources and the dac_bridges); the other
+5.5 ns take about 45.
+
+### Coarser probes, measured and not adopted
+
+The same receiver, DTC and refd loads as the settling deck, the 200 ps maximum step and the landing
+on refd, with codes 0 to 127 one a cycle (`ngspice`, 2026-12-24, tt), against the 10 ps edge probe
+in use; and the PFD, pump and bias into v1 held at 0.55 V, div 60 ps before to 60 ps after refd,
+against the 5 ps pump probe in use, with its 50 ps lag:
+
+| probe | largest change against the setting in use | points a cycle of that deck |
+|---|---|---|
+| edge probe 10 ps (in use) | - | 231 |
+| edge probe 5 ps | 0.42 ps (mean -0.33 ps) | 355 |
+| edge probe 20 ps | 1.98 ps (mean +1.17 ps) | 170 |
+| edge probe 40 ps | 8.87 ps | 138 |
+| pump probe 5 ps, 50 ps lag (in use) | - | 192 |
+| pump probe 5 ps, 25 ps lag | 0.12 fC | 180 |
+| pump probe 10 ps, 50 ps lag | 0.18 fC | 139 |
+| pump probe 10 ps, 25 ps lag | 0.28 fC | 133 |
+| 2 ps maximum step everywhere, no probe | 0.37 fC | 4023 |
+
+No coarser setting keeps the DTC's delays within 0.2 ps or the pump's charge within 0.02 fC, so both
+probes stay as they are. The settings in use are themselves 0.42 ps and 0.37 fC from the finer runs.
+
+So the settling run at tt costs 0.82 of the CPU it took at 0c5fc0a, 875-1106 CPU s a simulated
+microsecond on this machine. At 650 s a microsecond its 3 us would take 33 minutes; at the same CPU
+a point that needs 230 to 290 points a cycle, and the probes alone hold about 240.
