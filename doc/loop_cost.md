@@ -232,7 +232,7 @@ The CPU column moved by 10-20 % between repeats of one deck, so the points are t
 Left out together, the probes and the stepped reference's corners take 260 of the 415 points a
 cycle; left out one at a time, the edge probe takes 81, the pump probe 120, the landings on refd and
 div 28, the landing on the division's last edge 8 and the stepped reference's corners 9. In lock
-(1.2-1.9 us of the new run, 373 points a cycle) the points lie in three spans of each reference
+(1.2-1.9 us of the first pair's new run, 373 points a cycle) the points lie in three spans of each reference
 cycle: 138 in the 1.5 ns before refd rises (the edge probe's 10 ps steps), 120 in the 1 ns after it
 (the pump's pulses at 5 ps and the landings), and 71 at 2.0-3.5 ns after it, where the reference
 falls, the code moves and div falls (breakpoints of the PWL sources and the dac_bridges); the other
