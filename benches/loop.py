@@ -12,8 +12,9 @@ from loop_run import (Bench, FRAC, SIDE_NICE, V_PRESET, WORKERS, collect, in_wor
                       target_vco)
 from loop_fits import (WARM, WARM_BAND, fit_band, fit_dtc, fit_filter, fit_pulse, fit_pump, fit_tuning_run,
                        lock_point, predict_run, warm_run)
-from loop_standin import build_step_bench, model_runner, settle_and_model, settle_run, standin_values
+from loop_standin import WINDOW, build_step_bench, model_agreement, model_runner, settle_run, standin_values
 from loop_cycles import LOGIC_CORNER, cost_run, lock_run, logic_power, top_lock_point
+from loop_hold import hold_and_step
 
 
 def main():
@@ -56,11 +57,12 @@ def main():
         coefficients, cvar = fit_tuning_run(bench, band, state, pool)
         vlock, state, coefficients = lock_point(bench, band, coefficients, target, state)
         # the ten cycles' chain (top-deck lock point, then the cycles) starts here; it waits for the
-        # DTC's gain only at the cycles themselves
-        ready = Future()
+        # DTC's gain, and for the hold run's states, only at the cycles themselves
+        ready, handover = Future(), Future()
         if not explore and not options.cost:
             chain_side = ThreadPoolExecutor(max_workers=1)
-            lock_job = chain_side.submit(in_worker, lock_run, bench, band, vlock, state, ready, coefficients, target)
+            lock_job = chain_side.submit(in_worker, lock_run, bench, band, vlock, state, ready, coefficients, target,
+                                         handover)
         try:
             dtc, error = collect(dtc_job, "DTC fit")
             if error is not None:
@@ -72,29 +74,29 @@ def main():
             print(f"locked vctrl {vlock:.4f} V from the fit; DTC gain {gain_codes:.3f} codes a period (word {gain})")
             bench.verilog("lock_logic", [("FRAC", FRAC), ("GAIN", gain)], ["lock_logic.sv"])
             ready.set_result((gain, dtc))
+            chain = predict_run(bench, band, vlock, state)
+            common = standin_values(bench, band, coefficients, cvar, chain, dtc)
+            wv.emit("cpu_fit_s", sum(bench.cpu.values()), 4)
+            if options.cost:
+                vtop, offset, div = top_lock_point(bench, band, vlock, state, coefficients, target)
+                wv.emit("cpu_per_ns_s", cost_run(bench, band, vtop, state, gain, div, dtc, options.cost * 1e-9, offset),
+                        4)
+                wv.emit("cpu_cost_s", bench.cpu["cost"], 4)
+                return
+            # the settling run from the preset ends at its hold; beside it, the hold run in lock hands
+            # its state to the ten cycles and goes on to the phase step's run from that state
+            settle_job = pool.submit(in_worker, settle_run, bench, frac, common, coefficients, chain, dtc, gain, False)
+            if not explore:
+                step_job = pool.submit(in_worker, hold_and_step, bench, common, frac, gain, dtc, vlock, handover)
         except BaseException:
             # the chain's worker must not wait for ever
-            ready.set_exception(MeasureError("no DTC gain or lock logic for the ten cycles"))
+            for future in (ready, handover):
+                if not future.done():
+                    future.set_exception(MeasureError("the fits before the ten cycles failed"))
             raise
-        chain = predict_run(bench, band, vlock, state)
-        common = standin_values(bench, band, coefficients, cvar, chain, dtc)
-        wv.emit("cpu_fit_s", sum(bench.cpu.values()), 4)
-        if options.cost:
-            vtop, offset, div = top_lock_point(bench, band, vlock, state, coefficients, target)
-            wv.emit("cpu_per_ns_s", cost_run(bench, band, vtop, state, gain, div, dtc, options.cost * 1e-9, offset), 4)
-            wv.emit("cpu_cost_s", bench.cpu["cost"], 4)
-            return
-
-        # the settling run with its phase step beside the ten cycles
-        if explore:
-            settle_job = pool.submit(in_worker, settle_run, bench, frac, common, coefficients, chain, dtc, gain, False)
-        else:
-            fits = (bench, coefficients, dtc, chain, cvar, *((pump_job, filter_job, pulse_job) if runner else (None,) * 3))
-            settle_job = pool.submit(in_worker, settle_and_model, bench, frac, common, coefficients, chain, dtc, gain,
-                                     vlock, runner, fits, band)
         failed = []
         result, error = collect(settle_job, "settling run")
-        settle, deviation_pct = result if result is not None else (None, None)
+        settle = result[0] if result is not None else None
         if error is None and settle is None:
             failed.append("the settling run never stayed within 20 ps for 1 us")
         elif error is not None:
@@ -112,6 +114,14 @@ def main():
         if settle is not None:
             wv.emit("settle_ns", settle * 1e9, 5)
 
+        deviation, error = collect(step_job, "hold and phase-step runs")
+        if error is not None:
+            failed.append("the hold or phase-step run failed")
+        for run, names in (("hold", ("hold_start", "hold")), ("step", ("step",))):
+            if all(name in bench.cpu for name in names):
+                wv.emit(f"cpu_{run}_s", sum(bench.cpu[name] for name in names), 4)
+        fits = (bench, coefficients, dtc, chain, cvar, *((pump_job, filter_job, pulse_job) if runner else (None,) * 3))
+        deviation_pct = model_agreement(runner, deviation, fits, band, vlock, gain)
         if deviation_pct is not None:
             wv.emit("model_dev_pct", deviation_pct, 4)
 
@@ -120,8 +130,15 @@ def main():
         if error is not None:
             raise error
         wv.emit("tr_count_errors", cycles["wrong"])
-        wv.emit("tr_error_ratio", cycles["ratio"], 4)
-        wv.emit("tr_drift_ps", abs(cycles["drift"]) * 1e12, 4)
+        wv.emit("tr_turn_on_cycles", cycles["turn_on"])
+        wv.emit("tr_mean_error_ps", cycles["mean"] * 1e12, 4)
+        # the correction and drift describe a loop in lock: its locked cycles' mean inside the settling window
+        if abs(cycles["mean"]) <= WINDOW:
+            wv.emit("tr_error_ratio", cycles["ratio"], 4)
+            wv.emit("tr_drift_ps", abs(cycles["drift"]) * 1e12, 4)
+        else:
+            failed.append(f"the locked cycles read {cycles['mean'] * 1e12:+.1f} ps on average, outside the "
+                          f"{WINDOW * 1e12:.0f} ps window, so tr_error_ratio and tr_drift_ps are not printed")
         wv.emit("late_margin_ns", cycles["late"] * 1e9, 4)
         # the transistor deck's supplies, block by block
         for block, value in cycles["blocks"].items():

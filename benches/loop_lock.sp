@@ -64,6 +64,9 @@ xcode6 code6 c6a vddl 0 sg13g2_inv_1
 * receiver's coupling at the clock's mean, and the oscillator from its warm state
 .ic v(xtop.vctrl)=@VLOCK@ v(xtop.v1)=@VFILTER@ v(ref_in)=0.6
 @TANK_IC@
+* the pump, its bias and the DTC as a stand-in run held in lock left them at the quiet part of a
+* cycle of the same residue phase (benches/loop_hold.py), or from their own operating point
+@STATE_IC@
 
 .control
 set xtrtol=7

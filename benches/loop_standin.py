@@ -299,22 +299,23 @@ def settle_run(bench, frac, common, coefficients, chain, dtc, gain, stepped=True
 
 
 
-def judge_step(times, errors, stepped_at, settle, found):
-    """(index of the first stepped cycle, deviation from each phase's locked error) of a settling run.
+def judge_step(times, errors, stepped_at, settle, found, run="phase-step run"):
+    """(index of the first stepped cycle, deviation from each phase's locked error) of a stepped run.
 
+    settle is the time from which the error stayed in lock before the step (None: it never did).
     Raises on a step the errors do not show where the logic says (step_index), on a time reversal
     of the Icarus side from half a period before the step on, or on a cycle-to-cycle jump of the
-    error from the settle on (a slip of the stand-in dividers).
+    error from settle on (a slip of the stand-in dividers).
     """
     if settle is None:
         raise MeasureError("the reference stepped, but the error had not settled before it")
     at = step_index(times, errors, stepped_at)
     judge_reversals([entry for entry in found if entry[0] >= stepped_at - T_REF / 2], None, None,
-                    "settling run from its step on")
+                    f"{run} from its step on")
     first_settled = int(np.searchsorted(times, settle))
     jumps = error_jumps(errors[first_settled:], SLIP_JUMP)
     if jumps:
-        raise MeasureError("settling run: the phase error jumps by " + ", ".join(
+        raise MeasureError(f"{run}: the phase error jumps by " + ", ".join(
             f"{jump * 1e12:+.0f} ps at {times[first_settled + index] * 1e9:.3f} ns" for index, jump in jumps)
             + f", more than {SLIP_JUMP * 1e12:.0f} ps from one cycle to the next: a divider slip")
     return at, step_deviation(errors, at)
@@ -477,17 +478,14 @@ def compare_with_model(runner, deviation, fits, band, vlock, gain):
 
 
 
-def settle_and_model(bench, frac, common, coefficients, chain, dtc, gain, vlock, runner, fits, band):
-    """The settling run with its phase step, then the model on the same step when the model is in the tree.
-
-    Returns the settle time and the model's deviation (None with the reason said)."""
-    settle, deviation = settle_run(bench, frac, common, coefficients, chain, dtc, gain)
+def model_agreement(runner, deviation, fits, band, vlock, gain):
+    """loop.model_dev_pct of the phase-step run's deviation, or None with the reason said."""
     if deviation is None:
-        say("model comparison: the settling run gave no phase step to compare (said above), so model_dev_pct is "
+        say("model comparison: the phase-step run gave no step to compare (said above), so model_dev_pct is "
             "not printed")
-        return settle, None
+        return None
     if runner is None:
         say("model comparison: the real-number model (model/runner.py) is not in this tree, "
             "so model_dev_pct is not printed")
-        return settle, None
-    return settle, compare_with_model(runner, deviation, fits, band, vlock, gain)
+        return None
+    return compare_with_model(runner, deviation, fits, band, vlock, gain)

@@ -93,13 +93,38 @@ def test_missing_or_garbled_logic_power_fails(text):
 
 def test_turn_on_cycles_default_and_override(monkeypatch):
     monkeypatch.delenv("LOOP_TURN_ON", raising=False)
-    assert loop_cycles.turn_on_cycles() == loop_cycles.TURN_ON_CYCLES == 30
+    assert loop_cycles.turn_on_cycles() == loop_cycles.TURN_ON_CYCLES == 5
     monkeypatch.setenv("LOOP_TURN_ON", "70")
     assert loop_cycles.turn_on_cycles() == 70
-    for text in ("seventy", "-1", str(loop_cycles.TURN_ON_LIMIT + 1)):
+    monkeypatch.setenv("LOOP_TURN_ON", "0")
+    assert loop_cycles.turn_on_cycles() == 0
+    # not a whole number of residue periods: the judged cycles would start at another phase than the state's
+    for text in ("seventy", "-5", "3", "71", str(loop_cycles.TURN_ON_LIMIT + 5)):
         monkeypatch.setenv("LOOP_TURN_ON", text)
         with pytest.raises(MeasureError):
             loop_cycles.turn_on_cycles()
+
+
+
+def test_locked_figures_mean_and_drift_from_the_third_cycle():
+    # five turn-on cycles far off, then ten locked cycles: the pattern, 4 ps of offset, a drift of
+    # 0.3 ps a cycle, and the first two locked cycles kicked by 20 ps more
+    locked = pattern(10) + 4e-12 + 0.3e-12 * np.arange(10)
+    locked[:2] += 20e-12
+    errors = np.concatenate([np.full(5, 70e-12), locked, np.full(11, -50e-12)])
+    mean, drift = loop_cycles.locked_figures(errors, 5)
+    assert mean == pytest.approx(np.mean(pattern(10)) + 4e-12 + 0.3e-12 * 4.5 + 4e-12, abs=1e-18)
+    assert drift == pytest.approx(0.3e-12, abs=1e-18)
+    # the sign of a falling drift and of a negative offset survive
+    mean, drift = loop_cycles.locked_figures(np.concatenate([pattern(10) - 9e-12 - 0.5e-12 * np.arange(10)]), 0)
+    assert mean == pytest.approx(np.mean(pattern(10)) - 9e-12 - 0.5e-12 * 4.5, abs=1e-18)
+    assert drift == pytest.approx(-0.5e-12, abs=1e-18)
+
+
+
+def test_locked_figures_too_few_cycles_fails():
+    with pytest.raises(MeasureError):
+        loop_cycles.locked_figures(pattern(14), 5)
 
 
 
@@ -138,6 +163,85 @@ def test_filter_offset_slope_kept_below_one():
 
 
 
+def test_filter_offset_takes_the_latest_run_apart_in_offset():
+    # a pair at one offset after a pair at two: the line comes from the last run and the latest
+    # earlier run whose offset lies apart from it
+    history = [(0.0, -3e-3), (-4.5e-3, -5.5e-3), (-6e-3, -6.2e-3), (-6e-3, -5.8e-3)]
+    # a and b from (-4.5, -5.5) and (-6, -5.8) mV: b = 0.2, a = -5.8 + 0.2 * 6 = -4.6, fixed point -5.75
+    assert loop_cycles.filter_offset(history) == pytest.approx(-5.75e-3, abs=1e-9)
+
+
+
 def test_filter_offset_without_runs_fails():
     with pytest.raises(MeasureError):
         loop_cycles.filter_offset([])
+
+
+
+# ---- the top deck's lock point: paired steps on a fake tank --------------------------------------
+
+TARGET = 3.6e9
+CURVE = [3.6185e9, 139e6, 0.0, 0.0]      # the tuning fit about 0.6 V
+
+
+def fake_tank(calls, fast=500e-6, slope=170e6, fail_offset=False):
+    """A top deck whose kick is -3.25 mV + 0.5 offset and whose frequency is linear in vctrl's mean."""
+    def run(bench, name, band, vstart, offset, state, target):
+        calls.append((name, vstart, offset))
+        if fail_offset and offset != 0.0:
+            raise MeasureError(f"{name}: operating point")
+        kick = -3.25e-3 + 0.5 * offset
+        freq = target * (1 + fast) + slope * (vstart + kick - 0.4792)
+        return {"vstart": vstart, "offset": offset, "freq": freq, "error": freq / target - 1, "kick": kick,
+                "div": np.array([len(calls)])}
+    return run
+
+
+
+def test_top_lock_point_two_paired_steps(monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop_cycles, "top_run", fake_tank(calls))
+    vstart, offset, div = loop_cycles.top_lock_point(None, 9, 0.4824, None, CURVE, TARGET)
+    names = [name for name, _, _ in calls]
+    assert names == ["top0a", "top0b", "top1a", "top1b"]
+    # the first pair: the stand-in's point with v1 at vctrl, and FIRST_SPAN lower with v1 FIRST_OFFSET off
+    assert calls[0][1:] == (0.4824, 0.0)
+    assert calls[1][1:] == pytest.approx((0.4824 + loop_cycles.FIRST_SPAN, loop_cycles.FIRST_OFFSET))
+    # the second pair at the kick's fixed point, -3.25 / (1 - 0.5) = -6.5 mV, BRACKET_PPM either side
+    assert offset == pytest.approx(-6.5e-3, abs=1e-9)
+    wanted = 0.4792 - 500e-6 * TARGET / 170e6
+    spread = loop_cycles.BRACKET_PPM * 1e-6 * TARGET / 170e6
+    assert sorted(start for _, start, _ in calls[2:]) == pytest.approx(
+        [wanted + 6.5e-3 - spread, wanted + 6.5e-3 + spread], abs=1e-7)
+    assert vstart in [start for _, start, _ in calls[2:]]
+    assert div[0] in (3, 4)
+
+
+
+def test_top_lock_point_slow_tank_steps_up(monkeypatch):
+    # the same from the other side: a tank 700 ppm slow needs vctrl higher
+    calls = []
+    monkeypatch.setattr(loop_cycles, "top_run", fake_tank(calls, fast=-700e-6))
+    vstart, offset, _ = loop_cycles.top_lock_point(None, 9, 0.4824, None, CURVE, TARGET)
+    assert len(calls) == 4
+    # within LOCK_PPM of the target: vctrl's mean within 30 ppm / 170 MHz/V of the answer
+    assert vstart + offset == pytest.approx(0.4792 + 700e-6 * TARGET / 170e6, abs=30e-6 * TARGET / 170e6)
+
+
+
+def test_top_lock_point_out_of_reach_fails(monkeypatch):
+    calls = []
+    # a tank that hardly tunes: every step lands far off
+    monkeypatch.setattr(loop_cycles, "top_run", fake_tank(calls, fast=3000e-6, slope=1e6))
+    with pytest.raises(MeasureError, match="paired steps"):
+        loop_cycles.top_lock_point(None, 9, 0.4824, None, CURVE, TARGET)
+    assert len(calls) == 2 * loop_cycles.TOP_STEPS
+
+
+
+def test_top_lock_point_operating_point_failure_drops_the_offset(monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop_cycles, "top_run", fake_tank(calls, fail_offset=True))
+    vstart, offset, _ = loop_cycles.top_lock_point(None, 9, 0.4824, None, CURVE, TARGET)
+    assert offset == 0.0
+    assert all(entry[2] == 0.0 for entry in calls[2:])
