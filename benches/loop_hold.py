@@ -19,7 +19,7 @@ HANDED_NETS = ("iref_cp",)
 ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "m": 4}
 HOLD_CYCLES = 35             # cycles after the PFD turns on before the first state: the pump within 0.05 mV at tt
 QUIET_LEAD = 0.6e-9          # state taken this long before a reference pulse leaves its source
-BASELINE_CYCLES = 40         # step run: cycles within the window before the step
+BASELINE_CYCLES = 50         # step run: cycles within the window before the step
 STEP_LATEST = 40             # and at most this many more while the error settles into it
 BASELINE_SPAN = 20           # its drift is read over this many cycles before the step
 BASELINE_DRIFT = 0.05e-12    # a still baseline drifts less than this a cycle
@@ -224,8 +224,9 @@ def hold_run(bench, common, frac, gain, dtc, vlock, cycles=HOLD_CYCLES, name="ho
     paired = [div[np.argmin(np.abs(div - when))] for when in compared]
     if int(np.argmin(np.abs(div - paired[0]))) != chosen:
         raise MeasureError(f"{name}: the first compared div edge is not edge {chosen} of the start run")
-    if len(compared) < cycles + PHASES or not all(compared[cycles + phase - 1] < when < compared[cycles + phase]
-                                                  for phase, when in enumerate(times)):
+    # each state lies in the cycle after compared cycle cycles + phase - 1 (the run ends before the last one's refd)
+    if len(compared) < cycles + PHASES - 1 or not all(
+            compared[cycles + phase - 1] < when < compared[cycles + phase - 1] + T_REF for phase, when in enumerate(times)):
         raise MeasureError(f"{name}: the hand-over times do not fall between the compared cycles they were meant for")
     judge_reversals(bench.reversals[name], None, None, name)
     codes = logged_codes(text)
@@ -242,7 +243,7 @@ def hold_run(bench, common, frac, gain, dtc, vlock, cycles=HOLD_CYCLES, name="ho
         f"average, {np.min(last) * 1e12:+.2f} to {np.max(last) * 1e12:+.2f} ps; {t[-1] * 1e9:.1f} ns simulated in "
         f"{bench.cpu[name]:.0f} s of CPU")
     return {"states": states, "ic": ic, "preset": preset, "ref_delay": ref_delay, "enable": enable,
-            "chosen": chosen, "vlock": vlock, "first": float(errors[0]), "locked": float(np.mean(last))}
+            "chosen": chosen, "vlock": vlock}
 
 
 
@@ -266,9 +267,7 @@ def step_run(bench, common, frac, gain, hold, name="step"):
     """
     taken, handed, lsb = matching_state(hold["states"], hold["chosen"], frac)
     ic = hold["ic"] + "\n+ " + state_ic(handed)
-    # the hold run's first compared edge missed its aim by a few ps: the reference moves by that
-    # miss less the held error, so that the first cycle already reads the held error
-    enable, ref_delay = hold["enable"], hold["ref_delay"] + hold["first"] - hold["locked"]
+    enable, ref_delay = hold["enable"], hold["ref_delay"]
     latest = enable + (BASELINE_CYCLES + STEP_LATEST) * T_REF
     stop = latest + (STEP_CYCLES + 8) * T_REF
     logic = f"{name}_logic"
@@ -303,8 +302,7 @@ def step_run(bench, common, frac, gain, hold, name="step"):
         say(f"{name}: the cosimulated divider watch counted {count} oscillator edges in the ck2 period ending at "
             f"{when * 1e9:.3f} ns")
     say(f"{name}: started from the state before div edge {taken} ({lsb:+d} LSB of residue from its first compared "
-        f"cycle), the reference {(hold['first'] - hold['locked']) * 1e12:+.1f} ps from the hold run's, so that the "
-        f"first cycle would read the held {hold['locked'] * 1e12:+.2f} ps; the reference stepped at {stepped_at * 1e9:.2f} ns after {at} compared cycles; same-phase drift "
+        f"cycle); the reference stepped at {stepped_at * 1e9:.2f} ns after {at} compared cycles; same-phase drift "
         f"{drift * 1e12:+.3f} ps a cycle over the {BASELINE_SPAN} cycles before it; {t[-1] * 1e9:.1f} ns simulated "
         f"in {bench.cpu[name]:.0f} s of CPU")
     if abs(drift) > BASELINE_DRIFT:
