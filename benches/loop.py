@@ -14,7 +14,7 @@ from loop_fits import (WARM, WARM_BAND, fit_band, fit_dtc, fit_filter, fit_pulse
                        lock_point, predict_run, warm_run)
 from loop_standin import WINDOW, build_step_bench, model_agreement, model_runner, settle_run, standin_values
 from loop_cycles import LOGIC_CORNER, cost_run, lock_run, logic_power, top_lock_point
-from loop_hold import hold_and_step
+from loop_hold import hand_over
 
 
 def main():
@@ -83,11 +83,12 @@ def main():
                         4)
                 wv.emit("cpu_cost_s", bench.cpu["cost"], 4)
                 return
-            # the settling run from the preset ends at its hold; beside it, the hold run in lock hands
-            # its state to the ten cycles and goes on to the phase step's run from that state
-            settle_job = pool.submit(in_worker, settle_run, bench, frac, common, coefficients, chain, dtc, gain, False)
+            # the settling run from the preset, with its phase step after the hold; beside it, the hold
+            # run in lock hands its state to the ten cycles
+            settle_job = pool.submit(in_worker, settle_run, bench, frac, common, coefficients, chain, dtc, gain,
+                                     not explore)
             if not explore:
-                step_job = pool.submit(in_worker, hold_and_step, bench, common, frac, gain, dtc, vlock, handover)
+                hold_job = pool.submit(in_worker, hand_over, bench, common, frac, gain, dtc, vlock, handover)
         except BaseException:
             # the chain's worker must not wait for ever
             for future in (ready, handover):
@@ -96,7 +97,7 @@ def main():
             raise
         failed = []
         result, error = collect(settle_job, "settling run")
-        settle = result[0] if result is not None else None
+        settle, deviation = result if result is not None else (None, None)
         if error is None and settle is None:
             failed.append("the settling run never stayed within 20 ps for 1 us")
         elif error is not None:
@@ -114,12 +115,11 @@ def main():
         if settle is not None:
             wv.emit("settle_ns", settle * 1e9, 5)
 
-        deviation, error = collect(step_job, "hold and phase-step runs")
+        _, error = collect(hold_job, "hold run")
         if error is not None:
-            failed.append("the hold or phase-step run failed")
-        for run, names in (("hold", ("hold_start", "hold")), ("step", ("step",))):
-            if all(name in bench.cpu for name in names):
-                wv.emit(f"cpu_{run}_s", sum(bench.cpu[name] for name in names), 4)
+            failed.append("the hold run failed")
+        if all(name in bench.cpu for name in ("hold_start", "hold")):
+            wv.emit("cpu_hold_s", bench.cpu["hold_start"] + bench.cpu["hold"], 4)
         fits = (bench, coefficients, dtc, chain, cvar, *((pump_job, filter_job, pulse_job) if runner else (None,) * 3))
         deviation_pct = model_agreement(runner, deviation, fits, band, vlock, gain)
         if deviation_pct is not None:

@@ -1,5 +1,4 @@
-"""Loop bench runs held in lock: the stand-in hold that hands the pump's, bias's and DTC's state to the top deck,
-and the phase step from that state."""
+"""Loop bench stand-in run held in lock, which hands the pump's, bias's and DTC's state to the top deck."""
 
 import os
 import re
@@ -9,8 +8,7 @@ import numpy as np
 import measure as wv
 from measure import MeasureError
 from loop_run import PHASES, ROOT, T_REF, judge_reversals, pair_errors, place_reference, reference_pwl, say
-from loop_standin import (STEP, STEP_CYCLES, STEP_COMPARED, code_before, divider_slips, judge_step, logged_codes,
-                          standin_deck, standin_div_edges, step_time)
+from loop_standin import code_before, logged_codes, standin_deck, standin_div_edges
 
 
 # blocks whose nodes are handed over: instance, cell; nets that join only these blocks
@@ -19,10 +17,6 @@ HANDED_NETS = ("iref_cp",)
 ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "m": 4}
 HOLD_CYCLES = 35             # cycles after the PFD turns on before the first state: the pump within 0.05 mV at tt
 QUIET_LEAD = 0.6e-9          # state taken this long before a reference pulse leaves its source
-BASELINE_CYCLES = 50         # step run: cycles within the window before the step
-STEP_LATEST = 40             # and at most this many more while the error settles into it
-BASELINE_SPAN = 20           # its drift is read over this many cycles before the step
-BASELINE_DRIFT = 0.05e-12    # a still baseline drifts less than this a cycle
 STATE_LINE = re.compile(r"^state(\d+)_(\d+)\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -65,7 +59,6 @@ def subcircuits(text):
     return cells
 
 
-
 def element_nodes(words):
     """(nodes, subcircuit) of one element line; the subcircuit is None for a primitive."""
     kind = words[0][0]
@@ -84,7 +77,6 @@ def element_nodes(words):
     return words[1:count + 1], None
 
 
-
 def internal_nodes(cells, cell, prefix):
     """Nodes inside an instance of cell, and inside its own subcircuits, named as ngspice flattens them."""
     if cell not in cells:
@@ -99,7 +91,6 @@ def internal_nodes(cells, cell, prefix):
     return list(dict.fromkeys(found))
 
 
-
 def state_nodes(text, handed=HANDED, nets=HANDED_NETS):
     """The nodes handed from the stand-in deck to the top deck: the handed blocks' insides and nets."""
     cells = subcircuits(text)
@@ -112,7 +103,6 @@ def state_nodes(text, handed=HANDED, nets=HANDED_NETS):
     return list(dict.fromkeys(nodes))
 
 
-
 def state_lines(nodes, times):
     """.save and .meas lines that read every node at each hand-over time."""
     lines = [".save " + " ".join(f"v({node})" for node in nodes[start:start + 8])
@@ -120,7 +110,6 @@ def state_lines(nodes, times):
     for index, when in enumerate(times):
         lines += [f".meas tran state{index}_{number} find v({node}) at={when:.6e}" for number, node in enumerate(nodes)]
     return "\n".join(lines)
-
 
 
 def read_states(text, nodes, count):
@@ -151,7 +140,6 @@ def read_states(text, nodes, count):
     return states
 
 
-
 def state_ic(values, prefix="", per_line=6):
     """Entries of an .ic line for the handed nodes, with continuation lines."""
     if not values:
@@ -160,11 +148,9 @@ def state_ic(values, prefix="", per_line=6):
     return "\n+ ".join(" ".join(entries[start:start + per_line]) for start in range(0, len(entries), per_line))
 
 
-
 def residue(index, frac):
     """The accumulator's 16-bit residue read at div edge index (the first edge is 0)."""
     return (index * frac) & 0xFFFF
-
 
 
 def matching_state(states, index, frac, phases=PHASES):
@@ -182,11 +168,9 @@ def matching_state(states, index, frac, phases=PHASES):
     return edge, states[edge], difference
 
 
-
 def handed_text(bench):
     """The netlist text the handed blocks come from: the cells and the DTC's two-cell wrapper."""
     return open(bench.netlist).read() + "\n" + open(os.path.join(ROOT, "spice", "dtc.spice")).read()
-
 
 
 def hold_run(bench, common, frac, gain, dtc, vlock, cycles=HOLD_CYCLES, name="hold"):
@@ -234,9 +218,6 @@ def hold_run(bench, common, frac, gain, dtc, vlock, cycles=HOLD_CYCLES, name="ho
         code = code_before(codes, when)
         say(f"{name} cycle {index:3d} at {when * 1e9:7.2f} ns: vctrl {np.interp(when, t, data['v(vctrl)']):.4f} V, "
             f"code {code if code is not None else '-':>3}, phase error {error * 1e12:+7.2f} ps")
-    for when, count in divider_slips(text):
-        say(f"{name}: the cosimulated divider watch counted {count} oscillator edges in the ck2 period ending at "
-            f"{when * 1e9:.3f} ns")
     last = errors[cycles - 2 * PHASES:cycles]
     say(f"{name}: {len(nodes)} nodes handed over at {', '.join(f'{when * 1e9:.2f}' for when in times)} ns "
         f"(div edges {indices[0]}..{indices[-1]}); the ten cycles before read {np.mean(last) * 1e12:+.2f} ps on "
@@ -246,80 +227,12 @@ def hold_run(bench, common, frac, gain, dtc, vlock, cycles=HOLD_CYCLES, name="ho
             "chosen": chosen, "vlock": vlock}
 
 
-
-def baseline_drift(errors, end, cycles=BASELINE_SPAN, phases=PHASES):
-    """Same-phase drift a cycle over the given number of cycles before index end."""
-    errors = np.asarray(errors, dtype=float)
-    if end < cycles or end > len(errors) or cycles <= phases:
-        raise MeasureError(f"{end} cycles before the step, {cycles} needed for the baseline's drift")
-    span = errors[end - cycles:end]
-    return float(np.mean(span[phases:] - span[:-phases]) / phases)
-
-
-
-def step_run(bench, common, frac, gain, hold, name="step"):
-    """The phase step from the hold run's state: the reference STEP later once the error has stayed
-    within the logic's window for BASELINE_CYCLES; STEP_CYCLES compared cycles follow.
-
-    The run repeats the hold run's start (its placement, vctrl and v1), with the handed nodes at the
-    state of the first compared cycle's residue phase. Returns the deviation of each cycle from the
-    step on from its phase's error before the step.
-    """
-    taken, handed, lsb = matching_state(hold["states"], hold["chosen"], frac)
-    ic = hold["ic"] + "\n+ " + state_ic(handed)
-    enable, ref_delay = hold["enable"], hold["ref_delay"]
-    latest = enable + (BASELINE_CYCLES + STEP_LATEST) * T_REF
-    stop = latest + (STEP_CYCLES + 8) * T_REF
-    logic = f"{name}_logic"
-    bench.verilog("settle_logic", [("FRAC", frac), ("GAIN", gain), ("HOLD", f"{BASELINE_CYCLES * T_REF * 1e12:.1f}"),
-                                   ("LATEST", f"{latest * 1e12:.1f}"), ("START", f"{enable * 1e12:.1f}"),
-                                   ("STEP_AFTER", STEP_CYCLES + 4)], ["settle_logic.sv"], output=logic)
-    text = standin_deck(bench, name, f"held at its lock point {hold['vlock']:.5f} V from the state before div edge "
-                        f"{taken}, then a {STEP * 1e12:.0f} ps reference step", common, reference_pwl(ref_delay, stop),
-                        hold["preset"], ic, enable, stop, logic, minutes=60,
-                        stepped=reference_pwl(ref_delay + STEP, stop))
-    data = bench.table(f"{name}.txt")
-    t = data["time"]
-    refd = wv.crossings(t, data["v(refd)"], bench.vdd / 2, "rise")
-    div = wv.crossings(t, data["v(div)"], bench.vdd / 2, "rise")
-    times, errors = pair_errors(refd, div, enable)
-    stepped_at = step_time(text)
-    if stepped_at is None:
-        raise MeasureError(f"{name}: the error never stayed within the logic's window for {BASELINE_CYCLES} cycles, "
-                           f"so the reference never stepped")
-    found = bench.reversals[name]
-    judge_reversals([entry for entry in found if entry[0] < stepped_at - T_REF / 2], None, None,
-                    f"{name} before its step")
-    at, deviation = judge_step(times, errors, stepped_at, times[0], found, run=name)
-    drift = baseline_drift(errors, at)
-    codes = logged_codes(text)
-    for index, (when, error) in enumerate(zip(times, errors)):
-        code = code_before(codes, when)
-        mark = f", {deviation[index - at] * 1e12:+8.2f} ps from its phase before the step" if index >= at else ""
-        say(f"{name} cycle {index:3d} at {when * 1e9:7.2f} ns: vctrl {np.interp(when, t, data['v(vctrl)']):.4f} V, "
-            f"code {code if code is not None else '-':>3}, phase error {error * 1e12:+7.2f} ps{mark}")
-    for when, count in divider_slips(text):
-        say(f"{name}: the cosimulated divider watch counted {count} oscillator edges in the ck2 period ending at "
-            f"{when * 1e9:.3f} ns")
-    say(f"{name}: started from the state before div edge {taken} ({lsb:+d} LSB of residue from its first compared "
-        f"cycle); the reference stepped at {stepped_at * 1e9:.2f} ns after {at} compared cycles; same-phase drift "
-        f"{drift * 1e12:+.3f} ps a cycle over the {BASELINE_SPAN} cycles before it; {t[-1] * 1e9:.1f} ns simulated "
-        f"in {bench.cpu[name]:.0f} s of CPU")
-    if abs(drift) > BASELINE_DRIFT:
-        raise MeasureError(f"{name}: the baseline drifts {drift * 1e12:+.3f} ps a cycle before the step, more than "
-                           f"{BASELINE_DRIFT * 1e12:.3f}")
-    if len(deviation) < STEP_COMPARED:
-        raise MeasureError(f"{name}: {len(deviation)} cycles after the step, {STEP_COMPARED} needed")
-    return deviation
-
-
-
-def hold_and_step(bench, common, frac, gain, dtc, vlock, handover):
-    """The hold run, its states handed to the top deck through the future handover, then the phase step's run."""
+def hand_over(bench, common, frac, gain, dtc, vlock, handover):
+    """The hold run, its states handed to the top deck through the future handover; a failure is handed too."""
     try:
         hold = hold_run(bench, common, frac, gain, dtc, vlock)
     except BaseException as error:
         handover.set_exception(MeasureError(f"no hand-over state: {error}"))
         raise
     handover.set_result(hold)
-    return step_run(bench, common, frac, gain, hold)
+    return hold

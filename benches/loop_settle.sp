@@ -109,6 +109,9 @@ xcode6 code6 c6a vddl 0 sg13g2_inv_1
 * the receiver's coupling capacitor starts charged to the clock's mean
 .ic v(ref_in)=0.6 @IC@
 
+* KLU: the same tank frequency and DTC delays as the sparse solver at tt, in 0.8 of the CPU
+.option klu
+
 .control
 set xtrtol=7
 save v(refd) v(div) v(vctrl) v(pfd_en) v(done_a) v(step_a)

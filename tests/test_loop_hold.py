@@ -90,22 +90,3 @@ def test_matching_state_picks_the_same_phase():
 
 def pattern(cycles, phases=5):
     return np.array([30e-12 if index % phases == 2 else -2e-12 * (index % phases) for index in range(cycles)])
-
-
-
-def test_baseline_drift_known_answer_and_sign():
-    # 40 cycles before the step: 20 still, then 20 drifting 0.04 ps a cycle; the step after them
-    errors = np.concatenate([pattern(40) + np.concatenate([np.zeros(20), 0.04e-12 * np.arange(1, 21)]),
-                             np.full(30, -100e-12)])
-    assert loop_hold.baseline_drift(errors, 40) == pytest.approx(0.04e-12, abs=1e-18)
-    assert loop_hold.baseline_drift(-errors, 40) == pytest.approx(-0.04e-12, abs=1e-18)
-    # the 20 still cycles alone read no drift, whatever the residue pattern
-    assert loop_hold.baseline_drift(errors, 20) == pytest.approx(0.0, abs=1e-18)
-
-
-
-def test_baseline_drift_too_few_cycles_fails():
-    with pytest.raises(MeasureError):
-        loop_hold.baseline_drift(pattern(40), 19)
-    with pytest.raises(MeasureError):
-        loop_hold.baseline_drift(pattern(40), 41)
