@@ -36,8 +36,12 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/gds_post.py
 	@test -s $@ || { echo "magic wrote no $@: see build/layout/$*.log"; exit 1; }
 	$(PYTHON_KLAYOUT) layout/gds_post.py $@
 
-layout: netlist $(GDS)
+# the drawn cells extracted as signoff extracts them (capacitance only), for the runs made outside signoff
+EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(LAYOUT_CELLS)))
+$(EXTRACTED) &: $(GDS) $(NETLISTS)
 	signoff extract signoff/cp.toml $(LAYOUT_CELLS)
+
+layout: netlist $(GDS) $(EXTRACTED)
 
 # The committed pictures of the drawn cells (doc/*_layout.png), from the GDS just built
 layout-plots: $(GDS)
@@ -72,12 +76,11 @@ DIRECT_NETLISTS = $(filter-out $(addprefix build/netlist/,$(addsuffix .spice,$(L
 # FRAC=N runs the fits and the settling run alone at that fraction outside signoff, in
 # build/loop/CORNER-FRAC, and ends with the settle time or the reason there is none; TURN_ON=N runs
 # N cycles after the PFD's turn-on before the ten judged ones
-loop: netlist $(GDS)
+loop: netlist $(GDS) $(if $(FRAC),$(EXTRACTED))
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
 ifeq ($(FRAC),)
 	$(if $(TURN_ON),LOOP_TURN_ON=$(TURN_ON) )signoff sim signoff/rudnel.toml loop --corner $(CORNER)
 else
-	signoff extract signoff/cp.toml $(LAYOUT_CELLS)
 	@rm -rf build/loop/$(CORNER)-$(FRAC) && mkdir -p build/loop/$(CORNER)-$(FRAC)
 	$(call corner_header,build/loop/$(CORNER)-$(FRAC)/header.spice)
 	cat $(DIRECT_NETLISTS) >build/loop/$(CORNER)-$(FRAC)/cells.spice
@@ -95,8 +98,7 @@ model: netlist $(GDS)
 # Cost of the whole loop on transistors at tt: the fits, then the all-transistor deck for 200 ns.
 # It is a measurement for doc/loop_cost.md, run by hand; the models are the kit's typical corner.
 loop-cost: CORNER = tt
-loop-cost: netlist $(GDS)
-	signoff extract signoff/cp.toml $(LAYOUT_CELLS)
+loop-cost: netlist $(GDS) $(EXTRACTED)
 	@rm -rf build/loop_cost && mkdir -p build/loop_cost
 	$(call corner_header,build/loop_cost/header.spice)
 	cat $(DIRECT_NETLISTS) >build/loop_cost/cells.spice
@@ -133,9 +135,8 @@ flow:
 # header written as signoff writes it for that corner, then the budget by source (estimates). The
 # tt plot goes to doc/.
 BUDGET := build/budget/$(CORNER)
-budget: netlist $(GDS)
+budget: netlist $(GDS) $(EXTRACTED)
 	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
-	signoff extract signoff/cp.toml $(LAYOUT_CELLS)
 	@rm -rf $(BUDGET) && mkdir -p $(BUDGET)
 	$(call corner_header,$(BUDGET)/header.spice)
 	cat $(DIRECT_NETLISTS) >$(BUDGET)/cells.spice
