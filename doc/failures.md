@@ -973,8 +973,27 @@ attempted points to equal the accepted and rejected ones; under XSPICE ngspice a
 points for event breakpoints (165,841 tried, 148,765 accepted, 16,489 rejected), and the check
 stopped a finished run. It now requires only that no more are accepted and rejected than tried.
 
-**Open: the reference's corners rounded at 1 us.** `loop_run.pwl` writes PWL times with six
+**The reference's corners rounded at 1 us.** `loop_run.pwl` wrote PWL times with six
 significant digits, so from 1 us on the reference's corners fall on a 10 ps grid and every stand-in
 run takes a reference step of up to 5 ps there (-3.05 ps and +2.68 ps in the two tt runs of
 2026-12-24, which put 6.4 ps between them at 1.0-1.1 us). Writing the times to 0.1 fs removed it in
-a rerun of both; the bench has not been changed.
+a rerun of both. Fix: `pwl` writes times with twelve digits (a hundredth of a femtosecond at 5 us),
+with a test.
+
+## Ten cycles started in lock
+
+**A phase-step run from the handed state, tried and dropped.** The hold run's state (pump, bias
+and DTC at the quiet part of a cycle, after 35 cycles in lock) was tried as the start of the 100 ps
+phase step's own stand-in run, beside a settling run that ends at its hold. At tt (2026-12-24, fits
+of one pickled run, old stand-in) the restarted loop read -2.8 ps at its first cycle, -13 to -19 ps
+over the next ten and came back into a still pattern only after some 25 cycles, and its same-phase
+drift stayed near -0.03 ps a cycle for 60 cycles more: the filter starts at the stand-in's lock point
+while the hold run's was still recovering from the PFD's turn-on. The logic stepped after 88
+compared cycles, and the run took 2081 CPU s for 1.78 us. Against the settling run's own step after
+its hold, that is some 0.75 us of stand-in more a corner. The step stays in the settling run; the
+hold run only hands its state to the ten cycles.
+
+**Extraction of two runs at once.** `make loop FRAC=...` extracted the drawn cells on every call,
+and two calls started together failed with signoff's "another run is using
+build/signoff/cp.extract.cp". The extracted netlists are now a file target of the Makefile, made
+once from the GDS.
