@@ -351,7 +351,7 @@ def power_table(found, limit):
     for (figure, name, what), value in zip(BLOCK_POWER, blocks):
         line(name, what, value)
     line("analog", f"all analog blocks ({SUPPLY_POWER})", supply)
-    line("logic", f"control logic, from its routed netlist ({LOGIC_POWER})", logic)
+    line("logic", f"control logic, from its synthesised netlist ({LOGIC_POWER})", logic)
     line("total", f"the power row ({TOTAL_POWER}), limit {limit}", total)
     return lines
 
@@ -493,7 +493,7 @@ def datasheet(args):
         *definitions_table(rows + drawn_rows, {**specs_of(args.config), **specs_of(args.drawn_config)}), "",
         "## Power", "",
         "Each block's power is its supply power over the locked transistor cycles of the loop bench at tt, "
-        "and the logic's comes from its routed netlist.", "",
+        "and the logic's comes from its synthesised netlist with the logic bench's activity.", "",
         *power_table(power, power_row), "",
         "## Area", "",
         "The drawn cells' area and wiring capacitance come from the drawn blocks' sign-off run, and the "

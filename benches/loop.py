@@ -33,7 +33,7 @@ def main():
         print(f"loop bench at {bench.corner}, vdd {bench.vdd} V, fraction {frac}, target {target / 2e9:.6f} GHz out; "
               f"{take_priority()}, side runs {SIDE_NICE} below")
         bench.prepare()
-        # the power row adds the logic's power at its corner: the flow runs beside everything else
+        # the power row adds the logic's power at its corner: its synthesised netlist's power, beside everything else
         if bench.corner == LOGIC_CORNER and not explore and not options.cost:
             logic_side = ThreadPoolExecutor(max_workers=1)
             logic_job = logic_side.submit(in_worker, logic_power, bench)

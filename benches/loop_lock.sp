@@ -68,11 +68,12 @@ xcode6 code6 c6a vddl 0 sg13g2_inv_1
 * cycle of the same residue phase (benches/loop_hold.py), or from their own operating point
 @STATE_IC@
 
-* KLU, with 10 Gohm from every node to ground: the mmd's TSPC nodes float while its clock stands
-* still at the operating point (and the extraction leaves each rppd body on a node of its own), so
-* without the shunt the operating point needs source stepping and KLU's fails; at tt the shunt
-* moves the tank 0.01 ppm and the DTC's delays 0.03 fs, and the run takes 0.72 of the CPU
-.option klu rshunt=1e10
+* 10 Gohm from every node to ground: the mmd's TSPC nodes float while its clock stands still at the
+* operating point (and the extraction leaves each rppd body on a node of its own); at tt the shunt
+* moves the tank 0.01 ppm and the DTC's delays 0.03 fs, and gmin stepping then finds the operating
+* point at ff. Sparse, not KLU: with KLU the operating point at ss (125 C) failed outright, singular
+* at an rppd's inner node of the bias, where the sparse solver's converges
+.option rshunt=1e10
 
 .control
 set xtrtol=7

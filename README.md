@@ -95,36 +95,55 @@ estimates, since ngspice devices are silent in transient.
 
 A settle on transistors alone costs 2.53 CPU seconds a simulated nanosecond at tt
 (doc/loop_cost.md, `make loop-cost`), about 170 minutes for a 4 us settle. The loop bench
-(`benches/loop.py`) therefore splits the work at each corner into runs on one thread each, up to
-three at a time:
+(`benches/loop.py`) therefore splits the work at each corner into runs on one ngspice thread each.
+Each run's code has a file of its own: the plumbing in `benches/loop_run.py`, the fits in
+`loop_fits.py`, the settling run and its step in `loop_standin.py`, the hold run in `loop_hold.py`
+and the top deck in `loop_cycles.py`.
 
 - **Fits** on transistors at the corner: a warm-up of the oscillator, the band nearest the
   target at 0.6 V, that band's tuning curve, the lock voltage from warm runs, the DTC's gain, the
-  pump and filter, and the chain from the tank to div.
-- **Settling run**: the oscillator is stood in by a Verilog-A phase integrator and div2 and the
-  14/15 divider by XSPICE models fitted to those runs. The receiver, DTC, PFD, BBPD, pump, bias
-  and filter are transistors, and the accumulator (`rtl/accum.sv`) runs in Icarus through
-  d_cosim. The run starts from the preset (0.6 V, band from the search) with div about 300 ps
-  behind refd and prints frequency, phase error and DTC code every reference cycle. A probe that
-  draws no current holds the time step to 10 ps while a reference edge crosses the receiver and
-  DTC, because longer steps there put tens of picoseconds of error on some codes.
+  pump (its DC currents and its charge for PFD pulses) and filter, and the chain from the tank to
+  div.
+- **Settling run**: the oscillator and div2 are stood in by one Verilog-A phase integrator that
+  gives ck2 directly, and the 14/15 divider by an XSPICE state machine, both fitted to those runs.
+  The stand-in places a time point just past a ck2 edge only where the state machine marks that
+  edge as the one that ends a division, so div's edge is exact and the other edges are merely
+  counted. The receiver, DTC, PFD, BBPD, pump, bias and filter are transistors, and the
+  accumulator (`rtl/accum.sv`) runs in Icarus through d_cosim. The run starts from the preset
+  (0.6 V, band from the search) with div about 300 ps behind refd and prints frequency, phase error
+  and DTC code every reference cycle, and its accepted and rejected time points a cycle. Two probes
+  that draw no current hold the time step to 10 ps while a reference edge crosses the receiver and
+  DTC and to 5 ps while the pump switches, because longer steps there put picoseconds of error on
+  some codes and on the pump's charge.
 - **Phase step** in the same run: once the error has held within 18 ps for 1.05 us, the Icarus
-  side moves the reference source (two PWL pulse trains and a select, switched at a rising edge of
-  refd while both are high) to pulses 100 ps later and the run goes on for 130 compared cycles; the
-  settle is judged up to the step. A divider slip is judged from the analog div edges (a jump of
-  more than 250 ps from one cycle to the next, from the settle on). The real-number model runs the
-  same step with the fitted Kvco, Icp, filter and delays, each residue phase's pre-step error is
-  subtracted, and five-cycle means over the first microsecond give loop.model_dev_pct.
-- **Ten cycles** with every block on transistors (the analog top `spice/rudnel.spice`), started
-  from a lock point fitted on the same deck (the filter's v1 started where vctrl's mean sits once
-  the tank has started): 30 cycles while the pump and its bias leave idle after the PFD turns on,
-  ten locked cycles, then the reference 50 ps early, then the ten judged cycles. Drift and
-  correction compare cycles of the same residue phase (loop.tr_drift_ps), and the BBPD's capture
-  margin on the falling reference edge is printed (loop.late_margin_ns).
+  side moves the reference source to pulses 100 ps later at a rising edge of refd, and the run goes
+  on for 130 compared cycles; the settle is judged up to the step. A divider slip is judged from
+  the analog div edges (a jump of more than 250 ps from one cycle to the next). The real-number
+  model runs the same step with the fitted Kvco, Icp, filter and delays, each residue phase's
+  pre-step error is subtracted, and five-cycle means over the first microsecond give
+  loop.model_dev_pct.
+- **Hold run**: beside the settling run, the stand-in loop starts at its own lock point with the PFD
+  off for the pre-roll, runs 35 cycles in lock while the pump and its bias reach their running
+  levels, and reads the internal nodes of the pump, the bias and the DTC at the quiet part of the
+  next five cycles (one of each residue phase).
+- **Ten cycles** with every block on transistors (the analog top `spice/rudnel.spice`): a lock
+  point on the same deck with the PFD off (runs in pairs, the filter's v1 started where vctrl's mean
+  sits once the tank has started), then a run started from it with the pump, bias and DTC at the
+  hold run's state of the first cycle's residue phase: five turn-on cycles, ten locked cycles, the
+  reference 50 ps early, ten more. The locked cycles' mean error, the same-phase drift from the
+  third locked cycle on (loop.tr_drift_ps), the correction of the step and the BBPD's capture
+  margin on the falling reference edge (loop.late_margin_ns) are printed.
 
-The settling run and the ten cycles go side by side after the fits; the ten cycles' lock point on
-the top deck starts as soon as the stand-in's lock point is known. `make loop CORNER=tt
-FRAC=39630` runs the fits and the settling run (with no step) alone at another fraction, outside CI.
+The stand-in deck runs on KLU. The top deck runs on the sparse solver with 10 Gohm from every node
+to ground, because the mmd's TSPC nodes float at the operating point while its clock stands still
+(and the extraction leaves each rppd body on a node of its own); KLU's operating point of the top
+deck failed at ss (doc/failures.md). The logic's power for the power row comes from its synthesised netlist
+with the logic bench's activity (`flow/synthesis_power.py`, doc/flow.md). `make loop CORNER=tt
+FRAC=39630` runs the fits and the settling run (with no step) alone at another fraction, outside
+signoff, and ends with the settle time or the reason there is none.
+
+The fits run up to three at a time; the top deck's lock point starts as soon as the stand-in's lock
+point is known, and the settling run and the hold run then go side by side with it.
 
 ![Lock transient at tt](doc/loop_lock_tt.png)
 

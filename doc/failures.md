@@ -997,3 +997,15 @@ hold run only hands its state to the ten cycles.
 and two calls started together failed with signoff's "another run is using
 build/signoff/cp.extract.cp". The extracted netlists are now a file target of the Makefile, made
 once from the GDS.
+
+**KLU on the top deck failed at ss.** The top deck ran on KLU with a 10 Gohm shunt on every node,
+adopted from 20 ns trials at tt (doc/loop_cost.md, 0.72 of the sparse solver's CPU). In
+`signoff sim signoff/rudnel.toml loop --corner ss` on 2d90ec7 (2026-12-24) the first lock-point
+run's operating point failed outright: a singular matrix at an rppd's inner node of the bias
+(n.xtop.xbias.x27.nr1#i1), then gmin and source stepping failed, and its partner run spent its CPU in
+the transient operating point; the ten cycles at ss could not start. The CI run of the last
+submission (failed, 6171 s) read 3839 CPU s for the loop at ss against 5451 and 5839 at tt and ff. The same deck cut to 20 ps
+and run on the sparse solver with the shunt found its operating point by source stepping in 39 s.
+Fix: the top deck runs on the sparse solver, with the shunt; KLU stays on the stand-in deck, whose
+operating point converged at every corner.
+

@@ -124,7 +124,7 @@ run started (`benches/bench_times.py`).
 - The other benches shared what was left (about 0.15 of a core each while the six chain runs ran),
   and the oscillator bench's three runs ended last, 84-87 minutes in. The faults then took 8
   minutes (the pump fault's three model corners side by side).
-- The flow ran once (flow/shared.sh), inside the loop bench at tt; the flow bench found it done.
+- The flow ran once (flow/shared.sh, since removed), inside the loop bench at tt; the flow bench found it done.
 - The merged run gives the figures of the two runs it replaced: `signoff sim signoff/rudnel.toml
   loop --corner tt` on 98d75e9 read settle_ns 885.8 and model_dev_pct 6.97, against 885.8 and
   6.96 with the separate phase-step run in the rehearsal of c13c10c; the same run in the CI
@@ -166,6 +166,9 @@ transient), the sparse solver took 34 s of CPU at tt.
   it runs with the same figures in 28 % less CPU. That shunt changes the deck (50 pA at 0.5 V on
   every node). Even with it, the sparse solver's operating point still needed source stepping at
   tt.
+- Adopted at first on the top deck with the shunt, then dropped: at ss (125 °C) KLU's operating
+  point of the top deck failed outright (doc/failures.md, "KLU on the top deck failed at ss"). The
+  top deck runs on the sparse solver with the shunt; the stand-in deck on KLU.
 
 ## A settling run that lands only the ck2 edge that ends a division
 
