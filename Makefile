@@ -9,7 +9,7 @@ CORNER ?= tt
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist layout layout-plots loop model loop-cost budget crossings plots datasheet test unit signoff clean logic reset bringup flow
+.PHONY: all netlist layout layout-plots loop model loop-cost budget crossings plots datasheet test unit signoff clean logic reset bringup flow floating
 
 all: netlist
 
@@ -145,6 +145,11 @@ budget: netlist $(GDS) $(EXTRACTED)
 	  $(PYTHON) model/measure.py | tee $(BUDGET)/measure.log
 	set -o pipefail; $(PYTHON) model/budget.py $(BUDGET)/params.json --run "make budget CORNER=$(CORNER)" \
 	  --png $(if $(filter tt,$(CORNER)),doc/phase_noise_tt.png,$(BUDGET)/phase_noise.png) | tee $(BUDGET)/budget.log
+
+# Nodes of the extracted pump and bias with no DC path (a diagnostic outside CI; it exits 1 while the
+# extraction leaves each rppd body on a node of its own, doc/failures.md)
+floating: $(EXTRACTED)
+	$(PYTHON) benches/floating_nodes.py $(EXTRACTED)
 
 # Each block's shortest bench once at the crossings of the specification's ranges (corners in
 # crossings/rudnel.toml), outside CI. Every run has its own folder, so the same bench can run at

@@ -333,20 +333,76 @@ Review of the transistor decks
      - Severity
      - Fix
      - Covered by
+   * - RB-6
+     - CI took 96 of its 120 minutes; the loop's chain at one corner (fits, then the settling run
+       beside the top-deck lock point and 50 transistor cycles) set it, and a shared flow folder
+       broke the rule that benches share no results.
+     - serious
+     - The ten cycles start from a stand-in run held in lock (the hold run, beside the top-deck
+       lock point) with 5 turn-on cycles instead of 30; the settling run's stand-in lands only the
+       ck2 edge that ends a division (0.82 of its CPU); the stand-in deck runs on KLU (0.8 of its
+       CPU at tt); the top deck carries a 10 Gohm shunt; the lock-point runs go in pairs; the
+       model's Verilator build starts with the fits; flow/shared.sh is gone and the loop's logic
+       power comes from the synthesised netlist (86 s) beside the fits.
+     - CI rehearsal of 59ab7c7 (2026-12-24, clean clone; doc/loop_cost.md, "The loop bench in CI
+       after the hold run"): the top-deck strand fell from 3120 to 1915 CPU s at tt and the
+       settling run from 3505 to 2869, but .ci/run still took 100 minutes and 42,638 CPU s,
+       against the 60 minutes and 35,000 s aimed at. Not closed.
+   * - RB-14
+     - The CPU plan cannot reach 40 minutes a corner.
+     - serious
+     - As RB-6; the aim is at most 50 CPU minutes a chain.
+     - Same rehearsal: the chain (fits, then the settling run, which now outlasts the top-deck
+       strand) took 889 + 2869 = 3758 CPU s at tt (62.6 minutes), 3656 at ss and 3741 at ff.
+       Not met: the settling run's probes keep most of its 370-440 points a cycle
+       (doc/loop_cost.md).
+   * - RB-16
+     - The ten cycles at ff were judged outside lock (+57.6 to +40.2 ps).
+     - serious
+     - The ten cycles start from the hold run's pump, bias and DTC state; the bench prints the
+       turn-on cycles used (loop.tr_turn_on_cycles) and the locked cycles' mean
+       (loop.tr_mean_error_ps), and prints no drift or correction when that mean lies outside the
+       20 ps settling window.
+     - Same rehearsal: mean +5.9, +4.8 and +15.4 ps at tt, ss and ff, inside 20 ps. lock_drift
+       0.90 and 0.75 ps a cycle at tt and ss, 2.42 at ff (missed; signoff/pending, doc/failures.md,
+       "Ten cycles started in lock, still drifting at ff").
+   * - RB-17
+     - `make loop CORNER=tt` and `make model CORNER=tt` stop on a fresh clone: no GDS.
+     - serious
+     - Every target that runs a bench with a drawn cell depends on the GDS; `make loop FRAC=...`
+       also on the extracted netlists, a file target made once.
+     - `make model CORNER=tt` ran to its end on a fresh clone (doc/bench_cpu.md). `make loop
+       CORNER=tt` on a fresh clone of 2d90ec7 (2026-12-24) built the netlists and both GDS, and
+       signoff ran the bench into its fits; it was stopped there by hand to free the machine, so
+       that run did not reach its end.
+   * - RB-18
+     - The oscillator bench ended 115-118 minutes into its 120-minute time-out.
+     - moderate
+     - Left to the shorter chain.
+     - Same rehearsal: every bench ended within three quarters of its time-out, the oscillator
+       bench closest (84.3-87.4 of 120 minutes), then the pump-ripple bench (66.5-69.7 of 110).
+       The margin is thin: the benches at signoff's lower priority share what the loop's chains
+       leave, and the whole run is bound by its CPU.
    * - RB-19
      - The chain, lock-point and ten-cycle decks find their operating point only by source
        stepping, with singular-matrix warnings named at the extracted bias's nodes; near the low
        end of the range at ff an operating point fails outright, and KLU ends in NaN.
      - serious
-     - Open. The extracted pump and bias hold 43 nodes with no DC path, one body of each rppd
-       bar. Magic makes each body a node of its own, and signoff ties it by 1e15 ohm, below
-       ngspice's gmin. The drawing holds no floating piece, so the fix lies in the extraction:
-       share each body's capacitance between the bar's ends. Source stepping comes from the
-       mmd's TSPC nodes, undriven while ck2 stands still, not from the bias. KLU fails on the top
-       deck for the same reason (doc/failures.md, "Operating point of the transistor decks").
-     - ``python3 benches/floating_nodes.py build/extracted/cp.spice build/extracted/bias.spice``
-       lists the bodies (tests/test_floating_nodes.py). The operating points of the chain and
-       top decks at tt, ss and ff, and at FRAC 2621 and 49807 at ss and ff, were run through
-       the bench's fit functions (2026-12-24, table in doc/failures.md). Each needed source
-       stepping, also with the bodies mended in a copy of the netlists; one of those, at ff and
-       FRAC 2621, failed outright. No bench or row checks the operating point.
+     - Partly open. Two causes were found. (1) The extracted pump and bias hold 43 nodes with no
+       DC path, one body of each rppd bar: Magic makes each body a node of its own and signoff
+       ties it by 1e15 ohm, below ngspice's gmin. The drawing holds no floating piece, so nothing
+       in the layout can be mended; the fix lies in signoff's extraction (share each body's
+       capacitance between the bar's ends), which the project does not edit. (2) Source stepping
+       comes from the mmd's TSPC nodes, undriven while ck2 stands still, not from the bias. The
+       top deck, and the chain deck when it starts from the tank alone (at ff from its first run),
+       carry 10 Gohm from every node to ground (0.01 ppm on the tank, 0.03 fs on the DTC at tt).
+       With it the top deck's operating point converges by dynamic gmin stepping at ff; at tt and
+       ss the sparse solver still needs source stepping. KLU was tried on the top deck and dropped: its operating point failed outright at
+       ss. The stand-in deck runs on KLU. Neither a start state for the mmd's stored nodes nor a
+       keeper on them was tried.
+     - ``make floating`` (benches/floating_nodes.py, tests/test_floating_nodes.py) lists the 43
+       bodies. The operating points of the chain and top decks at tt, ss and ff, and at FRAC 2621
+       and 49807 at ss and ff, were run through the bench's fit functions (2026-12-24, table in
+       doc/failures.md, "Operating point of the transistor decks"); the KLU failure at ss is in
+       doc/failures.md, "KLU on the top deck failed at ss". No bench or row checks the operating
+       point.

@@ -1009,3 +1009,19 @@ and run on the sparse solver with the shunt found its operating point by source 
 Fix: the top deck runs on the sparse solver, with the shunt; KLU stays on the stand-in deck, whose
 operating point converged at every corner.
 
+
+**Ten cycles started in lock, still drifting at ff (fourth attempt at lock_drift).** The CI
+rehearsal of 59ab7c7 (2026-12-24, `.ci/run` on a clean clone) started the ten cycles from the hold
+run's pump, bias and DTC state with 5 turn-on cycles. The same-phase drift read 0.90, 0.75 and
+2.42 ps a cycle at tt, ss and ff, and the locked cycles' mean +5.9, +4.8 and +15.4 ps. At ff the
+locked cycles climb from +4.5 to +25.6 ps; vctrl sits at 0.4727-0.4801 V, while the accepted
+lock-point run started vctrl at 0.4799 V and the filter's v1 13.85 mV above it, where the tank's
+start lifts vctrl's mean (+13.7 mV over 4-10 ns with the PFD off). In the ten cycles vctrl reads
+0.4720 V at the first compared edge, 8 mV below its start, so about 20 mV lie across R1 and the
+loop is still pulling the big capacitor. The PFD turns on at 5.67 ns, inside that 4-10 ns window
+(the bench prints a note), at tt at 5.87 ns and at ss at 6.90 ns; tt shows the same sign smaller
+(vctrl 3-6 mV under v1, the error rising to +12 ps). Cause not proven: the PFD's turn-on inside
+the window and the handed state (taken at the stand-in's lock point, 35 mV higher at ff) were not
+separated by a run. Next: place the PFD's turn-on after 10 ns (the first compared div edge after
+about 16 ns, which needs the lock-point runs' div edges that far), then a run without the handed
+state at ff. The row stays in signoff/pending.

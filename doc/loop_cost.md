@@ -24,16 +24,25 @@ took 4.5 to 6 s a simulated ns.
 
 ## How the bench spends its time
 
-The bench runs its ngspice decks as one-thread processes, up to three side by side, and reads
-each run's CPU from its own process. The fits come first: the oscillator's warm-up, band sweep and
-lock-point runs in series, the tuning levels in three runs side by side, the DTC fit beside them.
-Then two runs go side by side, and the slower of them sets the wall time (until 98d75e9 the phase
-step was a third run, described under "Figures by run"):
+The bench runs its ngspice decks as one-thread processes and reads each run's CPU from its own
+process (wait4). The fits come first: the oscillator's warm-up, band sweep and lock-point runs in
+series, the tuning levels in three runs side by side, the DTC fit beside them, and the pump, filter
+and pulse fits and the model's Verilator build beside those. The logic's power (its synthesised
+netlist, about 90 s) runs beside the fits at tt. Then three strands go side by side, and the
+slowest sets the wall time:
 
 | run | what it is | simulated |
 |---|---|---|
 | settling run | stand-in oscillator and dividers, the rest on transistors, from the 0.6 V preset with div 300 ps behind refd; once the error has held within 18 ps for 1.05 us the Icarus side moves the reference source to pulses 100 ps later, and 130 compared cycles follow; a run that never holds stops at 5.1 us (a miss) | 2.6 to 6.3 us |
-| ten cycles | lock point on the top deck (PFD off, 20 ns a secant step; it starts as soon as the stand-in's lock point is known), then every block on transistors: 30 turn-on cycles, 10 locked cycles, the reference 50 ps early, 10 more | 0.41 us |
+| hold run | the same stand-in deck started at its own lock point, PFD on after the pre-roll, 35 cycles in lock, then the pump's, bias's and DTC's nodes read at the quiet part of the next five cycles | 0.32 us |
+| ten cycles | lock point on the top deck (PFD off, 20 ns a run, two runs side by side a secant step; it starts as soon as the stand-in's lock point is known), then every block on transistors from the hold run's state: 5 turn-on cycles, 10 locked cycles, the reference 50 ps early, 10 more | 0.021 us a lock-point run, 0.21 us |
+
+The hold before the step stays at 1.05 us. The lock_settle row's figure is the time from which
+the error stays within 20 ps for at least 1 us, up to the step, so the step cannot come sooner than
+1 us after the settle without leaving the row no figure. The 50 ns more (six cycles) keeps the
+logic's decision, taken on its own 18 ps window from the edges as Icarus sees them, on the safe side
+of the figure's 20 ps judged from the analog edges. Cutting it to 1.0 us would save about 50 ns of a
+2.6 to 3 us run, some 2 %, and was not done.
 
 Two step-size probes keep the stand-in runs accurate with a 200 ps maximum step: 5 ps while the
 pump switches (it was 2 ps) and 10 ps from the pad's rise to refd's. Each stand-in run is placed
@@ -129,6 +138,39 @@ run started (`benches/bench_times.py`).
   loop --corner tt` on 98d75e9 read settle_ns 885.8 and model_dev_pct 6.97, against 885.8 and
   6.96 with the separate phase-step run in the rehearsal of c13c10c; the same run in the CI
   rehearsal of 7991620 read 885.8 and 6.97 again, and ff 773.4 and 10.46 (773.4 and 10.1 before).
+
+## The loop bench in CI after the hold run (59ab7c7)
+
+Run: the CI rehearsal of 59ab7c7 on 2026-12-24 (`.ci/run` on a clean clone, this machine with 8
+cores and two `make loop FRAC=...` runs at nice 19 beside it; `make signoff` with `-j 16`, signoff
+at nice 10 and the loop bench at nice 0). `.ci/run` took 5989 s (100 minutes) and 42,638 CPU s
+(its own user and system figure); the last fault ended 98.3 minutes after signoff's first run
+started (`benches/bench_times.py`). The chain is the fits, then the slower of its two strands: the
+settling run with its step, or the top-deck lock point and the ten cycles (the hold run goes
+beside the lock point).
+
+| corner | run | fits, CPU s | settling run with its step, CPU s (simulated) | hold run, CPU s | top-deck lock point, CPU s (runs) | ten cycles, CPU s (simulated) | chain, CPU s | loop bench, CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | before: CI rehearsal of 7991620 | 892 | 3505 (3.014 us) | - | 3120 with the cycles (3 runs) | in the column before | 4397 | 21,775 for the three corners |
+| ss | before | 864 | 3294 (stopped at its step) | - | 2927 with the cycles (3 runs) | in the column before | not comparable | |
+| ff | before | 894 | 3562 (2.886 us) | - | 2717 with the cycles (4 runs) | in the column before | 4456 | |
+| tt | after: CI rehearsal of 59ab7c7 | 889 | 2869 (3.029 us) | 332 | 607 (4 runs, 2 pairs) | 1308 (212.7 ns) | 3758 (62.6 min) | 6005 |
+| ss | after | 862 | 2794 (2.797 us) | 346 | 577 (4 runs, 2 pairs) | 1295 (214.0 ns) | 3656 (60.9 min) | 5875 |
+| ff | after | 901 | 2840 (2.901 us) | 323 | 820 (6 runs, 3 pairs) | 1469 (212.3 ns) | 3741 (62.4 min) | 6354 |
+
+The loop bench's column adds the side runs: the pump, filter and pulse fits for the model, the
+model's Verilator build and step, the hold run and, at tt, the logic's power (about 90 s).
+
+- The top-deck strand fell from 2717-3120 to 1873-2290 CPU s: 5 turn-on cycles from the hold run's
+  state instead of 30, and the lock-point runs in pairs. It is no longer the chain's longer strand.
+- The settling run fell from 3505 to 2869 CPU s at tt (the lighter stand-in and KLU; 947 s a
+  simulated microsecond, 393 accepted and 43 rejected points a cycle) and now sets the chain: 3656
+  to 3758 CPU s, 61-63 minutes against the 50 aimed at.
+- The three loop benches ended 66.0-67.6 minutes into the run; the oscillator bench, at nice 10
+  beside them, ended 84.3-87.4 minutes in, and the faults then took 11 minutes. The run as a whole
+  is bound by its CPU: 42,638 s is 89 minutes of all 8 cores.
+- The loop's three corners took 18,234 CPU s (bench_times), against 21,775 in the rehearsal of
+  7991620.
 
 ## KLU against the sparse solver
 
