@@ -63,17 +63,19 @@ xcode6 code6 c6a vddl 0 sg13g2_inv_1
 * sits once the tank has started (the varactors couple the tank's start into vctrl), the
 * receiver's coupling at the clock's mean, and the oscillator from its warm state
 .ic v(xtop.vctrl)=@VLOCK@ v(xtop.v1)=@VFILTER@ v(ref_in)=0.6
-@TANK_IC@
-* the pump, its bias and the DTC as a stand-in run held in lock left them at the quiet part of a
-* cycle of the same residue phase (benches/loop_hold.py), or from their own operating point
-@STATE_IC@
 
 * 10 Gohm from every node to ground: the mmd's TSPC nodes float while its clock stands still at the
 * operating point (and the extraction leaves each rppd body on a node of its own); at tt the shunt
 * moves the tank 0.01 ppm and the DTC's delays 0.03 fs, and gmin stepping then finds the operating
-* point at ff. Sparse, not KLU: with KLU the operating point at ss (125 C) failed outright, singular
-* at an rppd's inner node of the bias, where the sparse solver's converges
+* point at ff; a start from the tank alone that fails takes 1 Gohm in the start lines below, which
+* come later and override it. Sparse, not KLU: with KLU the operating point at ss (125 C) failed outright,
+* singular at an rppd's inner node of the bias, where the sparse solver's converges
 .option rshunt=1e10
+
+@TANK_IC@
+* the pump, its bias and the DTC as a stand-in run held in lock left them at the quiet part of a
+* cycle of the same residue phase (benches/loop_hold.py), or from their own operating point
+@STATE_IC@
 
 .control
 set xtrtol=7

@@ -380,6 +380,12 @@ TANK_ONLY = set()            # deck templates whose operating point failed with 
 # CI rehearsal of 2026-12-22, so at ff the whole-chain decks start from the tank alone at once.
 TANK_ONLY_AT = {"ff": {"loop_chain.sp", "loop_lock.sp"}}
 TANK_ONLY_OPTION = ".option rshunt=1e10"
+# At ff near both ends of the range (FRAC 2621 and 49807, 2026-12-24) the chain deck's operating
+# point failed from the tank alone too (gmin, source stepping and the transient operating point);
+# with 1 Gohm on every node (1 nA at 1 V) dynamic gmin stepping found it. Only a template whose
+# tank-only run failed takes it, and keeps it, so runs that repeat one another still do.
+STRONG_SHUNT_OPTION = ".option rshunt=1e9"
+STRONG_SHUNT = set()         # deck templates whose tank-only run failed with the 10 Gohm shunt
 
 
 def warm_run_of(bench, name, template, values, state, tank="", core="xvco.", minutes=40, metered=False):
@@ -399,7 +405,14 @@ def warm_run_of(bench, name, template, values, state, tank="", core="xvco.", min
             TANK_ONLY.add(template)
     # a 10 Gohm shunt on every node (50 pA at 0.5 V) lets gmin stepping find the ff operating point
     start = tank_ic(None if state is None else {"cm": state["cm"]}, tank, core, slow=False)
-    return bench.run(name, template, {**values, "TANK_IC": TANK_ONLY_OPTION + "\n" + start}, minutes=minutes,
+    if template not in STRONG_SHUNT:
+        try:
+            return bench.run(name, template, {**values, "TANK_IC": TANK_ONLY_OPTION + "\n" + start},
+                             minutes=minutes, metered=metered)
+        except MeasureError as error:
+            say(f"{error}; {template} runs from here on with 1 Gohm on every node")
+            STRONG_SHUNT.add(template)
+    return bench.run(name, template, {**values, "TANK_IC": STRONG_SHUNT_OPTION + "\n" + start}, minutes=minutes,
                      metered=metered)
 
 

@@ -322,6 +322,45 @@ def test_warm_run_failing_both_ways_raises():
 
 
 
+def test_warm_run_takes_the_strong_shunt_after_a_tank_only_failure_and_keeps_it():
+    loop_run.TANK_ONLY.clear()
+    loop_run.STRONG_SHUNT.clear()
+
+    class TankFails(FakeBench):
+        def run(self, name, template, values, minutes=40, metered=False):
+            self.ics.append(values["TANK_IC"])
+            if loop_run.STRONG_SHUNT_OPTION not in values["TANK_IC"]:
+                raise MeasureError(f"{name}: ngspice failed (Error); see {name}.log")
+            return ""
+
+    bench = TankFails(fail_held=True)
+    bench.corner = "ff"
+    loop_run.warm_run_of(bench, "predict", "loop_chain.sp", {}, WARM)
+    loop_run.warm_run_of(bench, "again", "loop_chain.sp", {}, WARM)
+    tank = f".ic v(outp)={0.42 + loop_run.KICK:.5f} v(outn)={0.42 - loop_run.KICK:.5f}"
+    assert bench.ics == [loop_run.TANK_ONLY_OPTION + "\n" + tank, loop_run.STRONG_SHUNT_OPTION + "\n" + tank,
+                         loop_run.STRONG_SHUNT_OPTION + "\n" + tank]
+    loop_run.STRONG_SHUNT.clear()
+
+
+
+def test_warm_run_failing_with_the_strong_shunt_too_raises():
+    loop_run.TANK_ONLY.clear()
+    loop_run.STRONG_SHUNT.clear()
+
+    class Broken(FakeBench):
+        def run(self, name, template, values, minutes=40, metered=False):
+            self.ics.append(values["TANK_IC"])
+            raise MeasureError("ngspice failed")
+
+    bench = Broken(True)
+    with pytest.raises(MeasureError):
+        loop_run.warm_run_of(bench, "predict", "chain_d.sp", {}, WARM)
+    assert len(bench.ics) == 3 and loop_run.STRONG_SHUNT_OPTION in bench.ics[-1]
+    loop_run.STRONG_SHUNT.clear()
+
+
+
 def test_warm_run_at_ff_starts_from_the_tank():
     loop_run.TANK_ONLY.clear()
     bench = FakeBench(fail_held=False)

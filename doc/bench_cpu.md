@@ -51,3 +51,18 @@ own work. The benches other than the loop take 16,565 s, more than a 2-core mach
 minutes (14,400 s). The model bench runs six times (three corners and fault_pump's three), 5,570 s
 in all. The whole `.ci/run` measured 49,600 s in the review's clean-clone run; this sum does not
 account for the 10,700 s between the two.
+
+## Measured in CI (59ab7c7)
+
+The CI rehearsal of 59ab7c7 (2026-12-24, `.ci/run` on a clean clone) printed 5989 s of wall time
+and 42,638 CPU s (user 42,379, system 259) for the script and its children. bench_times gave, in
+CPU s for tt, ss and ff: loop 6005, 5875, 6354; model 1434, 1396, 1411; fault_pump's model runs
+1340, 1255, 1286; flow 683; bringup 109; logic 96; lms_late_lag 96 (27,340 s over these 13 runs).
+The deck benches print only ngspice's elapsed time, which signoff's lower priority stretches:
+vco 5057-5240 s, pfdcp 3987-4181, mmd 2104-2975, fcnt 1471-1726, cp 658-764, dtc 657-669, pfd
+245-256 a corner. With the deck benches at their tt figures above (about 3,330 s a corner, 10,000 s
+for three) and the drawn blocks' run, the benches come to about 38,000 s; the unit tests took 80 s
+of the clock, and the builds, extractions, LVS, DRC and signoff's own work the rest. The whole is
+7,600 s above the 35,000 s aimed at, and 42,638 s is 89 minutes of all 8 cores, so no order of the
+runs brings CI under 60 minutes on this machine; a 2-core machine (14,400 s in 120 minutes) is
+three times short.
