@@ -1025,3 +1025,25 @@ the window and the handed state (taken at the stand-in's lock point, 35 mV highe
 separated by a run. Next: place the PFD's turn-on after 10 ns (the first compared div edge after
 about 16 ns, which needs the lock-point runs' div edges that far), then a run without the handed
 state at ff. The row stays in signoff/pending.
+
+**Chain deck's operating point at ff near both ends of the range.** `make loop CORNER=ff
+FRAC=2621` and `FRAC=49807` on 59ab7c7 (2026-12-24) stopped in the chain run (`predict`, the
+oscillator, dividers and accumulator on transistors): started from the tank alone with 10 Gohm on
+every node, as the whole-chain decks at ff are, dynamic and true gmin stepping, source stepping and
+then the transient operating point failed ("timestep too small" at 49807; at 2621 ngspice spent 37
+CPU minutes in the transient operating point before it was stopped). The same deck cut to 20 ps
+(by hand in /tmp, 2026-12-24) found its operating point by dynamic gmin stepping with 1 Gohm on
+every node, and also without the tank's .ic; raising gminsteps and srcsteps did not help. The .ic
+holds 0.4 V across the tank, whose coil is a short at DC, which is the likely reason the start from
+the tank alone is hard there. Fix: a whole-chain deck whose start from the tank alone fails runs on
+with 1 Gohm on every node (1 nA at 1 V), and so do its later runs; runs that passed before take
+the same path as before.
+
+**The PFD's turn-on moved after the lock-point window, a trial at ff.** A trial on a copy of dbb4e10
+(not kept) placed the ten cycles' first compared div edge after 16 ns, so that the PFD turns on after
+the 4-10 ns window over which the lock-point runs read vctrl's mean, and lengthened each
+lock-point run to 28 ns so that such an edge is in its data (`make loop CORNER=ff`, 2026-12-24).
+The lock-point search, now measuring the tank over 18-28 ns, ended 3 paired steps at -55 and -97
+ppm, outside its 30 ppm, and the bench stopped before the ten cycles. So the trial shows nothing
+about the drift yet; the lock-point search would need a fourth step or its old measuring window
+kept.

@@ -70,6 +70,28 @@ microsecond). From 800 ns on, the 107 compared cycles read -5.5 to +8.6 ps, and 
 moving mean is taken out, no 16-code band of codes sits more than 1.2 ps from the rest. The earlier
 bench, at another fraction, had 18 of about 230 cycles at +21 to +50 ps in one band of codes.
 
+### Both ends of the range at every corner
+
+Runs: `make loop CORNER=... FRAC=2621` (1.755 GHz out) and `FRAC=49807` (1.845 GHz out) on
+2026-12-24, the settling deck as in 59ab7c7 (the ff runs on db240fe, with the 1 Gohm start
+below), several runs side by side on the shared machine, some of them beside the CI rehearsal of
+59ab7c7 at nice 19. Each runs the fits and the settling run with no step, which stops once the
+error has held within 18 ps for 1.05 us. The chain run's operating point is given as ngspice found
+it.
+
+| corner | FRAC | band | lock point | chain run's operating point | fits, CPU s | settled at | settling run, CPU s (simulated) | points a cycle, accepted and rejected |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2621 | 6 | 0.5122 V | source stepping | 827 | 893.2 ns | 1834 (1.941 us) | 388, 46 |
+| tt | 49807 | 11 | 0.6236 V | source stepping | 852 | 276.9 ns | 1241 (1.325 us) | 382, 48 |
+| ss | 2621 | 9 | 0.5028 V | source stepping | 855 | 973.3 ns | 2164 (2.125 us) | 432, 44 |
+| ss | 49807 | 14 | 0.4947 V | source stepping | 951 | 1028.8 ns | 2102 (2.093 us) | 433, 45 |
+| ff | 2621 | 2 | 0.6349 V | failed from the tank with 10 Gohm (stopped by hand after 19 CPU minutes in the transient operating point); dynamic gmin with 1 Gohm | 979 | @FF2621@ |
+| ff | 49807 | 9 | 0.5168 V | failed from the tank with 10 Gohm ("timestep too small"); dynamic gmin with 1 Gohm | 951 | 780.1 ns | 1949 (1.828 us) | 361, 49 |
+
+The ff runs at both ends first stopped in the chain run on 59ab7c7 (doc/failures.md, "Chain deck's
+operating point at ff near both ends of the range"); the bench now goes on with 1 Gohm on every
+node when the start from the tank alone fails.
+
 ## Model on the same step
 
 The bench hands the model (model/runner.py, phase_step) a params file written from its own fits
