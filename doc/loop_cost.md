@@ -85,7 +85,7 @@ it.
 | tt | 49807 | 11 | 0.6236 V | source stepping | 852 | 276.9 ns | 1241 (1.325 us) | 382, 48 |
 | ss | 2621 | 9 | 0.5028 V | source stepping | 855 | 973.3 ns | 2164 (2.125 us) | 432, 44 |
 | ss | 49807 | 14 | 0.4947 V | source stepping | 951 | 1028.8 ns | 2102 (2.093 us) | 433, 45 |
-| ff | 2621 | 2 | 0.6349 V | failed from the tank with 10 Gohm (stopped by hand after 19 CPU minutes in the transient operating point); dynamic gmin with 1 Gohm | 979 | @FF2621@ |
+| ff | 2621 | 2 | 0.6349 V | failed from the tank with 10 Gohm (stopped by hand after 19 CPU minutes in the transient operating point); dynamic gmin with 1 Gohm | 979 | 757.0 ns | 1874 (1.821 us) | 351, 49 |
 | ff | 49807 | 9 | 0.5168 V | failed from the tank with 10 Gohm ("timestep too small"); dynamic gmin with 1 Gohm | 951 | 780.1 ns | 1949 (1.828 us) | 361, 49 |
 
 The ff runs at both ends first stopped in the chain run on 59ab7c7 (doc/failures.md, "Chain deck's
