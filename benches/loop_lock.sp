@@ -67,9 +67,10 @@ xcode6 code6 c6a vddl 0 sg13g2_inv_1
 * 10 Gohm from every node to ground: the mmd's TSPC nodes float while its clock stands still at the
 * operating point (and the extraction leaves each rppd body on a node of its own); at tt the shunt
 * moves the tank 0.01 ppm and the DTC's delays 0.03 fs, and gmin stepping then finds the operating
-* point at ff; a start from the tank alone that fails takes 1 Gohm in the start lines below, which
-* come later and override it. Sparse, not KLU: with KLU the operating point at ss (125 C) failed outright,
-* singular at an rppd's inner node of the bias, where the sparse solver's converges
+* point at ff. A start from the tank alone whose operating point fails takes 1 Gohm in the start
+* lines below, which come later and override it. Sparse, not KLU: with KLU the operating point at
+* ss (125 C) failed outright, singular at an rppd's inner node of the bias, where the sparse
+* solver's converges
 .option rshunt=1e10
 
 @TANK_IC@

@@ -385,7 +385,19 @@ TANK_ONLY_OPTION = ".option rshunt=1e10"
 # with 1 Gohm on every node (1 nA at 1 V) dynamic gmin stepping found it. Only a template whose
 # tank-only run failed takes it, and keeps it, so runs that repeat one another still do.
 STRONG_SHUNT_OPTION = ".option rshunt=1e9"
-STRONG_SHUNT = set()         # deck templates whose tank-only run failed with the 10 Gohm shunt
+STRONG_SHUNT = set()         # deck templates whose tank-only operating point failed with the 10 Gohm shunt
+# ngspice's last resort before the transient operating point; a run that failed after it is retried
+OP_FAILED = re.compile(r"Warning: source stepping failed", re.I)
+
+
+def operating_point_failed(bench, name):
+    """Whether run name's log shows its operating point failing (gmin and source stepping); no log, no."""
+    folder = getattr(bench, "folder", None)
+    try:
+        with open(os.path.join(folder, f"{name}.log"), errors="replace") as handle:
+            return bool(OP_FAILED.search(handle.read()))
+    except (OSError, TypeError):
+        return False
 
 
 def warm_run_of(bench, name, template, values, state, tank="", core="xvco.", minutes=40, metered=False):
@@ -410,7 +422,10 @@ def warm_run_of(bench, name, template, values, state, tank="", core="xvco.", min
             return bench.run(name, template, {**values, "TANK_IC": TANK_ONLY_OPTION + "\n" + start},
                              minutes=minutes, metered=metered)
         except MeasureError as error:
-            say(f"{error}; {template} runs from here on with 1 Gohm on every node")
+            # only a failed operating point is run again, with the stronger shunt
+            if not operating_point_failed(bench, name):
+                raise
+            say(f"{error}; its operating point failed, so {template} runs from here on with 1 Gohm on every node")
             STRONG_SHUNT.add(template)
     return bench.run(name, template, {**values, "TANK_IC": STRONG_SHUNT_OPTION + "\n" + start}, minutes=minutes,
                      metered=metered)

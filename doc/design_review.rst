@@ -398,7 +398,7 @@ Review of the transistor decks
        carry 10 Gohm from every node to ground (0.01 ppm on the tank, 0.03 fs on the DTC at tt).
        With it the top deck's operating point converges by dynamic gmin stepping at ff; at tt and
        ss the sparse solver still needs source stepping. At ff near both ends of the range the
-       chain deck's start from the tank alone failed outright; a deck whose start fails now runs
+       chain deck's start from the tank alone failed outright; a deck whose operating point fails now runs
        on with 1 Gohm on every node, with which the operating point converged by dynamic gmin
        stepping (doc/failures.md). KLU was tried on the top deck and dropped: its operating point failed outright at
        ss. The stand-in deck runs on KLU. Neither a start state for the mmd's stored nodes nor a

@@ -274,15 +274,23 @@ def test_place_reference_aims_the_first_compared_edge():
 
 
 class FakeBench:
-    """Records the .ic lines it is given; fails while the slow nodes are held, if asked to."""
+    """Records the .ic lines it is given; fails while the slow nodes are held, if asked to, and from
+    the tank alone with the shunts named in fail_shunts, writing log_text as the run's log."""
 
-    def __init__(self, fail_held):
+    def __init__(self, fail_held, fail_shunts=(), folder=None, log_text=""):
         self.fail_held = fail_held
+        self.fail_shunts = fail_shunts
+        self.folder = None if folder is None else str(folder)
+        self.log_text = log_text
         self.ics = []
 
     def run(self, name, template, values, minutes=40, metered=False):
-        self.ics.append(values["TANK_IC"])
-        if self.fail_held and "vbpf" in values["TANK_IC"]:
+        start = values["TANK_IC"]
+        self.ics.append(start)
+        if (self.fail_held and "vbpf" in start) or any(shunt in start.split("\n")[0] for shunt in self.fail_shunts):
+            if self.folder is not None:
+                with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
+                    handle.write(self.log_text)
             raise MeasureError(f"{name}: ngspice failed (Error); see {name}.log")
         return ""
 
@@ -322,41 +330,44 @@ def test_warm_run_failing_both_ways_raises():
 
 
 
-def test_warm_run_takes_the_strong_shunt_after_a_tank_only_failure_and_keeps_it():
+OP_FAILED_LOG = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                 "Warning: True gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\n")
+TANK = f".ic v(outp)={0.42 + loop_run.KICK:.5f} v(outn)={0.42 - loop_run.KICK:.5f}"
+
+
+def test_warm_run_takes_the_strong_shunt_after_a_failed_operating_point_and_keeps_it(tmp_path):
     loop_run.TANK_ONLY.clear()
     loop_run.STRONG_SHUNT.clear()
-
-    class TankFails(FakeBench):
-        def run(self, name, template, values, minutes=40, metered=False):
-            self.ics.append(values["TANK_IC"])
-            if loop_run.STRONG_SHUNT_OPTION not in values["TANK_IC"]:
-                raise MeasureError(f"{name}: ngspice failed (Error); see {name}.log")
-            return ""
-
-    bench = TankFails(fail_held=True)
+    bench = FakeBench(True, (loop_run.TANK_ONLY_OPTION,), tmp_path, OP_FAILED_LOG)
     bench.corner = "ff"
     loop_run.warm_run_of(bench, "predict", "loop_chain.sp", {}, WARM)
     loop_run.warm_run_of(bench, "again", "loop_chain.sp", {}, WARM)
-    tank = f".ic v(outp)={0.42 + loop_run.KICK:.5f} v(outn)={0.42 - loop_run.KICK:.5f}"
-    assert bench.ics == [loop_run.TANK_ONLY_OPTION + "\n" + tank, loop_run.STRONG_SHUNT_OPTION + "\n" + tank,
-                         loop_run.STRONG_SHUNT_OPTION + "\n" + tank]
+    assert bench.ics == [loop_run.TANK_ONLY_OPTION + "\n" + TANK, loop_run.STRONG_SHUNT_OPTION + "\n" + TANK,
+                         loop_run.STRONG_SHUNT_OPTION + "\n" + TANK]
     loop_run.STRONG_SHUNT.clear()
 
 
 
-def test_warm_run_failing_with_the_strong_shunt_too_raises():
+@pytest.mark.parametrize("log_text", ["Error: no such vector v(outp)\n", "Warning: Dynamic gmin stepping failed\n", None])
+def test_warm_run_does_not_rerun_a_failure_other_than_the_operating_point(tmp_path, log_text):
     loop_run.TANK_ONLY.clear()
     loop_run.STRONG_SHUNT.clear()
+    # a failed run whose log names no failed operating point, or that left no log
+    bench = FakeBench(True, (loop_run.TANK_ONLY_OPTION,), None if log_text is None else tmp_path, log_text or "")
+    bench.corner = "ff"
+    with pytest.raises(MeasureError):
+        loop_run.warm_run_of(bench, "predict", "loop_chain.sp", {}, WARM)
+    assert bench.ics == [loop_run.TANK_ONLY_OPTION + "\n" + TANK] and not loop_run.STRONG_SHUNT
 
-    class Broken(FakeBench):
-        def run(self, name, template, values, minutes=40, metered=False):
-            self.ics.append(values["TANK_IC"])
-            raise MeasureError("ngspice failed")
 
-    bench = Broken(True)
+
+def test_warm_run_failing_with_the_strong_shunt_too_raises(tmp_path):
+    loop_run.TANK_ONLY.clear()
+    loop_run.STRONG_SHUNT.clear()
+    bench = FakeBench(True, (loop_run.TANK_ONLY_OPTION, loop_run.STRONG_SHUNT_OPTION), tmp_path, OP_FAILED_LOG)
     with pytest.raises(MeasureError):
         loop_run.warm_run_of(bench, "predict", "chain_d.sp", {}, WARM)
-    assert len(bench.ics) == 3 and loop_run.STRONG_SHUNT_OPTION in bench.ics[-1]
+    assert len(bench.ics) == 3 and bench.ics[-1].startswith(loop_run.STRONG_SHUNT_OPTION)
     loop_run.STRONG_SHUNT.clear()
 
 

@@ -1035,9 +1035,10 @@ CPU minutes in the transient operating point before it was stopped). The same de
 (by hand in /tmp, 2026-12-24) found its operating point by dynamic gmin stepping with 1 Gohm on
 every node, and also without the tank's .ic; raising gminsteps and srcsteps did not help. The .ic
 holds 0.4 V across the tank, whose coil is a short at DC, which is the likely reason the start from
-the tank alone is hard there. Fix: a whole-chain deck whose start from the tank alone fails runs on
-with 1 Gohm on every node (1 nA at 1 V), and so do its later runs; runs that passed before take
-the same path as before.
+the tank alone is hard there. Fix: a whole-chain deck whose operating point fails from the tank alone
+(its log shows source stepping failed) runs again with 1 Gohm on every node (1 nA at 1 V), and so
+do its later runs; a run that fails in any other way is not run again, and runs that passed before
+take the same path as before.
 
 **The PFD's turn-on moved after the lock-point window, a trial at ff.** A trial on a copy of dbb4e10
 (not kept) placed the ten cycles' first compared div edge after 16 ns, so that the PFD turns on after

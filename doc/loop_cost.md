@@ -90,7 +90,7 @@ it.
 
 The ff runs at both ends first stopped in the chain run on 59ab7c7 (doc/failures.md, "Chain deck's
 operating point at ff near both ends of the range"); the bench now goes on with 1 Gohm on every
-node when the start from the tank alone fails.
+node when its operating point fails from the tank alone (no other failure is run again).
 
 ## Model on the same step
 
