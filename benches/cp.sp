@@ -7,7 +7,9 @@ vsupply vdda 0 {vdd}
 vground vssa 0 0
 
 * bias at reset code 4 (icp2:0 = 100), enabled
-xbias vdda vssa vssa vdda iref vbp_vco ib_div2 vdda vssa bias
+xbias vdda vssa vssa vdda iref_b vbp_vco ib_div2 vdda vssa bias
+* 0 V in the reference line: i(viref) is the current from the bias into the pump's iref pin
+viref iref_b iref 0
 * div2's input diode as the ib_div2 load
 xdiv2load ib_div2 ib_div2 vssa vssa sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
@@ -37,12 +39,14 @@ echo "pump off, current into out at 0.6 V: $&leak A"
 alter vupin dc = $supplyvolts
 dc vout 0.35 0.85 0.005
 let iup = i(vout)
-wrdata cp_up.txt iup
+let iin = i(viref)
+wrdata cp_up.txt iup iin
 alter vupin dc = 0
 alter vdnin dc = $supplyvolts
 dc vout 0.35 0.85 0.005
 let idn = -i(vout)
-wrdata cp_dn.txt idn
+let iin = i(viref)
+wrdata cp_dn.txt idn iin
 rusage everything
 .endc
 .end

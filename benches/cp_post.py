@@ -1,4 +1,4 @@
-"""Charge pump bench: up/down mismatch over the output range, Icp at 0.6 V, ngspice's run time."""
+"""Charge pump bench: up/down mismatch over the output range, Icp at 0.6 V, its gain over iref, ngspice's run time."""
 
 import os
 import sys
@@ -9,13 +9,18 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, emit, read_table, run_dir, run_seconds  # noqa: E402
 
 LOW, HIGH, MIDDLE = 0.35, 0.85, 0.6
+REFERENCE = "iin"
 
 
 def sweep(path, column):
-    """Output voltage and current columns of one DC sweep, checked for range and sign."""
+    """Output voltage, output current and reference current of one DC sweep, checked for range and sign.
+
+    The reference current (column iin) is what the bias feeds into the pump's iref pin.
+    """
     table = read_table(path)
-    if column not in table:
-        raise MeasureError(f"{path}: no column {column}")
+    for name in (column, REFERENCE):
+        if name not in table:
+            raise MeasureError(f"{path}: no column {name}")
     volts = next(iter(table.values()))
     current = table[column]
     if len(volts) < 3 or np.any(np.diff(volts) <= 0):
@@ -24,7 +29,9 @@ def sweep(path, column):
         raise MeasureError(f"{path}: sweep {volts[0]:g}..{volts[-1]:g} V misses {LOW}..{HIGH} V")
     if np.any(current <= 0):
         raise MeasureError(f"{path}: {column} not positive everywhere (pump off or sign swapped)")
-    return volts, current
+    if np.any(table[REFERENCE] <= 0):
+        raise MeasureError(f"{path}: {REFERENCE} not positive everywhere (bias off or sign swapped)")
+    return volts, current, table[REFERENCE]
 
 
 def mismatch(volts, up, down):
@@ -42,8 +49,8 @@ def at(volts, values, where):
 
 def main():
     folder = run_dir()
-    volts_up, up = sweep(os.path.join(folder, "cp_up.txt"), "iup")
-    volts_down, down = sweep(os.path.join(folder, "cp_dn.txt"), "idn")
+    volts_up, up, ref_up = sweep(os.path.join(folder, "cp_up.txt"), "iup")
+    volts_down, down, ref_down = sweep(os.path.join(folder, "cp_dn.txt"), "idn")
     if len(volts_up) != len(volts_down) or np.any(np.abs(volts_up - volts_down) > 1e-9):
         raise MeasureError("up and down sweeps are on different voltages")
     worst, _ = mismatch(volts_up, up, down)
@@ -51,7 +58,10 @@ def main():
     seconds = run_seconds(os.path.join(folder, "run.log"))
     emit("mismatch_pct", worst, 4)
     emit("mismatch_mid_pct", 100.0 * abs(up_mid - down_mid) / (0.5 * (up_mid + down_mid)), 4)
+    reference = 0.5 * (at(volts_up, ref_up, MIDDLE) + at(volts_up, ref_down, MIDDLE))
     emit("icp_ua", 0.5 * (up_mid + down_mid) * 1e6, 5)
+    emit("iref_ua", reference * 1e6, 5)
+    emit("gain", 0.5 * (up_mid + down_mid) / reference, 5)
     emit(*seconds, 4)
 
 

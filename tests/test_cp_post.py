@@ -33,6 +33,8 @@ def test_worst_at_high_end_down_larger():
     assert got["mismatch_pct"] == pytest.approx(600 / 202, rel=1e-3)
     assert got["mismatch_mid_pct"] == pytest.approx(1.0, rel=1e-3)
     assert got["icp_ua"] == pytest.approx(200.0, rel=1e-4)
+    assert got["iref_ua"] == pytest.approx(25.0, rel=1e-4)
+    assert got["gain"] == pytest.approx(8.0, rel=1e-4)
     assert got["elapsed_s"] == pytest.approx(3.25)
     assert "cpu_s" not in got
 
@@ -45,6 +47,16 @@ def test_worst_at_low_end_up_smaller():
     assert got["mismatch_pct"] == pytest.approx(150 / 199.75, rel=1e-3)
     assert got["mismatch_mid_pct"] == pytest.approx(50 / 200.75, rel=1e-3)
     assert got["icp_ua"] == pytest.approx(200.75, rel=1e-4)
+    assert got["gain"] == pytest.approx(200.75 / 25, rel=1e-4)
+
+
+def test_gain_of_a_pump_at_two_thirds_of_its_reference_ratio():
+    # the tilt_high currents over a 37.5 uA reference: 200 / 37.5
+    result = run("cp_gain_low")
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    assert got["gain"] == pytest.approx(200 / 37.5, rel=1e-4)
+    assert got["iref_ua"] == pytest.approx(37.5, rel=1e-4)
 
 
 def test_mismatch_picks_worst_in_both_orders():
@@ -62,7 +74,7 @@ def test_points_outside_the_range_are_ignored():
     assert worst == pytest.approx(100 * 0.01 / 1.005)
 
 
-@pytest.mark.parametrize("case", ["cp_sign", "cp_short", "cp_garbled", "cp_nolog", "no_such_case"])
+@pytest.mark.parametrize("case", ["cp_sign", "cp_short", "cp_garbled", "cp_nolog", "cp_noref", "cp_ref_sign", "no_such_case"])
 def test_bad_inputs_fail(case):
     result = run(case)
     assert result.returncode != 0

@@ -87,7 +87,15 @@ thirds of its current, up and down alike, so the pump's own unit check still rea
 reset code while the pump delivers about two thirds of its 202 uA. On a patched copy (`signoff sim
 signoff/rudnel.toml model` at each corner, run by hand on 2026-12-23) the model bench printed
 bw_mhz = 1.247 at tt, 1.097 at ff and 1.520 at ss, so the bandwidth row missed its 1.4 MHz floor
-at tt and ff. The slip drawn at twice the width, used before, halved the current; with the pump's
+at tt and ff.
+
+Since 2026-12-24 the fault is aimed at the pump bench's row cp_gain (the pump's current at 0.6 V
+over the reference current the bias feeds it, 7.6 to 8.4) instead of the bandwidth row. A [[fault]]
+reruns its row's bench at every corner, and the model bench's three reruns took 3,881 CPU s in the
+CI rehearsal of 59ab7c7, where the pump bench takes about 10 s a corner. On a patched copy
+(`signoff sim signoff/rudnel.toml cp --corner tt`, 2026-12-24) the row read 5.62 against 8.07 on
+the product. CI no longer reruns the model bench on the patched pump, so the bandwidth row's own
+response to this slip rests on the hand run of 2026-12-23 above. The slip drawn at twice the width, used before, halved the current; with the pump's
 pulse fit in the model (doc/failures.md) the fit's first-span rates then left their 0.2-2.0
 window at tt and ff, and the model bench stopped without a figure.
 A first attempt that drew the pump bias resistor Rb at twice its length stopped the block
