@@ -371,10 +371,11 @@ Review of the transistor decks
      - serious
      - Every target that runs a bench with a drawn cell depends on the GDS; `make loop FRAC=...`
        also on the extracted netlists, a file target made once.
-     - `make model CORNER=tt` ran to its end on a fresh clone (doc/bench_cpu.md). `make loop
-       CORNER=tt` on a fresh clone of 2d90ec7 (2026-12-24) built the netlists and both GDS, and
-       signoff ran the bench into its fits; it was stopped there by hand to free the machine, so
-       that run did not reach its end.
+     - On fresh clones of 318922d and 8951c5d (2026-12-24), `make loop CORNER=tt` and `make model
+       CORNER=tt` built the netlists and both GDS and ran their benches to the end, exit status 0:
+       the loop in 61 minutes and 6,173 CPU s, with every loop row met and the figures of the CI
+       rehearsal of 59ab7c7 (settle 908.69 ns, lock_drift 0.9019 ps); the model in 6.6 minutes
+       and 1,060 CPU s, bandwidth 1.784 MHz (doc/bench_cpu.md).
    * - RB-18
      - The oscillator bench ended 115-118 minutes into its 120-minute time-out.
      - moderate

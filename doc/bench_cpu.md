@@ -28,7 +28,10 @@ process tree's user plus system seconds, read by `time`. The model bench ran und
 
 `make model CORNER=tt` on a fresh clone (netlists and GDS built first) took 1071 s of CPU and
 573 s of the clock; its block decks read 999 s of ngspice CPU against 869 s in the run above, so
-the same bench varies by about 15 % with the machine's load.
+the same bench varies by about 15 % with the machine's load. Again on a fresh clone of 8951c5d
+(2026-12-24, beside two loop runs) it took 1,060 CPU s and 398 s of the clock, and
+`make loop CORNER=tt` on a fresh clone of 318922d took 6,173 CPU s and 61 minutes, both to exit
+status 0 (`/usr/bin/time -v`).
 
 ## What the sum predicts for CI
 
