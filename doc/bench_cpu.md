@@ -69,3 +69,16 @@ of the clock, and the builds, extractions, LVS, DRC and signoff's own work the r
 7,600 s above the 35,000 s aimed at, and 42,638 s is 89 minutes of all 8 cores, so no order of the
 runs brings CI under 60 minutes on this machine; a 2-core machine (14,400 s in 120 minutes) is
 three times short.
+
+## Cuts after that rehearsal
+
+- fault_pump reran the model bench at three corners (3,881 CPU s in that rehearsal). It now
+  aims at the pump bench's row cp_gain, whose bench takes about 10 s a corner (doc/model.md,
+  "Planted fault"); the patched copy read 5.62 against 7.6 to 8.4 (`signoff sim
+  signoff/rudnel.toml cp --corner tt`, 2026-12-24).
+- The oscillator bench's start run (1.26 us of the tank with a 5 ps maximum step) was run alone
+  at tt with a 10 ps maximum step beside the 5 ps one (by hand in /tmp, 2026-12-24, the bench's
+  own deck cut to that run; `benches/vco_post.py` read both): 645 against 1,092 CPU s, start
+  time 413.0 against 413.9 ns, but the tank read 0.31 % slow (3.548065 against 3.559257 GHz) and
+  the supply-step figure 63.2 against 66.2 MHz/V. Not adopted: the run's frequencies would carry a
+  step-size error larger than the effects it reads.
