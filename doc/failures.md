@@ -1048,3 +1048,26 @@ The lock-point search, now measuring the tank over 18-28 ns, ended 3 paired step
 ppm, outside its 30 ppm, and the bench stopped before the ten cycles. So the trial shows nothing
 about the drift yet; the lock-point search would need a fourth step or its old measuring window
 kept.
+
+**The tank started from one instant of a settled tank-only run (fifth attempt at lock_drift).**
+The locked cycles of the CI rehearsal of 59ab7c7 climb steadily (tt +5.3 to +12.0 ps, ff +4.5 to
++25.6 ps). Read by 8 ns windows, the top deck's tank in those ten cycles fell 200 ppm (tt) and
+330 ppm (ff) over its first 50 ns while vctrl held within 1 mV, then the loop pulled vctrl up
+13-19 mV by the end. The tank deck alone, restarted from the warm averages as the top deck is, moved
+-75 ppm over 50 ns and then +80 ppm over the next 130 ns at tt, and -55 then +160 ppm at ff, its
+varactor gates still settling after 200 ns (runs by hand in /tmp, 2026-12-24). Restarted from
+every node of the oscillator at one instant of a tank that had run 185 ns, the tt tank deck moved
+37 ppm in 60 ns and then held. The trial (branch not kept, 989cdca) ran such a 250 ns tank-only
+run at the stand-in's lock point and started the top deck's lock-point runs and ten cycles from its
+instant, at ff as well (that operating point converged by dynamic gmin stepping). On the top deck
+the tank still moved, now upward: 150-250 ppm between 2-10 ns and 10-20 ns, with vctrl's mean
+8-32 mV under its start after the tank's start, and the lock-point search needed its third pair at
+tt and ff. The ten cycles (`make loop` at tt and ff on clones of 989cdca, 2026-12-24; figures read
+by hand from their lock.txt with the bench's own pair_errors and locked_figures, since the runs
+were stopped after the ten cycles and before the bench printed) drifted 1.659 ps a cycle at tt
+(mean +7.35 ps) and 1.772 at ff (mean +10.68 ps), against 0.902 and 2.417 from the warm averages.
+So the hand-over of the tank's instant does not give a tank that holds its frequency on the top
+deck, and it made tt worse; it was not merged. What the five attempts show: the locked cycles
+climb while the loop still pulls a tank whose frequency moves over the first 100-200 ns of the
+deck, whatever its start; only many more turn-on cycles (attempt 3, 70 cycles: 0.34 ps at ff, at
+twice the CPU of the ten cycles) have let it fade. The row stays in signoff/pending.
