@@ -403,7 +403,8 @@ Review of the transistor decks
        on with 1 Gohm on every node, with which the operating point converged by dynamic gmin
        stepping (doc/failures.md). KLU was tried on the top deck and dropped: its operating point failed outright at
        ss. The stand-in deck runs on KLU. Neither a start state for the mmd's stored nodes nor a
-       keeper on them was tried.
+       keeper on them was tried. Cause (1) stands in signoff/pending as a 'tool:' row
+       (extraction_rppd_bodies), with ``make floating`` as the project's own check.
      - ``make floating`` (benches/floating_nodes.py, tests/test_floating_nodes.py) lists the 43
        bodies. The operating points of the chain and top decks at tt, ss and ff, and at FRAC 2621
        and 49807 at ss and ff, were run through the bench's fit functions (2026-12-24, table in
