@@ -25,10 +25,15 @@ def figures(stdout):
             (line.split("=") for line in stdout.splitlines() if "=" in line)}
 
 
-def test_worst_at_high_end_down_larger():
-    result = run("cp_tilt_high")
+def passed(case):
+    """The figures of a case that must read cleanly."""
+    result = run(case)
     assert result.returncode == 0, result.stderr
-    got = figures(result.stdout)
+    return figures(result.stdout)
+
+
+def test_worst_at_high_end_down_larger():
+    got = passed("cp_tilt_high")
     # 205 against 199 uA at 0.85 V
     assert got["mismatch_pct"] == pytest.approx(600 / 202, rel=1e-3)
     assert got["mismatch_mid_pct"] == pytest.approx(1.0, rel=1e-3)
@@ -40,9 +45,7 @@ def test_worst_at_high_end_down_larger():
 
 
 def test_worst_at_low_end_up_smaller():
-    result = run("cp_tilt_low")
-    assert result.returncode == 0, result.stderr
-    got = figures(result.stdout)
+    got = passed("cp_tilt_low")
     # 199 against 200.5 uA at 0.35 V, while up is the larger one at 0.6 V
     assert got["mismatch_pct"] == pytest.approx(150 / 199.75, rel=1e-3)
     assert got["mismatch_mid_pct"] == pytest.approx(50 / 200.75, rel=1e-3)
@@ -52,9 +55,7 @@ def test_worst_at_low_end_up_smaller():
 
 def test_gain_of_a_pump_at_two_thirds_of_its_reference_ratio():
     # the tilt_high currents over a 37.5 uA reference: 200 / 37.5
-    result = run("cp_gain_low")
-    assert result.returncode == 0, result.stderr
-    got = figures(result.stdout)
+    got = passed("cp_gain_low")
     assert got["gain"] == pytest.approx(200 / 37.5, rel=1e-4)
     assert got["iref_ua"] == pytest.approx(37.5, rel=1e-4)
 
