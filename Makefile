@@ -195,7 +195,7 @@ unit:
 # after some 75 others (the pump's mismatch samples among them): with 8, the three loop benches,
 # the longest, wait some 20 minutes for the oscillator and pump benches; with 12 they waited 5
 # minutes for the short DTC runs. 16 starts them with the first runs, and gives each [[fault]]
-# run 5 cores, so that the pump fault's three model corners run at once. The command benches run
+# run 5 cores, so that a fault's three corners run at once. The command benches run
 # up to four one-thread processes each, so the count is no measure of the load in either case;
 # the loop bench's chains keep the CPU through priority: signoff runs SIGNOFF_NICE steps down, and
 # the loop bench moves itself back up where the system allows (benches/loop.py, BENCH_NICE).
