@@ -51,8 +51,8 @@ for all three corners here, which is an estimate: ss and ff were not measured.
 
 The sum is about 3,900 s above the 35,000 s aim before the unit tests, the builds and signoff's
 own work. The benches other than the loop take 16,565 s, more than a 2-core machine has in 120
-minutes (14,400 s). The model bench runs six times (three corners and fault_pump's three), 5,570 s
-in all. The whole `.ci/run` measured 49,600 s in the review's clean-clone run; this sum does not
+minutes (14,400 s). The model bench ran six times (three corners and fault_pump's three, until 8951c5d moved
+that fault to the pump bench), 5,570 s in all. The whole `.ci/run` measured 49,600 s in the review's clean-clone run; this sum does not
 account for the 10,700 s between the two.
 
 ## Measured in CI (59ab7c7)
