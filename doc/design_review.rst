@@ -355,7 +355,8 @@ Review of the transistor decks
      - Same rehearsal: the chain (fits, then the settling run, which now outlasts the top-deck
        strand) took 889 + 2869 = 3758 CPU s at tt (62.6 minutes), 3656 at ss and 3741 at ff.
        Not met: the settling run's probes keep most of its 370-440 points a cycle
-       (doc/loop_cost.md).
+       (doc/loop_cost.md). In the CI rehearsal of ca50166 (2026-12-25, loop bench unchanged) the
+       chain took 916 + 2726 = 3642 CPU s at tt (60.7 minutes), 3439 at ss and 3629 at ff.
    * - RB-16
      - The ten cycles at ff were judged outside lock (+57.6 to +40.2 ps).
      - serious
@@ -383,7 +384,10 @@ Review of the transistor decks
      - Same rehearsal: every bench ended within three quarters of its time-out, the oscillator
        bench closest (84.3-87.4 of 120 minutes), then the pump-ripple bench (66.5-69.7 of 110).
        The margin is thin: the benches at signoff's lower priority share what the loop's chains
-       leave, and the whole run is bound by its CPU.
+       leave, and the whole run is bound by its CPU. In the CI rehearsal of ca50166 (2026-12-25)
+       the oscillator bench ended 81.0-84.3 of 120 minutes in, the pump-ripple bench 64.6-68.7 of
+       110 and the loop 64.7-68.1 of 150; the faults, with fault_pump on the pump bench, ended
+       86.5 minutes in.
    * - RB-19
      - The chain, lock-point and ten-cycle decks find their operating point only by source
        stepping, with singular-matrix warnings named at the extracted bias's nodes; near the low

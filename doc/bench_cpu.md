@@ -82,3 +82,14 @@ three times short.
   time 413.0 against 413.9 ns, but the tank read 0.31 % slow (3.548065 against 3.559257 GHz) and
   the supply-step figure 63.2 against 66.2 MHz/V. Not adopted: the run's frequencies would carry a
   step-size error larger than the effects it reads.
+
+## Measured in CI (ca50166)
+
+The CI rehearsal of ca50166 (2026-12-25, `.ci/run` on a clean clone, this machine with 8 cores and
+no other work) printed 5264 s of wall time and 37,537 CPU s (user 37,310, system 228), against
+5989 s and 42,638 s for 59ab7c7. bench_times gave, in CPU s for tt, ss and ff: loop 5830, 5619,
+6090; model 1388, 1354, 1364; flow 660; bringup 107; logic 103; lms_late_lag 93; fault_pump's pump
+runs 8, 6 and 11 s of ngspice's elapsed time (22,607 CPU s over the 10 command runs). The last run
+ended 86.5 minutes after signoff's first started (pfd_reset_resistor); the oscillator bench ended
+last of the benches, 84.3 minutes in. The run is still 2,537 CPU s above the 35,000 aimed at, and
+37,537 s is 78 minutes of all 8 cores, so it cannot end within 60 minutes here.
