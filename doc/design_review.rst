@@ -347,7 +347,9 @@ Review of the transistor decks
      - CI rehearsal of 59ab7c7 (2026-12-24, clean clone; doc/loop_cost.md, "The loop bench in CI
        after the hold run"): the top-deck strand fell from 3120 to 1915 CPU s at tt and the
        settling run from 3505 to 2869, but .ci/run still took 100 minutes and 42,638 CPU s,
-       against the 60 minutes and 35,000 s aimed at. Not closed.
+       against the 60 minutes and 35,000 s aimed at. The CI rehearsal of ca50166 (2026-12-25),
+       with fault_pump moved from the model bench to the pump bench, took 88 minutes and 37,537
+       CPU s (doc/bench_cpu.md). Not closed.
    * - RB-14
      - The CPU plan cannot reach 40 minutes a corner.
      - serious
