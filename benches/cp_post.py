@@ -58,7 +58,7 @@ def main():
     seconds = run_seconds(os.path.join(folder, "run.log"))
     emit("mismatch_pct", worst, 4)
     emit("mismatch_mid_pct", 100.0 * abs(up_mid - down_mid) / (0.5 * (up_mid + down_mid)), 4)
-    reference = 0.5 * (at(volts_up, ref_up, MIDDLE) + at(volts_up, ref_down, MIDDLE))
+    reference = 0.5 * (at(volts_up, ref_up, MIDDLE) + at(volts_down, ref_down, MIDDLE))
     emit("icp_ua", 0.5 * (up_mid + down_mid) * 1e6, 5)
     emit("iref_ua", reference * 1e6, 5)
     emit("gain", 0.5 * (up_mid + down_mid) / reference, 5)

@@ -78,7 +78,7 @@ In that run 35 of the 36 rows were met at every corner they name, among them pow
 tt: 6.42 mW of supplies in the transistor deck plus 6.65 mW of logic, an estimate from its
 synthesised netlist with the logic bench's activity; the routed netlist gave 10.78 mW, doc/flow.md),
 bringup, flow_route, flow_setup and flow_hold, model_agreement (6.53, 13.63 and 9.81 % at tt, ss
-and ff) and cp_gain (the pump's current over its reference, 8.07, 8.16 and 8.07). lock_drift stays
+and ff) and cp_gain (the pump's current over its reference, 8.07, 8.16 and 8.06). lock_drift stays
 pending: 0.90 and 0.75 ps a cycle at tt and ss, 2.42 at ff against 1; the locked cycles' mean error
 read +5.9, +4.8 and +15.4 ps. The three planted faults were caught. signoff ended SIGNOFF OPEN, not
 a sign-off; signoff/cp.toml ended SIGNOFF PASS. The run took 88 minutes and 37,537 CPU seconds,

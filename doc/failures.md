@@ -1050,17 +1050,17 @@ about the drift yet; the lock-point search would need a fourth step or its old m
 kept.
 
 **The tank started from one instant of a settled tank-only run (fifth attempt at lock_drift).**
-The locked cycles of the CI rehearsal of 59ab7c7 climb steadily (tt +5.3 to +12.0 ps, ff +4.5 to
+The locked cycles of the CI rehearsal of 59ab7c7 climb steadily (tt -0.1 to +12.0 ps, ff +4.5 to
 +25.6 ps). Read by 8 ns windows, the top deck's tank in those ten cycles fell 200 ppm (tt) and
-330 ppm (ff) over its first 50 ns while vctrl held within 1 mV, then the loop pulled vctrl up
-13-19 mV by the end. The tank deck alone, restarted from the warm averages as the top deck is, moved
--75 ppm over 50 ns and then +80 ppm over the next 130 ns at tt, and -55 then +160 ppm at ff, its
+510 ppm (ff) from its 8-16 ns window to its 56-64 ns one while vctrl's mean moved by 1 mV or
+less, then the loop pulled vctrl up 13-19 mV by the end. The tank deck alone, restarted from the warm averages as the top deck is, moved
+-75 ppm over 50 ns and then +90 ppm over the next 130 ns at tt, and -55 then +160 ppm at ff, its
 varactor gates still settling after 200 ns (runs by hand in /tmp, 2026-12-24). Restarted from
 every node of the oscillator at one instant of a tank that had run 185 ns, the tt tank deck moved
 37 ppm in 60 ns and then held. The trial (branch not kept, 989cdca) ran such a 250 ns tank-only
 run at the stand-in's lock point and started the top deck's lock-point runs and ten cycles from its
 instant, at ff as well (that operating point converged by dynamic gmin stepping). On the top deck
-the tank still moved, now upward: 150-250 ppm between 2-10 ns and 10-20 ns, with vctrl's mean
+the tank still moved, now upward: 160-480 ppm from its 2-10 ns window to its 10-20 ns one, with vctrl's mean
 8-32 mV under its start after the tank's start, and the lock-point search needed its third pair at
 tt and ff. The ten cycles (`make loop` at tt and ff on clones of 989cdca, 2026-12-24; figures read
 by hand from their lock.txt with the bench's own pair_errors and locked_figures, since the runs
