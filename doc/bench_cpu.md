@@ -93,3 +93,9 @@ runs 8, 6 and 11 s of ngspice's elapsed time (22,607 CPU s over the 10 command r
 ended 86.5 minutes after signoff's first started (pfd_reset_resistor); the oscillator bench ended
 last of the benches, 84.3 minutes in. The run is still 2,537 CPU s above the 35,000 aimed at, and
 37,537 s is 78 minutes of all 8 cores, so it cannot end within 60 minutes here.
+
+A second clean-clone run of the same work (df7072f, 2026-12-25, which differs from ca50166 in docs,
+a test helper and the pump post-processor's choice of sweep voltages only) took 5700 s and 41,013
+CPU s: loop 6519, 6337, 6806 and model 1539, 1502, 1521 CPU s at tt, ss and ff, each 7-12 % above
+the run before. The same benches on this machine vary by about a tenth from run to run, so the
+35,000 s aim needs a margin of that size as well.
