@@ -699,6 +699,15 @@ def noise_spectrum(path, column):
     return {"freq_hz": freq.tolist(), "psd": (density ** 2).tolist()}
 
 
+CP_SENSE_OHM = 0.1             # benches/model_cp.sp: the noiseless sense between the held source and the output
+
+
+def pump_noise(path, sense=CP_SENSE_OHM):
+    """The pump's output noise current density (A^2/Hz) from the voltage density on its sense resistor."""
+    spectrum = noise_spectrum(path, "cp_noise")
+    return {"freq_hz": spectrum["freq_hz"], "psd": (np.asarray(spectrum["psd"]) / sense ** 2).tolist()}
+
+
 def cp_parse(runner):
     up = runner.table("cp_up.txt")
     down = runner.table("cp_dn.txt")
@@ -716,7 +725,7 @@ def cp_parse(runner):
         # the model scales the reset code's tables to other codes; the logic keeps the reset code
         print(f"pump: the reset code gives {ratio:.2f} units, not {ICP_RESET_UNITS}: the model is exact at the "
               "reset code only")
-    noise = noise_spectrum(runner.path("cp_noise.txt"), "cp_noise")
+    noise = pump_noise(runner.path("cp_noise.txt"))
     print(f"pump: up {iup[middle] * 1e6:.1f} uA, down {idn[middle] * 1e6:.1f} uA at 0.6 V; unit {unit * 1e6:.3f} uA; "
           f"leakage {points['leak_a'][0] * 1e9:+.2f} nA; noise with both on "
           f"{math.sqrt(np.interp(1e6, noise['freq_hz'], noise['psd'])) * 1e12:.2f} pA/rtHz at 1 MHz")

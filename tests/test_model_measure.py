@@ -139,6 +139,22 @@ def test_noise_spectrum_reads_density_squared(tmp_path):
         ms.noise_spectrum(str(path), "lf_noise")
 
 
+def test_pump_noise_is_the_sense_voltage_over_its_resistance(tmp_path):
+    # 1.7 pV/rtHz on the 0.1 ohm sense is 17 pA/rtHz of pump current
+    path = tmp_path / "cp_noise.txt"
+    rows = "\n".join(f"{freq:g} 1.7e-12" for freq in np.logspace(3, 9, 13))
+    path.write_text("frequency cp_noise\n" + rows + "\n")
+    current = ms.pump_noise(str(path))
+    assert np.sqrt(current["psd"][0]) == pytest.approx(1.7e-11, rel=1e-9)
+    assert np.sqrt(ms.pump_noise(str(path), sense=0.2)["psd"][0]) == pytest.approx(0.85e-11, rel=1e-9)
+    assert current["freq_hz"][0] == pytest.approx(1e3)
+    path.write_text("frequency cp_noise\n" + rows.replace("1.7e-12", "nan") + "\n")
+    with pytest.raises(ms.MeasureError):
+        ms.pump_noise(str(path))
+    with pytest.raises(ms.MeasureError):
+        ms.pump_noise(str(tmp_path / "absent.txt"))
+
+
 def test_edge_delays_known_edges():
     time = np.arange(0, 30e-9, 5e-12)
     rises = [5.6e-9, 13.6e-9, 21.6e-9]
