@@ -8,8 +8,8 @@ from concurrent.futures import Future, ThreadPoolExecutor
 
 import measure as wv
 from measure import MeasureError
-from loop_run import (Bench, FRAC, SIDE_NICE, V_PRESET, WORKERS, collect, in_worker, take_priority,
-                      target_vco)
+from loop_run import (Bench, FRAC, SIDE_NICE, V_PRESET, WORKERS, chain_cpu, collect, fit_cpu, in_worker,
+                      process_tree_cpu, take_priority, target_vco)
 from loop_fits import (WARM, WARM_BAND, fit_band, fit_dtc, fit_filter, fit_pulse, fit_pump, fit_tuning_run,
                        lock_point, predict_run, warm_run)
 from loop_standin import WINDOW, build_step_bench, model_agreement, model_runner, settle_run, standin_values
@@ -76,7 +76,8 @@ def main():
             ready.set_result((gain, dtc))
             chain = predict_run(bench, band, vlock, state)
             common = standin_values(bench, band, coefficients, cvar, chain, dtc)
-            wv.emit("cpu_fit_s", sum(bench.cpu.values()), 4)
+            fits_cpu = fit_cpu(bench.cpu)
+            wv.emit("cpu_fit_s", fits_cpu, 4)
             if options.cost:
                 vtop, offset, div = top_lock_point(bench, band, vlock, state, coefficients, target)
                 wv.emit("cpu_per_ns_s", cost_run(bench, band, vtop, state, gain, div, dtc, options.cost * 1e-9, offset),
@@ -151,7 +152,24 @@ def main():
                 wv.emit("power_mw", cycles["power"] + logic, 4)
             else:
                 failed.append("the logic's power failed, so power_mw is not printed")
-        wv.emit("cpu_tr_s", sum(bench.cpu[name] for name in bench.cpu if name.startswith("top") or name == "lock"), 4)
+        cycles_cpu = sum(bench.cpu[name] for name in bench.cpu if name.startswith("top") or name == "lock")
+        wv.emit("cpu_tr_s", cycles_cpu, 4)
+        # the rest of the process tree: the model's side fits, its build and step, the logic's power,
+        # the placement runs and the bench itself, so that the cpu_*_s lines add up to the bench's CPU
+        counted = fits_cpu + bench.cpu.get("settle", 0.0) + bench.cpu.get("hold_start", 0.0) + \
+            bench.cpu.get("hold", 0.0) + cycles_cpu
+        rest = process_tree_cpu() - counted
+        if rest >= -1.0:
+            wv.emit("cpu_rest_s", max(rest, 0.0), 4)
+        else:
+            failed.append(f"the runs' CPU ({counted:.0f} s) exceeds the process tree's by {-rest:.0f} s")
+        try:
+            settling, top = chain_cpu(bench.cpu)
+            print(f"chain: fits then the settling run {settling:.0f} CPU s, fits then the top-deck strand {top:.0f} "
+                  f"CPU s; the longer is {max(settling, top) / 60:.1f} CPU minutes")
+            wv.emit("chain_min", max(settling, top) / 60, 4)
+        except MeasureError as error:
+            failed.append(f"the chain's CPU is not known: {error}")
         if failed:
             print("loop bench: " + "; ".join(failed))
     except MeasureError as error:

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -543,3 +544,50 @@ def collect(job, what):
         say(f"{what} failed: {error}")
     sys.stdout.flush()
     return result, error
+
+
+
+FIT_SIDE = ("pump", "filter", "pump_pulse")   # fits for the model's side of the step, off the chain
+
+
+def fit_cpu(cpu):
+    """CPU seconds of the fits' runs so far: every run but the model's side fits."""
+    return sum(seconds for name, seconds in cpu.items() if name not in FIT_SIDE)
+
+
+def chain_cpu(cpu):
+    """CPU seconds of the bench's two strands after the fits, each on a core of its own:
+    (settling strand, top-deck strand).
+
+    Both start with the fits in series: warm, band, the slowest of the tuning runs side by side,
+    then the warm_lock runs. The settling strand goes on with predict, settle_start and settle.
+    The top-deck strand runs its lock-point pairs (the slower run of each pair) beside predict,
+    hold_start and hold, whose state the ten cycles need, and then the ten cycles (lock).
+    """
+    def need(name):
+        if name not in cpu:
+            raise MeasureError(f"chain CPU: no run {name}")
+        return cpu[name]
+
+    tuning = [seconds for name, seconds in cpu.items() if re.fullmatch(r"tuning\d+", name)]
+    if not tuning:
+        raise MeasureError("chain CPU: no tuning run")
+    fits = need("warm") + need("band") + max(tuning) + need("warm_lock") + sum(
+        seconds for name, seconds in cpu.items() if re.fullmatch(r"warm_lock\d+", name))
+    settling = fits + need("predict") + need("settle_start") + need("settle")
+    pairs = {}
+    for name, seconds in cpu.items():
+        found = re.fullmatch(r"top(\d+)[ab]", name)
+        if found:
+            pairs[found.group(1)] = max(pairs.get(found.group(1), 0.0), seconds)
+    if not pairs:
+        raise MeasureError("chain CPU: no top-deck lock-point run")
+    beside = need("predict") + need("hold_start") + need("hold")
+    top = fits + max(sum(pairs.values()), beside) + need("lock")
+    return settling, top
+
+
+def process_tree_cpu():
+    """User and system CPU seconds of this process and of every child it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

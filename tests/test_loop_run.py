@@ -425,3 +425,54 @@ def test_pwl_keeps_femtoseconds_late_in_a_run():
     words = loop_run.pwl([(0.0, 0.0), (4.123456789012e-6, 1.2)]).split()
     assert float(words[2]) == pytest.approx(4.123456789012e-6, abs=1e-16)
     assert float(words[3]) == 1.2
+
+
+CHAIN_RUNS = {"warm": 300.0, "band": 100.0, "tuning0": 90.0, "tuning1": 95.0, "tuning2": 50.0, "dtc": 30.0,
+              "warm_lock": 180.0, "predict": 150.0, "settle_start": 20.0, "settle": 2600.0, "hold_start": 20.0,
+              "hold": 350.0, "top0a": 180.0, "top0b": 190.0, "top1a": 170.0, "top1b": 160.0, "lock": 1300.0,
+              "pump": 18.0, "filter": 1.0, "pump_pulse": 450.0}
+
+
+def test_chain_cpu_known_strands():
+    settling, top = loop_run.chain_cpu(CHAIN_RUNS)
+    fits = 300 + 100 + 95 + 180
+    assert settling == pytest.approx(fits + 150 + 20 + 2600)
+    # pairs 190 + 170 = 360 against predict, hold_start and hold 520 beside them
+    assert top == pytest.approx(fits + 520 + 1300)
+
+
+def test_chain_cpu_takes_the_slower_of_each_pair_in_both_orders():
+    runs = {**CHAIN_RUNS, "top0a": 400.0, "top0b": 180.0, "top1a": 160.0, "top1b": 300.0}
+    swapped = {**CHAIN_RUNS, "top0a": 180.0, "top0b": 400.0, "top1a": 300.0, "top1b": 160.0}
+    fits = 300 + 100 + 95 + 180
+    assert loop_run.chain_cpu(runs)[1] == pytest.approx(fits + 700 + 1300)
+    assert loop_run.chain_cpu(swapped)[1] == pytest.approx(fits + 700 + 1300)
+    # a third warm_lock step adds to the fits of both strands
+    more = loop_run.chain_cpu({**CHAIN_RUNS, "warm_lock1": 60.0})
+    assert more[0] == pytest.approx(loop_run.chain_cpu(CHAIN_RUNS)[0] + 60)
+
+
+@pytest.mark.parametrize("missing", ["warm", "settle", "hold", "lock", "predict"])
+def test_chain_cpu_without_a_run_fails(missing):
+    runs = {name: seconds for name, seconds in CHAIN_RUNS.items() if name != missing}
+    with pytest.raises(loop_run.MeasureError):
+        loop_run.chain_cpu(runs)
+
+
+def test_chain_cpu_without_tuning_or_top_runs_fails():
+    with pytest.raises(loop_run.MeasureError):
+        loop_run.chain_cpu({name: s for name, s in CHAIN_RUNS.items() if not name.startswith("tuning")})
+    with pytest.raises(loop_run.MeasureError):
+        loop_run.chain_cpu({name: s for name, s in CHAIN_RUNS.items() if not name.startswith("top")})
+
+
+def test_fit_cpu_leaves_out_the_model_side_fits():
+    fits = {"warm": 300.0, "dtc": 30.0, "pump": 18.0, "filter": 1.0, "pump_pulse": 450.0}
+    assert loop_run.fit_cpu(fits) == pytest.approx(330.0)
+
+
+def test_process_tree_cpu_counts_a_waited_child():
+    import subprocess
+    before = loop_run.process_tree_cpu()
+    subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
+    assert loop_run.process_tree_cpu() > before
