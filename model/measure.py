@@ -848,25 +848,202 @@ def pfd_parse(runner):
                                      "late_when_div_late": late_when_div_late}}
 
 
-# ---- reference path noise --------------------------------------------------------------------
+# ---- receiver noise --------------------------------------------------------------------------
 
 def refnoise_jobs(runner):
     return [("refnoise", "model_refnoise.sp", {})]
 
 
 def refnoise_parse(runner):
+    """The receiver's first stage at its self-biased switching point (the DTC's noise is on the edge, below)."""
     points = runner.table("refnoise_points.txt")
-    spectra = {name: noise_spectrum(runner.path(f"{name}_noise.txt"), f"{name.split('_')[-1]}_noise")
-               for name in ("rx", "dtc_cell1", "dtc_cell2")}
-    levels = {"rx": points["rx_v"][0], "dtc_cell1": points["cell1_v"][0], "dtc_cell2": points["cell2_v"][0]}
-    for name, level in levels.items():
-        if abs(level - runner.vdd / 2) > 0.15 * runner.vdd:
-            raise MeasureError(f"{name} sits at {level:.3f} V at its bias point, not near the middle of the swing")
-    print("reference path noise: bias points " + ", ".join(f"{name} {level:.3f} V" for name, level in levels.items())
-          + f"; DTC cell inputs at {points['trip1_v'][0]:.3f} and {points['trip2_v'][0]:.3f} V")
-    unit = "V^2/Hz at the output at its switching point"
-    return {"noise": {name: {**spectrum, "unit": unit, "level_v": float(levels[name])}
-                      for name, spectrum in spectra.items()}}
+    spectrum = noise_spectrum(runner.path("rx_noise.txt"), "rx_noise")
+    level = points["rx_v"][0]
+    if abs(level - runner.vdd / 2) > 0.15 * runner.vdd:
+        raise MeasureError(f"rx sits at {level:.3f} V at its bias point, not near the middle of the swing")
+    print(f"receiver noise: bias point {level:.3f} V")
+    return {"noise": {"rx": {**spectrum, "unit": "V^2/Hz at the output at its switching point", "level_v": float(level)}}}
+
+
+# ---- DTC noise on the timed edge -------------------------------------------------------------
+
+# Kicks at fractions of each cell's delay after its input's crossing, both cells on the same edge:
+# the first cell's shift is read from ref to half, the second's from half to refd. A few repeat at
+# twice the charge to show that the response is linear.
+DTC_KICK_Q = 2e-15
+DTC_KICK_WIDTH = 10e-12
+# the first ones are close: until the clear inverter lets go (about 0.1 of the delay) M13 holds the
+# node, and a kick then decays with its 70 ps
+DTC_KICK_FRACTIONS = (-0.4, -0.3, -0.22, -0.15, -0.08, 0.0, 0.08, 0.18, 0.3, 0.42, 0.54, 0.64, 0.72, 0.8, 0.88,
+                      0.96, 1.04)
+DTC_KICK_DOUBLE = (0.3, 0.64)    # where the sensitivity is flat: a kick moves its own edge
+DTC_KICK_WARM = 2              # unkicked edges first: the receiver's bias still moves by 1 ps an edge
+DTC_KICK_LINEAR = 0.05         # double kick's sensitivity against the single's, of the largest
+DTC_KICK_ENDS = 0.15           # the window's first and last kicks, of the largest: the edge lies inside
+DTC_KICK_FLOOR = 0.05          # unkicked delays apart, of the largest single-kick shift (0.02 at tt)
+DTC_KICK_MAXSTEP = "10p"       # 20 ps steps scatter the unkicked delays by 0.3 ps (tt, 2026-12-25)
+DTC_CELLS = ("dtc_cell1", "dtc_cell2")
+DTC_HELD = ("in", "load", "clear", "reset", "dly")
+DTC_NOISE_SWEEP = "dec 10 10k 1g"
+
+
+def dtc_kick_schedule():
+    """(fraction, charge) of each timed edge after the warm ones; None for an unkicked edge (first and last)."""
+    kicks = [(fraction, DTC_KICK_Q) for fraction in DTC_KICK_FRACTIONS]
+    kicks += [(fraction, 2 * DTC_KICK_Q) for fraction in DTC_KICK_DOUBLE]
+    return [None] * (DTC_KICK_WARM + 1) + kicks + [None]
+
+
+def dtc_kick_pwl(rises, schedule, cell, width=DTC_KICK_WIDTH):
+    """Triangles at rise + in + fraction * span of the cell (deck parameters), scaled by the deck's kicked."""
+    points = ["0 0"]
+    for rise, kick in zip(rises, schedule):
+        if kick is None:
+            continue
+        fraction, charge = kick
+        start = f"{rise:.6g}+in{cell}+{fraction:g}*span{cell}-{width / 2:g}"
+        points += [f"{{{start}}} 0", f"{{{start}+{width / 2:g}}} {{kicked*{2 * charge / width:g}}}",
+                   f"{{{start}+{width:g}}} 0"]
+    return " ".join(points)
+
+
+def dtcnoise_jobs(runner):
+    schedule = dtc_kick_schedule()
+    points, rises = reference_points(len(schedule), runner.vdd)
+    return [("dtc_kick", "model_dtc_kick.sp",
+             {"REF_PWL": pwl(points), "KICK1_PWL": dtc_kick_pwl(rises, schedule, 1),
+              "KICK2_PWL": dtc_kick_pwl(rises, schedule, 2), "HALF": f"{runner.vdd / 2:g}",
+              "PROBE_RISE": f"{rises[1]:.6g}", "PROBE_FROM": f"{rises[1] - 0.5e-9:.6g}",
+              "TPROBE": f"{rises[1] + 2.6e-9:.6g}", "MAXSTEP": DTC_KICK_MAXSTEP, "TSTOP": f"{rises[-1] + 2.6e-9:.6g}"})]
+
+
+def cell_edges(table, rises, vdd):
+    """Per timed edge, the crossings of ref, half and refd (the cells' inputs and outputs)."""
+    t = table["time"]
+    found = {node: wv.crossings(t, table[f"v({node})"], vdd / 2, "rise") for node in ("ref", "xdtc.half", "refd")}
+    rows = []
+    for rise in rises:
+        row = []
+        for node, edges in found.items():
+            inside = edges[(edges > rise - 0.5e-9) & (edges < rise + T_REF / 2)]
+            if len(inside) != 1:
+                raise MeasureError(f"kick run: {len(inside)} {node} edges after the reference edge at "
+                                   f"{rise * 1e9:.2f} ns, one expected")
+            row.append(inside[0])
+        rows.append(row)
+    return np.array(rows)
+
+
+def kick_sensitivity(edges, rises, schedule, starts, spans):
+    """Each cell's delay sensitivity to charge at its RC node (s/C) at instants after its input's crossing.
+
+    edges: per edge the crossings of the first cell's input, the cells' midpoint and the output;
+    starts and spans: each cell's input crossing after the source's edge and its delay, as the deck
+    placed the kicks. Returns per cell the sorted instants and sensitivities of the single kicks, and
+    the largest difference of a double kick's sensitivity from the single one's at its fraction.
+    """
+    edges = np.asarray(edges, dtype=float)
+    delays = np.diff(edges, axis=1)
+    quiet = [index for index, kick in enumerate(schedule) if kick is None][DTC_KICK_WARM:]
+    if len(quiet) < 2:
+        raise MeasureError("kick run: two unkicked edges needed after the warm ones")
+    # a slow drift of the delays between the unkicked edges is taken out as a line
+    reference = np.array([np.interp(rises, np.asarray(rises)[quiet], delays[quiet, cell]) for cell in range(2)]).T
+    out = {}
+    for cell in range(2):
+        singles, doubles = {}, {}
+        for index, kick in enumerate(schedule):
+            if kick is None:
+                continue
+            fraction, charge = kick
+            centre = rises[index] + starts[cell] + fraction * spans[cell]
+            instant = centre - edges[index, cell]
+            shift = delays[index, cell] - reference[index, cell]
+            (singles if charge == DTC_KICK_Q else doubles)[fraction] = (instant, shift / charge, shift)
+        if sorted(singles) != sorted(DTC_KICK_FRACTIONS):
+            raise MeasureError("kick run: single kicks missing")
+        order = sorted(singles)
+        instants = np.array([singles[fraction][0] for fraction in order])
+        sensitivity = np.array([singles[fraction][1] for fraction in order])
+        largest = float(np.max(np.abs(sensitivity)))
+        biggest_shift = max(abs(singles[fraction][2]) for fraction in order)
+        floor = abs(delays[quiet[0], cell] - delays[quiet[-1], cell])
+        name = DTC_CELLS[cell]
+        if largest <= 0 or floor > DTC_KICK_FLOOR * biggest_shift:
+            raise MeasureError(f"{name}: unkicked delays {floor * 1e12:.3f} ps apart against kicked shifts up to "
+                               f"{biggest_shift * 1e12:.3f} ps")
+        if sensitivity[np.argmax(np.abs(sensitivity))] > 0:
+            raise MeasureError(f"{name}: charge into the RC node delays its rising edge (shift sign)")
+        if max(abs(sensitivity[0]), abs(sensitivity[-1])) > DTC_KICK_ENDS * largest:
+            raise MeasureError(f"{name}: the kicks' first or last instant still moves the edge by "
+                               f"{max(abs(sensitivity[0]), abs(sensitivity[-1])) / largest:.2f} of the most: "
+                               "the window misses part of the edge")
+        linear = max(abs(doubles[fraction][1] - singles[fraction][1]) for fraction in DTC_KICK_DOUBLE) / largest
+        if linear > DTC_KICK_LINEAR:
+            raise MeasureError(f"{name}: a double kick's sensitivity differs by {linear:.3f} of the largest: not linear")
+        out[name] = {"instants_s": instants, "h_s_per_c": sensitivity, "linearity": linear,
+                     "delay_s": float(delays[quiet[0], cell])}
+    return out
+
+
+def bias_points(table, edge, instants, cell):
+    """The cell's held nodes at instants after its input's crossing on one unkicked edge."""
+    prefix = "xdtc.xfirst" if cell == 0 else "xdtc.xsecond"
+    nodes = {"in": "v(ref)" if cell == 0 else "v(xdtc.half)", "load": f"v({prefix}.load)",
+             "clear": f"v({prefix}.clear)", "reset": f"v({prefix}.reset)", "dly": f"v({prefix}.dly)"}
+    t = table["time"]
+    return [{name: float(np.interp(edge + instant, t, table[column])) for name, column in nodes.items()}
+            for instant in instants]
+
+
+def dtcnoise_parse(runner):
+    schedule = dtc_kick_schedule()
+    _, rises = reference_points(len(schedule), runner.vdd)
+    points = runner.table("dtc_kick_points.txt")
+    starts = (float(points["in1"][0]), float(points["in2"][0]))
+    spans = (float(points["span1"][0]), float(points["span2"][0]))
+    table = runner.table("dtc_kick.txt")
+    edges = cell_edges(table, rises, runner.vdd)
+    cells = kick_sensitivity(edges, rises, schedule, starts, spans)
+    quiet = DTC_KICK_WARM
+    for index, name in enumerate(DTC_CELLS):
+        cells[name]["bias"] = bias_points(table, edges[quiet, index], cells[name]["instants_s"], index)
+    print("DTC kicks: " + "; ".join(
+        f"{name} delay {entry['delay_s'] * 1e12:.1f} ps, sensitivity up to "
+        f"{np.max(np.abs(entry['h_s_per_c'])) * 1e-3:.3f} ps/fC, double kicks within {entry['linearity']:.3f}"
+        for name, entry in cells.items()))
+    return {"noise": {"dtc_edge": {name: {key: plain(value) for key, value in entry.items()}
+                                   for name, entry in cells.items()}}}
+
+
+def dtc_noise_jobs(runner, edge):
+    lines = []
+    for name in DTC_CELLS:
+        for index, point in enumerate(edge[name]["bias"]):
+            lines += [f"* {name}, instant {index}"] + [f"alter vheld_{node} dc = {point[node]:.5f}" for node in DTC_HELD]
+            lines += ["op", f"noise v(xcell.load,held_load) vheld_load {DTC_NOISE_SWEEP}", "setplot previous",
+                      "let inoise = onoise_spectrum", f"wrdata dtc_noise_{name}_{index}.txt inoise"]
+    return [("dtc_noise", "model_dtc_noise.sp", {"POINT_RUNS": "\n".join(lines)})]
+
+
+def dtc_noise_parse(runner, edge):
+    """Short-circuit noise current into the RC node at each instant: its density and white level (the top)."""
+    out = {}
+    for name in DTC_CELLS:
+        densities = []
+        for index in range(len(edge[name]["bias"])):
+            spectrum = noise_spectrum(runner.path(f"dtc_noise_{name}_{index}.txt"), "inoise")
+            # 0.1 ohm: the voltage density in V/rtHz is ten times the current density
+            psd = np.asarray(spectrum["psd"]) * 100
+            densities.append(psd.tolist())
+        freq = spectrum["freq_hz"]
+        white = [psd[-1] for psd in densities]
+        out[name] = {"freq_hz": freq, "psd": densities, "white_psd": white}
+    print("DTC RC node noise: white " + "; ".join(
+        f"{name} {math.sqrt(min(entry['white_psd'])) * 1e12:.2f}-{math.sqrt(max(entry['white_psd'])) * 1e12:.2f}"
+        for name, entry in out.items()) + f" pA/rtHz at {out[DTC_CELLS[0]]['freq_hz'][-1] / 1e9:.2g} GHz")
+    return {"noise": {"dtc_edge": {name: {**entry, "unit": "A^2/Hz into the RC node, held at the edge's instants"}
+                                   for name, entry in out.items()}}}
 
 
 # ---- oscillator noise ------------------------------------------------------------------------
@@ -908,7 +1085,7 @@ def vco_noise_parse(runner, states):
 
 # ---- the whole measurement -------------------------------------------------------------------
 
-STAGES = ("cp", "dtc", "tune", "isf", "push", "pfd", "refnoise", "lf")
+STAGES = ("cp", "dtc", "tune", "isf", "push", "pfd", "refnoise", "dtcnoise", "lf")
 
 
 def merge(target, source):
@@ -923,7 +1100,8 @@ def merge(target, source):
 
 
 def measure(runner, stages=STAGES, reuse=()):
-    """Every deck at the corner, then the oscillator's noise at bias points read from the impulse run.
+    """Every deck at the corner, then the oscillator's noise at bias points read from the impulse run and
+    the DTC cells' noise at instants read from the kick run.
 
     Stages in reuse are not run again: their outputs from an earlier run in the folder are read.
     """
@@ -934,9 +1112,11 @@ def measure(runner, stages=STAGES, reuse=()):
         merge(params, globals()[f"{stage}_parse"](runner))
     states = params["vco"].pop("tank_states")
     isf = params["vco"]["isf"]
-    runner.run(div_jobs(runner, isf) + vco_noise_jobs(runner, states, 1 / isf["period_s"]))
+    edge = params["noise"]["dtc_edge"]
+    runner.run(div_jobs(runner, isf) + vco_noise_jobs(runner, states, 1 / isf["period_s"]) + dtc_noise_jobs(runner, edge))
     merge(params, div_parse(runner))
     merge(params, vco_noise_parse(runner, states))
+    merge(params, dtc_noise_parse(runner, edge))
     params["cpu_s"] = {name: runner.cpu[name] for name in sorted(runner.cpu)}
     params["elapsed_s"] = {name: runner.elapsed[name] for name in sorted(runner.elapsed)}
     return params

@@ -71,12 +71,53 @@ def flicker(freq, psd):
 # ---- sources, as output time-error densities (s^2/Hz, one-sided) ----------------------------
 
 def edge_jitter(params, name):
-    """rms time error of one edge of a stage: its output noise at its switching point over the edge's slope."""
+    """rms time error of one edge of a stage: its output noise at its switching point over the edge's slope.
+
+    The receiver's first stage is taken so (its term is small); the DTC's cells are taken on the edge,
+    by dtc_edge.
+    """
     freq, psd = spectrum(params, f"noise.{name}")
     slope = number(params, f"noise.slopes_v_per_s.{name}")
     if slope <= 0:
         raise LoopError(f"params: noise.slopes_v_per_s.{name} is not positive")
     return math.sqrt(integrate(freq, psd, freq[0], freq[-1])) / slope
+
+
+DTC_CELLS = ("dtc_cell1", "dtc_cell2")
+
+
+def dtc_edge(params, grid):
+    """The DTC's white delay variance of one edge (s^2) and its slow delay density on grid (s^2/Hz).
+
+    Each cell gives its delay's sensitivity h (s/C) to charge at its RC node at instants along the
+    timed edge, and the noise current density S (A^2/Hz, one-sided) into that node held at each
+    instant. The white part gives the integral of h^2 S_white / 2 over the edge. The flicker part
+    (the density above the white) is slow against the edge, so it moves nearby edges alike: its
+    delay is the integral of h sqrt(S_flicker) over the edge, a density at its own frequency and
+    no per-edge white. The cells add in power.
+    """
+    variance, slow = 0.0, np.zeros_like(grid)
+    for name in DTC_CELLS:
+        path = f"noise.dtc_edge.{name}"
+        instants = series(params, f"{path}.instants_s")
+        count = len(instants)
+        if count < 3 or np.any(np.diff(instants) <= 0):
+            raise LoopError(f"params: {path}.instants_s needs three or more rising instants")
+        h = series(params, f"{path}.h_s_per_c", count)
+        white = series(params, f"{path}.white_psd", count)
+        if np.any(white <= 0):
+            raise LoopError(f"params: {path}.white_psd is not positive")
+        freq = series(params, f"{path}.freq_hz")
+        densities = need(params, f"{path}.psd")
+        if not isinstance(densities, list) or len(densities) != count:
+            raise LoopError(f"params: {path}.psd needs one density an instant")
+        flicker_amplitude = np.zeros((count, len(grid)))
+        for index, density in enumerate(densities):
+            _, psd = spectrum({"p": {"freq_hz": freq.tolist(), "psd": density}}, "p")
+            flicker_amplitude[index] = np.sqrt(on_grid(freq, np.maximum(psd - white[index], 0.0) + 1e-300, grid))
+        variance += float(np.trapezoid(h ** 2 * white / 2, instants))
+        slow += np.trapezoid(h[:, None] * flicker_amplitude, instants, axis=0) ** 2
+    return variance, slow
 
 
 def sampled(sigma, grid):
@@ -149,9 +190,10 @@ def budget(params, point, grid=None):
     closed = np.abs(loop.closed(grid)) ** 2
     error = np.abs(loop.error(grid)) ** 2
     f_osc = 2 * point["f_out_hz"]
+    dtc_white, dtc_slow = dtc_edge(params, grid)
     densities = {
         "receiver": sampled(edge_jitter(params, "rx"), grid) * closed,
-        "DTC": sampled(math.hypot(edge_jitter(params, "dtc_cell1"), edge_jitter(params, "dtc_cell2")), grid) * closed,
+        "DTC": (sampled(math.sqrt(dtc_white), grid) + dtc_slow) * closed,
         "pump": pump_input(params, point["icp_a"], grid) * closed,
         "filter": filter_oscillator(params, point["kvco_hz_per_v"], f_osc, grid) * error,
         "oscillator": oscillator(params, f_osc, grid) * error,

@@ -13,16 +13,16 @@ FREQS = np.logspace(3, 9, 61)
 
 
 def test_white_integrates_to_its_span():
-    assert nz.integrate(FREQS, np.full_like(FREQS, 1e-30), 1e4, 4e7) == pytest.approx(1e-30 * (4e7 - 1e4), rel=1e-6)
+    assert nz.integrate(FREQS, np.full_like(FREQS, 1e-30), 1e4, 4e7) == pytest.approx(1e-30 * (4e7 - 1e4), rel=1e-6, abs=0)
 
 
 def test_one_over_f_squared():
-    assert nz.integrate(FREQS, 1e-10 / FREQS ** 2, 1e4, 4e7) == pytest.approx(1e-10 * (1 / 1e4 - 1 / 4e7), rel=1e-4)
+    assert nz.integrate(FREQS, 1e-10 / FREQS ** 2, 1e4, 4e7) == pytest.approx(1e-10 * (1 / 1e4 - 1 / 4e7), rel=1e-4, abs=0)
 
 
 def test_per_edge_white_noise_integrates_to_its_variance():
     grid = np.logspace(0, math.log10(lp.F_REF / 2), 50)
-    assert nz.integrate(grid, nz.sampled(1e-12, grid), 1, lp.F_REF / 2) == pytest.approx(1e-24, rel=1e-6)
+    assert nz.integrate(grid, nz.sampled(1e-12, grid), 1, lp.F_REF / 2) == pytest.approx(1e-24, rel=1e-6, abs=0)
 
 
 def test_integration_outside_the_sweep_fails():
