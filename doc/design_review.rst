@@ -333,6 +333,21 @@ Review of the transistor decks
      - Severity
      - Fix
      - Covered by
+   * - RB-2
+     - DTC noise taken at a bias the timed edge never has: each cell's input held at its trip level,
+       where the clear inverter is at high gain, M13 conducts onto the RC node and the reset NOR is
+       half on; the output noise at DC gain over the large-signal slope gave 3.67 ps rms an edge
+       and a DTC term of 0.95-0.98 ps rms at tt.
+     - serious
+     - The delay sensitivity from 2 fC charge kicks at each cell's RC node along the timed edge
+       (benches/model_dtc_kick.sp, two instants again at 4 fC); the densities from .noise of the
+       current into that node held at each instant's voltages, clear and reset paths as on the
+       edge (benches/model_dtc_noise.sp); white part as one edge's variance, flicker as a slow
+       delay density (model/noise.py, dtc_edge).
+     - tests/test_model_dtc_noise.py. Model bench at tt (2026-12-25, doc/noise.md, "DTC noise on
+       the timed edge"): 0.20 ps rms an edge, DTC term 0.053-0.054 ps, jitter_ps 1.2165 to
+       0.76712, every model row met, 43 CPU s for the two decks. The decks alone by hand at ss and
+       ff: 0.30 and 0.14 ps an edge. The model bench was not run at ss or ff.
    * - RB-6
      - CI took 96 of its 120 minutes; the loop's chain at one corner (fits, then the settling run
        beside the top-deck lock point and 50 transistor cycles) set it, and a shared flow folder

@@ -1071,3 +1071,22 @@ deck, and it made tt worse; it was not merged. What the five attempts show: the 
 climb while the loop still pulls a tank whose frequency moves over the first 100-200 ns of the
 deck, whatever its start; only many more turn-on cycles (attempt 3, 70 cycles: 0.34 ps at ff, at
 twice the CPU of the ten cycles) have let it fade. The row stays in signoff/pending.
+
+**DTC noise taken at a bias the timed edge never has.** benches/model_refnoise.sp held each DTC
+cell's input at the level where its output crosses mid-supply and read the output noise there. At
+that point the clear inverter sits at high gain, M13 conducts onto the RC node and the reset NOR is
+half on; on the timed edge all three are off. The noise, integrated to 100 GHz at the two inverters'
+DC gain of some hundreds, was divided by the edge's large-signal slope: 3.67 ps rms an edge for both
+cells, a DTC term of 0.946/0.967/0.982 ps rms at 1.755/1.8/1.845 GHz and jitter_ps 1.2165 (model
+bench at tt in the CI run of df7072f, 2026-12-25), most of the random jitter estimate. Fix: the
+kick deck (benches/model_dtc_kick.sp) puts 2 fC into each cell's RC node at 17 instants along the
+timed edge (two again at 4 fC) in the receiver and DTC at code 64 and reads each cell's delay shift;
+the noise deck (benches/model_dtc_noise.sp) holds one cell's input, clear, reset, dly and RC node at
+the kick run's voltages of each instant and takes the noise current into the node. The budget takes
+the white part as one edge's variance, ∫ h² S / 2 dt, and carries the flicker part as a slow delay
+density. At tt (`signoff sim signoff/rudnel.toml model --corner tt --out build/work/model_tt`,
+2026-12-25) an edge reads 0.20 ps rms, the DTC term 0.053/0.054/0.054 ps and jitter_ps 0.76712;
+every model row passed. The first kick window started at the input's crossing and missed the 70 ps
+while M13 still holds the node, where the sensitivity was still an eighth of its peak; the window now
+starts 0.4 of a delay earlier. With 20 ps time steps the unkicked delays scattered by 0.3 ps and a
+double kick read 10 % off the single; the deck keeps 10 ps steps (42 s of CPU at tt).

@@ -25,7 +25,9 @@ loaded by its next stage and driven through a real source impedance.
 | model_cp | pump up and down currents over 0.1 to 1.1 V at the reset code, current per icp unit (codes 4 and 11), leakage, .noise with both switches on | cp.*, noise.cp_on |
 | model_lf | R1, R3 from DC and C1, C2, C3 from 1 MHz admittances of a filter alone; the three presets with pump and oscillator attached; .noise at vctrl, pump off | lf.*, noise.lf_vctrl |
 | model_dtc | receiver and DTC delay, pad to refd, for codes 0 to 127 in one run; receiver and DTC delay at 20 mV either side of the supply | dtc.delay_s, dtc.supply_s_per_v, rx.supply_s_per_v, noise.slopes_v_per_s |
-| model_refnoise | .noise of the receiver's first stage at its self-biased point and of each DTC cell with its input at the level where its output crosses mid-supply | noise.rx, noise.dtc_cell1, noise.dtc_cell2 |
+| model_refnoise | .noise of the receiver's first stage at its self-biased point | noise.rx |
+| model_dtc_kick | receiver and DTC at code 64, loaded as in model_dtc: two timed edges without kicks give each cell's input crossing and delay; then 2 fC kicks into both cells' RC nodes on each timed edge, at 17 instants from -0.4 to 1.04 of the cell's delay after its input's crossing, two of them again at 4 fC | noise.dtc_edge.CELL: instants_s, h_s_per_c, bias |
+| model_dtc_noise | .noise of the short-circuit current into one cell's RC node (code 64, loaded by a second cell), its input, clear, reset and dly held at each kick instant's voltages from the kick run, 10 kHz to 1 GHz | noise.dtc_edge.CELL: freq_hz, psd, white_psd |
 | model_pfd | PFD pulse at zero skew and reset after the later edge at 1 ns skew; BBPD decisions at skews of a few ps, each after a priming cycle of the opposite sign | pfd.*, bbpd.* |
 
 Notes on the keys. `dtc.supply_s_per_v` is the DTC alone (ref to refd); the receiver's is
@@ -66,12 +68,24 @@ smallest.
 Each source becomes an output time-error density (s²/Hz, one-sided), shaped by the closed loop, and
 is integrated from 10 kHz to 40 MHz.
 
-- Receiver and DTC: the output noise of each stage at its switching point, integrated over the
+- Receiver: the output noise of its first stage at its switching point, integrated over the
   sweep, divided by the slope of that node on the timed edge (from the DTC run at code 64), is one
-  edge's rms error; as a white sequence at 125 MHz it is 2σ²/f_ref, through L/(1+L). This is
-  conservative for the DTC cells: two inverters after each cell's RC node give a DC gain of some
-  hundreds at the switching point, and low-frequency noise amplified by it counts in full, although
-  an edge of a few hundred ps does not see all of that gain.
+  edge's rms error; as a white sequence at 125 MHz it is 2σ²/f_ref, through L/(1+L). This is the
+  DTC's old method (a held bias, its noise at the small-signal gain, over the slope), but the stage
+  is held at its own trip point, which its edge passes, and has no clear or reset path; at 0.02 ps
+  it is left so.
+- DTC: each cell's delay sensitivity h(t) (s/C) to charge at its RC node, read from the kicks'
+  shifts of the cell's output edge against its input, and the noise current density S(t, f) into
+  that node held at the same instants of the edge, with M13 and the plate resets as off as they are
+  there. The white part, S at 1 GHz (the top of the sweep), gives one edge's variance
+  σ² = ∫ h² S_white / 2 dt, a white sequence at 125 MHz (2σ²/f_ref). The flicker part, S above its
+  white level, is slow against the edge and moves neighbouring edges alike, so it is carried as a
+  delay density (∫ h √S_flicker dt)² at its own frequency, not as a per-edge term. The two cells add
+  in power, through L/(1+L). The kicks before the input's crossing carry M13's noise while it still
+  holds the node (the node's reset noise, sampled as M13 lets go). At the instants where the sense
+  inverter is at high gain its gate-drain coupling lifts the density at 1 GHz to up to 1.5 times
+  (tt) its 100 MHz level; the 1 GHz value is taken, and the rise above 1 GHz is left out, as is the
+  noise of each cell's two inverters at their own nodes.
 - Pump: the noise with both switches on, as in the reset pulse, gated by the pulse width d/T: d·S
   for the white part and d²·S for the flicker part, referred to time by T/Icp, through L/(1+L).
 - Filter: vctrl noise with the loop open, through Kvco/(2π f_osc f), through 1/(1+L).
@@ -120,19 +134,54 @@ The oscillator alone, free-running, reads -98, -109 and -94 dBc/Hz at 1 MHz from
 3.64 GHz (tt, ss, ff) in this estimate, with the flicker part still dominant up to several MHz; the
 loop takes it out below its 2 MHz bandwidth.
 
-The random total is dominated by the DTC, whose estimate is conservative (see above), and by the
-oscillator's flicker noise, which its ISF's DC term carries up (largest at ff, smallest at ss). The
-pump and the receiver are negligible. The supply figure is dominated by the reference path's delay
-sensitivity, which the loop passes at 1 MHz with some peaking; pushing adds little since the
-oscillator's bias no longer follows the supply.
+In that table the random total is dominated by the DTC as it was then taken, at each cell's trip
+level (the next section takes it on the edge), and by the oscillator's flicker noise, which its
+ISF's DC term carries up (largest at ff, smallest at ss). The pump and the receiver are negligible.
+The supply figure is dominated by the reference path's delay sensitivity, which the loop passes at
+1 MHz with some peaking; pushing adds little since the oscillator's bias no longer follows the
+supply.
 
 The measurement takes 870-1085 s of ngspice CPU a corner on this loaded machine, against about 6
 minutes aimed for. The DTC table (128 codes in one 1 us run, 310-340 s) and the tuning curves (64
 short runs, 300-410 s) take most of it; the three-at-a-time runs finish in 6-8 minutes of wall time.
+
+### DTC noise on the timed edge
+
+The table above took each DTC cell's output noise with its input held at its trip level, where the
+clear inverter is at high gain, M13 conducts onto the RC node and the reset NOR is half on (on the
+timed edge all three are off), integrated it at the two inverters' DC gain and divided it by the
+edge's slope. The kick and noise decks now take it on the edge. Both columns are model bench runs at
+tt on schematic block measurements; every figure is an estimate.
+
+| figure at tt | held at the trip level | on the timed edge |
+|---|---|---|
+| run | model bench at tt in the CI run of df7072f (2026-12-25) | `signoff sim signoff/rudnel.toml model --corner tt --out build/work/model_tt`, 2026-12-25 |
+| DTC term at 1.755 / 1.8 / 1.845 GHz (ps rms) | 0.946 / 0.967 / 0.982 | 0.053 / 0.054 / 0.054 |
+| one edge of both cells (ps rms) | 3.67 | 0.20 (white) |
+| receiver term (ps rms) | 0.020 / 0.020 / 0.021 | 0.020 / 0.020 / 0.021 |
+| jitter_ps, worst | 1.2165 | 0.76712 |
+| ngspice CPU of the DTC's noise decks (s) | 19 (model_refnoise, receiver with it) | 42 (model_dtc_kick) + 1 (model_dtc_noise); model_refnoise 1 |
+
+In the run on the edge, the delay sensitivity to charge at each cell's RC node rises from zero
+while M13 still holds the node to about -2 ps/fC once the clear inverter has let go (0.1 of the
+cell's delay after its input's crossing), climbs to -3.35 ps/fC at 0.72 of the delay and falls to
+zero as the cell's output crosses; the 4 fC kicks read within 1.3 % of the largest sensitivity of
+the 2 fC ones. The white current into the held node is 2.96 pA/rtHz on the edge (R1's 2 kohm) and
+10.8 pA/rtHz while M13 holds it. The flicker part, carried as a slow delay density, integrates to
+0.007 ps over 10 kHz to 40 MHz before the loop. With the DTC at 0.05 ps the worst total is the
+oscillator (0.63 ps) and the three allocations. The model bench's block measurements took 1311 s of
+ngspice CPU in this run, against 1460 s in the CI run; the DTC's decks add 25 s to what the
+receiver's and the cells' old deck took.
+
+The kick and noise decks alone, run by hand at ss and ff through model/measure.py's functions
+(headers as the Makefile's corner_header writes them, the CI run's cells, 2026-12-25), passed
+their checks and gave 0.30 and 0.14 ps rms an edge for both cells, with 58 and 54 s of CPU for the
+kick deck; the model bench was not run at ss or ff.
 
 ![Phase noise by source at tt](phase_noise_tt.png)
 
 What was not run: the oscillator's impulse sensitivity and tank noise at bands other than 7 and
 vctrl other than 0.6 V (they are applied at all three frequencies); the feedback path's delay against
 supply; the noise of the PFD, BBPD, div2, mmd and output buffer (allocations stand in for the last
-three); the model bench itself, which calls these scripts, at any corner from this branch.
+three); the noise of each DTC cell's two inverters at their own nodes; the model bench at ss and ff
+with the DTC's decks on the edge. The phase-noise plot is from the run of the table above.
