@@ -40,7 +40,7 @@ def test_pump_noise_gated_by_its_pulse():
     params = {"noise": {"cp_on": spectrum(4e-24)}, "pfd": {"min_pulse_s": 0.8e-9}}
     grid = np.array([1e5, 1e6])
     expected = 0.1 * 4e-24 * (lp.T_REF / 200e-6) ** 2
-    assert np.allclose(nz.pump_input(params, 200e-6, grid), expected, rtol=1e-9)
+    assert np.allclose(nz.pump_input(params, 200e-6, grid), expected, rtol=1e-9, atol=0)
 
 
 def test_oscillator_white_noise_through_a_flat_sensitivity():
