@@ -1,4 +1,4 @@
-Rudnel model fit: oscillator noise currents into the tank nodes at bias points along its cycle
+Rudnel model fit: oscillator noise currents into the tank nodes, and their ISF-weighted sum, at bias points along its cycle
 @INCLUDES@
 
 vsupply vdda 0 {vdd}
@@ -36,6 +36,10 @@ vhp hp 0 dc 0.4 ac 1
 vhn hn 0 dc 0.4 ac 1
 rhp hp outp 0.1 noisy=0
 rhn hn outn 0.1 noisy=0
+* the two currents weighted by the impulse sensitivity at the bias point and summed, noiseless:
+* a device that reaches both nodes adds in amplitude here; gains set at each bias point
+eweight_p weight_p 0 outp hp 1
+eweight_n weighted weight_p outn hn 1
 
 .control
 set num_threads=1

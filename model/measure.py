@@ -872,38 +872,62 @@ def refnoise_parse(runner):
 # ---- oscillator noise ------------------------------------------------------------------------
 
 VCO_NOISE_SWEEP = "dec 10 10k 100meg"
+SENSE_OHMS = 0.1               # each tank node's noiseless resistor to its held source
+WEIGHT_UNIT = 1e11             # rad/C of the impulse sensitivity per volt of gain of the weighting sources
 
 
-def vco_noise_jobs(runner, states, frequency):
+def tank_weights(isf, phase):
+    """Impulse sensitivity (rad/C) of outp and of outn at a phase, outn's half a cycle later, as the
+    deck's gains write them."""
+    coefficients = isf["h_fourier_rad_per_c"]
+    gains = fourier_value(coefficients, [phase, phase + 0.5]) / WEIGHT_UNIT
+    return [float(f"{gain:.9g}") for gain in gains]
+
+
+def vco_noise_jobs(runner, states, isf):
+    """At each bias point: the low-frequency spectrum of each node's current, and the spectrum of
+    the ISF-weighted sum of both at low frequency and at the carrier."""
+    frequency = 1 / isf["period_s"]
+    carrier = f"lin 2 {frequency:.6g} {frequency * 1.001:.6g}"
     lines = []
     for index, state in enumerate(states):
+        gain_p, gain_n = tank_weights(isf, state["phase"])
         lines += [f"* bias point {index}: phase {state['phase']:.3f} of the cycle",
-                  f"alter vhp dc = {state['outp']:.5f}", f"alter vhn dc = {state['outn']:.5f}", "op"]
-        for node, source in (("outp", "vhp"), ("outn", "vhn")):
-            held = "hp" if node == "outp" else "hn"
-            for label, sweep in (("low", VCO_NOISE_SWEEP), ("carrier", f"lin 2 {frequency:.6g} {frequency * 1.001:.6g}")):
-                lines += [f"noise v({node},{held}) {source} {sweep}", "setplot previous",
-                          "let inoise = onoise_spectrum", f"wrdata vco_noise_{index}_{node}_{label}.txt inoise"]
+                  f"alter vhp dc = {state['outp']:.5f}", f"alter vhn dc = {state['outn']:.5f}",
+                  f"alter eweight_p gain = {gain_p:.9g}", f"alter eweight_n gain = {gain_n:.9g}", "op"]
+        runs = [("outp_low", "v(outp,hp)", VCO_NOISE_SWEEP), ("outn_low", "v(outn,hn)", VCO_NOISE_SWEEP),
+                ("weighted_low", "v(weighted)", VCO_NOISE_SWEEP), ("weighted_carrier", "v(weighted)", carrier)]
+        for label, output, sweep in runs:
+            lines += [f"noise {output} vhp {sweep}", "setplot previous",
+                      "let inoise = onoise_spectrum", f"wrdata vco_noise_{index}_{label}.txt inoise"]
     return [("vco_noise", "model_vco_noise.sp", {"VCTRL": PUSH_VCTRL, "PHASE_RUNS": "\n".join(lines)})]
 
 
-def vco_noise_parse(runner, states):
+def vco_noise_parse(runner, states, isf):
+    """Per bias point: the weights, the weighted sum's density in (rad/s)^2/Hz (low-frequency
+    spectrum and white level at the carrier) and each node's low-frequency current in A^2/Hz."""
+    node_scale = 1 / SENSE_OHMS ** 2
+    weighted_scale = (WEIGHT_UNIT / SENSE_OHMS) ** 2
     out = []
     for index, state in enumerate(states):
-        entry = {"phase": state["phase"], "outp": state["outp"], "outn": state["outn"]}
+        gain_p, gain_n = tank_weights(isf, state["phase"])
+        entry = {"phase": state["phase"], "outp_v": state["outp"], "outn_v": state["outn"],
+                 "weight_rad_per_c": {"outp": gain_p * WEIGHT_UNIT, "outn": gain_n * WEIGHT_UNIT}}
         for node in ("outp", "outn"):
             low = noise_spectrum(runner.path(f"vco_noise_{index}_{node}_low.txt"), "inoise")
-            carrier = wv.read_table(runner.path(f"vco_noise_{index}_{node}_carrier.txt"))
-            if "inoise" not in carrier or not np.all(carrier["inoise"] > 0):
-                raise MeasureError(f"vco noise at bias point {index}: no noise at the carrier for {node}")
-            # 0.1 ohm: the voltage density in V/rtHz is ten times the current density
-            entry[node] = {"freq_hz": low["freq_hz"], "psd": (np.asarray(low["psd"]) * 100).tolist(),
-                           "white_psd": float(np.mean(carrier["inoise"] ** 2) * 100)}
+            entry[node] = {"freq_hz": low["freq_hz"], "psd": (np.asarray(low["psd"]) * node_scale).tolist()}
+        low = noise_spectrum(runner.path(f"vco_noise_{index}_weighted_low.txt"), "inoise")
+        carrier = wv.read_table(runner.path(f"vco_noise_{index}_weighted_carrier.txt"))
+        if "inoise" not in carrier or len(carrier["inoise"]) != 2 or not np.all(carrier["inoise"] > 0):
+            raise MeasureError(f"vco noise at bias point {index}: no weighted noise at the carrier")
+        entry["weighted"] = {"freq_hz": low["freq_hz"], "psd": (np.asarray(low["psd"]) * weighted_scale).tolist(),
+                             "white_psd": float(np.mean(carrier["inoise"] ** 2) * weighted_scale)}
         out.append(entry)
-    white = np.mean([[entry[node]["white_psd"] for node in ("outp", "outn")] for entry in out])
-    print(f"oscillator noise: {len(out)} bias points, mean white current {math.sqrt(white) * 1e12:.2f} pA/rtHz into "
-          f"each tank node at the carrier")
-    return {"noise": {"vco_tank": {"points": out, "unit": "A^2/Hz into each tank node, held at the cycle's bias point"}}}
+    white = np.mean([entry["weighted"]["white_psd"] for entry in out])
+    print(f"oscillator noise: {len(out)} bias points, ISF-weighted white density at the carrier "
+          f"{white:.4g} (rad/s)^2/Hz over the cycle")
+    return {"noise": {"vco_tank": {"points": out, "unit": "outp and outn: A^2/Hz into the node; weighted: "
+                                   "(rad/s)^2/Hz of the ISF-weighted sum; tank held at the cycle's bias point"}}}
 
 
 # ---- the whole measurement -------------------------------------------------------------------
@@ -934,9 +958,9 @@ def measure(runner, stages=STAGES, reuse=()):
         merge(params, globals()[f"{stage}_parse"](runner))
     states = params["vco"].pop("tank_states")
     isf = params["vco"]["isf"]
-    runner.run(div_jobs(runner, isf) + vco_noise_jobs(runner, states, 1 / isf["period_s"]))
+    runner.run(div_jobs(runner, isf) + vco_noise_jobs(runner, states, isf))
     merge(params, div_parse(runner))
-    merge(params, vco_noise_parse(runner, states))
+    merge(params, vco_noise_parse(runner, states, isf))
     params["cpu_s"] = {name: runner.cpu[name] for name in sorted(runner.cpu)}
     params["elapsed_s"] = {name: runner.elapsed[name] for name in sorted(runner.elapsed)}
     return params

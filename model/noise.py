@@ -109,10 +109,18 @@ def isf_value(coefficients, phase):
     return value
 
 
-def oscillator(params, f_osc, grid):
-    """Tank noise through the impulse sensitivity, cyclostationary: h at each bias point weights its noise.
+WEIGHT_AGREE = 1e-6            # of the ISF's largest coefficient: a point's weights against the fit
 
-    Kicks went into outp only; outn's sensitivity is outp's half a cycle later.
+
+def oscillator(params, f_osc, grid):
+    """Tank noise through the impulse sensitivity, cyclostationary, from one weighted sum a bias point.
+
+    At each bias point .noise gives the density of h(theta) i_outp + h(theta + 1/2) i_outn (kicks
+    went into outp only; outn's sensitivity is outp's half a cycle later), so a device that reaches
+    both nodes adds in amplitude and independent devices in power. White: the sum's density at the
+    carrier, averaged over the cycle. Flicker: a slow source stays one source over the cycle, so
+    the sum's flicker amplitudes add over the bias points, each signed as h_p sqrt(S_p) + h_n sqrt(S_n)
+    of the nodes' own flicker (both nodes' slow currents taken as one sign).
     """
     coefficients = series(params, "vco.isf.h_fourier_rad_per_c")
     if len(coefficients) < 3 or len(coefficients) % 2 == 0:
@@ -120,16 +128,29 @@ def oscillator(params, f_osc, grid):
     points = need(params, "noise.vco_tank.points")
     if not isinstance(points, list) or len(points) < 4:
         raise LoopError("params: noise.vco_tank.points needs four or more bias points")
-    white, flicker_terms = 0.0, {"outp": np.zeros_like(grid), "outn": np.zeros_like(grid)}
-    for entry in points:
+    tolerance = WEIGHT_AGREE * float(np.max(np.abs(coefficients)))
+    white, amplitude = 0.0, np.zeros_like(grid)
+    for index, entry in enumerate(points):
         wrapped = {"p": entry}
         phase = number(wrapped, "p.phase")
+        weights = {}
         for node, shift in (("outp", 0.0), ("outn", 0.5)):
-            sensitivity = isf_value(coefficients, phase + shift)
-            white += sensitivity ** 2 * number(wrapped, f"p.{node}.white_psd") / len(points)
+            weights[node] = number(wrapped, f"p.weight_rad_per_c.{node}")
+            if abs(weights[node] - isf_value(coefficients, phase + shift)) > tolerance:
+                raise LoopError(f"params: bias point {index}'s {node} weight {weights[node]:.6g} rad/C is not the "
+                                f"impulse sensitivity {isf_value(coefficients, phase + shift):.6g} at its phase")
+        level = number(wrapped, "p.weighted.white_psd")
+        if level <= 0:
+            raise LoopError(f"params: bias point {index}'s weighted white density {level:.3g} is not positive")
+        white += level / len(points)
+        freq, psd = spectrum(wrapped, "p.weighted")
+        magnitude = np.sqrt(on_grid(freq, flicker(freq, psd) + 1e-300, grid))
+        sign = np.zeros_like(grid)
+        for node in ("outp", "outn"):
             freq, psd = spectrum(wrapped, f"p.{node}")
-            flicker_terms[node] += sensitivity * np.sqrt(on_grid(freq, flicker(freq, psd) + 1e-300, grid)) / len(points)
-    phase_psd = (white + flicker_terms["outp"] ** 2 + flicker_terms["outn"] ** 2) / (2 * np.pi * grid) ** 2
+            sign += weights[node] * np.sqrt(on_grid(freq, flicker(freq, psd) + 1e-300, grid))
+        amplitude += np.sign(sign) * magnitude / len(points)
+    phase_psd = (white + amplitude ** 2) / (2 * np.pi * grid) ** 2
     return phase_psd / (2 * np.pi * f_osc) ** 2
 
 

@@ -286,3 +286,123 @@ def test_runner_fails_a_run_without_its_time_line(monkeypatch, tmp_path):
     with pytest.raises(ms.MeasureError, match="no 'Total CPU time' or 'Total elapsed time' line"):
         runner.run([("one", str(tmp_path / "deck.sp"), {})])
     assert "one" not in runner.cpu
+
+
+# ---- oscillator noise: the deck's weighting sources and control lines around known resistor noise ----
+
+BOLTZMANN = 1.380649e-23
+ROOM_K = 300.15                # ngspice's default 27 C
+TOY_PERIOD = 1e-9
+TOY_SOURCES = {
+    # one noisy 1 k whose current splits over 1.1 and 3.1 ohm into outp and outn: correlated
+    "correlated": "rsource mid 0 1k\nrsplit_p mid outp 3 noisy=0\nrsplit_n mid outn 1 noisy=0\n",
+    # a noisy 1 k on each node: independent
+    "independent": "rown_p outp 0 1k\nrown_n outn 0 1k\n",
+}
+
+
+def toy_deck(source):
+    """The noise deck's held nodes, weighting sources and control section around a resistor circuit."""
+    text = open(os.path.join(ms.BENCHES, "model_vco_noise.sp")).read()
+    kept = [line for line in text.splitlines() if line.split()[:1] and line.split()[0].lower() in ("vhp", "vhn", "rhp", "rhn")
+            or line.lower().startswith("eweight_")]
+    if len(kept) != 6:
+        raise AssertionError(f"model_vco_noise.sp: {len(kept)} held-node and weighting lines, 6 expected")
+    return "toy noise deck\n" + source + "\n".join(kept) + "\n" + text[text.index(".control"):]
+
+
+class ToyRunner:
+    def __init__(self, folder):
+        self.folder = str(folder)
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+
+def run_toy(tmp_path, source, coefficients):
+    """vco_noise_jobs' control lines on a toy circuit through ngspice, then vco_noise_parse."""
+    import shutil
+    import subprocess
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    isf = {"h_fourier_rad_per_c": coefficients, "period_s": TOY_PERIOD}
+    states = [{"phase": 0.0, "outp": 0.4, "outn": 0.4}]
+    runner = ToyRunner(tmp_path)
+    (name, template, values), = ms.vco_noise_jobs(runner, states, isf)
+    text = toy_deck(TOY_SOURCES[source]).replace("@PHASE_RUNS@", values["PHASE_RUNS"])
+    (tmp_path / "toy.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "toy.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    assert done.returncode == 0, done.stdout + done.stderr
+    return ms.vco_noise_parse(runner, states, isf)["noise"]["vco_tank"]["points"][0]
+
+
+def thermal(ohms):
+    return 4 * BOLTZMANN * ROOM_K / ohms
+
+
+SPLIT_P, SPLIT_N = 1.1 / 4.2, 3.1 / 4.2     # current division of the correlated source
+
+
+def test_correlated_currents_add_in_amplitude(tmp_path):
+    point = run_toy(tmp_path, "correlated", [1e11, 0.0, 0.0])
+    assert point["weight_rad_per_c"] == {"outp": pytest.approx(1e11), "outn": pytest.approx(1e11)}
+    assert point["outp"]["psd"][0] == pytest.approx(SPLIT_P ** 2 * thermal(1e3), rel=0.01)
+    assert point["outn"]["psd"][0] == pytest.approx(SPLIT_N ** 2 * thermal(1e3), rel=0.01)
+    # (a + b)^2 of the whole source; equal halves would give four times one half's power
+    for level in (point["weighted"]["white_psd"], point["weighted"]["psd"][0], point["weighted"]["psd"][-1]):
+        assert level == pytest.approx(1e22 * thermal(1e3), rel=0.01)
+
+
+def test_sign_swapped_weight_subtracts_correlated_currents(tmp_path):
+    point = run_toy(tmp_path, "correlated", [0.0, 1e11, 0.0])
+    assert point["weight_rad_per_c"] == {"outp": pytest.approx(1e11), "outn": pytest.approx(-1e11)}
+    assert point["weighted"]["white_psd"] == pytest.approx(1e22 * (SPLIT_N - SPLIT_P) ** 2 * thermal(1e3), rel=0.01)
+
+
+def test_independent_currents_add_in_power(tmp_path):
+    for coefficients in ([1e11, 0.0, 0.0], [0.0, 1e11, 0.0]):
+        point = run_toy(tmp_path, "independent", coefficients)
+        assert point["outp"]["psd"][0] == pytest.approx(thermal(1e3), rel=0.01)
+        assert point["weighted"]["white_psd"] == pytest.approx(2 * 1e22 * thermal(1e3), rel=0.01)
+
+
+def test_unequal_weights_in_both_orders(tmp_path):
+    # h = 3 + cos: outp 4, outn 2 (x 1e11) at phase 0; swapped by -cos
+    for sign, weights in ((1, (4, 2)), (-1, (2, 4))):
+        point = run_toy(tmp_path, "correlated", [3e11, sign * 1e11, 0.0])
+        assert point["weight_rad_per_c"]["outp"] == pytest.approx(weights[0] * 1e11)
+        expected = (weights[0] * SPLIT_P + weights[1] * SPLIT_N) ** 2 * 1e22 * thermal(1e3)
+        assert point["weighted"]["white_psd"] == pytest.approx(expected, rel=0.01)
+
+
+def write_noise_files(folder, index=0, skip=None, garble=None):
+    rows = "\n".join(f"{freq:.6g} 1e-12" for freq in np.logspace(4, 8, 41))
+    for label in ("outp_low", "outn_low", "weighted_low", "weighted_carrier"):
+        if label == skip:
+            continue
+        body = "1e9 1e-12\n1.001e9 1e-12" if label == "weighted_carrier" else rows
+        if label == garble:
+            body = body.replace("1e-12", "1e-12 x", 1)
+        (folder / f"vco_noise_{index}_{label}.txt").write_text("frequency inoise\n" + body + "\n")
+
+
+ISF_FLAT = {"h_fourier_rad_per_c": [1e11, 0.0, 0.0], "period_s": TOY_PERIOD}
+STATE = [{"phase": 0.0, "outp": 0.4, "outn": 0.4}]
+
+
+def test_noise_files_read_with_their_scales(tmp_path):
+    write_noise_files(tmp_path)
+    point = ms.vco_noise_parse(ToyRunner(tmp_path), STATE, ISF_FLAT)["noise"]["vco_tank"]["points"][0]
+    assert point["outp"]["psd"][0] == pytest.approx(1e-22)
+    assert point["weighted"]["white_psd"] == pytest.approx(1e-24 * (1e11 / 0.1) ** 2)
+    assert point["outp_v"] == 0.4 and point["phase"] == 0.0
+
+
+@pytest.mark.parametrize("label", ["outp_low", "outn_low", "weighted_low", "weighted_carrier"])
+def test_missing_or_garbled_noise_file_fails(tmp_path, label):
+    write_noise_files(tmp_path, skip=label)
+    with pytest.raises(ms.MeasureError):
+        ms.vco_noise_parse(ToyRunner(tmp_path), STATE, ISF_FLAT)
+    write_noise_files(tmp_path, garble=label)
+    with pytest.raises(ms.MeasureError):
+        ms.vco_noise_parse(ToyRunner(tmp_path), STATE, ISF_FLAT)
