@@ -333,6 +333,19 @@ Review of the transistor decks
      - Severity
      - Fix
      - Covered by
+   * - RB-3
+     - One oscillator source added in power at two nodes: the tail's noise splits between outp and
+       outn, whose ISF-weighted terms are correlated, so the oscillator term is low.
+     - moderate
+     - One .noise at each bias point of the ISF-weighted sum of the two tank currents (a noiseless
+       controlled source, gains from the measured ISF); the flicker as one slow source over the
+       cycle, signed by the nodes' own spectra (doc/noise.md).
+     - tests/test_model_measure.py runs the deck's weighting sources and control lines through
+       ngspice on resistor noise of known density (equal weights on one split source, a swapped
+       weight, two independent sources); tests/test_model_noise.py the cycle sum, the sign and
+       broken inputs. Model bench at tt (commit ef25517, 2026-12-25): oscillator 0.629 / 0.588 /
+       0.558 to 0.915 / 0.856 / 0.812 ps at 1.755 / 1.8 / 1.845 GHz, jitter_ps 1.2165 to 1.386
+       (estimate; limit 2.5), every model row met.
    * - RB-6
      - CI took 96 of its 120 minutes; the loop's chain at one corner (fits, then the settling run
        beside the top-deck lock point and 50 transistor cycles) set it, and a shared flow folder

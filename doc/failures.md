@@ -1071,3 +1071,14 @@ deck, and it made tt worse; it was not merged. What the five attempts show: the 
 climb while the loop still pulls a tank whose frequency moves over the first 100-200 ns of the
 deck, whatever its start; only many more turn-on cycles (attempt 3, 70 cycles: 0.34 ps at ff, at
 twice the CPU of the ten cycles) have let it fade. The row stays in signoff/pending.
+
+**The oscillator's noise at the two tank nodes added in power.** The noise deck gave each tank
+node's short-circuit current on its own and the budget weighted each by the impulse sensitivity and
+added the two in power. The tail's noise reaches both nodes, so the two currents are correlated
+(+0.12 to +0.95 below 1 MHz at tt, by a hand run with their sum and difference as outputs), and the
+cross term was lost: the oscillator term read 0.629 ps at 1.755 GHz at tt, jitter_ps 1.2165 (CI run
+of df7072f, 2026-12-25). Fix: one .noise at each bias point of the ISF-weighted sum of the two
+currents, through a noiseless controlled source whose gains the script sets from the measured ISF,
+and the flicker taken as one slow source over the cycle, signed by the nodes' own spectra
+(doc/noise.md). The model bench at tt now reads 0.915 / 0.856 / 0.812 ps and jitter_ps 1.386
+(commit ef25517, 2026-12-25).

@@ -20,7 +20,7 @@ loaded by its next stage and driven through a real source impedance.
 | model_vco_tune (2 runs) | oscillator frequency of all 16 bands at vctrl 0.3, 0.5, 0.7 and 0.9 V, each run 2.6 ns from the last run's running state, vctrl on v1 through the filter's R3 and C3 | vco.bands |
 | model_vco_push | band 7 at 0.6 V: supply 30 mV either side of the corner's and at it, then -40 and 125 C with a Vbe thermometer | vco.pushing_hz_per_v, vco.drift_hz_per_k |
 | model_vco_isf | 20 charge kicks of 10 fC into outp, 3.3 ns apart with golden-ratio offsets, in one 75 ns transient; a 20 mV vctrl ramp at the end; tank to ck2 through div2 | vco.isf, vco.cvar_f, div2.delay_s |
-| model_vco_noise | .noise of the short-circuit current into each tank node, the tank held at 8 points of its running cycle (from the kick run), 10 kHz to 100 MHz and at the carrier | noise.vco_tank |
+| model_vco_noise | the tank held at 8 points of its running cycle (from the kick run): .noise of the short-circuit current into each tank node, 10 kHz to 100 MHz, and of the two currents' sum weighted by the impulse sensitivity at that point, 10 kHz to 100 MHz and at the carrier | noise.vco_tank |
 | model_div | the 14/15 divider at 14, ck2 from a 40 ps clock through an output buffer at half the kick run's frequency, into the PFD and BBPD; the supplies ramp up from zero | div.delay_s |
 | model_cp | pump up and down currents over 0.1 to 1.1 V at the reset code, current per icp unit (codes 4 and 11), leakage, .noise with both switches on | cp.*, noise.cp_on |
 | model_lf | R1, R3 from DC and C1, C2, C3 from 1 MHz admittances of a filter alone; the three presets with pump and oscillator attached; .noise at vctrl, pump off | lf.*, noise.lf_vctrl |
@@ -75,9 +75,12 @@ is integrated from 10 kHz to 40 MHz.
 - Pump: the noise with both switches on, as in the reset pulse, gated by the pulse width d/T: d·S
   for the white part and d²·S for the flicker part, referred to time by T/Icp, through L/(1+L).
 - Filter: vctrl noise with the loop open, through Kvco/(2π f_osc f), through 1/(1+L).
-- Oscillator: h(θ)² times the tank-node noise at each of the 8 bias points, averaged over the cycle
-  (outn's sensitivity is outp's half a cycle later), over (2πf)², for the white part; the flicker
-  part is weighted by h(θ) before squaring. Through 1/(1+L).
+- Oscillator: at each of the 8 bias points one .noise gives the density of h(θ) i_outp + h(θ+½) i_outn,
+  the two short-circuit currents weighted by the impulse sensitivity at that phase (outn's is outp's
+  half a cycle later) in a noiseless controlled source, so that a device whose noise reaches both
+  nodes adds in amplitude and independent devices add in power. The white part is that density at
+  the carrier averaged over the cycle; the flicker part is taken as one slow source over the cycle
+  (see below). Both over (2πf)², through 1/(1+L).
 - Not simulated: the reference source, div2 and mmd, and the output buffer enter at the
   architecture's allocations (0.2, 0.3 and 0.2 ps) and are printed as allocations. The PFD's and the
   BBPD's own noise is not estimated.
@@ -87,6 +90,43 @@ is integrated from 10 kHz to 40 MHz.
 Supply-induced jitter is the peak-to-peak output error for 3 mV peak at 1 MHz on vdda: the receiver
 and DTC delay sensitivity through L/(1+L), plus the oscillator's pushing through 1/(1+L), added as if
 in phase. The feedback path's (div2, mmd) delay sensitivity is not measured and not included.
+
+## Oscillator noise: correlated currents at the two nodes
+
+The tail's noise splits between outp and outn, so the two currents are correlated. In a hand run
+of the noise deck with the unweighted sum and difference of the two currents as extra outputs (tt,
+schematic cells of commit df7072f, 2026-12-25), their correlation was +0.95 below 1 MHz at the two
+crossings of the cycle and +0.12 to +0.36 at the other six points, -0.10 to -0.26 at the carrier
+and -0.88 to -0.95 at 100 MHz. Until commit ef25517 each node's density was weighted on its own and
+the two were added in power, which drops the cross term; the weighted sum keeps it.
+
+A .noise at one bias point cannot tell how a source's noise there is correlated with its noise at
+another point, since each point is its own operating point. For flicker the model takes one slow
+source over the cycle, as before: its terms at the bias points add in amplitude. The weighted sum
+gives each point's flicker magnitude with the cross term of the two nodes in it; the sign comes from
+the nodes' own flicker spectra, as h_p √S_p + h_n √S_n, that is as if both nodes carried one
+source of one sign, which the positive correlation below 1 MHz at every point supports. A source of
+opposite signs at the two nodes (the PMOS pair's own noise returns through the tail node) gets the
+right magnitude at each point but may take the wrong sign. At tt the choice lies between the plain
+amplitude sum of the two nodes' terms (oscillator 0.886 ps at 1.755 GHz) and the unsigned sum of
+the weighted magnitudes (1.048 ps), both worked from the same params.json by hand.
+
+Model bench at tt, `signoff sim signoff/rudnel.toml model --corner tt`, every figure an estimate
+from the model's budget on schematic blocks with the pump and bias extracted:
+
+| figure at tt | before: CI run of df7072f, 2026-12-25 | after: commit ef25517, 2026-12-25 |
+|---|---|---|
+| oscillator at 1.755 / 1.800 / 1.845 GHz (ps rms) | 0.629 / 0.588 / 0.558 | 0.915 / 0.856 / 0.812 |
+| jitter_ps, worst (ps rms, limit 2.5) | 1.2165 | 1.386 |
+| white density over the cycle ((rad/s)²/Hz, worked from each run's params.json) | 114.8 | 131.3 |
+| flicker phase-rate density at 10 kHz ((rad/s)²/Hz, likewise) | 7.4e5 | 1.57e6 |
+| CPU of the noise deck (s) | 26 | 24 |
+| ngspice CPU of the measurement (s) | 1460 | 1264 |
+
+The white density rises by 14 % (the currents are slightly anticorrelated at the carrier while the
+two weights mostly have opposite signs); the flicker density doubles, since the two nodes' terms
+over the cycle are nearly equal and now add in amplitude. Every model row passed at tt. The Results
+table below predates the weighted sum.
 
 ## Results
 
