@@ -345,7 +345,8 @@ Review of the transistor decks
        weight, two independent sources); tests/test_model_noise.py the cycle sum, the sign and
        broken inputs. Model bench at tt (commit ef25517, 2026-12-25): oscillator 0.629 / 0.588 /
        0.558 to 0.915 / 0.856 / 0.812 ps at 1.755 / 1.8 / 1.845 GHz, jitter_ps 1.2165 to 1.386
-       (estimate; limit 2.5), every model row met.
+       (estimate; limit 2.5); at ss 1.4043 to 1.4174 and at ff 1.4121 to 1.8058; every model row
+       met at the three corners.
    * - RB-6
      - CI took 96 of its 120 minutes; the loop's chain at one corner (fits, then the settling run
        beside the top-deck lock point and 50 transistor cycles) set it, and a shared flow folder

@@ -1080,5 +1080,6 @@ cross term was lost: the oscillator term read 0.629 ps at 1.755 GHz at tt, jitte
 of df7072f, 2026-12-25). Fix: one .noise at each bias point of the ISF-weighted sum of the two
 currents, through a noiseless controlled source whose gains the script sets from the measured ISF,
 and the flicker taken as one slow source over the cycle, signed by the nodes' own spectra
-(doc/noise.md). The model bench at tt now reads 0.915 / 0.856 / 0.812 ps and jitter_ps 1.386
-(commit ef25517, 2026-12-25).
+(doc/noise.md). The model bench at tt now reads 0.915 / 0.856 / 0.812 ps and jitter_ps 1.386;
+jitter_ps is 1.4174 at ss (from 1.4043) and 1.8058 at ff (from 1.4121), all within 2.5 ps (commit
+ef25517, 2026-12-25, estimates).

@@ -111,22 +111,25 @@ right magnitude at each point but may take the wrong sign. At tt the choice lies
 amplitude sum of the two nodes' terms (oscillator 0.886 ps at 1.755 GHz) and the unsigned sum of
 the weighted magnitudes (1.048 ps), both worked from the same params.json by hand.
 
-Model bench at tt, `signoff sim signoff/rudnel.toml model --corner tt`, every figure an estimate
-from the model's budget on schematic blocks with the pump and bias extracted:
+Model bench, `signoff sim signoff/rudnel.toml model --corner CORNER`, before in the CI run of
+df7072f and after at commit ef25517 (tt, ss, then ff, one at a time), all on 2026-12-25. Every
+figure is an estimate from the model's budget on schematic blocks with the pump and bias extracted;
+the jitter limit is 2.5 ps rms.
 
-| figure at tt | before: CI run of df7072f, 2026-12-25 | after: commit ef25517, 2026-12-25 |
-|---|---|---|
-| oscillator at 1.755 / 1.800 / 1.845 GHz (ps rms) | 0.629 / 0.588 / 0.558 | 0.915 / 0.856 / 0.812 |
-| jitter_ps, worst (ps rms, limit 2.5) | 1.2165 | 1.386 |
-| white density over the cycle ((rad/s)²/Hz, worked from each run's params.json) | 114.8 | 131.3 |
-| flicker phase-rate density at 10 kHz ((rad/s)²/Hz, likewise) | 7.4e5 | 1.57e6 |
-| CPU of the noise deck (s) | 26 | 24 |
-| ngspice CPU of the measurement (s) | 1460 | 1264 |
+| corner | oscillator at 1.755 / 1.800 / 1.845 GHz, before (ps rms) | after (ps rms) | jitter_ps before | after | noise deck CPU before / after (s) | bench CPU before / after (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.629 / 0.588 / 0.558 | 0.915 / 0.856 / 0.812 | 1.2165 | 1.386 | 26 / 24 | 1539 / 1346 |
+| ss | 0.172 / 0.161 / 0.165 | 0.267 / 0.251 / 0.257 | 1.4043 | 1.4174 | 19 / 15 | 1502 / 1357 |
+| ff | 1.074 / 1.079 / 1.046 | 1.555 / 1.562 / 1.514 | 1.4121 | 1.8058 | 29 / 20 | 1521 / 1186 |
 
+The bench CPU is the cpu_s each run printed; the CI run shared the machine with the other benches.
+
+At tt, worked from each run's params.json, the white density over the cycle is 114.8 (rad/s)²/Hz
+before and 131.3 after, and the flicker phase-rate density at 10 kHz 7.4e5 before and 1.57e6 after.
 The white density rises by 14 % (the currents are slightly anticorrelated at the carrier while the
 two weights mostly have opposite signs); the flicker density doubles, since the two nodes' terms
-over the cycle are nearly equal and now add in amplitude. Every model row passed at tt. The Results
-table below predates the weighted sum.
+over the cycle are nearly equal and now add in amplitude. Every model row passed at the three
+corners; ff now has the largest jitter. The Results table below predates the weighted sum.
 
 ## Results
 
