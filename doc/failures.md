@@ -1072,6 +1072,8 @@ climb while the loop still pulls a tank whose frequency moves over the first 100
 deck, whatever its start; only many more turn-on cycles (attempt 3, 70 cycles: 0.34 ps at ff, at
 twice the CPU of the ten cycles) have let it fade. The row stays in signoff/pending.
 
+## Noise budget
+
 **DTC noise taken at a bias the timed edge never has.** benches/model_refnoise.sp held each DTC
 cell's input at the level where its output crosses mid-supply and read the output noise there. At
 that point the clear inverter sits at high gain, M13 conducts onto the RC node and the reset NOR is
@@ -1090,3 +1092,15 @@ every model row passed. The first kick window started at the input's crossing an
 while M13 still holds the node, where the sensitivity was still an eighth of its peak; the window now
 starts 0.4 of a delay earlier. With 20 ps time steps the unkicked delays scattered by 0.3 ps and a
 double kick read 10 % off the single; the deck keeps 10 ps steps (42 s of CPU at tt).
+
+**The oscillator's noise at the two tank nodes added in power.** The noise deck gave each tank
+node's short-circuit current on its own and the budget weighted each by the impulse sensitivity and
+added the two in power. The tail's noise reaches both nodes, so the two currents are correlated
+(+0.12 to +0.95 below 1 MHz at tt, by a hand run with their sum and difference as outputs), and the
+cross term was lost: the oscillator term read 0.629 ps at 1.755 GHz at tt, jitter_ps 1.2165 (CI run
+of df7072f, 2026-12-25). Fix: one .noise at each bias point of the ISF-weighted sum of the two
+currents, through a noiseless controlled source whose gains the script sets from the measured ISF,
+and the flicker taken as one slow source over the cycle, signed by the nodes' own spectra
+(doc/noise.md). The model bench at tt now reads 0.915 / 0.856 / 0.812 ps and jitter_ps 1.386;
+jitter_ps is 1.4174 at ss (from 1.4043) and 1.8058 at ff (from 1.4121), all within 2.5 ps (commit
+ef25517, 2026-12-25, estimates).
