@@ -400,20 +400,28 @@ Review of the transistor decks
        ties it by 1e15 ohm, below ngspice's gmin. The drawing holds no floating piece, so nothing
        in the layout can be mended; the fix lies in signoff's extraction (share each body's
        capacitance between the bar's ends), which the project does not edit. (2) Source stepping
-       comes from the mmd's TSPC nodes, undriven while ck2 stands still, not from the bias. The
-       top deck, and the chain deck when it starts from the tank alone (at ff from its first run),
-       carry 10 Gohm from every node to ground (0.01 ppm on the tank, 0.03 fs on the DTC at tt).
-       With it the top deck's operating point converges by dynamic gmin stepping at ff; at tt and
-       ss the sparse solver still needs source stepping. At ff near both ends of the range the
+       came from the mmd's TSPC nodes, undriven while ck2 stands still, not from the bias. The
+       chain and top decks now hold the 2/3 cells' third stages for the operating point alone and
+       release them at t = 0, as the mmd bench does (the second cell high, the others low: the
+       state that source stepping found on the top deck at tt and ff). Every chain, lock-point and
+       ten-cycle deck of the CI run then converges by dynamic gmin stepping at tt, ss and ff, and
+       the 18 operating points take 154 CPU s against 633. A .nodeset of those nodes and keepers
+       in the cell were tried and did not serve. The top deck, and the chain deck when it starts
+       from the tank alone (at ff from its first run), carry 10 Gohm from every node to ground
+       (0.01 ppm on the tank, 0.03 fs on the DTC at tt). At ff near both ends of the range the
        chain deck's start from the tank alone failed outright; a deck whose operating point fails now runs
        on with 1 Gohm on every node, with which the operating point converged by dynamic gmin
        stepping (doc/failures.md). KLU was tried on the top deck and dropped: its operating point failed outright at
-       ss. The stand-in deck runs on KLU. Neither a start state for the mmd's stored nodes nor a
-       keeper on them was tried. Cause (1) stands in signoff/pending as a 'tool:' row
+       ss. The stand-in deck runs on KLU. Cause (1) stands in signoff/pending as a 'tool:' row
        (extraction_rppd_bodies), with ``make floating`` as the project's own check.
      - ``make floating`` (benches/floating_nodes.py, tests/test_floating_nodes.py) lists the 43
        bodies. The operating points of the chain and top decks at tt, ss and ff, and at FRAC 2621
        and 49807 at ss and ff, were run through the bench's fit functions (2026-12-24, table in
        doc/failures.md, "Operating point of the transistor decks"); the KLU failure at ss is in
-       doc/failures.md, "KLU on the top deck failed at ss". No bench or row checks the operating
-       point.
+       doc/failures.md, "KLU on the top deck failed at ss". The decks of the CI run of df7072f, cut
+       to 20 ps, were run before and after the start state at tt, ss and ff, and top0a and the
+       chain deck at full length with it (2026-12-25, doc/failures.md, "Operating point of the
+       whole-chain decks without source stepping"): at tt and ff top0a's div edges are CI's to
+       0.01 ps; at ss, after a first division of two ck2 periods, its edges come 1.11 ns before CI's.
+       The loop bench and the ends of the range were not run with it. No bench or row checks the
+       operating point.

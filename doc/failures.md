@@ -1071,3 +1071,75 @@ deck, and it made tt worse; it was not merged. What the five attempts show: the 
 climb while the loop still pulls a tank whose frequency moves over the first 100-200 ns of the
 deck, whatever its start; only many more turn-on cycles (attempt 3, 70 cycles: 0.34 ps at ff, at
 twice the CPU of the ten cycles) have let it fade. The row stays in signoff/pending.
+
+## Operating point of the whole-chain decks without source stepping
+
+**Source stepping in the chain and top decks came from the mmd's stored nodes; a start state for
+them removes it.** The filled decks of the clean-clone CI run of df7072f (2026-12-25): the chain
+deck (loop_chain.sp, `predict`), the lock-point decks (loop_lock.sp, `top0a` to `top1b`) and the
+ten-cycle deck (`lock`), were copied under build/ with their includes and cut to 20 ps of transient
+(2026-12-25, ngspice 45, one thread, two runs at a time). As in CI, every one of them found its
+operating point only by source stepping at tt and ss, and by dynamic gmin stepping at ff.
+ngspice printed no singular-matrix warning and named no node, so the blocks were taken out one at
+a time. Without the mmd (div held by 1 kohm) the tt chain deck converged by dynamic gmin stepping
+in 5.3 CPU s of the process against 16.5 s. Without div2 and with ck2 held low by 1 kohm it converged too. With ck2 held
+at its operating level (0.548 V) or high, it needed source stepping again. The mmd alone, with ck2
+and mod from sources, needed source stepping in all six states (ck2 at 0, 0.55 and 1.2 V, mod low or
+high); a single 2/3 cell converged in all six. So the cause is the three cells in a chain. ck2 rests
+at div2's trip point at the operating point, since div2's output is a self-biased inverter behind a
+capacitor. The first cell then drives f0 high, and the second cell, clocked high, has no pull-up on
+its first two stages: the toggle loop xa, n1a, n2a closes through stages that can only discharge and
+rests on leakage (n2a 0.59 V, xa 0.66 V at tt). The third cell, clocked low, holds xa, xb and xm on
+leakage alone. On the mmd alone, 10 Gohm on every node let dynamic gmin stepping converge, and 1 Tohm
+did not; itl1=500 and gminsteps=100 did not help.
+
+A .nodeset does not serve. On the tt chain deck a .nodeset of the nine third-stage nodes at 0 V
+still ended in source stepping (23.8 s). On the mmd alone a .nodeset of its 27 stage nodes at the
+very levels that source stepping had found did not help either. Only a .nodeset of all 77 of its
+nodes did. Those levels are leakage balances, not logic levels: n2a of the second cell sits at
+0.59 V without a shunt and at 0.20 V with the top deck's 10 Gohm, and the corners differ again. So
+in a clock state where a node floats, no level for it is defined.
+
+Keepers in the cell were tried on copies of the netlist and not kept. The best one had five
+0.15/1 um NMOS a cell: each stage-2 node held low through its clocked foot, gated by its own third
+stage, and xa and xm held low through their n2-gated foot, gated by fout and modout. The tt chain
+and top0a decks then converged by dynamic gmin stepping, but tt top0b and ss predict still needed
+source stepping, and on tt lock dynamic gmin stepping failed (that run was stopped in true gmin
+stepping). Three more keepers, on the first stages through the same foot, did not
+change that. Off NMOS leakers on the stage-2 nodes did not help at all. It looks as if every stored
+node of the three flops would need a keeper of its own (xb has no inverter to drive one), each on the
+2.1 GHz path, so the cell was not changed and the mmd bench was not rerun.
+
+Fix: loop_chain.sp and loop_lock.sp hold the cells' third stages for the operating point alone, as
+the mmd bench does, and release them at t = 0. The state is the second cell high and the others low,
+the state that source stepping had found on the top deck at tt and ff. From it the full-length tt
+and ff top0a runs give div edges identical with CI's to 0.01 ps (tt 3.411, 11.199 and 18.974 ns).
+The full-length ss top0a gives 2.493, 3.614, 11.401 and 19.176 ns against CI's 4.729 and 12.512: a
+first division of two ck2 periods, then CI's spacing 1.11 ns earlier. The chain deck's div edges
+moved as well, to 2.29 and 10.09 ns at tt (CI 4.53 and 12.31), 2.49 and 10.29 at ss (4.73 and 12.51),
+and at ff they are CI's. The fits read the chain deck's delays only after 5 ns, and in CI the chain
+and top decks at tt already started 1.1 ns apart. The loop bench was not run with the fix.
+
+| deck | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| predict | source 17.0 | gmin 4.0 | source 19.3 | gmin 3.4 | gmin 10.3 | gmin 3.0 |
+| top0a | source 24.7 | gmin 6.0 | source 25.1 | gmin 6.3 | gmin 12.4 | gmin 5.8 |
+| top0b | source 30.4 | gmin 7.2 | source 28.0 | gmin 6.2 | gmin 14.7 | gmin 6.3 |
+| top1a | source 28.2 | gmin 7.4 | source 30.0 | gmin 5.9 | gmin 12.0 | gmin 5.9 |
+| top1b | source 27.6 | gmin 9.0 | source 37.2 | gmin 6.9 | gmin 11.6 | gmin 6.0 |
+| lock | source 110.2 | gmin 20.7 | source 130.0 | gmin 26.6 | gmin 64.0 | gmin 17.3 |
+
+"source" means that dynamic and true gmin stepping failed and source stepping converged; "gmin" is
+dynamic gmin stepping. The figures are the operating point's CPU seconds, ngspice's total analysis
+time less its transient time (`rusage all`). The process CPU of each run is 2-5 s more. Over the 18
+decks the operating point took 633 s before and 154 s after. The ten-cycle deck's operating point
+still takes about three times a lock-point deck's; that was not traced.
+
+The settling decks' single singular-matrix warnings come from the first factorisation, at the
+all-zero start, before gmin stepping. They do not come from missing DC paths. xlf.on is the output of
+the filter's preset inverter (XMI5p, XMI5n), driven in every state. xlf.lc is a tap of the preset
+ladder XRL0-XRL7. In the settling deck the preset is on at t = 0 (pre1 high), and XMH and XMF then
+drive the ladder: lc reads 0.30 V at tt. In the hold deck the preset is off and the ladder has only
+off-transistor leakage (1.07 V at tt), but there ngspice named no node of it. xcp.dndummy is the
+pump's dummy inverter output (X222 and X338 to vdda, X243 to vssa, all gated by dn), driven to
+vdda while dn is low.
