@@ -59,7 +59,8 @@ xmoddrv mod mod_a vddl 0 sg13g2_inv_1
 * the 2/3 cells' third stages held for the operating point only, as in the mmd bench: ck2 rests
 * at div2's trip point, so the cells' clocked nodes hang on leakage and gmin stepping failed at tt
 * and ss; a .nodeset of them did not help. The second cell high and the others low is the state
-* source stepping found on the top deck at tt and ff, so div starts as it did (doc/failures.md)
+* source stepping found on the top deck at tt and ff, where div then starts as it did
+* (doc/failures.md)
 .ic v(xmmd.x0.xa)=0 v(xmmd.x0.xb)=0 v(xmmd.x0.xm)=0
 .ic v(xmmd.x1.xa)={vdd} v(xmmd.x1.xb)={vdd} v(xmmd.x1.xm)={vdd}
 .ic v(xmmd.x2.xa)=0 v(xmmd.x2.xb)=0 v(xmmd.x2.xm)=0
