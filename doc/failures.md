@@ -1176,3 +1176,46 @@ drive the ladder: lc reads 0.30 V at tt. In the hold deck the preset is off and 
 off-transistor leakage (1.07 V at tt), but there ngspice named no node of it. xcp.dndummy is the
 pump's dummy inverter output (X222 and X338 to vdda, X243 to vssa, all gated by dn), driven to
 vdda while dn is low.
+
+## Ten cycles at ff with the oscillator's slow nodes held
+
+**Sixth attempt at lock_drift: the top deck at ff starts from the warm state, as at tt and ss.**
+At ff the top deck (the lock-point runs and the ten cycles) started from the tank alone, its slow
+nodes (vbpf, vrep, vbl and the varactor gates) from the operating point, because in the CI rehearsal
+of 2026-12-22 the chain deck's operating point with them held took 28 minutes to fail. The top deck
+has since carried its own 10 Gohm shunt: the ff lock-point deck of the CI run of df7072f with the
+slow nodes held, cut to 20 ps (by hand in /tmp, 2026-12-25), converged by source stepping in 37 s of
+ngspice's analysis time against 15 s from the tank alone. Fix: only the chain deck starts from the
+tank alone at ff (`TANK_ONLY_AT`); the top deck holds the slow nodes at every corner. Run:
+`signoff sim signoff/rudnel.toml loop --corner ff` on a branch with this change and the mmd start
+state above (2026-12-25), figures read with the bench's own `pair_errors` and `locked_figures` from
+its lock.txt once the ten cycles had ended:
+
+| corner | run | lock-point pairs | tank from its 8-16 ns window to its 56-64 ns one | drift, ps a cycle | locked cycles' mean | correction ratio |
+|---|---|---|---|---|---|---|
+| ff | CI run of df7072f (tank alone) | 2 | -519 ppm | 2.417 | +15.38 ps | 0.276 |
+| ff | slow nodes held | 1 | -287 ppm | 1.453 | +10.03 ps | 0.323 |
+| ss | CI run of df7072f | 2 | | 0.75 | +4.8 ps | 0.24 |
+| ss | mmd start state (the slow nodes were already held at ss) | | | 0.289 | +3.97 ps | 0.133 |
+| tt | CI run of df7072f, and the same with the mmd start state | 2 | -201 ppm | 0.902 | +5.86 ps | 0.219 |
+
+So ff comes nearer but still misses 1 ps a cycle; lock_drift stays in signoff/pending. What is left
+is the tank's own fall over its first 50 ns. Four 64 ns runs of the tt lock-point deck of df7072f
+with the PFD held off (by hand in /tmp, 2026-12-25) separate it from the pump's turn-on and from the
+handed state:
+
+| run | tank from 8-16 ns to 56-64 ns | vctrl over the same windows |
+|---|---|---|
+| as filled (pump, bias and DTC from their operating point) | -107 ppm | +1.2 mV |
+| with the hold run's pump, bias and DTC state | -95 ppm | +1.4 mV |
+| tank kicked to 0.3 V a side (0.2 V in the bench) | +166 ppm | +6.6 mV |
+| tank kicked to 0.374 V a side, the chain run's amplitude | +438 ppm | +11.0 mV |
+
+The handed state is not the cause (-95 against -107 ppm). A larger kick lifts vctrl more (the
+varactors couple the tank's start into it; about 96 ppm a mV at tt) and, with vctrl's part taken out
+at that gain, leaves a larger fall: about -220, -470 and -620 ppm for the three kicks. The
+oscillator's start therefore disturbs a node that recovers over some 50 ns, most likely the tail's
+filtered gate vbpf, which dipped 18 mV at the start of the warm-up run and took some 200 ns to come
+back. The lock-point runs measure the tank over 10-20 ns, inside that recovery, so the ten cycles
+start about 100-300 ppm from lock and the loop is still pulling when they are judged. Not tried yet:
+a lock-point window after the recovery, or a start that leaves vbpf undisturbed.
