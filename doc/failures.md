@@ -1193,10 +1193,10 @@ its lock.txt once the ten cycles had ended:
 
 | corner | run | lock-point pairs | tank from its 8-16 ns window to its 56-64 ns one | drift, ps a cycle | locked cycles' mean | correction ratio |
 |---|---|---|---|---|---|---|
-| ff | CI run of df7072f (tank alone) | 2 | -519 ppm | 2.417 | +15.38 ps | 0.276 |
+| ff | CI run of df7072f (tank alone) | 3 | -519 ppm | 2.417 | +15.38 ps | 0.276 |
 | ff | slow nodes held | 1 | -287 ppm | 1.453 | +10.03 ps | 0.323 |
-| ss | CI run of df7072f | 2 | | 0.75 | +4.8 ps | 0.24 |
-| ss | mmd start state (the slow nodes were already held at ss) | | | 0.289 | +3.97 ps | 0.133 |
+| ss | CI run of df7072f | 2 | +8 ppm | 0.75 | +4.8 ps | 0.24 |
+| ss | mmd start state (the slow nodes were already held at ss) | 2 | -47 ppm | 0.289 | +3.97 ps | 0.133 |
 | tt | CI run of df7072f, and the same with the mmd start state | 2 | -201 ppm | 0.902 | +5.86 ps | 0.219 |
 
 So ff comes nearer but still misses 1 ps a cycle; lock_drift stays in signoff/pending. What is left
