@@ -397,7 +397,11 @@ Review of the transistor decks
        20 ps settling window.
      - Same rehearsal: mean +5.9, +4.8 and +15.4 ps at tt, ss and ff, inside 20 ps. lock_drift
        0.90 and 0.75 ps a cycle at tt and ss, 2.42 at ff (missed; signoff/pending, doc/failures.md,
-       "Ten cycles started in lock, still drifting at ff").
+       "Ten cycles started in lock, still drifting at ff"). With the top deck holding the
+       oscillator's slow nodes at ff as well, and the mmd's start state (`signoff sim
+       signoff/rudnel.toml loop` at tt, ss and ff, 2026-12-25): 0.90, 0.29 and 1.45 ps a cycle,
+       means +5.9, +4.0 and +10.0 ps; ff still misses (doc/failures.md, "Ten cycles at ff with the
+       oscillator's slow nodes held").
    * - RB-17
      - `make loop CORNER=tt` and `make model CORNER=tt` stop on a fresh clone: no GDS.
      - serious
