@@ -71,13 +71,13 @@ def test_ideal_gain_garbled_fails():
 
 def test_variants():
     out = logic.variants(params())
-    assert out["offset_plus"]["bbpd"]["offset_s"] == pytest.approx(3e-12)
-    assert out["offset_minus"]["bbpd"]["offset_s"] == pytest.approx(-3e-12)
+    assert out["offset_plus"]["bbpd"]["offset_s"] == pytest.approx(3e-12, rel=1e-6, abs=0)
+    assert out["offset_minus"]["bbpd"]["offset_s"] == pytest.approx(-3e-12, rel=1e-6, abs=0)
     plus, minus = out["mismatch_plus"]["cp"], out["mismatch_minus"]["cp"]
     assert (plus["iup_a"][0] - plus["idn_a"][0]) / 200e-6 == pytest.approx(0.03)
     assert (minus["iup_a"][0] - minus["idn_a"][0]) / 200e-6 == pytest.approx(-0.03)
     delay = out["dtc_short"]["dtc"]["delay_s"]
-    assert delay[-1] - delay[0] == pytest.approx(450e-12)
+    assert delay[-1] - delay[0] == pytest.approx(450e-12, rel=1e-6, abs=0)
     assert out["design"]["bbpd"]["offset_s"] == 0.0
 
 

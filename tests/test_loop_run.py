@@ -54,7 +54,7 @@ def test_pair_errors_start_skips_earlier_edges():
     refd = np.arange(0, 10) * T + 1e-9
     div = refd - 10e-12
     times, _ = loop_run.pair_errors(refd, div, 4 * T)
-    assert times[0] == pytest.approx(4 * T + 1e-9)
+    assert times[0] == pytest.approx(4 * T + 1e-9, rel=1e-6, abs=0)
 
 
 
@@ -135,8 +135,8 @@ def test_window_frequency():
 def test_delay_after_folds_into_a_period():
     causes = np.arange(50) * 100e-12
     edges = causes[10:40:2] + 37e-12
-    assert loop_run.delay_after(edges, causes, 100e-12) == pytest.approx(37e-12)
-    assert loop_run.delay_after(edges + 100e-12, causes, 100e-12) == pytest.approx(37e-12)
+    assert loop_run.delay_after(edges, causes, 100e-12) == pytest.approx(37e-12, rel=1e-6, abs=0)
+    assert loop_run.delay_after(edges + 100e-12, causes, 100e-12) == pytest.approx(37e-12, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         loop_run.delay_after([0.0], causes, 100e-12)
 
@@ -179,8 +179,8 @@ Error: time reversal (4.62201256e-07->4.621952326e-07) in Icarus Shim VPI!
 
 def test_reversals_known_answer():
     found = loop_run.reversals(REVERSALS_LOG)
-    assert [time for time, _ in found] == pytest.approx([1.021949438e-07, 4.621952326e-07])
-    assert [size for _, size in found] == pytest.approx([3.8752e-12, 6.0234e-12], rel=1e-3)
+    assert [time for time, _ in found] == pytest.approx([1.021949438e-07, 4.621952326e-07], rel=1e-6, abs=0)
+    assert [size for _, size in found] == pytest.approx([3.8752e-12, 6.0234e-12], rel=1e-3, abs=0)
 
 
 
@@ -257,7 +257,7 @@ def test_place_reference_aims_the_first_compared_edge():
     dtc = {"slope": 6e-12, "intercept": 300e-12, "source": 60e-12, "driver": 50e-12}
     div = np.array([6.65e-9, 14.40e-9, 22.15e-9])
     ref_delay, enable, first, edge = loop_run.place_reference(div, loop_run.FRAC, 23552, dtc, 300e-12)
-    assert first == pytest.approx(14.40e-9)
+    assert first == pytest.approx(14.40e-9, rel=1e-6, abs=0)
     code = loop_run.accumulator(loop_run.FRAC, 23552, 1)[0][1]
     # the reference pulse that meets the chosen div edge leaves the source offset + path earlier
     pulse = ref_delay + edge * T

@@ -191,7 +191,7 @@ settle_logic: code 92 at 33328.7 ps
 
 def test_logged_codes():
     codes = loop_standin.logged_codes(LOG)
-    assert codes == [(pytest.approx(17.3447e-9), 73), (pytest.approx(25.3323e-9), 36), (pytest.approx(33.3287e-9), 92)]
+    assert codes == [(pytest.approx(17.3447e-9, rel=1e-6, abs=0), 73), (pytest.approx(25.3323e-9, rel=1e-6, abs=0), 36), (pytest.approx(33.3287e-9, rel=1e-6, abs=0), 92)]
     assert loop_standin.code_before(codes, 26e-9) == 36
     assert loop_standin.code_before(codes, 40e-9) == 92
     assert loop_standin.code_before(codes, 10e-9) is None
@@ -280,8 +280,8 @@ def test_write_params_keys(tmp_path, monkeypatch):
     assert params["vco"]["bands"][3]["f_osc_hz"][2] == pytest.approx(3.39e9)
     assert params["vco"]["bands"][3]["f_osc_hz"][4] - params["vco"]["bands"][3]["f_osc_hz"][0] == pytest.approx(60e6)
     delays = params["dtc"]["delay_s"]
-    assert len(delays) == 128 and delays[0] == pytest.approx(300e-12) and delays[127] == pytest.approx(1062e-12)
-    assert params["div"]["delay_s"] == pytest.approx(320e-12) and params["div2"]["delay_s"] == pytest.approx(120e-12)
+    assert len(delays) == 128 and delays[0] == pytest.approx(300e-12, rel=1e-6, abs=0) and delays[127] == pytest.approx(1062e-12, rel=1e-6, abs=0)
+    assert params["div"]["delay_s"] == pytest.approx(320e-12, rel=1e-6, abs=0) and params["div2"]["delay_s"] == pytest.approx(120e-12, rel=1e-6, abs=0)
     assert params["cp"]["unit_a"] == pytest.approx(2.5e-5) and params["lf"]["r1"] == pytest.approx(13e3)
 
 

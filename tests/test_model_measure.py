@@ -24,7 +24,7 @@ def test_kick_step_is_read_with_its_sign(step):
     kick = 9 * PERIOD + 0.3 * PERIOD
     found, phase, period = ms.kick_response(crossings_with_step(kick, step), kick, 5.8e-9)
     assert found == pytest.approx(step, abs=2e-15)
-    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert period == pytest.approx(PERIOD, rel=1e-6, abs=0)
     assert phase == pytest.approx(0.3 + ms.KICK_WIDTH / 2 / PERIOD, abs=1e-3)
 
 
@@ -51,8 +51,8 @@ def test_fourier_fit_returns_known_coefficients():
 def test_bbpd_threshold_both_orders(order):
     decisions = [(-3e-12, 0), (-1e-12, 0), (1e-12, 1), (3e-12, 1)][::order]
     threshold, bracket, late = ms.bbpd_threshold(decisions)
-    assert threshold == pytest.approx(0.0)
-    assert bracket == pytest.approx(2e-12)
+    assert threshold == pytest.approx(0.0, abs=1e-16)
+    assert bracket == pytest.approx(2e-12, rel=1e-6, abs=0)
     assert late == 1
 
 
@@ -97,7 +97,7 @@ def test_tuning_curves_need_every_band_rising():
 def test_delay_after_folds_into_the_period():
     causes = np.arange(20) * 100e-12
     edges = causes[5:] + 30e-12 + 200e-12
-    assert ms.delay_after(edges, causes, 100e-12) == pytest.approx(30e-12)
+    assert ms.delay_after(edges, causes, 100e-12) == pytest.approx(30e-12, rel=1e-6, abs=0)
     with pytest.raises(ms.MeasureError):
         ms.delay_after([0.5e-12], [1e-12], 100e-12)
 
@@ -131,7 +131,7 @@ def test_noise_spectrum_reads_density_squared(tmp_path):
     rows = "\n".join(f"{freq:g} 2e-12" for freq in np.logspace(3, 9, 13))
     path.write_text("frequency cp_noise\n" + rows + "\n")
     spectrum = ms.noise_spectrum(str(path), "cp_noise")
-    assert spectrum["psd"][0] == pytest.approx(4e-24)
+    assert spectrum["psd"][0] == pytest.approx(4e-24, rel=1e-6, abs=0)
     path.write_text("frequency cp_noise\n" + rows.replace("2e-12", "-2e-12") + "\n")
     with pytest.raises(ms.MeasureError):
         ms.noise_spectrum(str(path), "cp_noise")
@@ -145,8 +145,8 @@ def test_pump_noise_is_the_sense_voltage_over_its_resistance(tmp_path):
     rows = "\n".join(f"{freq:g} 1.7e-12" for freq in np.logspace(3, 9, 13))
     path.write_text("frequency cp_noise\n" + rows + "\n")
     current = ms.pump_noise(str(path))
-    assert np.sqrt(current["psd"][0]) == pytest.approx(1.7e-11, rel=1e-9)
-    assert np.sqrt(ms.pump_noise(str(path), sense=0.2)["psd"][0]) == pytest.approx(0.85e-11, rel=1e-9)
+    assert np.sqrt(current["psd"][0]) == pytest.approx(1.7e-11, rel=1e-9, abs=0)
+    assert np.sqrt(ms.pump_noise(str(path), sense=0.2)["psd"][0]) == pytest.approx(0.85e-11, rel=1e-9, abs=0)
     assert current["freq_hz"][0] == pytest.approx(1e3)
     path.write_text("frequency cp_noise\n" + rows.replace("1.7e-12", "nan") + "\n")
     with pytest.raises(ms.MeasureError):
@@ -203,12 +203,12 @@ def lone_charge(offset, up=(0.9, 0.7, 0.6), down=(0.8, 0.6, 0.5), iup=200e-6, id
 def test_pulse_edges_lead_with_warm_cycles_in_step():
     refd, div = ms.pulse_edges()
     assert len(refd) == ms.PULSE_WARM + len(ms.PULSE_OFFSETS) * ms.PULSE_GROUP
-    assert all(later - rise == pytest.approx(ms.T_REF) for rise, later in zip(refd, refd[1:]))
+    assert all(later - rise == pytest.approx(ms.T_REF, rel=1e-6, abs=0) for rise, later in zip(refd, refd[1:]))
     lags = [late - rise for rise, late in zip(refd, div)]
     assert lags[:ms.PULSE_WARM] == [0.0] * ms.PULSE_WARM
     # div lags refd by a positive offset: refd leads, so the up switch is on alone
     group = ms.PULSE_OFFSETS.index(100e-12)
-    assert lags[ms.PULSE_WARM + group * ms.PULSE_GROUP] == pytest.approx(100e-12)
+    assert lags[ms.PULSE_WARM + group * ms.PULSE_GROUP] == pytest.approx(100e-12, rel=1e-6, abs=0)
 
 
 def test_pulse_charges_and_ratios_have_known_answers():
@@ -217,7 +217,7 @@ def test_pulse_charges_and_ratios_have_known_answers():
     for offset in ms.PULSE_OFFSETS:
         assert charges[offset] == pytest.approx(lone_charge(offset), rel=5e-3, abs=2e-17)
     spans, ups, downs = ms.pulse_ratios(charges, 200e-6, 190e-6)
-    assert spans == pytest.approx([25e-12, 100e-12, 300e-12])
+    assert spans == pytest.approx([25e-12, 100e-12, 300e-12], rel=1e-6, abs=0)
     assert ups == pytest.approx([0.9, 0.7, 0.6], abs=0.02)
     assert downs == pytest.approx([0.8, 0.6, 0.5], abs=0.02)
 
@@ -362,8 +362,8 @@ SPLIT_P, SPLIT_N = 1.1 / 4.2, 3.1 / 4.2     # current division of the correlated
 def test_correlated_currents_add_in_amplitude(tmp_path):
     point = run_toy(tmp_path, "correlated", [1e11, 0.0, 0.0])
     assert point["weight_rad_per_c"] == {"outp": pytest.approx(1e11), "outn": pytest.approx(1e11)}
-    assert point["outp"]["psd"][0] == pytest.approx(SPLIT_P ** 2 * thermal(1e3), rel=0.01)
-    assert point["outn"]["psd"][0] == pytest.approx(SPLIT_N ** 2 * thermal(1e3), rel=0.01)
+    assert point["outp"]["psd"][0] == pytest.approx(SPLIT_P ** 2 * thermal(1e3), rel=0.01, abs=0)
+    assert point["outn"]["psd"][0] == pytest.approx(SPLIT_N ** 2 * thermal(1e3), rel=0.01, abs=0)
     # (a + b)^2 of the whole source; equal halves would give four times one half's power
     for level in (point["weighted"]["white_psd"], point["weighted"]["psd"][0], point["weighted"]["psd"][-1]):
         assert level == pytest.approx(1e22 * thermal(1e3), rel=0.01)
@@ -378,7 +378,7 @@ def test_sign_swapped_weight_subtracts_correlated_currents(tmp_path):
 def test_independent_currents_add_in_power(tmp_path):
     for coefficients in ([1e11, 0.0, 0.0], [0.0, 1e11, 0.0]):
         point = run_toy(tmp_path, "independent", coefficients)
-        assert point["outp"]["psd"][0] == pytest.approx(thermal(1e3), rel=0.01)
+        assert point["outp"]["psd"][0] == pytest.approx(thermal(1e3), rel=0.01, abs=0)
         assert point["weighted"]["white_psd"] == pytest.approx(2 * 1e22 * thermal(1e3), rel=0.01)
 
 
@@ -409,7 +409,7 @@ STATE = [{"phase": 0.0, "outp": 0.4, "outn": 0.4}]
 def test_noise_files_read_with_their_scales(tmp_path):
     write_noise_files(tmp_path)
     point = ms.vco_noise_parse(ToyRunner(tmp_path), STATE, ISF_FLAT)["noise"]["vco_tank"]["points"][0]
-    assert point["outp"]["psd"][0] == pytest.approx(1e-22)
+    assert point["outp"]["psd"][0] == pytest.approx(1e-22, rel=1e-6, abs=0)
     assert point["weighted"]["white_psd"] == pytest.approx(1e-24 * (1e11 / 0.1) ** 2)
     assert point["outp_v"] == 0.4 and point["phase"] == 0.0
 

@@ -74,7 +74,7 @@ def slow_part(slow, grid):
 def test_oscillator_white_is_the_cycle_mean_of_the_weighted_sum():
     params = tank_params(FLAT_ISF, [tank_point(k / 4, FLAT_ISF, white) for k, white in enumerate((100, 300, 100, 300))])
     grid = np.array([1e6])
-    assert nz.oscillator(params, F_OSC, grid)[0] == pytest.approx(to_time(200.0, grid)[0], rel=1e-6)
+    assert nz.oscillator(params, F_OSC, grid)[0] == pytest.approx(to_time(200.0, grid)[0], rel=1e-6, abs=0)
 
 
 def test_one_slow_source_adds_in_amplitude_over_the_cycle():
@@ -82,7 +82,7 @@ def test_one_slow_source_adds_in_amplitude_over_the_cycle():
     points = [tank_point(k / 4, FLAT_ISF, 1.0, slow) for k, slow in enumerate((1e6, 4e6, 1e6, 4e6))]
     grid = np.array([1e5, 1e6])
     expected = to_time(1.0 + 2.25 * slow_part(1e6, grid), grid)
-    assert np.allclose(nz.oscillator(tank_params(FLAT_ISF, points), F_OSC, grid), expected, rtol=1e-6)
+    assert np.allclose(nz.oscillator(tank_params(FLAT_ISF, points), F_OSC, grid), expected, rtol=1e-6, atol=0)
 
 
 @pytest.mark.parametrize("nodes", [(4e-12, 1e-12), (1e-12, 4e-12)])
@@ -91,12 +91,12 @@ def test_sign_swapped_weights_cancel_the_slow_source(nodes):
     # the larger node's weight signs each point, so the four equal slow terms cancel
     points = [tank_point(phase, COSINE_ISF, 1.0, 1e6, nodes) for phase in (0.1, 0.4, 0.6, 0.9)]
     grid = np.array([1e5, 1e6])
-    assert np.allclose(nz.oscillator(tank_params(COSINE_ISF, points), F_OSC, grid), to_time(1.0, grid), rtol=1e-6)
+    assert np.allclose(nz.oscillator(tank_params(COSINE_ISF, points), F_OSC, grid), to_time(1.0, grid), rtol=1e-6, atol=0)
     # with a large dc term every weight is positive and the terms add
     shifted = [5e11, 1e11, 0.0]
     points = [tank_point(phase, shifted, 1.0, 1e6, nodes) for phase in (0.1, 0.4, 0.6, 0.9)]
     expected = to_time(1.0 + slow_part(1e6, grid), grid)
-    assert np.allclose(nz.oscillator(tank_params(shifted, points), F_OSC, grid), expected, rtol=1e-6)
+    assert np.allclose(nz.oscillator(tank_params(shifted, points), F_OSC, grid), expected, rtol=1e-6, atol=0)
 
 
 def test_garbled_or_missing_oscillator_noise_fails():
@@ -135,9 +135,9 @@ def test_supply_jitter_known_answer():
     params = {"rx": {"supply_s_per_v": -0.1e-9}, "dtc": {"supply_s_per_v": -0.5e-9},
               "vco": {"pushing_hz_per_v": -3e6}}
     result = nz.supply_jitter(params, {"loop": FlatLoop(), "f_out_hz": 1.8e9})
-    assert result["reference_s"] == pytest.approx(2 * 0.6e-9 * 3e-3)
-    assert result["oscillator_s"] == pytest.approx(2 * 3e6 * 3e-3 / (2 * np.pi * 1e6 * 3.6e9))
-    assert result["total_s"] == pytest.approx(result["reference_s"] + result["oscillator_s"])
+    assert result["reference_s"] == pytest.approx(2 * 0.6e-9 * 3e-3, rel=1e-6, abs=0)
+    assert result["oscillator_s"] == pytest.approx(2 * 3e6 * 3e-3 / (2 * np.pi * 1e6 * 3.6e9), rel=1e-6, abs=0)
+    assert result["total_s"] == pytest.approx(result["reference_s"] + result["oscillator_s"], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])

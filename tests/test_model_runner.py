@@ -22,7 +22,7 @@ def test_window_error_reads_a_known_offset():
     times = np.arange(200) * runner.T_REF
     ends, errors = runner.window_errors_ppm(times, cycles_at(times, F_OUT * (1 + 25e-6)), F_OUT)
     assert np.allclose(errors, 25.0, atol=1e-6)
-    assert ends[0] == pytest.approx(times[64])
+    assert ends[0] == pytest.approx(times[64], rel=1e-6, abs=0)
 
 
 def test_window_error_sign_follows_the_frequency():
