@@ -82,27 +82,12 @@ def test_kick_response_gives_the_known_delay_variance(scale, matches):
     assert (variance == pytest.approx(expected_variance(white), rel=0.02, abs=0)) is matches
 
 
-def test_swapped_sign_of_the_shift_fails():
-    edges, rises, schedule = kick_edges(scale=-1.0)
-    with pytest.raises(ms.MeasureError, match="sign"):
-        ms.kick_sensitivity(edges, rises, schedule, STARTS, SPANS)
-
-
-def test_nonlinear_double_kick_fails():
-    edges, rises, schedule = kick_edges(double_error=0.2)
-    with pytest.raises(ms.MeasureError, match="not linear"):
-        ms.kick_sensitivity(edges, rises, schedule, STARTS, SPANS)
-
-
-def test_drifting_unkicked_edges_fail():
-    edges, rises, schedule = kick_edges(drift=0.05e-12)
-    with pytest.raises(ms.MeasureError, match="unkicked"):
-        ms.kick_sensitivity(edges, rises, schedule, STARTS, SPANS)
-
-
-def test_window_that_misses_the_edge_fails():
-    edges, rises, schedule = kick_edges(stretch=1.5)
-    with pytest.raises(ms.MeasureError, match="window"):
+@pytest.mark.parametrize("fault, message", [({"scale": -1.0}, "sign"), ({"double_error": 0.2}, "not linear"),
+                                             ({"drift": 0.05e-12}, "unkicked"), ({"stretch": 1.5}, "window")])
+def test_broken_kick_runs_fail(fault, message):
+    # a swapped sign of the shift, a double kick off its single, drifting unkicked edges, a window that misses the edge
+    edges, rises, schedule = kick_edges(**fault)
+    with pytest.raises(ms.MeasureError, match=message):
         ms.kick_sensitivity(edges, rises, schedule, STARTS, SPANS)
 
 
