@@ -135,7 +135,10 @@ and the top deck in `loop_cycles.py`.
 The stand-in deck runs on KLU. The top deck runs on the sparse solver with 10 Gohm from every node
 to ground, because the mmd's TSPC nodes float at the operating point while its clock stands still
 (and the extraction leaves each rppd body on a node of its own); KLU's operating point of the top
-deck failed at ss (doc/failures.md). The logic's power for the power row comes from its synthesised netlist
+deck failed at ss (doc/failures.md). The chain and top decks hold the mmd cells' third stages for
+the operating point alone, released at t = 0 as in the mmd bench, so that it converges by dynamic
+gmin stepping at every corner, and the top deck starts the oscillator's slow nodes at their warm
+values at every corner (at ff the chain deck still starts from the tank alone). The logic's power for the power row comes from its synthesised netlist
 with the logic bench's activity (`flow/synthesis_power.py`, doc/flow.md). `make loop CORNER=tt
 FRAC=39630` runs the fits and the settling run (with no step) alone at another fraction, outside
 signoff, and ends with the settle time or the reason there is none.

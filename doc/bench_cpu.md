@@ -99,3 +99,32 @@ a test helper and the pump post-processor's choice of sweep voltages only) took 
 CPU s: loop 6519, 6337, 6806 and model 1539, 1502, 1521 CPU s at tt, ss and ff, each 7-12 % above
 the run before. The same benches on this machine vary by about a tenth from run to run, so the
 35,000 s aim needs a margin of that size as well.
+
+## The loop bench's own CPU lines
+
+Until 147775a the loop bench printed the CPU of its fits (cpu_fit_s, which also took in the model's
+pump and filter fits when they had ended by then), of the settling run, of the hold run and of the
+top deck, and nothing for its other runs: the model's pulse fit (the same deck as the model bench's
+cp_pulse, 450-530 s a corner), its pump and filter fits, the model's Verilator build and step, the
+logic's power (about 90 s at tt) and the placement runs. bench_times adds a bench's cpu lines, so
+its loop figures were short by those runs. The bench now prints cpu_rest_s, the CPU of its process
+tree (its own and every child it waited for) less the other four lines, and cpu_fit_s takes the fits'
+runs only. It also prints the chain: the fits in series (warm-up, band sweep, the slowest tuning run,
+the lock-point warm runs), then either the chain deck, the placement run and the settling run, or
+the top-deck lock-point pairs (the slower run of each) beside the chain deck and the hold run, then
+the ten cycles; loop.chain_min is the longer of the two strands in CPU minutes.
+
+Runs: `signoff sim signoff/rudnel.toml loop --corner C --out build/work/loop_C` at tt, ss and ff,
+side by side on this machine with little else running (2026-12-25, the code of 147775a):
+
+| corner | cpu_fit_s | cpu_settle_s | cpu_hold_s | cpu_tr_s | cpu_rest_s | settling strand, CPU s | top-deck strand, CPU s | chain_min |
+|---|---|---|---|---|---|---|---|---|
+| tt | 841 | 2337 | 323 | 1604 | 618 | 3077 | 2137 | 51.3 |
+| ss | 851 | 2234 | 321 | 1491 | 518 | 2986 | 2061 | 49.8 |
+| ff | 877 | 2329 | 314 | 1410 | 493 | 3106 | 2208 | 51.8 |
+
+The settling runs took 2234-2337 CPU s here against 2575-3066 s in the clean-clone CI runs of
+ca50166 and df7072f, where every core was busy: the same run costs more CPU on a loaded machine.
+cpu_rest_s adds 500-620 s a corner, some 1,600 s for the three, to what bench_times counted before;
+the bench's whole CPU was 5,723, 5,415 and 5,423 s at tt, ss and ff. The chain is at 50 CPU
+minutes here and above it under CI's load (next section).
