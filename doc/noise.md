@@ -88,6 +88,10 @@ is integrated from 10 kHz to 40 MHz.
   noise of each cell's two inverters at their own nodes.
 - Pump: the noise with both switches on, as in the reset pulse, gated by the pulse width d/T: d·S
   for the white part and d²·S for the flicker part, referred to time by T/Icp, through L/(1+L).
+  The deck reads the current as the voltage on a noiseless 0.1 Ω sense between the held source and
+  the output, and the parse divides that density by the resistance squared (`pump_noise` in
+  model/measure.py). Until 895b67e it took the voltage density as the current's, 100 times low in
+  power: the pump term read 0.016 ps at tt, a tenth of its size.
 - Filter: vctrl noise with the loop open, through Kvco/(2π f_osc f), through 1/(1+L).
 - Oscillator: at each of the 8 bias points one .noise gives the density of h(θ) i_outp + h(θ+½) i_outn,
   the two short-circuit currents weighted by the impulse sensitivity at that phase (outn's is outp's
