@@ -333,6 +333,15 @@ Review of the transistor decks
      - Severity
      - Fix
      - Covered by
+   * - RB-1
+     - Pump noise read 100 times low in power: benches/model_cp.sp reads the pump's noise current as
+       the voltage on a noiseless 0.1 ohm sense, and the parse took that V^2/Hz as A^2/Hz.
+     - serious
+     - The parse divides the sense voltage's density by the resistance squared (pump_noise in
+       model/measure.py, 895b67e).
+     - tests/test_model_measure.py, test_pump_noise_is_the_sense_voltage_over_its_resistance (a
+       known sense density gives the known current; another resistance, a garbled and a missing
+       file). The model bench's pump term in the CI rehearsal of the final commit (doc/noise.md).
    * - RB-2
      - DTC noise taken at a bias the timed edge never has: each cell's input held at its trip level,
        where the clear inverter is at high gain, M13 conducts onto the RC node and the reset NOR is
