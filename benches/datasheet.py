@@ -107,17 +107,22 @@ REGISTERS = [
 # committed plots: (file, title, what it shows and which run drew it, files it is drawn from)
 PLOTS = [
     ("vco_tuning.png", "Oscillator tuning curves at tt",
-     "Output frequency of every band against vctrl at tt (oscillator bench, transistors), drawn by `make plots` "
-     "from the vco bench's tt run (`signoff sim signoff/rudnel.toml vco --corner tt`)",
+     "Output frequency of every band against vctrl at tt (oscillator bench, transistors), drawn by "
+     "benches/plot_vco.py (`make plots`) from the vco bench's tt run folder of the CI rehearsal of 147775a "
+     "(schematic, bias extracted)",
      ["xschem/vco.sch", "benches/vco.sp", "benches/vco_post.py", "benches/plot_vco.py"]),
     ("loop_lock_tt.png", "Lock transient at tt",
      "Phase error each reference cycle of the settling run with its 100 ps reference step after the hold "
      "(stand-in oscillator and dividers), and of the cycles with every block on transistors, drawn by "
-     "benches/plot_loop.py from the loop bench's tt run folder of the CI rehearsal of 7991620 (schematic)",
-     ["benches/loop.py", "benches/plot_loop.py"]),
+     "benches/plot_loop.py from the loop bench's tt run folder of the CI rehearsal of 147775a (schematic, cp "
+     "and bias extracted)",
+     ["benches/loop.py", "benches/loop_run.py", "benches/loop_fits.py", "benches/loop_standin.py",
+      "benches/loop_hold.py", "benches/loop_cycles.py", "benches/plot_loop.py"]),
     ("phase_noise_tt.png", "Phase noise by source at tt (model, estimate)",
-     "Output phase noise at 1.845 GHz of each simulated source of the model's linear budget at tt, an "
-     "estimate from .noise and the oscillator's impulse sensitivity, drawn by `make budget CORNER=tt`",
+     "Output phase noise at the worst of the three output frequencies (1.755 GHz in that run) of each "
+     "simulated source of the model's linear budget at tt, an "
+     "estimate from .noise and the oscillator's impulse sensitivity, drawn by model/budget.py (`make budget "
+     "CORNER=tt`) from the model bench's tt params.json of the CI rehearsal of 147775a",
      ["model/noise.py", "model/budget.py", "model/measure.py"]),
     ("cp_layout.png", "Charge pump layout",
      "The pump as drawn, rendered by `make layout-plots` from the GDS that `make layout` writes",
