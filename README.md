@@ -77,13 +77,16 @@ Drawn blocks (signoff/cp.toml, same run):
 In that run 35 of the 36 rows were met at every corner they name, among them power (13.07 mW at
 tt: 6.42 mW of supplies in the transistor deck plus 6.65 mW of logic, an estimate from its
 synthesised netlist with the logic bench's activity; the routed netlist gave 10.78 mW, doc/flow.md),
-bringup, flow_route, flow_setup and flow_hold, model_agreement (6.53, 13.63 and 9.81 % at tt, ss
-and ff) and cp_gain (the pump's current over its reference, 8.07, 8.16 and 8.06). lock_drift stays
-pending: 0.90 and 0.75 ps a cycle at tt and ss, 2.42 at ff against 1; the locked cycles' mean error
-read +5.9, +4.8 and +15.4 ps. The three planted faults were caught. signoff ended SIGNOFF OPEN, not
-a sign-off; signoff/cp.toml ended SIGNOFF PASS. The run took 88 minutes and 37,537 CPU seconds,
-against the 60 minutes and 35,000 seconds aimed at; the oscillator bench, at signoff's lower
-priority beside the loop's chains, ended last of the benches, 84 minutes in (doc/bench_cpu.md).
+bringup, flow_route, flow_setup and flow_hold, model_agreement (8.98, 10.17 and 9.81 % at tt, ss
+and ff), cp_gain (the pump's current over its reference, 8.07, 8.16 and 8.06) and jitter (1.03,
+0.55 and 1.63 ps rms, estimates, with the pump's noise read at its size, the DTC's taken on its
+timed edge and the oscillator's two tank currents summed after their impulse-sensitivity weights;
+doc/noise.md). lock_drift stays pending: 0.90 and 0.29 ps a cycle at tt and ss, 1.45 at ff against
+1; the locked cycles' mean error read +5.9, +4.0 and +10.0 ps. The three planted faults were
+caught. signoff ended SIGNOFF OPEN, not a sign-off; signoff/cp.toml ended SIGNOFF PASS. The run
+took 69 minutes and 29,890 CPU seconds, against the 60 minutes and 35,000 seconds aimed at; the
+loop's chain was 45.3-47.7 CPU minutes a corner, and the oscillator bench, at signoff's lower
+priority beside the loop's chains, ended last of the benches, 67 minutes in (doc/bench_cpu.md).
 
 Random jitter and supply jitter come from the model bench's linear budget (model/noise.py), with
 device noise from .noise and the oscillator's impulse sensitivity from a kick transient. They are
@@ -149,7 +152,7 @@ point is known, and the settling run and the hold run then go side by side with 
 ![Lock transient at tt](doc/loop_lock_tt.png)
 
 The plot is drawn by `benches/plot_loop.py` from the loop bench's tt run folder of the CI
-rehearsal of ca50166 (schematic with the pump and bias extracted; the settling run with its phase
+rehearsal of 147775a (schematic with the pump and bias extracted; the settling run with its phase
 step uses the stand-in oscillator and dividers, the bottom panel has every block on transistors,
 started from the hold run's state). doc/loop_lock_ss.png is drawn from the ss folder of the same
 run.

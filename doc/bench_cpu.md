@@ -128,3 +128,25 @@ ca50166 and df7072f, where every core was busy: the same run costs more CPU on a
 cpu_rest_s adds 500-620 s a corner, some 1,600 s for the three, to what bench_times counted before;
 the bench's whole CPU was 5,723, 5,415 and 5,423 s at tt, ss and ff. The chain is at 50 CPU
 minutes here and above it under CI's load (next section).
+
+## Measured in CI (147775a)
+
+The CI rehearsal of 147775a (2026-12-25, `.ci/run` on a clean clone, this machine with 8 cores and
+no other work) printed 4167 s of wall time and 29,890 CPU s (user 29,700, system 190), against
+5264-5700 s and 37,537-41,013 s for the two runs before. bench_times gave, in CPU s for tt, ss and
+ff: loop 5230, 4896, 4960 (now with cpu_rest_s, 553, 459 and 464 s of it); model 1168, 1146,
+1154; flow 540; bringup 94; logic 84; lms_late_lag 69. The loop's chain (loop.chain_min) was 47.7,
+45.3 and 47.7 CPU minutes, within the 50 aimed at; the settling runs took 2085-2219 CPU s and the
+lock-point search at ff needed one pair. The loop benches ended 41 minutes after signoff's first
+run started, the oscillator bench last of the benches at 64.5-66.7 minutes (of its 120), and the
+last fault at 68.3. Every bench ended within three quarters of its time-out.
+
+Between this run and the one before: the chain and top decks' operating point by dynamic gmin
+stepping (the mmd start state; about 160 CPU s a corner less), the top deck at ff with the
+oscillator's slow nodes held (one lock-point pair instead of three), 25 s a corner more for the
+DTC's kick and noise decks, and a machine with nothing else on it (the two runs before it shared
+the machine with other work for part of their time). The same runs cost less CPU on a quieter
+machine: the settling run at tt took 2219 s here, 2337 s beside two other loop benches, and 2726
+and 3066 s in the two CI runs before. So the 35,000 s aimed at is met with some 5,000 s to spare,
+and 60 minutes is not: 29,890 s is 62 minutes of all 8 cores at best, and the oscillator bench at
+signoff's lower priority ends some 26 minutes after the loop benches.
