@@ -144,9 +144,10 @@ last fault at 68.3. Every bench ended within three quarters of its time-out.
 Between this run and the one before: the chain and top decks' operating point by dynamic gmin
 stepping (the mmd start state; about 160 CPU s a corner less), the top deck at ff with the
 oscillator's slow nodes held (one lock-point pair instead of three), 25 s a corner more for the
-DTC's kick and noise decks, and a machine with nothing else on it (the two runs before it shared
-the machine with other work for part of their time). The same runs cost less CPU on a quieter
-machine: the settling run at tt took 2219 s here, 2337 s beside two other loop benches, and 2726
-and 3066 s in the two CI runs before. So the 35,000 s aimed at is met with some 5,000 s to spare,
+DTC's kick and noise decks. The rest of the fall is not explained by these changes: the same
+unchanged runs took less CPU than before, the settling run at tt 2219 s here, 2337 s beside two
+other loop benches on a quiet machine, and 2726 and 3066 s in the two CI runs before, and the model
+bench 1146-1168 s against 1354-1539. The cause of that spread was not traced, so the margin below
+35,000 s is to be read with it. So the 35,000 s aimed at is met with some 5,000 s to spare,
 and 60 minutes is not: 29,890 s is 62 minutes of all 8 cores at best, and the oscillator bench at
 signoff's lower priority ends some 26 minutes after the loop benches.
