@@ -367,3 +367,31 @@ probes stay as they are. The settings in use are themselves 0.42 ps and 0.37 fC 
 So the settling run at tt costs 0.82 of the CPU it took at 0c5fc0a, 875-1106 CPU s a simulated
 microsecond on this machine. At 650 s a microsecond its 3 us would take 33 minutes; at the same CPU
 a point that needs 230 to 290 points a cycle, and the probes alone hold about 240.
+
+## The loop bench in CI with the decks' start states (147775a)
+
+Run: the CI rehearsal of 147775a on 2026-12-25 (`.ci/run` on a clean clone, this machine with 8
+cores and no other work). `.ci/run` took 4167 s (69 minutes) and 29,890 CPU s. Since 59ab7c7 the
+chain and top decks hold the mmd cells' third stages for the operating point (dynamic gmin stepping
+instead of source stepping at tt and ss), the top deck at ff starts the oscillator's slow nodes at
+their warm values, and the bench prints its chain (loop.chain_min) and the CPU of the runs no other
+line counts (cpu_rest_s). The chain is the fits in series, then the longer strand: the chain deck,
+placement run and settling run, or the lock-point pairs (beside the chain deck and the hold run) and
+the ten cycles.
+
+| corner | run | fits, CPU s | settling run with its step, CPU s (simulated) | hold run, CPU s | top-deck lock point, CPU s (runs) | ten cycles, CPU s (simulated) | chain, CPU s | loop bench, CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | before: CI rehearsal of 59ab7c7 | 889 | 2869 (3.029 us) | 332 | 607 (4 runs, 2 pairs) | 1308 (212.7 ns) | 3758 (62.6 min), fits and settling run added | 6005 |
+| ss | before | 862 | 2794 (2.797 us) | 346 | 577 (4 runs, 2 pairs) | 1295 (214.0 ns) | 3656 (60.9 min) | 5875 |
+| ff | before | 901 | 2840 (2.901 us) | 323 | 820 (6 runs, 3 pairs) | 1469 (212.3 ns) | 3741 (62.4 min) | 6354 |
+| tt | after: CI rehearsal of 147775a | 736 | 2219 (3.029 us) | 288 | 460 (4 runs, 2 pairs) | 973 (212.7 ns) | 2864 (47.7 min), loop.chain_min | 5230 (553 of it cpu_rest_s) |
+| ss | after | 710 | 2085 (2.797 us) | 283 | 431 (4 runs, 2 pairs) | 927 (212.9 ns) | 2716 (45.3 min) | 4896 (459) |
+| ff | after | 740 | 2204 (2.901 us) | 275 | 239 (2 runs, 1 pair) | 1038 (212.3 ns) | 2859 (47.7 min) | 4960 (464) |
+
+The "before" chain adds cpu_fit_s, which then took in every fit run side by side and any of the
+model's side fits that had ended, to the settling run; the "after" chain is the bench's own sum of
+the runs in series, so the two columns are not strictly alike. The "before" loop figures leave out
+the runs that cpu_rest_s now counts. The settling run kept its length and its 372-435 accepted and
+41-53 rejected points a cycle; its CPU fell by a fifth with no change to its deck, which the other
+runs of this rehearsal show as well (doc/bench_cpu.md, "Measured in CI (147775a)"), so that part of
+the fall is the machine's and not the bench's. The loop benches ended 41 minutes into the run.
