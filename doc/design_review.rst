@@ -341,7 +341,8 @@ Review of the transistor decks
        model/measure.py, 895b67e).
      - tests/test_model_measure.py, test_pump_noise_is_the_sense_voltage_over_its_resistance (a
        known sense density gives the known current; another resistance, a garbled and a missing
-       file). The model bench's pump term in the CI rehearsal of the final commit (doc/noise.md).
+       file). In the CI rehearsal of 147775a the pump term read 0.159, 0.181 and 0.139 ps at
+       1.8 GHz at tt, ss and ff, against 0.016 at tt before.
    * - RB-2
      - DTC noise taken at a bias the timed edge never has: each cell's input held at its trip level,
        where the clear inverter is at high gain, M13 conducts onto the RC node and the reset NOR is
@@ -356,7 +357,9 @@ Review of the transistor decks
      - tests/test_model_dtc_noise.py. Model bench at tt (2026-12-25, doc/noise.md, "DTC noise on
        the timed edge"): 0.20 ps rms an edge, DTC term 0.053-0.054 ps, jitter_ps 1.2165 to
        0.76712, every model row met, 43 CPU s for the two decks. The decks alone by hand at ss and
-       ff: 0.30 and 0.14 ps an edge. The model bench was not run at ss or ff.
+       ff: 0.30 and 0.14 ps an edge. In the CI rehearsal of 147775a, with RB-1 and RB-3 as well, the
+       DTC term read 0.054, 0.087 and 0.036 ps at tt, ss and ff and jitter_ps 1.026, 0.551 and
+       1.627 (estimates).
    * - RB-3
      - One oscillator source added in power at two nodes: the tail's noise splits between outp and
        outn, whose ISF-weighted terms are correlated, so the oscillator term is low.
@@ -370,7 +373,8 @@ Review of the transistor decks
        broken inputs. Model bench at tt (commit ef25517, 2026-12-25): oscillator 0.629 / 0.588 /
        0.558 to 0.915 / 0.856 / 0.812 ps at 1.755 / 1.8 / 1.845 GHz, jitter_ps 1.2165 to 1.386
        (estimate; limit 2.5); at ss 1.4043 to 1.4174 and at ff 1.4121 to 1.8058; every model row
-       met at the three corners.
+       met at the three corners. In the CI rehearsal of 147775a, with RB-1 and RB-2 as well: the
+       oscillator term 0.856, 0.251 and 1.562 ps at 1.8 GHz, jitter_ps 1.026, 0.551 and 1.627.
    * - RB-6
      - CI took 96 of its 120 minutes; the loop's chain at one corner (fits, then the settling run
        beside the top-deck lock point and 50 transistor cycles) set it, and a shared flow folder
@@ -388,6 +392,9 @@ Review of the transistor decks
        against the 60 minutes and 35,000 s aimed at. The CI rehearsal of ca50166 (2026-12-25),
        with fault_pump moved from the model bench to the pump bench, took 88 minutes and 37,537
        CPU s (doc/bench_cpu.md). Not closed.
+       The CI rehearsal of 147775a (2026-12-25), with the decks' start states and the loop's CPU
+       lines complete, took 69 minutes and 29,890 CPU s: within the 35,000 s, not within 60 minutes
+       (doc/bench_cpu.md, "Measured in CI (147775a)").
    * - RB-14
      - The CPU plan cannot reach 40 minutes a corner.
      - serious
@@ -397,6 +404,10 @@ Review of the transistor decks
        Not met: the settling run's probes keep most of its 370-440 points a cycle
        (doc/loop_cost.md). In the CI rehearsal of ca50166 (2026-12-25, loop bench unchanged) the
        chain took 916 + 2726 = 3642 CPU s at tt (60.7 minutes), 3439 at ss and 3629 at ff.
+       In the CI rehearsal of 147775a the bench's own chain figure (loop.chain_min) read 47.7,
+       45.3 and 47.7 CPU minutes at tt, ss and ff, within the 50 aimed at (doc/loop_cost.md, "The
+       loop bench in CI with the decks' start states"); part of the fall came from the machine
+       rather than the bench.
    * - RB-16
      - The ten cycles at ff were judged outside lock (+57.6 to +40.2 ps).
      - serious
@@ -411,6 +422,7 @@ Review of the transistor decks
        signoff/rudnel.toml loop` at tt, ss and ff, 2026-12-25): 0.90, 0.29 and 1.45 ps a cycle,
        means +5.9, +4.0 and +10.0 ps; ff still misses (doc/failures.md, "Ten cycles at ff with the
        oscillator's slow nodes held").
+       The CI rehearsal of 147775a gave the same figures.
    * - RB-17
      - `make loop CORNER=tt` and `make model CORNER=tt` stop on a fresh clone: no GDS.
      - serious
@@ -432,6 +444,8 @@ Review of the transistor decks
        the oscillator bench ended 81.0-84.3 of 120 minutes in, the pump-ripple bench 64.6-68.7 of
        110 and the loop 64.7-68.1 of 150; the faults, with fault_pump on the pump bench, ended
        86.5 minutes in.
+       In the CI rehearsal of 147775a the oscillator bench ended 64.5-66.7 of 120 minutes in, the
+       loop 41 of 150 and the last fault 68.3.
    * - RB-19
      - The chain, lock-point and ten-cycle decks find their operating point only by source
        stepping, with singular-matrix warnings named at the extracted bias's nodes; near the low
@@ -465,5 +479,8 @@ Review of the transistor decks
        chain deck at full length with it (2026-12-25, doc/failures.md, "Operating point of the
        whole-chain decks without source stepping"): at tt and ff top0a's div edges are CI's to
        0.01 ps; at ss, after a first division of two ck2 periods, its edges come 1.11 ns before CI's.
-       The loop bench and the ends of the range were not run with it. No bench or row checks the
-       operating point.
+       The loop bench then ran with it at tt, ss and ff (`signoff sim`, 2026-12-25, and the CI
+       rehearsal of 147775a): every chain, lock-point and ten-cycle deck's log reads dynamic gmin
+       stepping, every loop row that passed before still passed, and lock_drift at ss read 0.29 ps
+       (0.75 before). The ends of the range (FRAC 2621 and 49807) were not run with it. No bench or
+       row checks the operating point.
