@@ -147,9 +147,35 @@ before and 131.3 after, and the flicker phase-rate density at 10 kHz 7.4e5 befor
 The white density rises by 14 % (the currents are slightly anticorrelated at the carrier while the
 two weights mostly have opposite signs); the flicker density doubles, since the two nodes' terms
 over the cycle are nearly equal and now add in amplitude. Every model row passed at the three
-corners; ff now has the largest jitter. The Results table below predates the weighted sum.
+corners; ff now has the largest jitter. The table of the section "Results before the repairs"
+predates the weighted sum.
 
-## Results
+## Results with the repaired pump, DTC and oscillator terms
+
+Run: the model bench in the CI rehearsal of 147775a (2026-12-25, `.ci/run` on a clean clone),
+worked again from each corner's params.json by `model/budget.py`; schematic block measurements
+with the pump and bias extracted. Every figure is an estimate; each column is the worst of the three
+output frequencies (1.755 GHz at tt and ss, 1.8 GHz at ff).
+
+| figure (ps) | tt | ss | ff |
+|---|---|---|---|
+| receiver | 0.020 | 0.032 | 0.015 |
+| DTC | 0.053 | 0.085 | 0.036 |
+| pump | 0.155 | 0.176 | 0.139 |
+| filter | 0.137 | 0.150 | 0.125 |
+| oscillator | 0.915 | 0.267 | 1.562 |
+| allocations (reference 0.2, div2 and mmd 0.3, output buffer 0.2) | 0.41 | 0.41 | 0.41 |
+| random jitter, 10 kHz to 40 MHz, rms (jitter_ps) | 1.026 | 0.551 | 1.627 |
+| DTC rounding, apart | 0.478 | 0.666 | 0.358 |
+| supply jitter, 3 mV at 1 MHz, pk-pk: receiver and DTC / pushing | 4.23 / 1.04 | 5.77 / 0.76 | 2.96 / 3.13 |
+
+The oscillator now dominates the random jitter at every corner (its flicker through the ISF's DC
+term, largest at ff), and the DTC, taken on its timed edge, has fallen below the pump. The
+oscillator's curve in doc/phase_noise_tt.png has a step of about 2 dB near 6 MHz, which the plot
+before the weighted sum did not have; it was not traced (a guess: the flicker part's signed sum
+changing sign there). The supply figure still uses the oscillator's DC pushing.
+
+## Results before the repairs
 
 Runs: `make budget CORNER=tt` and `make budget CORNER=ff` at commit 7229f01, and at ss the same
 target at commit a051fa1 followed by `model/measure.py --reuse dtc tune isf push refnoise cp lf` at
