@@ -257,4 +257,5 @@ What was not run: the oscillator's impulse sensitivity and tank noise at bands o
 vctrl other than 0.6 V (they are applied at all three frequencies); the feedback path's delay against
 supply; the noise of the PFD, BBPD, div2, mmd and output buffer (allocations stand in for the last
 three); the noise of each DTC cell's two inverters at their own nodes; the model bench at ss and ff
-with the DTC's decks on the edge. The phase-noise plot is from the run of the table above.
+with the DTC's decks on the edge. The phase-noise plot is drawn from the CI rehearsal of 147775a (the section "Results with the
+repaired pump, DTC and oscillator terms").
