@@ -256,6 +256,6 @@ kick deck; the model bench was not run at ss or ff.
 What was not run: the oscillator's impulse sensitivity and tank noise at bands other than 7 and
 vctrl other than 0.6 V (they are applied at all three frequencies); the feedback path's delay against
 supply; the noise of the PFD, BBPD, div2, mmd and output buffer (allocations stand in for the last
-three); the noise of each DTC cell's two inverters at their own nodes; the model bench at ss and ff
-with the DTC's decks on the edge. The phase-noise plot is drawn from the CI rehearsal of 147775a (the section "Results with the
-repaired pump, DTC and oscillator terms").
+three); the noise of each DTC cell's two inverters at their own nodes. The phase-noise plot is drawn
+from the CI rehearsal of 147775a (the section "Results with the repaired pump, DTC and oscillator
+terms"), which also ran the model bench with the DTC's decks on the edge at ss and ff.
