@@ -172,8 +172,11 @@ output frequencies (1.755 GHz at tt and ss, 1.8 GHz at ff).
 The oscillator now dominates the random jitter at every corner (its flicker through the ISF's DC
 term, largest at ff), and the DTC, taken on its timed edge, has fallen below the pump. The
 oscillator's curve in doc/phase_noise_tt.png has a step of about 2 dB near 6 MHz, which the plot
-before the weighted sum did not have; it was not traced (a guess: the flicker part's signed sum
-changing sign there). The supply figure still uses the oscillator's DC pushing.
+before the weighted sum did not have. Worked from the tt params.json (2026-12-25): at two of the
+eight bias points (1 and 5) the sign taken for the flicker term, that of h_p sqrt(S_p) + h_n
+sqrt(S_n) of the nodes' own flicker parts, flips at 6.16 MHz, where the two signed terms cross, so
+those points' terms change sign there at full magnitude. The step is a limit of the sign rule, not a
+feature of the oscillator; it was left as it is. The supply figure still uses the oscillator's DC pushing.
 
 ## Results before the repairs
 
