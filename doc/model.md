@@ -104,27 +104,30 @@ figure. It was replaced.
 
 ## Results
 
-Figures of the model, with parameters measured from the schematics at each corner. Jitter figures
-are estimates from .noise and the impulse sensitivity function, not from a noisy transient.
+Figures of the model, with parameters measured from the schematics (pump and bias extracted) at
+each corner, from the model bench in the CI rehearsal of 147775a (2026-12-25, `.ci/run` on a clean
+clone). Jitter figures are estimates from .noise, charge kicks and the impulse sensitivity function,
+not from a noisy transient.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bw_mhz (worst of three frequencies) | 1.4-2.6 MHz | 2.313 | 2.190 | 2.328 |
-| bw over the cold-start targets | | 2.020-2.313 | 1.901-2.190 | 2.126-2.328 |
-| pm_deg (smallest) | >= 50 | 53.5 | 52.1 | 54.9 |
-| coldstart_us (worst of 20 runs) | <= 20 | 13.75 | 17.30 | 16.50 |
-| jitter_ps, estimate | <= 2.5 ps rms | 1.277 | 1.386 | 1.349 |
-| supply_jitter_ps | <= 30 ps pk-pk | 4.55 | 6.52 | 4.25 |
-| frac_spur_dbc (stretch) | <= -45 | -50.5 | -50.1 | -58.8 |
+| bw_mhz (farthest of three frequencies from 2 MHz) | 1.4-2.6 MHz | 1.784 | 2.256 | 1.566 |
+| bw over the cold-start targets | | 1.652-1.921 | 1.978-2.256 | 1.425-1.616 |
+| pm_deg (smallest) | >= 50 | 55.97 | 52.45 | 55.67 |
+| coldstart_us (worst of 20 runs) | <= 20 | 11.44 | 17.14 | 16.02 |
+| jitter_ps, estimate | <= 2.5 ps rms | 1.026 | 0.551 | 1.627 |
+| supply_jitter_ps, estimate | <= 30 ps pk-pk | 5.27 | 6.53 | 6.09 |
+| frac_spur_dbc (stretch) | <= -45 | -53.7 | -49.1 | -64.0 |
 | assertion failures | 0 | 0 | 0 | 0 |
-| bench CPU | about 600 s | 709 s | 741 s | 664 s |
+| bench CPU (cpu_s) | | 1168 s | 1146 s | 1154 s |
 
-Runs: `signoff sim signoff/rudnel.toml model --corner tt` (and `--corner ss`, `--corner ff`),
-schematic blocks, Verilator 5.046, every column on the final code. Runs before the block
+An earlier table, since replaced, came from these runs on older code: `signoff sim
+signoff/rudnel.toml model --corner tt` (and `--corner ss`, `--corner ff`), schematic blocks,
+Verilator 5.046. Runs before the block
 measurements' divider and BBPD decks were revised read the same to the printed digits but for the
 spur (-51.3 dBc at tt, -57.2 dBc at ff) and the ff cold start (16.40 us). A first ss run stopped in the block measurements, whose BBPD
 deck saw late = 1 at every skew from -3.0 to +3.3 ps; with that deck's wider skews the second ss
-run gave the column above.
+run gave that table's column.
 At tt every cold start locked in the band nearest its target, with vctrl between 0.49 and
 0.70 V. The slowest cold starts (F = 2621, 37284, 45934, 49807, 12.9-13.8 us) wait for LMS: until
 lock is declared (13.4 us, after 1024 steady cycles) the DTC runs on its preset gain of 92 codes a
