@@ -699,13 +699,20 @@ def noise_spectrum(path, column):
     return {"freq_hz": freq.tolist(), "psd": (density ** 2).tolist()}
 
 
-CP_SENSE_OHM = 0.1             # benches/model_cp.sp: the noiseless sense between the held source and the output
+# the noise decks read a short-circuit current as the voltage on a noiseless 0.1 ohm between the
+# held node and its source: model_cp (pump output), model_dtc_noise (RC node), model_vco_noise (tank)
+SENSE_OHM = 0.1
 
 
-def pump_noise(path, sense=CP_SENSE_OHM):
-    """The pump's output noise current density (A^2/Hz) from the voltage density on its sense resistor."""
-    spectrum = noise_spectrum(path, "cp_noise")
+def sense_current(path, column, sense=SENSE_OHM):
+    """A noise current's density (A^2/Hz) from the voltage density on its sense resistor."""
+    spectrum = noise_spectrum(path, column)
     return {"freq_hz": spectrum["freq_hz"], "psd": (np.asarray(spectrum["psd"]) / sense ** 2).tolist()}
+
+
+def pump_noise(path, sense=SENSE_OHM):
+    """The pump's output noise current density (A^2/Hz), both switches on."""
+    return sense_current(path, "cp_noise", sense)
 
 
 def cp_parse(runner):
@@ -1041,10 +1048,8 @@ def dtc_noise_parse(runner, edge):
     for name in DTC_CELLS:
         densities = []
         for index in range(len(edge[name]["bias"])):
-            spectrum = noise_spectrum(runner.path(f"dtc_noise_{name}_{index}.txt"), "inoise")
-            # 0.1 ohm: the voltage density in V/rtHz is ten times the current density
-            psd = np.asarray(spectrum["psd"]) * 100
-            densities.append(psd.tolist())
+            spectrum = sense_current(runner.path(f"dtc_noise_{name}_{index}.txt"), "inoise")
+            densities.append(spectrum["psd"])
         freq = spectrum["freq_hz"]
         white = [psd[-1] for psd in densities]
         out[name] = {"freq_hz": freq, "psd": densities, "white_psd": white}
@@ -1058,7 +1063,6 @@ def dtc_noise_parse(runner, edge):
 # ---- oscillator noise ------------------------------------------------------------------------
 
 VCO_NOISE_SWEEP = "dec 10 10k 100meg"
-SENSE_OHMS = 0.1               # each tank node's noiseless resistor to its held source
 WEIGHT_UNIT = 1e11             # rad/C of the impulse sensitivity per volt of gain of the weighting sources
 
 
@@ -1092,16 +1096,14 @@ def vco_noise_jobs(runner, states, isf):
 def vco_noise_parse(runner, states, isf):
     """Per bias point: the weights, the weighted sum's density in (rad/s)^2/Hz (low-frequency
     spectrum and white level at the carrier) and each node's low-frequency current in A^2/Hz."""
-    node_scale = 1 / SENSE_OHMS ** 2
-    weighted_scale = (WEIGHT_UNIT / SENSE_OHMS) ** 2
+    weighted_scale = (WEIGHT_UNIT / SENSE_OHM) ** 2
     out = []
     for index, state in enumerate(states):
         gain_p, gain_n = tank_weights(isf, state["phase"])
         entry = {"phase": state["phase"], "outp_v": state["outp"], "outn_v": state["outn"],
                  "weight_rad_per_c": {"outp": gain_p * WEIGHT_UNIT, "outn": gain_n * WEIGHT_UNIT}}
         for node in ("outp", "outn"):
-            low = noise_spectrum(runner.path(f"vco_noise_{index}_{node}_low.txt"), "inoise")
-            entry[node] = {"freq_hz": low["freq_hz"], "psd": (np.asarray(low["psd"]) * node_scale).tolist()}
+            entry[node] = sense_current(runner.path(f"vco_noise_{index}_{node}_low.txt"), "inoise")
         low = noise_spectrum(runner.path(f"vco_noise_{index}_weighted_low.txt"), "inoise")
         carrier = wv.read_table(runner.path(f"vco_noise_{index}_weighted_carrier.txt"))
         if "inoise" not in carrier or len(carrier["inoise"]) != 2 or not np.all(carrier["inoise"] > 0):
