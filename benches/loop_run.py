@@ -379,9 +379,9 @@ def tank_ic(state, tank="", core="xvco.", slow=True):
 TANK_ONLY = set()            # deck templates whose operating point failed with the slow nodes held
 # At ff the chain deck's operating point with the slow nodes held took 28 minutes to fail in the
 # CI rehearsal of 2026-12-22, so at ff the chain deck starts from the tank alone at once. The top
-# deck holds them: it carries a 10 Gohm shunt of its own, with which its operating point at ff
-# converges by source stepping (37 s against 15 s from the tank alone), and from the tank alone
-# its tank moved some 500 ppm over the first 100-200 ns while the slow nodes settled.
+# deck holds them: with its own 10 Gohm shunt and the mmd's start state its operating point at ff
+# converges by dynamic gmin stepping, and from the tank alone its tank moved some 500 ppm over the
+# first 100-200 ns while the slow nodes settled.
 TANK_ONLY_AT = {"ff": {"loop_chain.sp"}}
 TANK_ONLY_OPTION = ".option rshunt=1e10"
 # At ff near both ends of the range (FRAC 2621 and 49807, 2026-12-24) the chain deck's operating
