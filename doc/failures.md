@@ -1151,7 +1151,11 @@ The full-length ss top0a gives 2.493, 3.614, 11.401 and 19.176 ns against CI's 4
 first division of two ck2 periods, then CI's spacing 1.11 ns earlier. The chain deck's div edges
 moved as well, to 2.29 and 10.09 ns at tt (CI 4.53 and 12.31), 2.49 and 10.29 at ss (4.73 and 12.51),
 and at ff they are CI's. The fits read the chain deck's delays only after 5 ns, and in CI the chain
-and top decks at tt already started 1.1 ns apart. The loop bench was not run with the fix.
+and top decks at tt already started 1.1 ns apart. The loop bench then ran with the fix at tt, ss
+and ff (`signoff sim`, 2026-12-25, and the CI rehearsal of 147775a): every loop row that passed
+before still passed; the chain deck's oscillator-to-ck2 delay moved by 0.1 ps at tt, and
+model_agreement read 8.98 and 10.17 % at tt and ss against 6.53 and 13.63 before (ff, whose decks
+start as before, 9.81 both times).
 
 | deck | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
