@@ -448,8 +448,8 @@ def write_params(bench, band, coefficients, dtc, chain, vlock, pump, lf, cvar):
     delays (its fitted line, pad to refd) and the divider delays. The other bands carry that curve
     moved onto their own 0.6 V point; the step run stays in the chosen band. Pushing, drift and
     the supply terms are zero because the step runs at a fixed supply and temperature, where the
-    model multiplies them by zero. The PFD's reset and pulse, the BBPD (LMS is off) and the
-    preset levels (no preset in the step) take the design values.
+    model multiplies them by zero. The PFD's reset, pulse and holding flops, div's high time, the
+    BBPD (LMS is off) and the preset levels (no preset in the step) take the design values.
     """
     if "SIGNOFF_TEMP" not in os.environ:
         raise MeasureError("SIGNOFF_TEMP is not set: run through signoff")
@@ -465,9 +465,9 @@ def write_params(bench, band, coefficients, dtc, chain, vlock, pump, lf, cvar):
               "dtc": {"delay_s": [dtc["intercept"] + dtc["slope"] * code for code in range(128)],
                       "supply_s_per_v": 0.0},
               "rx": {"supply_s_per_v": 0.0},
-              "pfd": {"reset_delay_s": 150e-12, "min_pulse_s": 60e-12},
+              "pfd": {"reset_delay_s": 150e-12, "min_pulse_s": 60e-12, "up_holds": 1, "dn_holds": 1},
               "bbpd": {"offset_s": 0.0, "window_s": 1e-12},
-              "div": {"delay_s": chain["ck2_div"]}, "div2": {"delay_s": chain["osc_ck2"]},
+              "div": {"delay_s": chain["ck2_div"], "high_s": 600e-12}, "div2": {"delay_s": chain["osc_ck2"]},
               "loop": {"vlock": vlock, "band": band}}
     path = os.path.join(bench.folder, "params.json")
     with open(path, "w") as handle:

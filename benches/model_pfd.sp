@@ -1,4 +1,4 @@
-Rudnel model fit: PFD reset pulse and BBPD decisions against skew
+Rudnel model fit: PFD reset pulse, BBPD decisions against skew, and whether an output holds after a short input
 @INCLUDES@
 
 vsupply vdda 0 {vdd}
@@ -6,7 +6,8 @@ vlogic vddl 0 {vdd}
 
 * refd and div: 100 ps edges behind 50 ohm into the output buffer that drives div in the top
 * (refd leaves the DTC as sharply); the buffer inverts, so each source idles high and its falling
-* edge makes the rising edge at the PFD. The script writes one cycle every @CYCLE@ s.
+* edge makes the rising edge at the PFD. The script writes one cycle every @CYCLE@ s, then two
+* longer hold cycles in which the leading input is a pulse as short as the divider's.
 vrefsrc refsrc 0 pwl(@REF_PWL@)
 vdivsrc divsrc 0 pwl(@DIV_PWL@)
 rref refsrc refin 50

@@ -78,9 +78,11 @@ def design_values(dtc_range_ps=None):
                "preset_v": [0.45, 0.6, 0.75]},
         "dtc": {"delay_s": delays, "supply_s_per_v": -1.2e-9},
         "rx": {"supply_s_per_v": -0.3e-9},
-        "pfd": {"reset_delay_s": 150e-12, "min_pulse_s": 60e-12},
+        # flops that hold their state until the reset
+        "pfd": {"reset_delay_s": 150e-12, "min_pulse_s": 60e-12, "up_holds": 1, "dn_holds": 1},
         "bbpd": {"offset_s": 0.5e-12, "window_s": 1e-12},
-        "div": {"delay_s": 220e-12},
+        # div high for about one ck2 period
+        "div": {"delay_s": 220e-12, "high_s": 600e-12},
         "div2": {"delay_s": 35e-12},
     }
 

@@ -409,8 +409,32 @@ def div_parse(runner):
     if abs(ratio - 14) > 0.25:
         raise MeasureError(f"divider run divides by {ratio:.2f}, not 14")
     delay = delay_after(div, ck2, period)
-    print(f"divider path: mmd {delay * 1e12:.1f} ps from ck2 to div (within one ck2 period)")
-    return {"div": {"delay_s": delay}}
+    high = high_time(div, wv.crossings(t, table["v(div)"], runner.vdd / 2, "fall"), period)
+    print(f"divider path: mmd {delay * 1e12:.1f} ps from ck2 to div (within one ck2 period); div high "
+          f"{high * 1e12:.1f} ps")
+    return {"div": {"delay_s": delay, "high_s": high}}
+
+
+def high_time(rises, falls, period):
+    """Median time from each rise to the first fall after it; every rise but the last needs its fall
+    before the next rise, and a high time must lie within one division (14 periods)."""
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    highs = []
+    for index, rise in enumerate(rises):
+        after = falls[falls > rise]
+        if not len(after):
+            if index == len(rises) - 1:
+                break
+            raise MeasureError(f"div rises at {rise * 1e9:.3f} ns and never falls")
+        if index + 1 < len(rises) and after[0] > rises[index + 1]:
+            raise MeasureError(f"div rises twice, at {rise * 1e9:.3f} and {rises[index + 1] * 1e9:.3f} ns, without a fall")
+        highs.append(after[0] - rise)
+    if not highs:
+        raise MeasureError("no div pulse with both edges")
+    high = float(np.median(highs))
+    if not 0 < high < 13 * period:
+        raise MeasureError(f"div high for {high * 1e12:.1f} ps against a ck2 period of {period * 1e12:.1f} ps")
+    return high
 
 
 # ---- impulse sensitivity ---------------------------------------------------------------------
@@ -774,11 +798,22 @@ PFD_FIRST = 1e-9
 PFD_SKEWS = (0.0, 1e-9)                                   # min pulse, reset delay
 BBPD_SKEWS = (-16e-12, -12e-12, -9e-12, -7e-12, -5e-12, -3e-12, -1e-12, 1e-12, 4e-12)   # at the sources; the buffers add 2-3 ps
 BBPD_PRIME = 100e-12
+# Hold cycles: the leading input is a pulse as short as the divider's (div.high_s 617 ps at tt,
+# model bench 2026-12-25), the other input comes HOLD_LEAD after it. The leading side's output
+# either holds until the other arrives and the reset clears both, or follows its input down.
+HOLD_PULSE = 0.6e-9
+HOLD_LEAD = 2e-9
+HOLD_CYCLE = 8e-9              # the other input's output may stay high to its input's fall, 3.6 ns in
+HOLD_FOLLOW = (-50e-12, 0.8e-9)   # a following output's fall after its input's at vdd/2 (256 ps, tt hand run 2026-12-25)
+HOLD_RESET = 1.5e-9            # a holding output and the other one fall this soon after the other input
+SOURCE_EDGE = 100e-12
+SOURCE_WIDTH = 1.4e-9
 
 
 def pfd_schedule():
     """Skew (div after refd) of each cycle, and which cycles are judged: a settling cycle, the PFD's
-    two, then each BBPD skew after a priming cycle of the opposite sign."""
+    two, each BBPD skew after a priming cycle of the opposite sign, then the two hold cycles (div
+    leading, refd leading)."""
     skews, roles = [0.0], [None]
     for skew in PFD_SKEWS:
         skews.append(skew)
@@ -786,22 +821,47 @@ def pfd_schedule():
     for skew in BBPD_SKEWS:
         skews += [-BBPD_PRIME if skew >= 0 else BBPD_PRIME, skew]
         roles += [None, ("bbpd", skew)]
+    skews += [-HOLD_LEAD, HOLD_LEAD]
+    roles += [("hold", "div"), ("hold", "refd")]
     return skews, roles
 
 
-def falling_source(edges, vdd, edge=100e-12, width=1.4e-9):
+def pfd_sources():
+    """Falling source edges and low times of refd and div, cycle by cycle, and the run's end.
+
+    A hold cycle starts with its leading input's short pulse; every other cycle starts at refd.
+    """
+    skews, roles = pfd_schedule()
+    refs, divs, ref_widths, div_widths = [], [], [], []
+    start = PFD_FIRST
+    for skew, role in zip(skews, roles):
+        hold = role is not None and role[0] == "hold"
+        ref = start - min(skew, 0.0) if hold else start
+        refs.append(ref)
+        divs.append(ref + skew)
+        ref_widths.append(HOLD_PULSE - SOURCE_EDGE if hold and skew > 0 else SOURCE_WIDTH)
+        div_widths.append(HOLD_PULSE - SOURCE_EDGE if hold and skew < 0 else SOURCE_WIDTH)
+        start += HOLD_CYCLE if hold else PFD_CYCLE
+    return refs, divs, ref_widths, div_widths, start
+
+
+def falling_source(edges, vdd, edge=SOURCE_EDGE, width=SOURCE_WIDTH):
+    """Idles high, falls at each edge and stays low for width (one for all or one per edge); the
+    inverting buffer after it makes a pulse about width + edge wide at vdd/2."""
+    widths = [width] * len(edges) if np.isscalar(width) else list(width)
+    if len(widths) != len(edges):
+        raise MeasureError(f"{len(widths)} widths for {len(edges)} edges")
     points = [(0.0, vdd)]
-    for start in edges:
-        points += [(start, vdd), (start + edge, 0.0), (start + edge + width, 0.0), (start + 2 * edge + width, vdd)]
+    for start, low in zip(edges, widths):
+        points += [(start, vdd), (start + edge, 0.0), (start + edge + low, 0.0), (start + 2 * edge + low, vdd)]
     return pwl(points)
 
 
 def pfd_jobs(runner):
-    skews, _ = pfd_schedule()
-    refs = [PFD_FIRST + index * PFD_CYCLE for index in range(len(skews))]
-    return [("pfd", "model_pfd.sp", {"CYCLE": f"{PFD_CYCLE:g}", "REF_PWL": falling_source(refs, runner.vdd),
-                                     "DIV_PWL": falling_source([ref + skew for ref, skew in zip(refs, skews)], runner.vdd),
-                                     "TSTOP": f"{refs[-1] + PFD_CYCLE:.6g}"})]
+    refs, divs, ref_widths, div_widths, stop = pfd_sources()
+    return [("pfd", "model_pfd.sp", {"CYCLE": f"{PFD_CYCLE:g}", "REF_PWL": falling_source(refs, runner.vdd, width=ref_widths),
+                                     "DIV_PWL": falling_source(divs, runner.vdd, width=div_widths),
+                                     "TSTOP": f"{stop:.6g}"})]
 
 
 def bbpd_threshold(decisions):
@@ -818,12 +878,50 @@ def bbpd_threshold(decisions):
     return (low + high) / 2, high - low, levels[-1]
 
 
+def holds(t, lead, other, lead_edges, other_rise, vdd, name="output"):
+    """1 if the leading input's output stays high after its short input falls, until the other input
+    arrives and the reset clears both outputs; 0 if it falls with its input. Anything else fails.
+
+    t, lead, other: the run's time and both outputs; lead_edges: the leading input's rise and fall,
+    other_rise: the other input's rise, all at vdd/2.
+    """
+    half = vdd / 2
+    lead_rise, lead_fall = lead_edges
+    if not lead_rise < lead_fall < other_rise:
+        raise MeasureError(f"hold cycle of the {name}: input edges {lead_rise * 1e9:.3f}, {lead_fall * 1e9:.3f}, "
+                           f"{other_rise * 1e9:.3f} ns out of order")
+    rises = wv.crossings(t, lead, half, "rise")
+    rises = rises[(rises > lead_rise - 0.1e-9) & (rises < lead_fall)]
+    falls = wv.crossings(t, lead, half, "fall")
+    if len(rises) != 1 or not np.any(falls > rises[0]):
+        raise MeasureError(f"hold cycle: the {name} makes {len(rises)} rises while its short input is high, one "
+                           "pulse expected")
+    fall = falls[falls > rises[0]][0]
+    # the level after the input's fall, and just before the other input arrives
+    early, late = (float(np.interp(moment, t, lead)) for moment in (lead_fall + HOLD_FOLLOW[1] + 0.1e-9,
+                                                                    other_rise - 0.1e-9))
+    if max(early, late) < 0.2 * vdd and lead_fall + HOLD_FOLLOW[0] < fall < lead_fall + HOLD_FOLLOW[1]:
+        return 0
+    if min(early, late) > 0.8 * vdd and other_rise < fall < other_rise + HOLD_RESET:
+        other_rises = wv.crossings(t, other, half, "rise")
+        other_falls = wv.crossings(t, other, half, "fall")
+        window = (other_rise - 0.1e-9, other_rise + HOLD_RESET)
+        if (np.any((other_rises > window[0]) & (other_rises < window[1]))
+                and np.any((other_falls > window[0]) & (other_falls < window[1]))):
+            return 1
+    raise MeasureError(f"hold cycle: the {name} neither holds nor follows its input (falls at "
+                       f"{(fall - lead_fall) * 1e12:+.0f} ps from its input's fall, {early:.3f} V then {late:.3f} V "
+                       "before the other input)")
+
+
 def pfd_parse(runner):
     table = runner.table("pfd_waves.txt")
     t = table["time"]
     half = runner.vdd / 2
     refd = wv.crossings(t, table["v(refd)"], half, "rise")
     div = wv.crossings(t, table["v(div)"], half, "rise")
+    refd_fall = wv.crossings(t, table["v(refd)"], half, "fall")
+    div_fall = wv.crossings(t, table["v(div)"], half, "fall")
     up_rise, up_fall = (wv.crossings(t, table["v(up)"], half, edge) for edge in ("rise", "fall"))
     dn_rise, dn_fall = (wv.crossings(t, table["v(dn)"], half, edge) for edge in ("rise", "fall"))
     skews, roles = pfd_schedule()
@@ -838,6 +936,12 @@ def pfd_parse(runner):
             raise MeasureError(f"PFD run: no single pulse after {start * 1e9:.2f} ns")
         return rise[0], fall[0]
 
+    def fall_after(falls, rise):
+        after = falls[falls > rise]
+        if not len(after):
+            raise MeasureError(f"PFD run: an input rises at {rise * 1e9:.3f} ns and never falls")
+        return after[0]
+
     for index, role in enumerate(roles):
         if role is None:
             continue
@@ -849,6 +953,13 @@ def pfd_parse(runner):
         elif kind == "pfd":
             _, fall = width(up_rise, up_fall, refd[index])
             figures["reset_delay_s"] = float(fall - div[index])
+        elif kind == "hold" and skew == "div":
+            figures["dn_holds"] = holds(t, table["v(dn)"], table["v(up)"], (div[index], fall_after(div_fall, div[index])),
+                                        refd[index], runner.vdd, "dn output (div leading)")
+        elif kind == "hold":
+            figures["up_holds"] = holds(t, table["v(up)"], table["v(dn)"],
+                                        (refd[index], fall_after(refd_fall, refd[index])), div[index], runner.vdd,
+                                        "up output (refd leading)")
         else:
             sample = refd[index] + PFD_CYCLE * 0.8
             level = float(np.interp(sample, t, table["v(late)"]))
@@ -859,7 +970,9 @@ def pfd_parse(runner):
     threshold, bracket, late_when_div_late = bbpd_threshold(decisions)
     print(f"pfd: pulse {figures['min_pulse_s'] * 1e12:.1f} ps at zero skew, reset {figures['reset_delay_s'] * 1e12:.1f} ps "
           f"after the later edge; bbpd flips at {threshold * 1e12:+.2f} ps (div after refd) within {bracket * 1e12:.2f} ps, "
-          f"late = {late_when_div_late} when div comes later")
+          f"late = {late_when_div_late} when div comes later; after a {HOLD_PULSE * 1e9:.1f} ns input leading by "
+          f"{HOLD_LEAD * 1e9:.0f} ns, up {'holds' if figures['up_holds'] else 'follows refd'}, dn "
+          f"{'holds' if figures['dn_holds'] else 'follows div'}")
     return {"pfd": figures, "bbpd": {"offset_s": threshold, "window_s": bracket,
                                      "late_when_div_late": late_when_div_late}}
 

@@ -114,8 +114,8 @@ def test_design_values_carry_every_key_the_models_read():
         assert key in params["vco"]
     for block, keys in (("cp", ("vout", "iup_a", "idn_a", "unit_a", "leak_a")),
                         ("lf", ("r1", "c1", "c2", "r3", "c3", "preset_v")),
-                        ("pfd", ("reset_delay_s", "min_pulse_s")), ("bbpd", ("offset_s", "window_s")),
-                        ("div", ("delay_s",)), ("div2", ("delay_s",)), ("rx", ("supply_s_per_v",))):
+                        ("pfd", ("reset_delay_s", "min_pulse_s", "up_holds", "dn_holds")),
+                        ("bbpd", ("offset_s", "window_s")), ("div", ("delay_s", "high_s")), ("div2", ("delay_s",)), ("rx", ("supply_s_per_v",))):
         for key in keys:
             assert key in params[block], f"{block}.{key}"
     # reset code current and the range the bands cover

@@ -508,6 +508,21 @@ now waits four pclk cycles and reads FRAC back before it enables the sequence.
 0..8 ns, so a lag near a period moved the reference by almost a whole cycle and the PFD paired div
 with the following refd (-8 ns). The move is now wrapped to half a period either side.
 
+**Divider and PFD that did not follow the transistors.** mmd.sv held div high for four ck2
+periods and pfd.sv was an ideal tristate PFD, while the transistor divider holds div high for
+about one ck2 period (div.high_s 617 ps at tt) and each transistor PFD flop is a dynamic TSPC flop
+whose input precharges its output stage: its output falls when its input falls although the flop
+stays set, and rises again at the input's next rise. With div that short, an early div leaves dn
+low by the time refd arrives, no reset fires, and up stays on for refd's whole high time. The
+model bench now measures div's high time and, in two PFD cycles with a 0.6 ns input leading by
+2 ns, whether each output holds (pfd.up_holds, pfd.dn_holds); the divider and PFD models follow
+them. On the present PFD (both 0) the tt run (`signoff sim signoff/rudnel.toml model --corner tt`,
+2026-12-25, schematic blocks) left 10 of its 18 cold starts unsettled: seven ended with vctrl at
+1.28-1.37 V and the output 1.8-2.7 % high, three still left 10 ppm at 30.5 us. The same params
+with both flags set to 1 settled all 18 within 11.44 us, and with both at 0 but div high for four
+ck2 periods the three targets tried settled in 7.2-7.4 us (hand runs of model/runner.py on that
+run's params.json). The PFD flops are to hold their state; the model follows through the flags.
+
 ## Control logic
 
 **Forced slip that did not slip.** The logic bench first forced a cycle slip by moving the mmd

@@ -16,13 +16,13 @@ One file a block, each written as its equations.
 | reference.sv | crystal | 125 MHz edges from a start phase, one phase step, one alignment move | plusargs |
 | rx.sv | receiver | fixed 100 ps share of the path delay plus `rx.supply_s_per_v` (vdda - vdd) | rx.* |
 | dtc.sv | DTC | refd = ref_in + `dtc.delay_s[code]` + supply term; the 128-entry table is the INL | dtc.* |
-| pfd.sv | tristate PFD | flops set by refd and div, cleared `reset_delay_s` after the later one; each output reaches the pump `min_pulse_s` after its flop, so a narrower pulse does nothing | pfd.* |
+| pfd.sv | tristate PFD | flops set by refd and div; a flop that holds drives its state, one that does not (`up_holds`, `dn_holds` 0) drives its state AND its input, so its output falls with the input and rises again at the input's next rise; the reset fires when both outputs are high and clears both flops `reset_delay_s` later; each output reaches the pump `min_pulse_s` after it rises, so a narrower pulse does nothing | pfd.* |
 | bbpd.sv | sampling flop | late = div high at refd + `offset_s`; random within `window_s` of div's edge (seeded) | bbpd.* |
 | cp.sv | charge pump | up and down current tables against the output voltage, scaled by (icp + 4)/8, plus leakage; re-read every 100 ps while a switch is on | cp.* |
 | lf.sv | loop filter | exact modal solution of the three-node RC network between events (below) | lf.* |
 | vco.sv | oscillator | f = f_band(vctrl) + pushing (vdda - vdd) + drift (T - T0); phase as a real | vco.* |
 | div2.sv | divide-by-2 | ck2 toggles on each rising oscillator edge, `div2.delay_s` later | div2.delay_s |
-| mmd.sv | 14/15 divider | the ck2 edge that raises div reads mod; div high for 4 of 14 + mod ck2 periods, `div.delay_s` after ck2 | div.delay_s |
+| mmd.sv | 14/15 divider | the ck2 edge that raises div reads mod; div rises `div.delay_s` after ck2 and falls `div.high_s` later | div.* |
 | fcnt.sv | counter | 10-bit count of ck2 edges, en retimed by two ck2 flops, clr asynchronous | none |
 | params.sv | reader | flattens params.json into dotted keys ("vco.bands.3.f_osc_hz.2") | +params=PATH |
 
@@ -120,6 +120,12 @@ not from a noisy transient.
 | frac_spur_dbc (stretch) | <= -45 | -53.7 | -49.1 | -64.0 |
 | assertion failures | 0 | 0 | 0 | 0 |
 | bench CPU (cpu_s) | | 1168 s | 1146 s | 1154 s |
+
+The table predates the measured high time of div and the PFD's hold flags (doc/failures.md).
+With them, on the present PFD, whose flops follow their inputs (pfd.up_holds = pfd.dn_holds = 0),
+`signoff sim signoff/rudnel.toml model --corner tt` (2026-12-25, schematic blocks) printed
+bw_mhz 1.7843, pm_deg 55.965, jitter_ps 1.0264, supply_jitter_ps 5.2701, frac_spur_dbc -53.68 and
+no coldstart_us: 10 of the 18 cold starts never stayed within 10 ppm.
 
 An earlier table, since replaced, came from these runs on older code: `signoff sim
 signoff/rudnel.toml model --corner tt` (and `--corner ss`, `--corner ff`), schematic blocks,
