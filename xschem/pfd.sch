@@ -13,11 +13,12 @@ C {devices/opin.sym} -400 0 0 0 {name=p6 lab=dn}
 C {devices/opin.sym} -400 40 0 0 {name=p7 lab=dnb}
 C {devices/iopin.sym} -400 80 0 0 {name=p8 lab=vdda}
 C {devices/iopin.sym} -400 120 0 0 {name=p9 lab=vssa}
-T {Tristate PFD: dynamic resettable flops, delayed reset} -420 -280 0 0 0.3 0.3 {}
+T {Tristate PFD: resettable TSPC flops that hold their state until the reset, delayed reset} -420 -280 0 0 0.3 0.3 {}
 T {Junction areas and perimeters: the kit's MOS subcircuit computes them from w, l and ng (pre_layout=1).} -420 200 0 0 0.2 0.2 {}
 T {Minimum up and dn pulse about 190 ps at tt, 145 ps at ff, 255 ps at ss: rst driver, RR and the flop's reset path.} -420 230 0 0 0.2 0.2 {}
 T {upb and dnb go through an always-on gate instead of a second inverter: the pump needs both edges within 5 ps.} -420 260 0 0 0.2 0.2 {}
 T {Flop u is repeated for div as flop d.} -420 290 0 0 0.2 0.2 {}
+T {y has no precharge from its input and a weak keeper: up (dn) stays high after refd (div) falls, until the reset. A div pulse (one ck2 period from the mmd) that ends before refd rises still gives dn until refd comes.} -420 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mu1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l0 lab=rst}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=vdda}
@@ -36,12 +37,6 @@ C {devices/lab_pin.sym} 20 50 0 1 {name=l9 lab=xu}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l10 lab=vssa}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l11 lab=vssa}
 T {reset clears x} 130 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=Mu4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l12 lab=ref}
-C {devices/lab_pin.sym} 20 190 0 1 {name=l13 lab=vdda}
-C {devices/lab_pin.sym} 20 220 0 1 {name=l14 lab=vdda}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l15 lab=yu}
-T {precharge y} 130 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=Mu5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l16 lab=xu}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l17 lab=vdda}
@@ -49,16 +44,16 @@ C {devices/lab_pin.sym} 20 360 0 1 {name=l18 lab=vdda}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l19 lab=yu}
 T {x low forces y high: static reset} 130 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=Mu6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l20 lab=xu}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l20 lab=ref}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l21 lab=yu}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l22 lab=vssa}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l23 lab=bu}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=Mu7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -20 640 0 0 {name=l24 lab=ref}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l24 lab=xu}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l25 lab=bu}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l26 lab=vssa}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l27 lab=vssa}
-T {evaluate on ck rise} 130 630 0 0 0.2 0.2 {}
+T {evaluate on ck rise; ck on top, so y shares no charge with b while ck is low} 130 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=Mu8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l28 lab=yu}
 C {devices/lab_pin.sym} 20 750 0 1 {name=l29 lab=vdda}
@@ -95,23 +90,18 @@ C {devices/lab_pin.sym} 500 -60 0 0 {name=l52 lab=rst}
 C {devices/lab_pin.sym} 540 -90 0 1 {name=l53 lab=xd}
 C {devices/lab_pin.sym} 540 -60 0 1 {name=l54 lab=vssa}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l55 lab=vssa}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 80 0 0 {name=Md4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 80 0 0 {name=l56 lab=div}
-C {devices/lab_pin.sym} 540 50 0 1 {name=l57 lab=vdda}
-C {devices/lab_pin.sym} 540 80 0 1 {name=l58 lab=vdda}
-C {devices/lab_pin.sym} 540 110 0 1 {name=l59 lab=yd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=Md5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l60 lab=xd}
 C {devices/lab_pin.sym} 540 190 0 1 {name=l61 lab=vdda}
 C {devices/lab_pin.sym} 540 220 0 1 {name=l62 lab=vdda}
 C {devices/lab_pin.sym} 540 250 0 1 {name=l63 lab=yd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 360 0 0 {name=Md6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 360 0 0 {name=l64 lab=xd}
+C {devices/lab_pin.sym} 500 360 0 0 {name=l64 lab=div}
 C {devices/lab_pin.sym} 540 330 0 1 {name=l65 lab=yd}
 C {devices/lab_pin.sym} 540 360 0 1 {name=l66 lab=vssa}
 C {devices/lab_pin.sym} 540 390 0 1 {name=l67 lab=bd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 500 0 0 {name=Md7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 500 500 0 0 {name=l68 lab=div}
+C {devices/lab_pin.sym} 500 500 0 0 {name=l68 lab=xd}
 C {devices/lab_pin.sym} 540 470 0 1 {name=l69 lab=bd}
 C {devices/lab_pin.sym} 540 500 0 1 {name=l70 lab=vssa}
 C {devices/lab_pin.sym} 540 530 0 1 {name=l71 lab=vssa}
@@ -301,3 +291,25 @@ C {devices/capa.sym} 2080 780 0 0 {name=CR m=1 value=2f}
 C {devices/lab_pin.sym} 2080 750 0 1 {name=l210 lab=rst}
 C {devices/lab_pin.sym} 2080 810 0 1 {name=l211 lab=vssa}
 T {wire load estimate, rst spans both flops} 2210 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -200 0 0 {name=Muk1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2580 -200 0 0 {name=l212 lab=qu}
+C {devices/lab_pin.sym} 2620 -230 0 1 {name=l213 lab=vdda}
+C {devices/lab_pin.sym} 2620 -200 0 1 {name=l214 lab=vdda}
+C {devices/lab_pin.sym} 2620 -170 0 1 {name=l215 lab=yu}
+T {keeper of y: holds the flop's state for a whole reference period at 125 C; minimum width and 0.5 um long,} 2730 -210 0 0 0.2 0.2 {}
+T {so the evaluate stack and Mu5 overpower it (about 10 ps on the pulse)} 2730 -185 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -60 0 0 {name=Muk2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2580 -60 0 0 {name=l216 lab=qu}
+C {devices/lab_pin.sym} 2620 -90 0 1 {name=l217 lab=yu}
+C {devices/lab_pin.sym} 2620 -60 0 1 {name=l218 lab=vssa}
+C {devices/lab_pin.sym} 2620 -30 0 1 {name=l219 lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 80 0 0 {name=Mdk1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2580 80 0 0 {name=l220 lab=qd}
+C {devices/lab_pin.sym} 2620 50 0 1 {name=l221 lab=vdda}
+C {devices/lab_pin.sym} 2620 80 0 1 {name=l222 lab=vdda}
+C {devices/lab_pin.sym} 2620 110 0 1 {name=l223 lab=yd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 220 0 0 {name=Mdk2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2580 220 0 0 {name=l224 lab=qd}
+C {devices/lab_pin.sym} 2620 190 0 1 {name=l225 lab=yd}
+C {devices/lab_pin.sym} 2620 220 0 1 {name=l226 lab=vssa}
+C {devices/lab_pin.sym} 2620 250 0 1 {name=l227 lab=vssa}
