@@ -32,8 +32,10 @@ xbbpd div refd late vdda vssa bbpd
 cwrefd refd vssa 8f
 cwdiv div vssa 15f
 
-* enable from a logic output
-ren pfd_en vdda 1k
+* enable from a logic output, raised before the first cycle as the sequencer does: the flops hold
+* their state, so en low is what sets it at the start
+ven en_src vssa pwl(0 0 0.3n 0 0.4n {vdd})
+ren en_src pfd_en 1k
 xpfd refd div pfd_en up upb dn dnb vdda vssa pfd
 cwup up vssa 3f
 cwupb upb vssa 3f
