@@ -484,3 +484,8 @@ Review of the transistor decks
        stepping, every loop row that passed before still passed, and lock_drift at ss read 0.29 ps
        (0.75 before). The ends of the range (FRAC 2621 and 49807) were not run with it. No bench or
        row checks the operating point.
+   * - PFD-1
+     - div, one ck2 period long, leading refd by 1-3 ns pumped up: each flop followed its input.
+     - serious
+     - Flops hold their state until the reset (keeper on y).
+     - Row pfd_sign; fault pfd_input_precharge.

@@ -243,6 +243,35 @@ of 1.26, 1.30 and 1.23 between -10 and +10 ps (tt, ss, ff), against about 1.01 a
 the same at tt. The cause is not traced. The earlier hand runs of PFD, pump and bias (Closed
 loop, below) read a charge gain near zero of 180-200 uA, near the nominal current.
 
+**PFD outputs that followed their inputs.** Each flop's y had a PMOS on its own input (Mu4, Md4)
+that precharged it whenever the input was low, so up (dn) fell as soon as refd (div) fell, reset or
+not. The 14/15 divider holds div high for about one ck2 period (about 0.6 ns), so when div rose more
+than that before refd, up and dn never overlapped, no reset came, and up stayed high until refd fell
+4 ns later: div early by 0.6 to about 4 ns, some 40 % of the reference period, pumped up. Hand runs
+of the PFD, the extracted pump and bias at 0.6 V, refd a 125 MHz square and div a 0.6 ns pulse, each
+from an obuf (/tmp, 2026-12-25, schematic), net charge a cycle:
+
+| div after refd | tt before | tt after | ss (125 C) before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| -3 ns | +546 fC | -407 fC | +471 fC | -360 fC | +665 fC | -445 fC |
+| -2 ns | +561 fC | -276 fC | +486 fC | -254 fC | +672 fC | -297 fC |
+| -1 ns | +558 fC | -135 fC | +492 fC | -129 fC | +650 fC | -140 fC |
+| -0.3 ns | -40 fC | -41 fC | -39 fC | -40 fC | -40 fC | -40 fC |
+| +1 ns | +148 fC | +147 fC | +140 fC | +139 fC | +159 fC | +159 fC |
+| +3 ns | +491 fC | +491 fC | +441 fC | +440 fC | +563 fC | +564 fC |
+| +7 ns | up 4.05 ns | up 7.19 ns | up 4.07 ns | up 7.26 ns | up 4.03 ns | up 7.15 ns |
+
+The model did not see it: its divider held div for four ck2 periods and its PFD was edge-triggered,
+and no transistor run put div ahead of refd by more than its pulse. The flops now hold their state:
+no precharge from the input, the input's NMOS on top of the evaluate stack (so y shares no charge
+with the stack's middle node while the input is low) and a minimum-width, 0.5 um keeper on y, which
+holds it through a whole reference period at 125 C (+7 ns above). The pulses at zero skew grew by
+about 10 ps (pfd bench: 197/189 ps up/dn at tt against 180/173). A flop that holds its state no
+longer has one operating point with the enable high: at ff the pfd bench's operating point left dn
+set, so its first cycle had no dn edge. The bench now raises the enable from a logic output before
+the first cycle, as the sequencer does in the product. The pfd_sign row (bench pfdsign, div from the
+divider itself) and the planted fault pfd_input_precharge keep it.
+
 ## Counter (fcnt)
 
 **Bits lost hot while counting and while held.** The TSPC toggle flops kept n2 and x with weak
