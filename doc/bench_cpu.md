@@ -18,6 +18,7 @@ process tree's user plus system seconds, read by `time`. The model bench ran und
 | pfdcp | `pfdcp` | tt | 445 | 445 | one deck: a 2 us preset-hold run, two 225 ns locked runs, two 5 ns gain runs |
 | dtc | `dtc` | tt | 82 | 84 | one deck |
 | pfd | `pfd` | tt | 119 | 119 | one deck, 24 ns at a 2 ps step |
+| pfdsign | `pfdsign` | tt | 327 | 328 | one deck, 245 ns at a 20 ps maximum step (ss 300 and ff 378 CPU s in runs beside it) |
 | mmd | `mmd` | tt | 386 | 402 | one deck: 62 ns at 1.8 GHz and 54 ns at 4.2 GHz, 5 ps step |
 | fcnt | `fcnt` (27 C and the 125 C condition of fcnt_hold_hot) | tt | 784 | 786 | two runs of 1537 ns: 408 s and 374 s elapsed |
 | fcnt | `fcnt --at temp=125` | tt | 382 | 390 | the 125 C run alone |
@@ -25,6 +26,11 @@ process tree's user plus system seconds, read by `time`. The model bench ran und
 | logic | `logic` | tt | 74 | 64 | two workers |
 | bringup | `bringup` | tt | 81 | 80 | two workers |
 | cp (drawn) | `signoff run signoff/cp.toml -j 1`, whole | tt, ss, ff | 417 | 446 | 60 mismatch runs (440 s wall); extraction, LVS, DRC and the fault 50 s |
+
+The pfdsign row is from a later run: `/usr/bin/time -v signoff sim signoff/rudnel.toml pfdsign --corner C
+--out build/work/pfdsign_C` at tt, ss and ff side by side (2026-12-25, 21:11-21:18, branch pfdsign, the
+deck's circuit and run settings as committed there), with the drawn pump and bias extracted and the other cells from their
+schematics. ngspice's own run.log gives its elapsed time only: 324, 297 and 376 s.
 
 `make model CORNER=tt` on a fresh clone (netlists and GDS built first) took 1071 s of CPU and
 573 s of the clock; its block decks read 999 s of ngspice CPU against 869 s in the run above, so
@@ -48,6 +54,9 @@ for all three corners here, which is an estimate: ss and ff were not measured.
 | loop, three corners (doc/loop_cost.md, CI rehearsal of 7991620, not measured here) | 21,775 |
 | flow, once (doc/flow.md, not measured here) | 509 |
 | all | about 38,850 |
+
+The pfdsign bench came after these sums and is not in them: about 1,000 CPU s more for its three
+corners (327, 300 and 378 s in the runs above).
 
 The sum is about 3,900 s above the 35,000 s aim before the unit tests, the builds and signoff's
 own work. The benches other than the loop take 16,565 s, more than a 2-core machine has in 120
