@@ -195,9 +195,11 @@ def test_missing_div_edge_fails(tmp_path):
         pfd_sign_post.figures(make_run(tmp_path, skip_div=12), VDD)
 
 
-def test_short_run_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        pfd_sign_post.figures(make_run(tmp_path, end=200e-9), VDD)
+@pytest.mark.parametrize("end, match", [(200e-9, "div rising edges"), (243e-9, "outside the run")])
+def test_short_run_fails(tmp_path, end, match):
+    # 243 ns holds every div edge but not the end of the last window (244.2 ns)
+    with pytest.raises(MeasureError, match=match):
+        pfd_sign_post.figures(make_run(tmp_path, end=end), VDD)
 
 
 def test_garbled_nan_or_missing_file_fails(tmp_path):
