@@ -270,7 +270,15 @@ about 10 ps (pfd bench: 197/189 ps up/dn at tt against 180/173). A flop that hol
 longer has one operating point with the enable high: at ff the pfd bench's operating point left dn
 set, so its first cycle had no dn edge. The bench now raises the enable from a logic output before
 the first cycle, as the sequencer does in the product. The pfd_sign row (bench pfdsign, div from the
-divider itself) and the planted fault pfd_input_precharge keep it.
+divider itself) and the planted fault pfd_input_precharge keep it. That bench, with div from the
+transistor divider, read before and after (`signoff sim signoff/rudnel.toml pfdsign --corner C`,
+2026-12-25, schematic, cp and bias extracted), net charge a cycle for div 3, 2 and 1 ns early:
++668/+584/+561 fC before and -529/-294/-137 fC after at tt, +594/+523/+502 and -484/-285/-136 at
+ss, +773/+682/+652 and -553/-306/-139 at ff; wrong_sign 3 before and 0 after at each corner, and 3
+at tt with the planted fault applied. The wider pulses lowered the pump's first-span pulse rate
+(the model fit's lone-switch charge rate: 0.795 at tt, 0.66 at ff, 0.96 at ss), so the model's
+bandwidth fell to 1.63, 1.83 and 1.48 MHz at tt, ss and ff (`signoff sim ... model`, 2026-12-25),
+inside 1.4-2.6; phase margin 56.5, 54.7 and 55.4 deg, cold start 10.4, 17.3 and 16.0 us.
 
 ## Counter (fcnt)
 
@@ -550,7 +558,8 @@ them. On the present PFD (both 0) the tt run (`signoff sim signoff/rudnel.toml m
 1.28-1.37 V and the output 1.8-2.7 % high, three still left 10 ppm at 30.5 us. The same params
 with both flags set to 1 settled all 18 within 11.44 us, and with both at 0 but div high for four
 ck2 periods the three targets tried settled in 7.2-7.4 us (hand runs of model/runner.py on that
-run's params.json). The PFD flops are to hold their state; the model follows through the flags.
+run's params.json). The PFD's flops now hold their state (PFD, filter and BBPD, above): the fit
+reads both flags 1 at tt, ss and ff and the model follows them.
 
 ## Control logic
 

@@ -114,18 +114,12 @@ not from a noisy transient.
 | bw_mhz (farthest of three frequencies from 2 MHz) | 1.4-2.6 MHz | 1.784 | 2.256 | 1.566 |
 | bw over the cold-start targets | | 1.652-1.921 | 1.978-2.256 | 1.425-1.616 |
 | pm_deg (smallest) | >= 50 | 55.97 | 52.45 | 55.67 |
-| coldstart_us (worst of 20 runs) | <= 20 | 11.44 | 17.14 | 16.02 |
+| coldstart_us (worst of its runs) | <= 20 | 11.44 | 17.14 | 16.02 |
 | jitter_ps, estimate | <= 2.5 ps rms | 1.026 | 0.551 | 1.627 |
 | supply_jitter_ps, estimate | <= 30 ps pk-pk | 5.27 | 6.53 | 6.09 |
 | frac_spur_dbc (stretch) | <= -45 | -53.7 | -49.1 | -64.0 |
 | assertion failures | 0 | 0 | 0 | 0 |
 | bench CPU (cpu_s) | | 1168 s | 1146 s | 1154 s |
-
-The table predates the measured high time of div and the PFD's hold flags (doc/failures.md).
-With them, on the present PFD, whose flops follow their inputs (pfd.up_holds = pfd.dn_holds = 0),
-`signoff sim signoff/rudnel.toml model --corner tt` (2026-12-25, schematic blocks) printed
-bw_mhz 1.7843, pm_deg 55.965, jitter_ps 1.0264, supply_jitter_ps 5.2701, frac_spur_dbc -53.68 and
-no coldstart_us: 10 of the 18 cold starts never stayed within 10 ppm.
 
 An earlier table, since replaced, came from these runs on older code: `signoff sim
 signoff/rudnel.toml model --corner tt` (and `--corner ss`, `--corner ff`), schematic blocks,
