@@ -15,7 +15,7 @@ C {devices/iopin.sym} -400 80 0 0 {name=p8 lab=vdda}
 C {devices/iopin.sym} -400 120 0 0 {name=p9 lab=vssa}
 T {Tristate PFD: resettable TSPC flops that hold their state until the reset, delayed reset} -420 -280 0 0 0.3 0.3 {}
 T {Junction areas and perimeters: the kit's MOS subcircuit computes them from w, l and ng (pre_layout=1).} -420 200 0 0 0.2 0.2 {}
-T {Minimum up and dn pulse about 190 ps at tt, 145 ps at ff, 255 ps at ss: rst driver, RR and the flop's reset path.} -420 230 0 0 0.2 0.2 {}
+T {Minimum up and dn pulse about 190 ps at tt, 145 ps at ff, 250 ps at ss (pfd bench): rst driver, RR and the flop's reset path.} -420 230 0 0 0.2 0.2 {}
 T {upb and dnb go through an always-on gate instead of a second inverter: the pump needs both edges within 5 ps.} -420 260 0 0 0.2 0.2 {}
 T {Flop u is repeated for div as flop d.} -420 290 0 0 0.2 0.2 {}
 T {y has no precharge from its input and a weak keeper: up (dn) stays high after refd (div) falls, until the reset. A div pulse (one ck2 period from the mmd) that ends before refd rises still gives dn until refd comes.} -420 320 0 0 0.2 0.2 {}
