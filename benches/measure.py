@@ -199,6 +199,14 @@ def process_cpu_seconds(pid):
     return stat_cpu_seconds(text)
 
 
+def supply():
+    """The corner's supply (V) from SIGNOFF_VDD, which signoff sets for a bench's post script."""
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
 def post(script, figures):
     """Print figures(run folder) and ngspice's run time from its run.log (run_seconds), all or none.
 

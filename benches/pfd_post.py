@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, post, read_table  # noqa: E402
+from measure import MeasureError, crossings, post, read_table, supply  # noqa: E402
 
 CYCLE = 4e-9
 FIRST = 1.0e-9          # source edge of cycle 0
@@ -95,13 +95,6 @@ def figures(folder, vdd):
     # each pulse at zero skew against the turn-on of the switch it drives
     result["pulse_margin_ps"] = min(zero["up"] - up_on, zero["dn"] - dn_on) * 1e12
     return result
-
-
-def supply():
-    value = os.environ.get("SIGNOFF_VDD")
-    if value is None:
-        raise MeasureError("SIGNOFF_VDD is not set")
-    return float(value)
 
 
 def main():

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, post, read_table  # noqa: E402
+from measure import MeasureError, crossings, post, read_table, supply  # noqa: E402
 
 PERIOD = 8e-9           # div at 14 x (8 ns / 14)
 # div after refd in each segment of the deck, in its order; five cycles a segment, the first after
@@ -118,13 +118,6 @@ def figures(folder, vdd):
         result[f"skew_{name}_ps"] = row["skew"] * 1e12
     result["div_high_ps"] = high * 1e12
     return result
-
-
-def supply():
-    value = os.environ.get("SIGNOFF_VDD")
-    if value is None:
-        raise MeasureError("SIGNOFF_VDD is not set")
-    return float(value)
 
 
 def main():
