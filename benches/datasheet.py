@@ -114,7 +114,7 @@ PLOTS = [
     ("loop_lock_tt.png", "Lock transient at tt",
      "Phase error each reference cycle of the settling run with its 100 ps reference step after the hold "
      "(stand-in oscillator and dividers), and of the cycles with every block on transistors, drawn by "
-     "benches/plot_loop.py from the loop bench's tt run folder of the CI rehearsal of 147775a (schematic, cp "
+     "benches/plot_loop.py from the loop bench's tt run folder of the CI rehearsal of 57812ae (schematic, cp "
      "and bias extracted)",
      ["benches/loop.py", "benches/loop_run.py", "benches/loop_fits.py", "benches/loop_standin.py",
       "benches/loop_hold.py", "benches/loop_cycles.py", "benches/plot_loop.py"]),
@@ -122,7 +122,7 @@ PLOTS = [
      "Output phase noise at the worst of the three output frequencies (1.755 GHz in that run) of each "
      "simulated source of the model's linear budget at tt, an "
      "estimate from .noise and the oscillator's impulse sensitivity, drawn by model/budget.py (`make budget "
-     "CORNER=tt`) from the model bench's tt params.json of the CI rehearsal of 147775a",
+     "CORNER=tt`) from the model bench's tt params.json of the CI rehearsal of 57812ae",
      ["model/noise.py", "model/budget.py", "model/measure.py"]),
     ("cp_layout.png", "Charge pump layout",
      "The pump as drawn, rendered by `make layout-plots` from the GDS that `make layout` writes",

@@ -55,8 +55,9 @@ for all three corners here, which is an estimate: ss and ff were not measured.
 | flow, once (doc/flow.md, not measured here) | 509 |
 | all | about 38,850 |
 
-The pfdsign bench came after these sums and is not in them: about 1,000 CPU s more for its three
-corners (327, 300 and 378 s in the runs above).
+The pfdsign bench and its planted fault pfd_input_precharge came after these sums and are not in
+them: about 1,000 CPU s for the bench's three corners (327, 300 and 378 s in the runs above) and
+about as much again for the fault, which reruns it at three corners.
 
 The sum is about 3,900 s above the 35,000 s aim before the unit tests, the builds and signoff's
 own work. The benches other than the loop take 16,565 s, more than a 2-core machine has in 120
@@ -160,3 +161,17 @@ bench 1146-1168 s against 1354-1539. The cause of that spread was not traced, so
 35,000 s is to be read with it. So the 35,000 s aimed at is met with some 5,000 s to spare,
 and 60 minutes is not: 29,890 s is 62 minutes of all 8 cores at best, and the oscillator bench at
 signoff's lower priority ends some 26 minutes after the loop benches.
+
+## Measured in CI (57812ae)
+
+The CI rehearsal of 57812ae (2026-12-25, `.ci/run` on a clean clone, this machine with 8 cores and
+no other work), the first with the pfdsign bench and the planted fault pfd_input_precharge, printed
+4611 s of wall time and 32,393 CPU s (user 32,191, system 202). signoff's own table gave, in CPU s
+for tt, ss and ff: loop 5148, 4960, 4872; model 1202, 1166, 1180; flow 554; bringup 94; logic 83;
+lms_late_lag 78. The deck benches print ngspice's elapsed time only: pfdsign 535, 469 and 526 s,
+and the fault's three pfdsign runs 323, 297 and 371 s. The loop's chain (loop.chain_min) was 48.3,
+47.5 and 47.7 CPU minutes. The oscillator bench ended last of the benches, 67.8-69.2 minutes after
+signoff's first run started (of its 120); signoff runs the planted faults after the benches, and
+pfd_input_precharge ended last, at 75.4 minutes. Against 147775a the run took 2,500 CPU s and 7
+minutes more: about 1,000 s each for the pfdsign bench and its fault, the rest spread over the
+runs.

@@ -105,21 +105,26 @@ figure. It was replaced.
 ## Results
 
 Figures of the model, with parameters measured from the schematics (pump and bias extracted) at
-each corner, from the model bench in the CI rehearsal of 147775a (2026-12-25, `.ci/run` on a clean
+each corner, from the model bench in the CI rehearsal of 57812ae (2026-12-25, `.ci/run` on a clean
 clone). Jitter figures are estimates from .noise, charge kicks and the impulse sensitivity function,
 not from a noisy transient.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bw_mhz (farthest of three frequencies from 2 MHz) | 1.4-2.6 MHz | 1.784 | 2.256 | 1.566 |
-| bw over the cold-start targets | | 1.652-1.921 | 1.978-2.256 | 1.425-1.616 |
-| pm_deg (smallest) | >= 50 | 55.97 | 52.45 | 55.67 |
-| coldstart_us (worst of its runs) | <= 20 | 11.44 | 17.14 | 16.02 |
-| jitter_ps, estimate | <= 2.5 ps rms | 1.026 | 0.551 | 1.627 |
-| supply_jitter_ps, estimate | <= 30 ps pk-pk | 5.27 | 6.53 | 6.09 |
-| frac_spur_dbc (stretch) | <= -45 | -53.7 | -49.1 | -64.0 |
+| bw_mhz (farthest of three frequencies from 2 MHz) | 1.4-2.6 MHz | 1.627 | 1.832 | 1.476 |
+| bw over the cold-start targets | | 1.507-1.751 | 1.701-1.944 | 1.344-1.522 |
+| pm_deg (smallest) | >= 50 | 56.49 | 54.68 | 55.37 |
+| coldstart_us (worst of its runs) | <= 20 | 10.44 | 17.33 | 16.02 |
+| jitter_ps, estimate | <= 2.5 ps rms | 1.105 | 0.580 | 1.715 |
+| supply_jitter_ps, estimate | <= 30 ps pk-pk | 5.41 | 6.73 | 6.33 |
+| frac_spur_dbc (stretch) | <= -45 | -55.1 | -51.0 | -64.1 |
 | assertion failures | 0 | 0 | 0 | 0 |
-| bench CPU (cpu_s) | | 1168 s | 1146 s | 1154 s |
+| bench CPU (cpu_s) | | 1202 s | 1166 s | 1180 s |
+
+The bandwidth row judges the lowest, middle and highest output frequency. Between them, at the
+cold-start targets that sit halfway between two bands, the bandwidth at ff reads down to 1.344 MHz
+(1.425 in the CI rehearsal of 147775a, before the PFD's flops held their state and its pulses grew
+by 10-17 ps, which lowered the pump's charge rate in short pulses; doc/failures.md).
 
 An earlier table, since replaced, came from these runs on older code: `signoff sim
 signoff/rudnel.toml model --corner tt` (and `--corner ss`, `--corner ff`), schematic blocks,

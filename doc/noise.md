@@ -152,22 +152,27 @@ predates the weighted sum.
 
 ## Results with the repaired pump, DTC and oscillator terms
 
-Run: the model bench in the CI rehearsal of 147775a (2026-12-25, `.ci/run` on a clean clone),
+Run: the model bench in the CI rehearsal of 57812ae (2026-12-25, `.ci/run` on a clean clone),
 worked again from each corner's params.json by `model/budget.py`; schematic block measurements
 with the pump and bias extracted. Every figure is an estimate; each column is the worst of the three
 output frequencies (1.755 GHz at tt and ss, 1.8 GHz at ff).
 
 | figure (ps) | tt | ss | ff |
 |---|---|---|---|
-| receiver | 0.020 | 0.032 | 0.015 |
-| DTC | 0.053 | 0.085 | 0.036 |
-| pump | 0.155 | 0.176 | 0.139 |
-| filter | 0.137 | 0.150 | 0.125 |
-| oscillator | 0.915 | 0.267 | 1.562 |
+| receiver | 0.019 | 0.030 | 0.015 |
+| DTC | 0.050 | 0.078 | 0.035 |
+| pump | 0.172 | 0.201 | 0.151 |
+| filter | 0.144 | 0.161 | 0.129 |
+| oscillator | 0.999 | 0.304 | 1.653 |
 | allocations (reference 0.2, div2 and mmd 0.3, output buffer 0.2) | 0.41 | 0.41 | 0.41 |
-| random jitter, 10 kHz to 40 MHz, rms (jitter_ps) | 1.026 | 0.551 | 1.627 |
-| DTC rounding, apart | 0.478 | 0.666 | 0.358 |
-| supply jitter, 3 mV at 1 MHz, pk-pk: receiver and DTC / pushing | 4.23 / 1.04 | 5.77 / 0.76 | 2.96 / 3.13 |
+| random jitter, 10 kHz to 40 MHz, rms (jitter_ps) | 1.105 | 0.580 | 1.715 |
+| DTC rounding, apart | 0.457 | 0.612 | 0.349 |
+| supply jitter, 3 mV at 1 MHz, pk-pk: receiver and DTC / pushing | 4.25 / 1.16 | 5.82 / 0.91 | 2.97 / 3.36 |
+
+In the CI rehearsal of 147775a, before the PFD's flops held their state, the same figures read
+1.026, 0.551 and 1.627 ps rms: the wider PFD pulses since lowered the loop's bandwidth (1.78, 2.26
+and 1.57 MHz then, 1.63, 1.83 and 1.48 now, doc/model.md), which lets more of the oscillator's
+noise through.
 
 The oscillator now dominates the random jitter at every corner (its flicker through the ISF's DC
 term, largest at ff), and the DTC, taken on its timed edge, has fallen below the pump. The
@@ -260,5 +265,5 @@ What was not run: the oscillator's impulse sensitivity and tank noise at bands o
 vctrl other than 0.6 V (they are applied at all three frequencies); the feedback path's delay against
 supply; the noise of the PFD, BBPD, div2, mmd and output buffer (allocations stand in for the last
 three); the noise of each DTC cell's two inverters at their own nodes. The phase-noise plot is drawn
-from the CI rehearsal of 147775a (the section "Results with the repaired pump, DTC and oscillator
+from the CI rehearsal of 57812ae (the section "Results with the repaired pump, DTC and oscillator
 terms"), which also ran the model bench with the DTC's decks on the edge at ss and ff.
