@@ -173,5 +173,4 @@ and the fault's three pfdsign runs 323, 297 and 371 s. The loop's chain (loop.ch
 47.5 and 47.7 CPU minutes. The oscillator bench ended last of the benches, 67.8-69.2 minutes after
 signoff's first run started (of its 120); signoff runs the planted faults after the benches, and
 pfd_input_precharge ended last, at 75.4 minutes. Against 147775a the run took 2,500 CPU s and 7
-minutes more: about 1,000 s each for the pfdsign bench and its fault, the rest spread over the
-runs.
+minutes more, about what the pfdsign bench (1,530 s) and its fault (990 s) ran for.

@@ -168,11 +168,11 @@ Output frequency of every band against vctrl at tt (oscillator bench, transistor
 
 ![Lock transient at tt](loop_lock_tt.png)
 
-Phase error each reference cycle of the settling run with its 100 ps reference step after the hold (stand-in oscillator and dividers), and of the cycles with every block on transistors, drawn by benches/plot_loop.py from the loop bench's tt run folder of the CI rehearsal of 57812ae (schematic, cp and bias extracted). The picture was committed in 2e42cc3, and benches/loop_run.py and benches/loop_standin.py have changed since.
+Phase error each reference cycle of the settling run with its 100 ps reference step after the hold (stand-in oscillator and dividers), and of the cycles with every block on transistors, drawn by benches/plot_loop.py from the loop bench's tt run folder of the CI rehearsal of 57812ae (schematic, cp and bias extracted). The picture was committed in 9855f31.
 
 ![Phase noise by source at tt (model, estimate)](phase_noise_tt.png)
 
-Output phase noise at the worst of the three output frequencies (1.755 GHz in that run) of each simulated source of the model's linear budget at tt, an estimate from .noise and the oscillator's impulse sensitivity, drawn by model/budget.py (`make budget CORNER=tt`) from the model bench's tt params.json of the CI rehearsal of 57812ae. The picture was committed in 19cf215, and model/measure.py has changed since.
+Output phase noise at the worst of the three output frequencies (1.755 GHz in that run) of each simulated source of the model's linear budget at tt, an estimate from .noise and the oscillator's impulse sensitivity, drawn by model/budget.py (`make budget CORNER=tt`) from the model bench's tt params.json of the CI rehearsal of 57812ae. The picture was committed in 9855f31.
 
 ![Charge pump layout](cp_layout.png)
 
