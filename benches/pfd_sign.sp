@@ -38,8 +38,8 @@ xbbpd div refd late vdda vssa bbpd
 * this deck then reads every skew at the pins within 0.5 ps at tt and 17 ps at ss and ff. Each
 * skew holds for five cycles: the first follows the step, the other four are integrated
 * (pfd_sign_post.py). The pump and its bias are still settling from the start in the first
-* segment: at tt its four counted cycles read 721, 676, 647 and 627 fC, the later segments' four
-* within 4 % of each other (the sign holds in every cycle).
+* segment: at tt its four counted cycles read about -585, -545, -519 and -496 fC (CI rehearsal of
+* 57812ae), the later segments' four within 5 % of each other (the sign holds in every cycle).
 .param tdiv=8.705n tref=0.49n
 .func r(k, skew) {tdiv - tref + k*8n - skew}
 vrefsrc refsrc vssa pwl(0 0

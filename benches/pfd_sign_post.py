@@ -16,9 +16,8 @@ NAMES = ["early_3ns", "early_2ns", "early_1ns", "late_1ns", "late_2ns", "late_3n
 CYCLES, SETTLE, COUNTED = 5, 1, 4
 # Where each segment's window starts, from the div rising edge of its first counted cycle. The
 # window ends before the next segment's first refd edge can act, so its four whole periods hold four
-# repeated cycles' charge. With the present PFD each start is also a time when the pump is off at
-# tt, ss and ff: after dn and before refd at -3 ns, after up has ended at -2 and -1 ns, after the
-# reset and refd's fall when div is late.
+# repeated cycles' charge wherever in the cycle it starts (a pulse cut at the start is the same
+# pulse cut at the end).
 STARTS = [1.5e-9, -0.8e-9, -2.0e-9, -3.0e-9, -4.0e-9, -4.5e-9]
 # the pins' skew may differ from the intended one by the corners' spread of refd's and div's paths
 SKEW_TOLERANCE = 50e-12
