@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -9,6 +8,7 @@ BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
 sys.path.insert(0, BENCHES)
 import pfd_post  # noqa: E402
 from garble import garble_line  # noqa: E402
+from post_run import run_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD = 1.2
@@ -74,12 +74,7 @@ def make_run(folder, up_width=None, dn_width=175e-12, up_gate=150e-12, dn_gate=1
 
 
 def script(folder, vdd="1.2"):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    env.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        env["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, os.path.join(BENCHES, "pfd_post.py")],
-                          capture_output=True, text=True, env=env)
+    return run_post("pfd_post.py", folder, vdd)
 
 
 @pytest.fixture(scope="module")

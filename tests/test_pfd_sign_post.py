@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -9,6 +8,7 @@ BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
 sys.path.insert(0, BENCHES)
 import pfd_sign_post  # noqa: E402
 from garble import garble_line  # noqa: E402
+from post_run import run_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 VDD = 1.2
@@ -92,12 +92,7 @@ def charges(figures):
 
 
 def script(folder, vdd="1.2"):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    env.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        env["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, os.path.join(BENCHES, "pfd_sign_post.py")],
-                          capture_output=True, text=True, env=env)
+    return run_post("pfd_sign_post.py", folder, vdd)
 
 
 @pytest.fixture(scope="module")
