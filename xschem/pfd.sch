@@ -53,6 +53,7 @@ C {devices/lab_pin.sym} -20 640 0 0 {name=l24 lab=xu}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l25 lab=bu}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l26 lab=vssa}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l27 lab=vssa}
+T {x high (set, not reset) lets ck pull y down; as wide as the ck device, so the stack evaluates in one gate delay} 130 630 0 0 0.2 0.2 {}
 T {evaluate on ck rise; ck on top, so y shares no charge with b while ck is low} 130 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=Mu8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l28 lab=yu}
@@ -303,11 +304,13 @@ C {devices/lab_pin.sym} 2580 -60 0 0 {name=l216 lab=qu}
 C {devices/lab_pin.sym} 2620 -90 0 1 {name=l217 lab=yu}
 C {devices/lab_pin.sym} 2620 -60 0 1 {name=l218 lab=vssa}
 C {devices/lab_pin.sym} 2620 -30 0 1 {name=l219 lab=vssa}
+T {keeper pull-down: holds y low while q is high; same minimum size, Mu5 (2 um) overpowers it at the reset} 2730 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 80 0 0 {name=Mdk1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 80 0 0 {name=l220 lab=qd}
 C {devices/lab_pin.sym} 2620 50 0 1 {name=l221 lab=vdda}
 C {devices/lab_pin.sym} 2620 80 0 1 {name=l222 lab=vdda}
 C {devices/lab_pin.sym} 2620 110 0 1 {name=l223 lab=yd}
+T {keeper of yd, sized as Muk1 and Muk2} 2730 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 220 0 0 {name=Mdk2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 220 0 0 {name=l224 lab=qd}
 C {devices/lab_pin.sym} 2620 190 0 1 {name=l225 lab=yd}
