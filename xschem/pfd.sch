@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} -20 640 0 0 {name=l24 lab=xu}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l25 lab=bu}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l26 lab=vssa}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l27 lab=vssa}
-T {x high (set, not reset) lets ck pull y down; as wide as the ck device, so the stack evaluates in one gate delay} 130 630 0 0 0.2 0.2 {}
+T {x high (armed, no reset) lets ck pull y down; as wide as the ck device, so the stack evaluates in one gate delay} 130 630 0 0 0.2 0.2 {}
 T {evaluate on ck rise; ck on top, so y shares no charge with b while ck is low} 130 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=Mu8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l28 lab=yu}
