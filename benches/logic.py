@@ -4,6 +4,7 @@ Verilator around the real-number model, on the model's design values."""
 import argparse
 import copy
 import glob
+import importlib.util
 import json
 import os
 import re
@@ -77,19 +78,20 @@ def variants(params):
 
 def ideal_gain(params, frac=FRAC_MID):
     """Codes per output period from the DTC's slope over the codes the gain spans about 64."""
-    delay = np.asarray(params["dtc"]["delay_s"], dtype=float)
-    period = 1 / (F_REF * (14 + frac / 65536))
-    if len(delay) != 128 or not delay[-1] > delay[0]:
-        raise MeasureError("dtc.delay_s is not 128 delays that rise with the code")
-    gain = period / ((delay[-1] - delay[0]) / 127)
-    for _ in range(3):
-        low, high = max(0, int(64 - gain / 2)), min(127, int(64 + gain / 2))
-        codes = np.arange(low, high + 1)
-        slope = np.polyfit(codes, delay[low:high + 1], 1)[0]
-        if not slope > 0:
-            raise MeasureError("dtc.delay_s does not rise with the code")
-        gain = period / slope
-    return gain
+    try:
+        return model_runner().ideal_gain(params, frac)
+    except model_runner().ModelError as error:
+        raise MeasureError(str(error)) from None
+
+
+def model_runner():
+    """model/runner.py by path: model/ holds a measure.py of its own."""
+    if "model_runner" not in sys.modules:
+        spec = importlib.util.spec_from_file_location("model_runner", os.path.join(ROOT, "model", "runner.py"))
+        module = importlib.util.module_from_spec(spec)
+        sys.modules["model_runner"] = module
+        spec.loader.exec_module(module)
+    return sys.modules["model_runner"]
 
 
 def temperature_steps(params):

@@ -466,7 +466,7 @@ def write_params(bench, band, coefficients, dtc, chain, vlock, pump, lf, cvar):
                       "supply_s_per_v": 0.0},
               "rx": {"supply_s_per_v": 0.0},
               "pfd": {"reset_delay_s": 150e-12, "min_pulse_s": 60e-12, "up_holds": 1, "dn_holds": 1},
-              "bbpd": {"offset_s": 0.0, "window_s": 1e-12},
+              "bbpd": {"offset_s": 0.0, "window_s": 1e-12, "late_when_div_late": 1},
               "div": {"delay_s": chain["ck2_div"], "high_s": 600e-12}, "div2": {"delay_s": chain["osc_ck2"]},
               "loop": {"vlock": vlock, "band": band}}
     path = os.path.join(bench.folder, "params.json")

@@ -73,6 +73,40 @@ def worst_coldstart(results):
     return slowest["coldstart_us"], slowest
 
 
+def worst_gain_error(results, params):
+    """The run whose settled DTC gain lies farthest from the ideal at its fraction word, and that
+    distance in codes (signed); a run without a settled gain makes the figure None."""
+    worst, which = None, None
+    for result in results:
+        if result["gain_codes"] is None:
+            return None, result
+        error = result["gain_codes"] - runner.ideal_gain(params, result["frac"])
+        if worst is None or abs(error) > abs(worst):
+            worst, which = error, result
+    return worst, which
+
+
+def lms_report(runs, params, assertion_lines):
+    """Each run's settled gain against the ideal, and the figure lms_gain_error_codes."""
+    sense = params["bbpd"].get("late_when_div_late")
+    print("BBPD sense measured at this corner: late = 1 when div comes "
+          + {1: "after refd", 0: "before refd"}.get(sense, f"(unreadable: {sense!r})"))
+    for result in runs:
+        gain = result["gain_codes"]
+        print(f"LMS {result['case']} F={result['frac']} seed {result['seed']}: gain "
+              + (f"{gain:.2f} codes" if gain is not None else "not settled (unlocked)")
+              + f" over the last {runner.GAIN_WINDOW * 1e6:.0f} us, ideal {runner.ideal_gain(params, result['frac']):.2f}")
+    error, which = worst_gain_error(runs, params)
+    if error is None:
+        print(f"{which['case']} F={which['frac']} seed {which['seed']} was not locked through its last "
+              f"{runner.GAIN_WINDOW * 1e6:.0f} us: lms_gain_error_codes not printed")
+    elif assertion_lines:
+        print(f"{len(assertion_lines)} assertion failures: lms_gain_error_codes not printed")
+    else:
+        print(f"largest LMS gain error {error:+.2f} codes ({which['case']} F={which['frac']} seed {which['seed']})")
+        emit("lms_gain_error_codes", abs(error), 4)
+
+
 def measure_blocks(folder):
     """model/measure.py at the corner; returns the params path or raises."""
     path = os.path.join(folder, "params.json")
@@ -167,6 +201,13 @@ def main():
             emit("pm_sweep_min_deg", min(p["pm_deg"] for p in points))
         except (lp.LoopError, KeyError, ValueError) as error:
             print(f"loop over the cold-start targets: {error!r}")
+    # LMS's gain against the ideal: the BBPD's measured sense drives the shipped lms.sv here
+    runs = colds + ([spur] if spur else [])
+    if runs:
+        try:
+            lms_report(runs, params, assertion_lines)
+        except runner.ModelError as error:
+            print(f"LMS gain: {error}; lms_gain_error_codes not printed")
     if spur is not None:
         print(f"fractional spur at F={runner.SPUR_FRAC}: {spur['spur_dbc']:.1f} dBc at "
               f"{spur['spur_offset_hz'] / 1e6:.3f} MHz, locked at {spur['locked_us']} us, {len(spur['failures'])} "

@@ -80,7 +80,8 @@ def design_values(dtc_range_ps=None):
         "rx": {"supply_s_per_v": -0.3e-9},
         # flops that hold their state until the reset
         "pfd": {"reset_delay_s": 150e-12, "min_pulse_s": 60e-12, "up_holds": 1, "dn_holds": 1},
-        "bbpd": {"offset_s": 0.5e-12, "window_s": 1e-12},
+        # late = 1 when div rises after refd (xschem/bbpd.sch)
+        "bbpd": {"offset_s": 0.5e-12, "window_s": 1e-12, "late_when_div_late": 1},
         # div high for about one ck2 period
         "div": {"delay_s": 220e-12, "high_s": 600e-12},
         "div2": {"delay_s": 35e-12},

@@ -59,7 +59,7 @@ module model_tb;
             edges = $fopen(path, "w");
             if (!$value$plusargs("edges_from_s=%f", edges_from_s)) $fatal(1, "model_tb: +edges needs +edges_from_s");
         end
-        if (records != 0) $fdisplay(records, "time_s out_cycles vctrl_v band code locked error_s pairs");
+        if (records != 0) $fdisplay(records, "time_s out_cycles vctrl_v band code locked error_s pairs gain_codes");
 
         // reset from 1 ns to 100 ns (an edge, which two-state flops need), then the fraction and the enable
         #1000 {presetn, rst_n} = 2'b00;
@@ -81,8 +81,9 @@ module model_tb;
     end
 
     always @(posedge dut.analog.ref_clk) if (records != 0)
-        $fdisplay(records, "%.12e %.9f %.6f %0d %0d %0d %.6e %0d", rnm::now(), dut.analog.out_phase(rnm::now()),
-                  dut.vctrl, dut.band, dut.code, locked, dut.phase_err_s, dut.analog.pairs);
+        $fdisplay(records, "%.12e %.9f %.6f %0d %0d %0d %.6e %0d %.5f", rnm::now(), dut.analog.out_phase(rnm::now()),
+                  dut.vctrl, dut.band, dut.code, locked, dut.phase_err_s, dut.analog.pairs,
+                  real'(dut.logic_core.gain) / 256.0);
 
     always @(posedge dut.analog.ck2) if (edges != 0 && rnm::now() >= edges_from_s)
         $fdisplay(edges, "%.15e", rnm::now());

@@ -143,6 +143,14 @@ package rnm;
         return value[key];
     endfunction
 
+    // a flag: 0 or 1, nothing else
+    function automatic logic flag(string key);
+        real number;
+        number = get(key);
+        if (number != 0.0 && number != 1.0) $fatal(1, "params: %s is %g, 0 or 1 needed", key, number);
+        return number == 1.0;
+    endfunction
+
     function automatic int length(string key);
         real count;
         count = get({key, ".length"});

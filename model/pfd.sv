@@ -31,21 +31,14 @@ module pfd (
     initial begin
         reset_delay = rnm::get("pfd.reset_delay_s");
         min_pulse = rnm::get("pfd.min_pulse_s");
-        up_holds = flag("pfd.up_holds");
-        dn_holds = flag("pfd.dn_holds");
+        up_holds = rnm::flag("pfd.up_holds");
+        dn_holds = rnm::flag("pfd.dn_holds");
         {up_flop, dn_flop, up_out, dn_out, up, dn} = '0;
         up_turn = 0;
         dn_turn = 0;
         error_s = 0.0;
         pairs = 0;
     end
-
-    function automatic logic flag(string key);
-        real value;
-        value = rnm::get(key);
-        if (value != 0.0 && value != 1.0) $fatal(1, "pfd: %s is %g, 0 or 1 needed", key, value);
-        return value == 1.0;
-    endfunction
 
     always @(posedge refd) if (en) begin
         up_flop = 1'b1;

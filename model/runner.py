@@ -20,6 +20,7 @@ T_REF = 1 / F_REF
 WINDOW = 64                  # reference cycles of the cold-start average
 PPM = 10.0
 HOLD_AFTER = 4e-6            # a cold start must stay within PPM this long before the run ends
+GAIN_WINDOW = 4e-6           # LMS's gain is averaged over the run's last 4 us, 500 updates
 RESET_RELEASE = 100e-9       # model_tb releases reset here
 SPUR_FRAC = 32768 + 1024     # ratio 14.5 + 1/64
 SPUR_PERIODS = 16            # accumulator periods (64 reference cycles each) in the spur window
@@ -127,6 +128,39 @@ def target_out(frac):
     return F_REF * (14 + frac / 65536)
 
 
+def ideal_gain(params, frac):
+    """DTC codes per output period at a fraction word: the period over the DTC's slope, fitted
+    over the codes that the gain spans about the centre code 64."""
+    delay = np.asarray(params["dtc"]["delay_s"], dtype=float)
+    period = 1 / target_out(frac)
+    if len(delay) != 128 or not delay[-1] > delay[0]:
+        raise ModelError("dtc.delay_s is not 128 delays that rise with the code")
+    gain = period / ((delay[-1] - delay[0]) / 127)
+    for _ in range(3):
+        low, high = max(0, int(64 - gain / 2)), min(127, int(64 + gain / 2))
+        codes = np.arange(low, high + 1)
+        slope = np.polyfit(codes, delay[low:high + 1], 1)[0]
+        if not slope > 0:
+            raise ModelError("dtc.delay_s does not rise with the code")
+        gain = period / slope
+    return gain
+
+
+def settled_gain(times, gains, locked, window=GAIN_WINDOW):
+    """Mean DTC gain (codes) over the run's last window; None unless the loop stayed locked
+    through it. times, gains and locked are the records' columns."""
+    times = np.asarray(times, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if len(times) == 0 or len(gains) != len(times) or len(locked) != len(times):
+        raise ModelError("the gain records are empty or of unequal lengths")
+    if times[-1] - times[0] < window:
+        raise ModelError(f"{(times[-1] - times[0]) * 1e6:.2f} us of records, {window * 1e6:.1f} us needed for the gain")
+    inside = times > times[-1] - window
+    if not np.all(np.asarray(locked, dtype=float)[inside] > 0):
+        return None
+    return float(np.mean(gains[inside]))
+
+
 def window_errors_ppm(times, cycles, target, window=WINDOW):
     """Mean output frequency over each span of window reference cycles, as ppm from target.
 
@@ -211,10 +245,12 @@ def run(params_path, case, outdir, seed=1, frac=26214, stop_s=30e-6, binary=None
         plusargs += [f"+edges={edges_path}", f"+edges_from_s={from_s:.6g}"]
     text = execute(binary, plusargs, outdir, name)
     failures = [line for line in text.splitlines() if line.startswith("assertion:")]
-    data = read_records(records, ["time_s", "out_cycles", "vctrl_v", "band", "code", "locked", "error_s", "pairs"])
+    data = read_records(records, ["time_s", "out_cycles", "vctrl_v", "band", "code", "locked", "error_s", "pairs",
+                                  "gain_codes"])
     result = {"case": case, "frac": frac, "seed": seed, "failures": failures,
               "band": int(data["band"][-1]), "vctrl_v": float(data["vctrl_v"][-1]),
-              "locked": bool(data["locked"][-1])}
+              "locked": bool(data["locked"][-1]),
+              "gain_codes": settled_gain(data["time_s"], data["gain_codes"], data["locked"])}
     locked_at = np.nonzero(data["locked"] > 0)[0]
     result["locked_us"] = float(data["time_s"][locked_at[0]] * 1e6) if len(locked_at) else None
     ends, errors = window_errors_ppm(data["time_s"], data["out_cycles"], target_out(frac))

@@ -422,3 +422,12 @@ def test_missing_or_garbled_noise_file_fails(tmp_path, label):
     write_noise_files(tmp_path, garble=label)
     with pytest.raises(ms.MeasureError):
         ms.vco_noise_parse(ToyRunner(tmp_path), STATE, ISF_FLAT)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bbpd_threshold_reads_the_opposite_sense(order):
+    # late high for div early: the sense reads 0, at the same threshold
+    decisions = [(-3e-12, 1), (-1e-12, 1), (1e-12, 0), (3e-12, 0)][::order]
+    threshold, bracket, late = ms.bbpd_threshold(decisions)
+    assert threshold == pytest.approx(0.0, abs=1e-16)
+    assert late == 0

@@ -115,7 +115,7 @@ def test_design_values_carry_every_key_the_models_read():
     for block, keys in (("cp", ("vout", "iup_a", "idn_a", "unit_a", "leak_a")),
                         ("lf", ("r1", "c1", "c2", "r3", "c3", "preset_v")),
                         ("pfd", ("reset_delay_s", "min_pulse_s", "up_holds", "dn_holds")),
-                        ("bbpd", ("offset_s", "window_s")), ("div", ("delay_s", "high_s")), ("div2", ("delay_s",)), ("rx", ("supply_s_per_v",))):
+                        ("bbpd", ("offset_s", "window_s", "late_when_div_late")), ("div", ("delay_s", "high_s")), ("div2", ("delay_s",)), ("rx", ("supply_s_per_v",))):
         for key in keys:
             assert key in params[block], f"{block}.{key}"
     # reset code current and the range the bands cover
@@ -138,3 +138,63 @@ def test_band_edges_lie_between_band_centres():
         assert f_osc - below == pytest.approx(above - f_osc, rel=0.01)
     targets = bench.targets(params)
     assert targets[0] == bench.FRAC_LOW and targets[-1] == bench.FRAC_HIGH
+
+
+# ---- LMS's settled gain ----------------------------------------------------------------------
+
+def gain_run(gains, locked=None, frac=26214, span=8e-6):
+    times = np.arange(0.0, span, runner.T_REF)
+    gains = np.interp(times, np.linspace(0.0, span, len(gains)), gains)
+    locked = np.ones_like(times) if locked is None else locked(times)
+    return times, gains, locked
+
+
+def test_settled_gain_averages_only_the_last_window():
+    # 100 codes for the first half, 80 after: the last 4 us read 80, not the run's mean of 90
+    times = np.arange(0.0, 8e-6, runner.T_REF)
+    gains = np.where(times < 4e-6 - 2 * runner.T_REF, 100.0, 80.0)
+    assert runner.settled_gain(times, gains, np.ones_like(times)) == pytest.approx(80.0, abs=1e-9)
+
+
+def test_settled_gain_unlocked_in_the_window_is_none():
+    times, gains, locked = gain_run([85.0, 85.0], locked=lambda t: (t < 7e-6).astype(float))
+    assert runner.settled_gain(times, gains, locked) is None
+    # unlocked only before the window: still read
+    times, gains, locked = gain_run([85.0, 85.0], locked=lambda t: (t > 1e-6).astype(float))
+    assert runner.settled_gain(times, gains, locked) == pytest.approx(85.0)
+
+
+@pytest.mark.parametrize("broken", ["short", "empty", "unequal"])
+def test_settled_gain_short_or_garbled_fails(broken):
+    times, gains, locked = gain_run([85.0, 85.0])
+    if broken == "short":
+        times, gains, locked = times[:300], gains[:300], locked[:300]
+    elif broken == "empty":
+        times, gains, locked = times[:0], gains[:0], locked[:0]
+    else:
+        gains = gains[:-1]
+    with pytest.raises(runner.ModelError):
+        runner.settled_gain(times, gains, locked)
+
+
+def test_ideal_gain_is_codes_per_output_period():
+    params = design_values.design_values()
+    delay = np.asarray(params["dtc"]["delay_s"])
+    lsb = np.polyfit(np.arange(20, 109), delay[20:109], 1)[0]
+    for frac in (2621, 49807):
+        assert runner.ideal_gain(params, frac) == pytest.approx(1 / runner.target_out(frac) / lsb, rel=0.02)
+    # a higher output frequency has a shorter period: fewer codes
+    assert runner.ideal_gain(params, 49807) < runner.ideal_gain(params, 2621)
+
+
+def test_worst_gain_error_in_both_orders():
+    params = design_values.design_values()
+    ideal = runner.ideal_gain(params, 26214)
+    close = {"case": "coldstart", "frac": 26214, "seed": 1, "gain_codes": ideal + 0.5}
+    low = {"case": "coldstart", "frac": 26214, "seed": 2, "gain_codes": ideal - 2.0}
+    for order in ([close, low], [low, close]):
+        error, which = bench.worst_gain_error(order, params)
+        assert error == pytest.approx(-2.0, abs=1e-9) and which is low
+    unsettled = {"case": "spur", "frac": runner.SPUR_FRAC, "seed": 1, "gain_codes": None}
+    for order in ([close, unsettled], [unsettled, close]):
+        assert bench.worst_gain_error(order, params) == (None, unsettled)

@@ -17,7 +17,7 @@ One file a block, each written as its equations.
 | rx.sv | receiver | fixed 100 ps share of the path delay plus `rx.supply_s_per_v` (vdda - vdd) | rx.* |
 | dtc.sv | DTC | refd = ref_in + `dtc.delay_s[code]` + supply term; the 128-entry table is the INL | dtc.* |
 | pfd.sv | tristate PFD | flops set by refd and div; a flop that holds drives its state, one that does not (`up_holds`, `dn_holds` 0) drives its state AND its input, so its output falls with the input and rises again at the input's next rise; the reset fires when both outputs are high and clears both flops `reset_delay_s` later; each output reaches the pump `min_pulse_s` after it rises, so a narrower pulse does nothing | pfd.* |
-| bbpd.sv | sampling flop | late = div high at refd + `offset_s`; random within `window_s` of div's edge (seeded) | bbpd.* |
+| bbpd.sv | sampling flop | samples div at refd + `offset_s`; late = 1 when div rose after that instant (`late_when_div_late` 1, as measured) or before it (0); random within `window_s` of div's edge (seeded) | bbpd.* |
 | cp.sv | charge pump | up and down current tables against the output voltage, scaled by (icp + 4)/8, plus leakage; re-read every 100 ps while a switch is on | cp.* |
 | lf.sv | loop filter | exact modal solution of the three-node RC network between events (below) | lf.* |
 | vco.sv | oscillator | f = f_band(vctrl) + pushing (vdda - vdd) + drift (T - T0); phase as a real | vco.* |
@@ -56,6 +56,7 @@ and runs them.
 |---|---|---|---|
 | cold start | model_tb.sv | reset, FRAC written and read back, CTRL.EN; the sequencer runs bias, band search, lock and LMS; the output frequency averaged over 64 reference cycles must come within 10 ppm of the target and stay there for at least the last 4 us of a 32 us run | coldstart_us (worst) |
 | spur | model_tb.sv | cold start at ratio 14.5 + 1/64 (F = 33792), then 16 accumulator periods (14864 ck2 edges) after 40 us; the time error of the ck2 edges is transformed on exactly those periods, and the largest bin that is not a reference harmonic gives 20 log10(2 pi f a / 2) | frac_spur_dbc |
+| LMS gain | model_tb.sv | the cold starts and the spur run record the DTC gain each reference cycle; its mean over the run's last 4 us, the loop locked throughout, against the DTC's codes per output period at the run's fraction word, from the corner's DTC table over the codes the gain spans (runner.ideal_gain) | lms_gain_error_codes (worst) |
 | phase step | step_tb.sv | accum.sv alone drives the models at a given band, pump code and DTC gain, the filter started at vlock; after one alignment move the PFD turns on and the reference steps by step_s at a given cycle | list of div - refd errors (for loop.model_dev_pct) |
 
 The cold-start targets are both ends of the range (F = 2621 and 49807), 1.8 GHz (F = 26214) and

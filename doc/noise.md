@@ -37,7 +37,8 @@ C3. `bbpd.offset_s` is the skew at the PFD pins (div after refd) at which `late`
 `bbpd.window_s` is the bracket of tested skews around it (a noiseless run resolves every tested
 skew, so this is the test's resolution, not a metastability window); `pfd.reset_delay_s` runs from
 the later input's edge to the end of the earlier output's pulse (propagation plus reset), and
-`pfd.min_pulse_s` is the up and down pulse width at zero skew; `bbpd.late_when_div_late` gives the sign.
+`pfd.min_pulse_s` is the up and down pulse width at zero skew; `bbpd.late_when_div_late` is the
+BBPD's sense (1: late = 1 when div comes after refd), which the model's bbpd.sv follows.
 The divider delays are folded into one input period each, since the edge that caused a given output
 edge is not counted. `vco.isf` holds the impulse sensitivity as rad/C (`h_*`) and as Gamma, with
 q_max the single-ended tank capacitance (from the coil's 1.5 nH and the measured period) times the
