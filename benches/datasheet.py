@@ -65,7 +65,7 @@ PORTS = {
     "ref": ("out", "received reference (CMOS), the logic's ref clock"),
     "div": ("out", "14/15 divider output, the logic's div clock"),
     "ck2": ("out", "divide-by-2 output (CMOS) that feeds the buffer, the 14/15 divider and the counter"),
-    "late": ("out", "BBPD decision, 1 when div came before the delayed reference"),
+    "late": ("out", "BBPD decision, 1 when div came after the delayed reference"),
     "q<9:0>": ("out", "count of ck2 edges while fcnt_en is high, static once it falls"),
     "code<6:0>": ("in", "DTC code, changed after the falling edge of ref"),
     "mod": ("in", "14/15 divider ratio, 14 + mod"),

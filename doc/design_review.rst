@@ -489,3 +489,9 @@ Review of the transistor decks
      - serious
      - Flops hold their state until the reset (keeper on y).
      - Row pfd_sign; fault pfd_input_precharge.
+   * - LMS-1
+     - late = 1 means div after refd; LMS read it as div first, driving the gain to 0 or 128
+       codes.
+     - serious
+     - LMS's sign follows the BBPD as built; the model takes the measured sense.
+     - Row lms_gain; logic bench.

@@ -16,7 +16,7 @@ module lms #(
     input  logic        ref_clk,
     input  logic        ref_rst_n,
 
-    input  logic        late,
+    input  logic        late,           // BBPD: 1 when div rose after refd
     input  logic        run,            // locked and enabled
     input  logic        clear,          // from CTRL.EN to the first lock: drop DTC_RANGE
     input  logic [2:0]  mu,             // step 2^-(mu+1) of a code
@@ -57,9 +57,9 @@ module lms #(
         for (int value = 0; value < 2; value++) begin
             logic raise, lower, limited, clipped;
 
-            // late with r < 1/2 means too much delay for the residue: lower g
-            raise   = nonzero && (1'(value) != negative);
-            lower   = nonzero && (1'(value) == negative);
+            // late (div after refd) with r < 1/2: the code moves too little with the residue, raise g
+            raise   = nonzero && (1'(value) == negative);
+            lower   = nonzero && (1'(value) != negative);
             limited = (raise && overflow) || (lower && gain < 15'(step));
             clipped = clip_1 || (raise && overflow);
 

@@ -280,6 +280,43 @@ at tt with the planted fault applied. The wider pulses lowered the pump's first-
 bandwidth fell to 1.63, 1.83 and 1.48 MHz at tt, ss and ff (`signoff sim ... model`, 2026-12-25),
 inside 1.4-2.6; phase margin 56.5, 54.7 and 55.4 deg, cold start 10.4, 17.3 and 16.0 us.
 
+**LMS drove the DTC gain the wrong way: the BBPD's sense was the opposite of the logic's.** In
+bbpd, div high at refd's edge pulls outn low, the latch gives qe = 1 and late = not qe = 0, so late
+is 1 when div rises after refd (the block measurements' BBPD deck read so at tt, ss and ff). lms.sv,
+registers.md and the datasheet's port table took late = 1 to mean div first, and model/bbpd.sv
+followed the documents, so the model closed LMS the right way while the chip would not. No transistor
+run closes LMS: the ten-cycle and settling runs hold g. The model's bbpd now takes its sense from the
+measured key `bbpd.late_when_div_late` (the design values and the loop bench's stand-in carry 1, as
+the schematic's note says). With the unmended lms.sv (2026-12-26, `signoff sim`, schematic blocks,
+pump and bias extracted):
+
+| run | tt | ss | ff |
+|---|---|---|---|
+| logic bench (design values) | 11 failed checks: the six LMS cases end at 0 or 128 codes, dtc_range sets DTC_RANGE | | |
+| model bench, lms_gain_error_codes (new row lms_gain, at most 3) | 43.37 (g 128 codes) | 60.81 (g 128) | 113.11 (g 0) |
+| model bench, cold_start | no figure: F = 2621 never within 10 ppm | no figure | no figure |
+| model bench, frac_spur_dbc | -19.6 | -14.2 | -14.8 |
+
+Fix: the logic's sign. lms.sv now raises g when div came after refd with r < 1/2 or before it with
+r > 1/2; registers.md and the port table say late = 1 when div came after refd. The circuit is
+unchanged, so late_capture and the ten cycles stand as run. After the fix (2026-12-26): logic bench
+0 failures, bring-up 0 (g 89.23 codes against 89.61), and tests/faults/lms_late_lag.patch applied
+to a copy still gave 11. The model bench at tt, ss and ff gave lms_gain 1.06, 0.79 and 0.43 codes
+(each worst at F = 26214) and the same records, column for column, as the CI rehearsal of 57812ae
+(cold start 10.44, 17.33 and 16.02 us, spur -55.06, -51.04 and -64.14 dBc). The flow met with 0.434
+ns of setup slack (0.698 before), its worst path now the accumulator's product.
+
+A first version of the model's fix drew the random decision inside the BBPD's window straight into
+late; with the logic's sign turned, each draw then moved g the other way, an equally likely
+realization of the same runs. In it the ss cold start at F = 26214, seed 2, read 10.47 ppm in a
+64-cycle window at 29.8 us, so cold_start at ss had no figure (the same runs at tt and ff met: 10.44
+and 16.07 us). The model now draws which edge came first and maps that through the sense, which
+leaves every run as it was. The row's margin at F = 26214 is thin in either realization: after 20
+us those runs read 7.9 and 8.3 ppm at ss and 9.4 and 8.2 ppm at ff in the CI rehearsal of 57812ae.
+At this five-cycle residue pattern the sign-sign LMS wanders by about 1.5 codes (68.3 to 69.9 codes
+between 26 and 30 us at ss) and the loop's time error moves by some 4 ps within 0.5 us with it. Not
+yet addressed: a smaller LMS step once the gain has settled would narrow that wander.
+
 ## Counter (fcnt)
 
 **Bits lost hot while counting and while held.** The TSPC toggle flops kept n2 and x with weak

@@ -82,28 +82,30 @@ logic bench's lms_high, lms_low and dtc_range cases fail 5 checks (g runs to 128
 
 ## Results
 
-From `signoff sim signoff/rudnel.toml flow --corner tt --out build/work/flowbench` on 2026-12-24,
-which ran the flow from scratch in its run folder and met flow_route, flow_setup and flow_hold.
-Figures of the routed layout; an earlier run of the same sources (build/flowsim3, CPU 509 s) printed
-the same ones:
+From `signoff sim signoff/rudnel.toml flow --corner tt --out build/work/flow_mended` on 2026-12-26,
+after lms.sv's sign was turned to the BBPD's sense, which ran the flow from scratch in its run
+folder and met flow_route, flow_setup and flow_hold. Figures of the routed layout:
 
 | figure | slow | fast | reported |
 |---|---|---|---|
-| setup slack (ns) | 0.6977 | 1.5655 | 0.6977 |
-| hold slack (ns) | 0.2142 | 0.0576 | 0.0576 |
+| setup slack (ns) | 0.4341 | 1.5524 | 0.4341 |
+| hold slack (ns) | 0.2219 | 0.0636 | 0.0636 |
 | violations after detailed routing | | | 0 |
-| cells (without 31681 fill cells, no antenna diodes) | | | 5809 |
-| cell area (um²) | | | 88588, 44 % of a 200183 um² core |
-| flow CPU (s) | | | 585 (wall 589, detailed routing 431) |
+| cells (without 31703 fill cells, no antenna diodes) | | | 5831 |
+| cell area (um²) | | | 88733, 44 % of a 200183 um² core |
+| flow CPU (s) | | | 634 (wall 766) |
 
-At the slow corner the worst setup path is the sequencer's timer (0.70 ns), the code pins settle
-1.46 ns after the falling edge (2.44 ns of slack against 4 ns), code_div to code has 1.32 ns left of
-its 1.9 ns, late to its capture flop 1.74 ns, and the Gray count arrives 0.37 ns after its launch
-(1.89 ns left of the 2.5 ns bound). The worst hold paths are synchroniser second stages at the fast
-corner. The runs that led here, in order: the first RTL 0.84 ns short in 35 minutes; the lock
-detector changed, 0.08 ns without cell padding in 41 minutes; the first accumulator change with
-padding, 0.04 ns short in 22 minutes; the LMS change, 0.41 ns in 16 minutes; the multiply over two
-divisions, 0.70 ns in 9.5 minutes, then the same with the upper tracks from the LEF (this run).
+At the slow corner the worst setup path is now the accumulator's product (lead to low, 0.43 ns),
+then the sequencer's timer (0.83 ns); the Gray count has 1.89 ns left of its 2.5 ns bound. The
+worst hold paths are synchroniser second stages at the fast corner. The run of the earlier lms.sv
+(2026-12-24, build/work/flowbench) gave 0.6977 ns of setup slack, its worst path the sequencer's
+timer, with the code pins settling 1.46 ns after the falling edge (2.44 ns of slack against 4 ns),
+code_div to code 1.32 ns left of its 1.9 ns and late to its capture flop 1.74 ns; those three were
+not read again from this run. The runs that led here, in order: the first RTL 0.84 ns short in 35
+minutes; the lock detector changed, 0.08 ns without cell padding in 41 minutes; the first
+accumulator change with padding, 0.04 ns short in 22 minutes; the LMS change, 0.41 ns in 16
+minutes; the multiply over two divisions, 0.70 ns in 9.5 minutes, then the same with the upper
+tracks from the LEF.
 
 The timing uses the flow's own SPEF, one extraction from the platform's rules, at both corners;
 no corner-specific extraction was run.

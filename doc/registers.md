@@ -54,8 +54,9 @@ search with the new target.
 
 The gain word g (7 integer and 8 fractional bits, codes per output period) sets the DTC code
 64 + round(g (1/2 - r)) from the accumulator residue r. While locked, every div cycle moves g by
-mu = 2^-(MU+1) of a code, up when `late` and r - 1/2 have the same sign and down otherwise. Here
-`late` = 1 means the div edge came before refd. A counter adds one for each update that is clipped
+mu = 2^-(MU+1) of a code: up when div came after refd (`late` = 1) with r < 1/2 or before it
+(`late` = 0) with r > 1/2, and down otherwise, because a g above its ideal makes div late for
+r > 1/2 and early for r < 1/2. A counter adds one for each update that is clipped
 (the code or g at its limit) and subtracts one for each update that lowers g. DTC_RANGE is set when
 it reaches 256, which is the sign of a DTC too short to cover one output period.
 
@@ -85,7 +86,7 @@ it reaches 256, which is the sign of a DTC too short to cover one output period.
 | fcnt_en | out | 1 | ref | counter gate, high for exactly 64 ref cycles |
 | fcnt_clr | out | 1 | ref | counter clear, 4 ref cycles while fcnt_en is low |
 | fcnt_q | in | 10 | static | ck2 count, read 8 ref cycles after fcnt_en falls |
-| late | in | 1 | ref, falling | BBPD output, 1 when div came before refd |
+| late | in | 1 | ref, falling | BBPD output, 1 when div came after refd |
 | locked | out | 1 | ref | loop locked |
 | lol | out | 1 | ref | a slip since the last lock, cleared by the next lock or CTRL.EN = 0 |
 
