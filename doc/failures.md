@@ -288,7 +288,7 @@ followed the documents, so the model closed LMS the right way while the chip wou
 run closes LMS: the ten-cycle and settling runs hold g. The model's bbpd now takes its sense from the
 measured key `bbpd.late_when_div_late` (the design values and the loop bench's stand-in carry 1, as
 the schematic's note says). With the unmended lms.sv (2026-12-26, `signoff sim`, schematic blocks,
-pump and bias extracted):
+pump and bias extracted; the model's first version of the fix, described below):
 
 | run | tt | ss | ff |
 |---|---|---|---|
