@@ -4,19 +4,14 @@ import subprocess
 
 import pytest
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+from model_scripts import block_binary
 BBPD = {"offset_s": 0.5e-12, "window_s": 1e-12}
 
 
 @pytest.fixture(scope="module")
 def bbpd_binary(tmp_path_factory):
     folder = tmp_path_factory.mktemp("bbpd_tb")
-    sources = [os.path.join(ROOT, "model", "params.sv"), os.path.join(ROOT, "model", "bbpd.sv"),
-               os.path.join(ROOT, "tests", "cases", "bbpd_tb.sv")]
-    subprocess.run(["verilator", "--binary", "--timing", "-O2", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint",
-                    "-Wno-style", "--top-module", "bbpd_tb", "-Mdir", str(folder / "obj"), *sources],
-                   check=True, capture_output=True)
-    return folder, str(folder / "obj" / "Vbbpd_tb")
+    return folder, block_binary(folder, "bbpd", "bbpd_tb")
 
 
 def decisions(bbpd_binary, bbpd, skew_ps, cycles=3):

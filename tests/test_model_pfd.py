@@ -6,12 +6,11 @@ import subprocess
 import numpy as np
 import pytest
 
-from model_scripts import load
+from model_scripts import block_binary, load
 
 
 ms = load("model_measure", "measure.py")
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 VDD = 1.2
 STEP = 5e-12
 EDGE = 20e-12
@@ -171,12 +170,7 @@ def test_verilator_is_there():
 @pytest.fixture(scope="module")
 def pfd_binary(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pfd_tb")
-    sources = [os.path.join(ROOT, "model", "params.sv"), os.path.join(ROOT, "model", "pfd.sv"),
-               os.path.join(ROOT, "tests", "cases", "pfd_tb.sv")]
-    subprocess.run(["verilator", "--binary", "--timing", "-O2", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint",
-                    "-Wno-style", "--top-module", "pfd_tb", "-Mdir", str(folder / "obj"), *sources],
-                   check=True, capture_output=True)
-    return folder, str(folder / "obj" / "Vpfd_tb")
+    return folder, block_binary(folder, "pfd", "pfd_tb")
 
 
 CYCLES = 10
