@@ -122,7 +122,7 @@ PLOTS = [
      "Output phase noise at the worst of the three output frequencies (1.755 GHz in that run) of each "
      "simulated source of the model's linear budget at tt, an "
      "estimate from .noise and the oscillator's impulse sensitivity, drawn by model/budget.py (`make budget "
-     "CORNER=tt`) from the model bench's tt params.json of the CI rehearsal of 57812ae",
+     "CORNER=tt`) from the model bench's tt params.json of the CI rehearsal of f961524",
      ["model/noise.py", "model/budget.py", "model/measure.py"]),
     ("cp_layout.png", "Charge pump layout",
      "The pump as drawn, rendered by `make layout-plots` from the GDS that `make layout` writes",
