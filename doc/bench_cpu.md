@@ -174,3 +174,19 @@ and the fault's three pfdsign runs 323, 297 and 371 s. The loop's chain (loop.ch
 signoff's first run started (of its 120); signoff runs the planted faults after the benches, and
 pfd_input_precharge ended last, at 75.4 minutes. Against 147775a the run took 2,500 CPU s and 7
 minutes more, about what the pfdsign bench (1,530 s) and its fault (990 s) ran for.
+
+## Measured in CI (f961524)
+
+The CI rehearsal of f961524 (2026-12-26, `.ci/run` on a clean clone, this machine with 8 cores),
+the first with the row lms_gain, printed 5381 s of wall time and 38,107 CPU s (user 37,873, system
+234). signoff's own table gave, in CPU s for tt, ss and ff: loop 6185, 5823, 5967; model 1411,
+1373, 1405; flow 667; bringup 114; logic 99; lms_late_lag 90. The deck benches print ngspice's
+elapsed time only: pfdsign 555, 523 and 598 s, and the fault pfd_input_precharge's three runs 377,
+353 and 424 s. The loop's chain (loop.chain_min) was 57.5, 55.2 and 57.3 CPU minutes at tt, ss and
+ff. The oscillator bench ended last of the benches, 79.6-80.7 minutes after signoff's first run
+started (of its 120), and pfd_input_precharge ended last of all, at 87.8 minutes. Against 57812ae
+the run took 5,700 CPU s and 13 minutes more. The loop bench's decks did not change between the
+two, yet its three corners took 2,995 CPU s more (its chain 16-20 % more a corner); the model
+bench's records grew by one column and its runs were otherwise the same, and it took 641 s more.
+So most of the rise is this machine running the same work slower on that day; the cause was not
+traced.

@@ -106,8 +106,9 @@ figure. It was replaced.
 ## Results
 
 Figures of the model, with parameters measured from the schematics (pump and bias extracted) at
-each corner, from the model bench in the CI rehearsal of 57812ae (2026-12-25, `.ci/run` on a clean
-clone). Jitter figures are estimates from .noise, charge kicks and the impulse sensitivity function,
+each corner, from the model bench in the CI rehearsal of f961524 (2026-12-26, `.ci/run` on a clean
+clone); every figure but lms_gain_error_codes, which that run added, is as in the rehearsal of
+57812ae, whose records it repeated column for column. Jitter figures are estimates from .noise, charge kicks and the impulse sensitivity function,
 not from a noisy transient.
 
 | figure | limit | tt | ss | ff |
@@ -119,8 +120,9 @@ not from a noisy transient.
 | jitter_ps, estimate | <= 2.5 ps rms | 1.105 | 0.580 | 1.715 |
 | supply_jitter_ps, estimate | <= 30 ps pk-pk | 5.41 | 6.73 | 6.33 |
 | frac_spur_dbc (stretch) | <= -45 | -55.1 | -51.0 | -64.1 |
+| lms_gain_error_codes (worst of its runs) | <= 3 codes | 1.06 | 0.79 | 0.43 |
 | assertion failures | 0 | 0 | 0 | 0 |
-| bench CPU (cpu_s) | | 1202 s | 1166 s | 1180 s |
+| bench CPU (cpu_s) | | 1411 s | 1373 s | 1405 s |
 
 The bandwidth row judges the lowest, middle and highest output frequency. Between them, at the
 cold-start targets that sit halfway between two bands, the bandwidth at ff reads down to 1.344 MHz

@@ -153,7 +153,8 @@ predates the weighted sum.
 
 ## Results with the repaired pump, DTC and oscillator terms
 
-Run: the model bench in the CI rehearsal of 57812ae (2026-12-25, `.ci/run` on a clean clone),
+Run: the model bench in the CI rehearsal of 57812ae (2026-12-25, `.ci/run` on a clean clone; the
+rehearsal of f961524 on 2026-12-26 printed the same jitter and supply jitter at each corner),
 worked again from each corner's params.json by `model/budget.py`; schematic block measurements
 with the pump and bias extracted. Every figure is an estimate; each column is the worst of the three
 output frequencies (1.755 GHz at tt and ss, 1.8 GHz at ff).
@@ -266,5 +267,6 @@ What was not run: the oscillator's impulse sensitivity and tank noise at bands o
 vctrl other than 0.6 V (they are applied at all three frequencies); the feedback path's delay against
 supply; the noise of the PFD, BBPD, div2, mmd and output buffer (allocations stand in for the last
 three); the noise of each DTC cell's two inverters at their own nodes. The phase-noise plot is drawn
-from the CI rehearsal of 57812ae (the section "Results with the repaired pump, DTC and oscillator
-terms"), which also ran the model bench with the DTC's decks on the edge at ss and ff.
+from the tt params.json of the CI rehearsal of f961524, whose model bench printed the figures of the
+section "Results with the repaired pump, DTC and oscillator terms" (from the rehearsal of 57812ae)
+to the digits shown.
