@@ -311,6 +311,7 @@ C {devices/lab_pin.sym} 2620 50 0 1 {name=l221 lab=vdda}
 C {devices/lab_pin.sym} 2620 80 0 1 {name=l222 lab=vdda}
 C {devices/lab_pin.sym} 2620 110 0 1 {name=l223 lab=yd}
 T {keeper of yd, sized as Muk1 and Muk2} 2730 70 0 0 0.2 0.2 {}
+T {keeper pull-down of yd, sized as Muk2: Md5 overpowers it at the reset} 2730 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 220 0 0 {name=Mdk2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 220 0 0 {name=l224 lab=qd}
 C {devices/lab_pin.sym} 2620 190 0 1 {name=l225 lab=yd}
